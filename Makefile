@@ -1,0 +1,41 @@
+# PUFFIN-LADDER: build, tests, the main job and the sign-off.
+#   make install    the machine's packages (apt, pip) for everything below
+#   make response   the main job: the four bands' response at tt on transistors -> build/response.png
+#   make test       the project's tests (pytest: trim procedure, spectrum, model, decoder RTL)
+#   make signoff    signoff run on every configuration in signoff/ (only SIGNOFF PASS is signed off)
+#   make banks      regenerate spice/*_bank.sp from the model's value table
+#   make decoder    synthesise the band/trim decoder to standard-cell SPICE (build/decoder)
+SHELL   := /bin/bash
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export TMPDIR ?= /tmp
+
+.PHONY: all install test response signoff banks clean
+
+all: decoder
+
+include mk/decoder.mk
+
+install: build/.installed
+
+build/.installed: requirements.txt
+	bash tools/install.sh
+	@mkdir -p build && touch $@
+
+banks: install
+	$(PYTHON) -m model.design --write
+
+test: install decoder
+	$(PYTHON) -m pytest -q tests
+
+response: install decoder
+	$(SIGNOFF) sim signoff/puffin_ladder.toml response --corner tt
+	$(PYTHON) tools/plot_response.py build/signoff/puffin_ladder.sim.response/spec/response/tt build/response.png
+
+signoff: install decoder
+	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
+
+clean:
+	rm -rf build

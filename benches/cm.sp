@@ -1,0 +1,36 @@
+* PUFFIN-LADDER cm bench: output common mode in each band at the mid trim code
+* (operating point; the sign-off tool runs it over 16 mismatch samples at tt)
+.include $ROOT/spice/puffin_levels.sp
+.param band=3 trim=4 vicm=0.8 rs_noisy=1
+.include $ROOT/benches/fixture.sp
+vdd vdd 0 {vdd}
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
+vsp sp 0 {vicm}
+vsn sn 0 {vicm}
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+alterparam band=0
+reset
+op
+let ocm_600_mv = 500*(v(outp)+v(outn))
+print ocm_600_mv
+alterparam band=1
+reset
+op
+let ocm_700_mv = 500*(v(outp)+v(outn))
+print ocm_700_mv
+alterparam band=2
+reset
+op
+let ocm_850_mv = 500*(v(outp)+v(outn))
+print ocm_850_mv
+alterparam band=3
+reset
+op
+let ocm_1000_mv = 500*(v(outp)+v(outn))
+print ocm_1000_mv
+let vl_mv = 500*(v(xdut.xcore.cp)+v(xdut.xcore.cn))
+print vl_mv
+.endc
+.end

@@ -1,0 +1,115 @@
+* PUFFIN-LADDER cmloop bench: common-mode loop gain by double injection (voltage, then
+* current) at the loop's break between the OTA output pgo and the slices' load gates pgate:
+* T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(pgo)/v(pgate) with the series source driven,
+* Ti = i_y/i_x with the shunt current source driven (i_y into the OTA side, i_x = 1 - i_y
+* into the slices).  Phase margin and unity-gain frequency in each band at the mid trim code.
+.include $ROOT/spice/puffin_levels.sp
+.param band=3 trim=4 vicm=0.8 rs_noisy=1 vac=1 iac=0
+.include $ROOT/benches/fixture.sp
+vdd vdd 0 {vdd}
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 pgo pgate vdd 0 puffin_core
+vsp sp 0 {vicm}
+vsn sn 0 {vicm}
+vinj pgate pgo dc 0 ac {vac}
+iinj 0 pgate dc 0 ac {iac}
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+* band 600 MHz: voltage injection (plot ac1), then current injection (plot ac2)
+alterparam band=0
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 20 100k 5g
+let tv = -v(pgo)/v(pgate)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 100k 5g
+let iy = i(vinj)
+let ti = iy/(1-iy)
+let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf_600 when tdb=0 fall=1
+meas ac ph_600 find tph at=ugf_600
+let dc_gain_600_db = tdb[0]
+let pm_600_deg = 180 + ph_600
+let ugf_600_mhz = ugf_600/1e6
+print dc_gain_600_db
+print pm_600_deg
+print ugf_600_mhz
+* band 700 MHz: voltage injection (plot ac3), then current injection (plot ac4)
+alterparam band=1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 20 100k 5g
+let tv = -v(pgo)/v(pgate)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 100k 5g
+let iy = i(vinj)
+let ti = iy/(1-iy)
+let tl = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf_700 when tdb=0 fall=1
+meas ac ph_700 find tph at=ugf_700
+let dc_gain_700_db = tdb[0]
+let pm_700_deg = 180 + ph_700
+let ugf_700_mhz = ugf_700/1e6
+print dc_gain_700_db
+print pm_700_deg
+print ugf_700_mhz
+* band 850 MHz: voltage injection (plot ac5), then current injection (plot ac6)
+alterparam band=2
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 20 100k 5g
+let tv = -v(pgo)/v(pgate)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 100k 5g
+let iy = i(vinj)
+let ti = iy/(1-iy)
+let tl = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf_850 when tdb=0 fall=1
+meas ac ph_850 find tph at=ugf_850
+let dc_gain_850_db = tdb[0]
+let pm_850_deg = 180 + ph_850
+let ugf_850_mhz = ugf_850/1e6
+print dc_gain_850_db
+print pm_850_deg
+print ugf_850_mhz
+* band 1000 MHz: voltage injection (plot ac7), then current injection (plot ac8)
+alterparam band=3
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 20 100k 5g
+let tv = -v(pgo)/v(pgate)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 100k 5g
+let iy = i(vinj)
+let ti = iy/(1-iy)
+let tl = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf_1000 when tdb=0 fall=1
+meas ac ph_1000 find tph at=ugf_1000
+let dc_gain_1000_db = tdb[0]
+let pm_1000_deg = 180 + ph_1000
+let ugf_1000_mhz = ugf_1000/1e6
+print dc_gain_1000_db
+print pm_1000_deg
+print ugf_1000_mhz
+.endc
+.end

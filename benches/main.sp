@@ -1,0 +1,23 @@
+* PUFFIN-LADDER main bench: the whole circuit in a transient, 1 GHz band, mid trim code.
+* A 200 MHz and a 2.5 GHz tone of equal input (0.05 V differential peak each) drive it;
+* model/spectrum.py reads both at the output over one 10 ns period after 20 ns: the
+* rejection is how far the 2.5 GHz tone lies below the 200 MHz tone.
+.include $ROOT/spice/puffin_levels.sp
+.param band=3 trim=4 vicm=0.8 rs_noisy=1
+.include $ROOT/benches/fixture.sp
+vdd vdd 0 {vdd}
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
+vcm cm 0 {vicm}
+v1p sp x1p dc 0 sin(0 0.025 200meg)
+v2p x1p cm dc 0 sin(0 0.025 2.5g)
+v1n sn x1n dc 0 sin(0 -0.025 200meg)
+v2n x1n cm dc 0 sin(0 -0.025 2.5g)
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save outp outn
+tran 5p 30n 0 5p
+let vod = v(outp)-v(outn)
+wrdata main.txt vod
+.endc
+.end

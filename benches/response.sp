@@ -1,0 +1,52 @@
+* PUFFIN-LADDER response bench: the differential AC response of the whole circuit in each band
+* at the mid trim code, written to resp_<band>.txt (frequency, gain in dB) for the plot of
+* `make response` (tools/plot_response.py); it prints each band's -3 dB frequency.
+.include $ROOT/spice/puffin_levels.sp
+.param band=3 trim=4 vicm=0.8 rs_noisy=1
+.include $ROOT/benches/fixture.sp
+vdd vdd 0 {vdd}
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
+vcm cm 0 {vicm}
+vsp sp cm dc 0 ac 0.5
+vsn sn cm dc 0 ac 0.5 180
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+alterparam band=0
+reset
+ac dec 50 1meg 5g
+let gdb = db(v(outp)-v(outn))
+wrdata resp_600.txt gdb
+let g0 = gdb[0]
+meas ac f3_600 when gdb=g0-3 fall=1
+let f3_600_mhz = f3_600/1e6
+print f3_600_mhz
+alterparam band=1
+reset
+ac dec 50 1meg 5g
+let gdb = db(v(outp)-v(outn))
+wrdata resp_700.txt gdb
+let g0 = gdb[0]
+meas ac f3_700 when gdb=g0-3 fall=1
+let f3_700_mhz = f3_700/1e6
+print f3_700_mhz
+alterparam band=2
+reset
+ac dec 50 1meg 5g
+let gdb = db(v(outp)-v(outn))
+wrdata resp_850.txt gdb
+let g0 = gdb[0]
+meas ac f3_850 when gdb=g0-3 fall=1
+let f3_850_mhz = f3_850/1e6
+print f3_850_mhz
+alterparam band=3
+reset
+ac dec 50 1meg 5g
+let gdb = db(v(outp)-v(outn))
+wrdata resp_1000.txt gdb
+let g0 = gdb[0]
+meas ac f3_1000 when gdb=g0-3 fall=1
+let f3_1000_mhz = f3_1000/1e6
+print f3_1000_mhz
+.endc
+.end

@@ -1,0 +1,189 @@
+"""The lossy LC ladder of PUFFIN-LADDER and its synthesis from H(s - delta).
+
+Signal path (differential values throughout):
+
+    I = Gm * vin  ->  node A: G_A = 1/R_T + G3,  C3      (Norton source, singly terminated)
+                      series 2*(s*L2 + r2)  ->  node B: C2, G2
+                      series 2*(s*L1 + r1)  ->  node C: C1, G1  (open end, the output)
+
+Every coil is the specification's series-R model, r = delta * L, and every capacitor carries a
+shunt conductance G = delta * C.  Then every element's immittance is a function of (s + delta):
+
+    Z_L = 2 L (s + delta),   Y_C = C (s + delta),
+
+so the lossy ladder has the transfer function T(s + delta) of the lossless ladder with the same
+L, C and R_T.  Asking T(s + delta) = K * B(s / w0) (B: Butterworth) gives the lossless prototype
+T(p) = K * B((p - delta) / w0), i.e. H(s - delta): the prototype's poles are the Butterworth poles
+moved right by delta.  This is lossy-ladder predistortion (Design of a Tunable Passive Integrated
+Lowpass Filter, section 2.3).
+
+Capacitances are floating differential values (a floating C between p and n equals 2C to ground
+per side); conductances are differential conductances between p and n; L and r are per side.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+F_Q = 700e6                      # the coils' Q is 6 at 700 MHz (specification)
+Q_COIL = 6.0
+DELTA = 2 * math.pi * F_Q / Q_COIL   # loss ratio r/L = G/C, rad/s (7.33e8)
+ORDER = 5
+
+
+@dataclass(frozen=True)
+class Network:
+    """The ladder as built: a conductance and a capacitance at each node, a series coil
+    (L and r per side) between nodes, a Norton drive gm and an output follower a_sf."""
+    g_a: float
+    c3: float
+    l2: float
+    r2: float
+    g_b: float
+    c2: float
+    l1: float
+    r1: float
+    g_c: float
+    c1: float
+    gm: float = 1.0
+    a_sf: float = 1.0
+    f_in: float = math.inf    # input pole (source resistance into the slices' gates), Hz
+    f_out: float = math.inf   # output follower pole into the ADC's load, Hz
+
+    def response(self, f):
+        """Complex v_out / v_in at frequencies f (Hz)."""
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        z_l1 = 2 * (s * self.l1 + self.r1)
+        z_l2 = 2 * (s * self.l2 + self.r2)
+        z_c = 1.0 / (self.g_c + s * self.c1)                       # node C (open end)
+        z_b = 1.0 / (self.g_b + s * self.c2 + 1.0 / (z_l1 + z_c))  # looking into node B
+        z_a = 1.0 / (self.g_a + s * self.c3 + 1.0 / (z_l2 + z_b))  # looking into node A
+        v_a = self.gm * z_a / (1 + s / (2 * math.pi * self.f_in))
+        v_b = v_a * z_b / (z_l2 + z_b)
+        return v_b * z_c / (z_l1 + z_c) * self.a_sf / (1 + s / (2 * math.pi * self.f_out))
+
+    def metrics(self, f_lo=1e6, f_hi=5e9, n=3001):
+        """DC gain (dB), -3 dB bandwidth (Hz), peaking above DC gain (dB)."""
+        f = np.geomspace(f_lo, f_hi, n)
+        return band_metrics(f, 20 * np.log10(np.abs(self.response(f))))
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """Design values of one band (totals, parasitics included): every coil has r = delta_l*L,
+    every capacitor a shunt G = delta_c*C, and the termination R_T sits at node A."""
+    rt: float            # termination, ohm (differential)
+    c3: float            # node A, F
+    c2: float            # node B, F
+    c1: float            # node C (output), F
+    l2: float            # per side, H
+    l1: float            # per side, H
+    gm: float = 1.0      # Norton transconductance, S (all enabled slices)
+    delta_l: float = DELTA   # coils' r/L
+    delta_c: float = DELTA   # capacitors' G/C
+    a_sf: float = 1.0    # output follower gain
+    f_in: float = math.inf    # input pole, Hz
+    f_out: float = math.inf   # output pole, Hz
+
+    def network(self):
+        return Network(g_a=1.0 / self.rt + self.delta_c * self.c3, c3=self.c3,
+                       l2=self.l2, r2=self.delta_l * self.l2,
+                       g_b=self.delta_c * self.c2, c2=self.c2,
+                       l1=self.l1, r1=self.delta_l * self.l1,
+                       g_c=self.delta_c * self.c1, c1=self.c1, gm=self.gm, a_sf=self.a_sf,
+                       f_in=self.f_in, f_out=self.f_out)
+
+
+def response(lad: Ladder, f):
+    """Complex transfer v_out / v_in of a design at frequencies f (Hz)."""
+    return lad.network().response(f)
+
+
+def butterworth_mag_db(f, f0):
+    """|B(j w)| in dB of the n-th order Butterworth lowpass with -3 dB frequency f0."""
+    x = np.asarray(f, dtype=float) / f0
+    return -10.0 * np.log10(1.0 + x ** (2 * ORDER))
+
+
+def butterworth_poles(w0=1.0):
+    k = np.arange(1, ORDER + 1)
+    return w0 * np.exp(1j * math.pi * (2 * k + ORDER - 1) / (2 * ORDER))
+
+
+def metrics(lad: Ladder, f_lo=1e6, f_hi=5e9, n=3001):
+    """DC gain (dB), -3 dB bandwidth (Hz) and peaking above DC gain (dB) of a design."""
+    return lad.network().metrics(f_lo, f_hi, n)
+
+
+def band_metrics(f, mag_db):
+    """Gain, -3 dB frequency and peaking of a sampled lowpass magnitude (dB).
+
+    The reference is the first point (taken as DC); the -3 dB frequency is interpolated on a
+    log-frequency axis at the first downward crossing of gain - 3 dB."""
+    f = np.asarray(f, dtype=float)
+    mag_db = np.asarray(mag_db, dtype=float)
+    if f.size < 3 or f.size != mag_db.size or not np.all(np.isfinite(mag_db)):
+        raise ValueError("response needs three or more finite points")
+    g0 = mag_db[0]
+    below = np.nonzero(mag_db < g0 - 3.0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("response never falls 3 dB below its first point")
+    i = below[0]
+    x0, x1 = math.log(f[i - 1]), math.log(f[i])
+    y0, y1 = mag_db[i - 1] - (g0 - 3.0), mag_db[i] - (g0 - 3.0)
+    f3 = math.exp(x0 + (x1 - x0) * y0 / (y0 - y1))
+    peak = float(np.max(mag_db[: i + 1]) - g0)
+    return float(g0), f3, max(peak, 0.0)
+
+
+def flat_loss_db(lad: Ladder):
+    """DC gain of the lossy ladder relative to Gm*R_T (the predistortion's flat loss)."""
+    h0 = abs(response(replace(lad, gm=1.0, a_sf=1.0), [1.0])[0])
+    return 20 * math.log10(h0 / lad.rt)
+
+
+def fit_error_db(lad: Ladder, f0, f=None):
+    """Shape error of |H| (normalised to DC) against Butterworth of f0, dB, on a grid."""
+    if f is None:
+        f = f0 * np.geomspace(0.05, 2.5, 120)
+    h = np.abs(response(lad, f))
+    h0 = abs(response(lad, [1e3])[0])
+    return 20 * np.log10(h / h0) - butterworth_mag_db(f, f0)
+
+
+def fit_band(f0, l1, l2, c3_floor=0.0, start=None, f_in=math.inf, f_out=math.inf):
+    """R_T, C1, C2, C3 of one band with L1, L2 given, C3 held at or above c3_floor.
+
+    Least squares on the dB shape error (Butterworth of f0) with the -3 dB frequency held at
+    f0; returns (Ladder, rms shape error dB)."""
+    from scipy.optimize import least_squares
+
+    w0 = 2 * math.pi * f0
+    # lossless singly terminated Butterworth prototype, Norton drive, as a start
+    zl = w0 * 2 * (l1 + l2) / 2.0
+    if start is None:
+        start = Ladder(rt=zl, c3=0.3 / (w0 * zl), c2=1.2 / (w0 * zl), c1=1.0 / (w0 * zl),
+                       l2=l2, l1=l1)
+    x0 = np.log([start.rt, max(start.c3, c3_floor * 1.0001 + 1e-18), start.c2, start.c1])
+
+    def build(x):
+        rt, c3, c2, c1 = np.exp(x)
+        return Ladder(rt=rt, c3=max(c3, c3_floor), c2=c2, c1=c1, l2=l2, l1=l1, f_in=f_in,
+                      f_out=f_out)
+
+    def resid(x):
+        lad = build(x)
+        r = fit_error_db(lad, f0)
+        pen = 0.0 if np.exp(x[1]) >= c3_floor else 50 * (math.log(c3_floor) - x[1])
+        # the -3 dB point itself is held at f0 (weighted), so that a shape the loading
+        # forces away from Butterworth still lands on its nominal bandwidth
+        h = np.abs(response(lad, [1e3, f0]))
+        edge = 20 * math.log10(h[1] / h[0]) + 10 * math.log10(2.0)
+        return np.append(r, [pen, 20.0 * edge])
+
+    sol = least_squares(resid, x0, xtol=1e-12, ftol=1e-12)
+    lad = build(sol.x)
+    err = fit_error_db(lad, f0)
+    return lad, float(np.sqrt(np.mean(err ** 2)))
