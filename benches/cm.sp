@@ -30,7 +30,16 @@ reset
 op
 let ocm_1000_mv = 500*(v(outp)+v(outn))
 print ocm_1000_mv
+* the headroom stack of slice 0 in the 1 GHz band (architecture section 6), node voltages
 let vl_mv = 500*(v(xdut.xcore.cp)+v(xdut.xcore.cn))
+let load_vsd_mv = 1000*(v(vdd)-v(xdut.xcore.ap))
+let pair_vds_mv = 1000*(v(xdut.xcore.ap)-v(xdut.xcore.xs0.sn))
+let tail_vds_mv = 1000*v(xdut.xcore.xs0.sn)
+let pgate_mv = 1000*v(xdut.pgate)
 print vl_mv
+print load_vsd_mv
+print pair_vds_mv
+print tail_vds_mv
+print pgate_mv
 .endc
 .end

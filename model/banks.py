@@ -39,8 +39,9 @@ def cap_bank(name, key, rows, plan=PLAN):
     fixed, steps = plan["c_fixed"], (plan["c_step"], 2 * plan["c_step"], 4 * plan["c_step"])
     for s, c in enumerate(seg):
         tag = "base" if s == 0 else f"s{s}"
-        if c <= 0:
-            lines.append(f"* segment {tag}: no explicit capacitance in this bank (parasitics carry it)")
+        if c < MIN_C:
+            lines.append(f"* segment {tag}: no explicit capacitance in this bank (the node's own "
+                         f"loading carries it)")
             continue
         cf = fixed * c
         if s == 0:

@@ -29,8 +29,9 @@ PLAN = {
     # coils, per side (architecture section 3): fixed for all bands, outside the core
     "l1": 28.9e-9,
     "l2": 17.4e-9,
-    # termination centred above the fit (design review finding 4)
-    "rt_margin": 1.10,
+    # termination centred above the fit (design review finding 4), per band; 20% in the
+    # 1000 MHz band was tried and kept the worst peaking where it was (design notes)
+    "rt_margin": {600: 1.10, 700: 1.10, 850: 1.10, 1000: 1.10},
     # Norton transconductance of one slice (S): benches/blocks/gm_slice.sp, tt
     "gm_slice": 3.68e-3,
     # output source follower gain: benches/blocks/out_follower.sp, tt
@@ -54,7 +55,7 @@ PLAN = {
 # of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
     600: {"ca": 560e-15, "cb": 124e-15, "cc": 206e-15, "ga": 2655e-6, "gb": 172e-6, "gc": 67e-6},
-    700: {"ca": 626e-15, "cb": 248e-15, "cc": 249e-15, "ga": 2143e-6, "gb": 113e-6, "gc": 48e-6},
+    700: {"ca": 626e-15, "cb": 249e-15, "cc": 249e-15, "ga": 2144e-6, "gb": 113e-6, "gc": 48e-6},
     850: {"ca": 662e-15, "cb": 346e-15, "cc": 295e-15, "ga": 1680e-6, "gb": 66e-6, "gc": 27e-6},
     1000: {"ca": 738e-15, "cb": 396e-15, "cc": 330e-15, "ga": 1216e-6, "gb": 42e-6, "gc": 12e-6},
 }
@@ -114,7 +115,7 @@ def explicit_values(designs, plan=PLAN, loading=LOADING):
         rows[d.band] = {
             "c3": max(d.fit.c3 - ld["ca"], 0.0), "c2": d.fit.c2 - ld["cb"],
             "c1": d.fit.c1 - ld["cc"],
-            "gt": 1.0 / (plan["rt_margin"] * d.fit.rt) + DELTA * ld["ca"] - ld["ga"],
+            "gt": 1.0 / (plan["rt_margin"][d.band] * d.fit.rt) + DELTA * ld["ca"] - ld["ga"],
             "gpar_b": max(DELTA * ld["cb"] - ld["gb"], 0.0),
             "gpar_c": max(DELTA * ld["cc"] - ld["gc"], 0.0),
             "n_on": slices_on(i),
@@ -216,7 +217,7 @@ def table(designs, plan=PLAN):
         r = rows[d.band]
         g, f3, pk = band_network(designs, i, plan=plan).metrics()
         lines.append(
-            f"{d.band} | {d.fit.rt:.1f} | {plan['rt_margin'] * d.fit.rt:.1f} | "
+            f"{d.band} | {d.fit.rt:.1f} | {plan['rt_margin'][d.band] * d.fit.rt:.1f} | "
             f"{d.fit.c3 * 1e12:.3f} | {d.fit.c2 * 1e12:.3f} | {d.fit.c1 * 1e12:.3f} | "
             f"{r['c3'] * 1e12:.3f} | {r['c2'] * 1e12:.3f} | {r['c1'] * 1e12:.3f} | "
             f"{r['gt'] * 1e3:.3f} | {r['gpar_b'] * 1e6:.0f} | {r['gpar_c'] * 1e6:.0f} | {r['n_on']} | {d.rms_db:.3f} | {g:.2f} | {f3 / 1e6:.1f} | {pk:.2f}")

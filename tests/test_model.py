@@ -1,0 +1,90 @@
+"""Tests of the ladder model and the value table's arithmetic (model/ladder.py, model/design.py)."""
+import math
+
+import numpy as np
+import pytest
+
+from model.design import BANDS, thermometer
+from model.ladder import DELTA, Ladder, band_metrics, fit_band, flat_loss_db, metrics
+
+# the plan's 600 and 1000 MHz bands (architecture section 3, ideal-element calc)
+PLAN_600 = Ladder(rt=108.8, c3=1.075e-12, c2=4.356e-12, c1=2.370e-12, l2=17.4e-9, l1=28.9e-9)
+PLAN_1000 = Ladder(rt=201.3, c3=0.299e-12, c2=1.250e-12, c1=0.997e-12, l2=17.4e-9, l1=28.9e-9)
+
+
+def test_delta_is_q6_at_700mhz():
+    assert DELTA == pytest.approx(2 * math.pi * 700e6 / 6)
+    assert DELTA == pytest.approx(7.33e8, rel=1e-3)
+
+
+@pytest.mark.parametrize("lad,loss,f3", [(PLAN_600, -5.44, 600e6), (PLAN_1000, -3.28, 1000e6)])
+def test_plan_values_give_the_plan_flat_loss_and_bandwidth(lad, loss, f3):
+    assert flat_loss_db(lad) == pytest.approx(loss, abs=0.02)
+    g, bw, pk = metrics(lad)
+    assert bw == pytest.approx(f3, rel=0.01)
+    assert pk < 0.05
+
+
+def test_predistortion_matters():
+    # the same element values with lossless coils and capacitors are the prototype
+    # H(s - delta): poles moved towards the axis, so it peaks and is wider; the equal loss
+    # ratio of every element moves them back onto the Butterworth circle
+    proto = Ladder(rt=PLAN_1000.rt, c3=PLAN_1000.c3, c2=PLAN_1000.c2, c1=PLAN_1000.c1,
+                   l2=PLAN_1000.l2, l1=PLAN_1000.l1, delta_c=0.0, delta_l=0.0)
+    g, bw, pk = metrics(proto)
+    assert pk > 1.0
+    assert bw > 1.05e9
+
+
+def test_fit_recovers_the_plan_band():
+    lad, err = fit_band(1000e6, 28.9e-9, 17.4e-9)
+    assert err < 0.1
+    assert lad.rt == pytest.approx(201.3, rel=0.02)
+    assert lad.c2 == pytest.approx(1.250e-12, rel=0.03)
+
+
+def test_fit_holds_the_c3_floor_and_the_corner():
+    lad, _ = fit_band(1000e6, 28.9e-9, 17.4e-9, c3_floor=0.7e-12)
+    assert lad.c3 >= 0.7e-12
+    assert metrics(lad)[1] == pytest.approx(1000e6, rel=0.005)
+
+
+def test_band_metrics_of_known_butterworth():
+    f = np.geomspace(1e6, 5e9, 2001)
+    mag = -2.0 - 10 * np.log10(1 + (f / 850e6) ** 10)
+    g, f3, pk = band_metrics(f, mag)
+    assert g == pytest.approx(-2.0, abs=1e-3)
+    assert f3 == pytest.approx(850e6, rel=2e-3)
+    assert pk == pytest.approx(0.0, abs=1e-6)
+    bump = mag + 0.5 * np.exp(-((f - 500e6) / 80e6) ** 2)
+    assert band_metrics(f, bump)[2] == pytest.approx(np.max(bump) + 2.0, abs=1e-6)
+    assert band_metrics(f, bump)[2] == pytest.approx(0.48, abs=0.01)
+
+
+def test_band_metrics_refuses_garbled_input():
+    f = np.geomspace(1e6, 5e9, 50)
+    with pytest.raises(ValueError):
+        band_metrics(f, np.zeros(50))                # never falls 3 dB
+    bad = -10 * np.log10(1 + (f / 850e6) ** 10)
+    bad[7] = float("nan")
+    with pytest.raises(ValueError):
+        band_metrics(f, bad)
+
+
+def _rows(vals):
+    return {b: {"x": v} for b, v in zip((1000, 850, 700, 600), vals)}
+
+
+@pytest.mark.parametrize("vals", [(1.0, 1.5, 2.5, 4.0), (4.0, 2.5, 1.5, 1.0), (2.0, 1.5, 2.5, 2.2)])
+def test_thermometer_rebuilds_every_band(vals):
+    base, units = thermometer(_rows(vals), "x")
+    on = {1000: [], 850: [1], 700: [1, 2], 600: [1, 2, 3]}
+    for band, v in zip((1000, 850, 700, 600), vals):
+        total = base + sum(g for k, g, kind in units
+                           if (kind == "up") == (k in on[band]))
+        assert total == pytest.approx(v)
+    assert base >= 0 and all(g >= 0 for _, g, _ in units)
+
+
+def test_bands_are_the_specification_bands():
+    assert BANDS == (600, 700, 850, 1000)

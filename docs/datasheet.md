@@ -1,0 +1,82 @@
+# PUFFIN-LADDER datasheet
+
+Fully differential fifth-order Butterworth lowpass, 600 / 700 / 850 / 1000 MHz, for IHP SG13G2
+(sg13_lv MOS, cap_cmim, rppd). Hard macro for the baseband of a wideband receiver, driving its
+ADC. Status: first cut, schematic; the core is not drawn. Every figure below is from the
+schematic and names its run; see the README for the sign-off table.
+
+## Pins
+
+| pin | kind | value |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V, -20 to 85 C |
+| inp, inn | analog in | DC-coupled, common mode 0.80 V +- 30 mV from the driver; 0.4 Vppd (differential peak-to-peak) at most |
+| outp, outn | analog out | into the ADC's 0.5 pF per side; common mode = vocm |
+| vocm | analog in | the ADC's common-mode reference, 0.35 V; a MOS gate (no DC current) |
+| iref | current in | 10 uA, sunk by the macro |
+| band1, band0 | CMOS static | 0 = 600 MHz, 1 = 700, 2 = 850, 3 = 1000 |
+| trim2..trim0 | CMOS static | 0..7; mid code 4; a higher code adds capacitance (lower bandwidth) |
+
+## Operation
+
+- **Bands.** Five identical transconductor slices drive node A; 5 - band of them are on
+  (slices 0 and 1 always). Every bank (C1, C2, C3, termination) is a base segment (the 1000 MHz
+  value) plus three band segments switched in as a thermometer.
+- **Trim.** Each capacitor segment is 72% fixed plus sub-units of 7%, 14%, 28% (C = C_band x
+  (0.72 + 0.07 x code)); the termination conductance falls 1.75% per code (sub-units on the
+  inverted trim bits). One code moves the bandwidth by about 3.5%.
+- **Production trim** (`model/trim.py`): per band, at 27 C and 1.2 V, the gain at the nominal
+  frequency relative to 50 MHz is measured for each code and the code nearest -3 dB is chosen;
+  the part is rejected when code 7 still reads above -3 dB or code 0 already below it, or when the
+  chosen code's bandwidth lies outside +-10%. The code is then fixed for life.
+- **Common mode.** The output common mode follows vocm through a loop that senses the
+  termination's midpoint with a replica of the output follower and drives the slices' PMOS loads.
+- **Bias.** All currents are mirrors of iref; there is no start-up circuit, and the macro
+  starts from a supply ramp from 0 V (startup bench).
+
+## Element values
+
+From `python3 -m model.design` (ideal-element ladder fitted with each node's own loading
+measured by the nodes bench; differential values, coils per side L1 = 28.9 nH, L2 = 17.4 nH,
+Q 6 at 700 MHz, off-core). "expl" is what the banks add; the rest is the slices, follower,
+switched-off units and wire. The bank netlists in `spice/` are generated from this table.
+
+| band (MHz) | R_T built (ohm) | C3 total / expl (pF) | C2 total / expl (pF) | C1 total / expl (pF) | slices on |
+|---|---|---|---|---|---|
+| 600 | 119.4 | 0.930 / 0.370 | 4.238 / 4.114 | 2.311 / 2.105 | 5 |
+| 700 | 148.2 | 0.626 / 0 | 2.746 / 2.497 | 1.813 / 1.564 | 4 |
+| 850 | 182.4 | 0.662 / 0 | 1.565 / 1.219 | 1.293 / 0.998 | 3 |
+| 1000 | 190.0 | 0.738 / 0 | 0.985 / 0.589 | 0.901 / 0.571 | 2 |
+
+## Blocks (typical figures from the block decks in `benches/blocks/`, hand runs, schematic)
+
+| block | what | main figures (tt) |
+|---|---|---|
+| gm_slice (x5) | NMOS pair 120/0.13 um at 1.5 mA per side, R_deg 160 ohm rppd, split tails 300/0.2 um, PMOS loads 180/0.2 um | Gm 3.68 mS (3.49 slow_cold, 3.91 fast_hot); r_out 1.9 kohm differential; drain 183 fF per side on, 165 fF off |
+| term_bank, cap banks | rppd branches with mid-branch PMOS switches; cmim units with an NMOS series switch, each with its own shunt rppd G = delta x C | switch series Q >= 50 at 1 GHz; PMOS switch 6% of its branch (7.4% fast_hot) |
+| cmfb | replica follower, PMOS-input OTA, 10 pF cmim on pgate | loop PM 67.8 deg at two slices (sign-off run) |
+| out_follower | NMOS follower 400/0.13 um at 0.8 mA per side | gain 0.87, -3 dB at 4.1 GHz into 0.5 pF, 206 fF input per side |
+| bias | iref mirrors: tails, follower sinks, OTA tail | - |
+| decoder | 48 sg13g2 standard cells (Yosys) | settles in 4.5 ns (tt), 6.1 ns (slow_cold) |
+
+## Electrical characteristics (sign-off run, schematic, worst of tt / slow_cold / fast_hot)
+
+| parameter | min | worst measured | max | unit |
+|---|---|---|---|---|
+| -3 dB bandwidth after trim, each band | -10% | 593 / 688 / 859 / 983 .. 610 / 708 / 873 / 1015 | +10% | MHz |
+| DC gain at the trimmed code | -6 | -1.75 (1000 MHz band, fast_hot) | | dB |
+| passband peaking | | 0.94 (1000 MHz band, tt and fast_hot) | 1 | dB |
+| IM3, 760 and 800 MHz, 0.4 Vppd, 1 GHz band | | -42.1 (fast_hot, input CM 0.83 V) | -40 | dBc |
+| input-referred noise, 100 MHz, 1 GHz band | | 4.15 (fast_hot, input CM 0.83 V) | 8 | nV/rtHz |
+| output common mode, 16 mismatch samples (tt) | 310 | 340.2 .. 357.3 | 390 | mV |
+| common-mode loop phase margin | 45 | 62.5 (1000 MHz band, fast_hot) | | deg |
+| power, 600 MHz band (highest), tt | | 20.8 | 40 | mW |
+| 2.5 GHz tone below 200 MHz tone (1 GHz band) | 30 | 41.5 (fast_hot) | | dB |
+
+## Limitations of this cut
+
+- Schematic only: the drawn and extracted core, the model's agreement with the transistors,
+  the decoder's own bench and flow and the planted faults are not built (`signoff/pending`).
+- The 1000 MHz band's peaking has 0.06 dB to its limit, set by node A's own loading (design
+  notes 6).
+- Tail currents follow the corner (-16% / +19% at slow_cold / fast_hot), moving Gm by about 5%.
