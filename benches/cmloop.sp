@@ -34,7 +34,11 @@ let tph = 180/pi*cph(tl)
 meas ac ugf_600 when tdb=0 fall=1
 meas ac ph_600 find tph at=ugf_600
 let dc_gain_600_db = tdb[0]
-let pm_600_deg = 180 + ph_600
+* a loop whose gain at the lowest frequency is not positive, or whose phase at crossover is
+* above 0 deg (no margin can exceed 180 deg: positive feedback, or a
+* wrong-signed measurement) gets -999 deg, which fails the row, never a margin
+let ok_600 = (real(tl[0]) gt 0)*(ph_600 le 0)
+let pm_600_deg = ok_600*(180 + ph_600) - (1 - ok_600)*999
 let ugf_600_mhz = ugf_600/1e6
 print dc_gain_600_db
 print pm_600_deg
@@ -58,7 +62,11 @@ let tph = 180/pi*cph(tl)
 meas ac ugf_700 when tdb=0 fall=1
 meas ac ph_700 find tph at=ugf_700
 let dc_gain_700_db = tdb[0]
-let pm_700_deg = 180 + ph_700
+* a loop whose gain at the lowest frequency is not positive, or whose phase at crossover is
+* above 0 deg (no margin can exceed 180 deg: positive feedback, or a
+* wrong-signed measurement) gets -999 deg, which fails the row, never a margin
+let ok_700 = (real(tl[0]) gt 0)*(ph_700 le 0)
+let pm_700_deg = ok_700*(180 + ph_700) - (1 - ok_700)*999
 let ugf_700_mhz = ugf_700/1e6
 print dc_gain_700_db
 print pm_700_deg
@@ -82,7 +90,11 @@ let tph = 180/pi*cph(tl)
 meas ac ugf_850 when tdb=0 fall=1
 meas ac ph_850 find tph at=ugf_850
 let dc_gain_850_db = tdb[0]
-let pm_850_deg = 180 + ph_850
+* a loop whose gain at the lowest frequency is not positive, or whose phase at crossover is
+* above 0 deg (no margin can exceed 180 deg: positive feedback, or a
+* wrong-signed measurement) gets -999 deg, which fails the row, never a margin
+let ok_850 = (real(tl[0]) gt 0)*(ph_850 le 0)
+let pm_850_deg = ok_850*(180 + ph_850) - (1 - ok_850)*999
 let ugf_850_mhz = ugf_850/1e6
 print dc_gain_850_db
 print pm_850_deg
@@ -106,7 +118,11 @@ let tph = 180/pi*cph(tl)
 meas ac ugf_1000 when tdb=0 fall=1
 meas ac ph_1000 find tph at=ugf_1000
 let dc_gain_1000_db = tdb[0]
-let pm_1000_deg = 180 + ph_1000
+* a loop whose gain at the lowest frequency is not positive, or whose phase at crossover is
+* above 0 deg (no margin can exceed 180 deg: positive feedback, or a
+* wrong-signed measurement) gets -999 deg, which fails the row, never a margin
+let ok_1000 = (real(tl[0]) gt 0)*(ph_1000 le 0)
+let pm_1000_deg = ok_1000*(180 + ph_1000) - (1 - ok_1000)*999
 let ugf_1000_mhz = ugf_1000/1e6
 print dc_gain_1000_db
 print pm_1000_deg

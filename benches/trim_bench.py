@@ -31,7 +31,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.ladder import band_metrics                      # noqa: E402
 from model.trim import (F_REF, TrimError, TrimReject, read_measurements,   # noqa: E402
-                        trim_band, write_measurements)
+                        trim_band, worst_case, write_measurements)
 
 BANDS = (600, 700, 850, 1000)
 PRODUCTION = (27.0, 1.2)                        # temperature (C), supply (V)
@@ -164,18 +164,15 @@ def run(work: Path):
     for b, band in enumerate(BANDS):
         if band not in codes:
             continue
-        worst_bw, worst_gain, worst_peak = None, None, None
+        results = []
         for k, (t, v) in enumerate(EXTREMES):
             name = f"ext_{band}_{k}"
             simulate(work, name, deck(header_at(header_text, t, v), b,
                                       [(codes[band], vicm) for vicm in VICM], name))
             for vicm in VICM:
-                g0, bw, pk = band_metrics(
-                    *read_sweep(work / f"{name}_{codes[band]}_{round(vicm * 100)}.txt"))
-                if worst_bw is None or abs(bw - band * 1e6) > abs(worst_bw - band * 1e6):
-                    worst_bw = bw
-                worst_gain = g0 if worst_gain is None else min(worst_gain, g0)
-                worst_peak = pk if worst_peak is None else max(worst_peak, pk)
+                results.append(band_metrics(
+                    *read_sweep(work / f"{name}_{codes[band]}_{round(vicm * 100)}.txt")))
+        worst_gain, worst_bw, worst_peak = worst_case(band, results)
         print(f"bw_{band}_mhz = {worst_bw / 1e6:.2f}")
         print(f"gain_{band}_db = {worst_gain:.3f}")
         print(f"peak_{band}_db = {worst_peak:.3f}")

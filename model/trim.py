@@ -127,6 +127,17 @@ def trim_band(codes, band):
     return TrimResult(band=band, code=code, rel_db=rel, bw_hz=bw, gain_db=gain, peak_db=peak)
 
 
+def worst_case(band, results):
+    """The worst of a trimmed band over conditions: results is a list of (gain_db, bw_hz,
+    peak_db), one per supply, temperature and input common mode.  Returns the bandwidth
+    farthest from nominal (either side), the lowest gain and the highest peaking."""
+    if not results:
+        raise TrimError(f"band {band}: no condition was measured")
+    nominal = band * 1e6
+    bw = max((r[1] for r in results), key=lambda b: abs(b - nominal))
+    return min(r[0] for r in results), bw, max(r[2] for r in results)
+
+
 def write_measurements(path, sweeps):
     """Write {band: {code: (f, g)}} in the measurement format."""
     with Path(path).open("w", newline="") as fh:

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.trim import (TrimError, TrimReject, choose_code, read_measurements, trim_band,
+from model.trim import (TrimError, TrimReject, choose_code, read_measurements, trim_band, worst_case,
                         write_measurements)
 
 CASES = Path(__file__).parent / "cases"
@@ -99,3 +99,24 @@ def test_chosen_code_outside_ten_percent_is_rejected():
     codes[3] = (fn, g)
     with pytest.raises(TrimReject, match="outside"):
         trim_band(codes, 850)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_in_both_orders(order):
+    # (gain, bandwidth, peaking) at three conditions of the 1000 MHz band: the bandwidth
+    # farthest from nominal is the low one (-6%) although another is 5% high
+    results = [(-1.2, 1050e6, 0.3), (-1.9, 940e6, 0.1), (-0.8, 1001e6, 0.8)][::order]
+    gain, bw, peak = worst_case(1000, results)
+    assert gain == -1.9
+    assert bw == 940e6
+    assert peak == 0.8
+
+
+def test_worst_case_high_side():
+    gain, bw, peak = worst_case(600, [(0.0, 590e6, 0.0), (0.1, 655e6, 0.2)])
+    assert bw == 655e6
+
+
+def test_worst_case_of_nothing_fails():
+    with pytest.raises(TrimError):
+        worst_case(700, [])
