@@ -4,26 +4,22 @@ Run `python3 -m model.design` to print the value table; `python3 -m model.design
 also writes the generated bank netlists spice/c1_bank.sp, spice/c2_bank.sp, spice/c3_bank.sp
 and spice/term_bank.sp, which use exactly the values printed.
 
-The plan's numbers that are inputs here (architecture sections 3 to 5) are in PLAN; the block
-figures (slice Gm and r_out, node parasitics, follower gain) are the typical-corner figures
-of the block benches named beside them.
+The plan's numbers that are inputs here (architecture sections 3 to 5) are in PLAN, with the
+typical-corner block figures (slice Gm, follower gain, input and output poles) of the benches
+named beside them; each node's own loading per band is in LOADING, from the nodes bench.
 """
 from __future__ import annotations
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from model.ladder import DELTA, Ladder, Network, fit_band
 
 BANDS = (600, 700, 850, 1000)           # nominal -3 dB bandwidth, MHz; band pin code 0..3
 MID_CODE = 4
-CODES = range(8)
 
 PLAN = {
     # coils, per side (architecture section 3): fixed for all bands, outside the core

@@ -88,3 +88,30 @@ def test_thermometer_rebuilds_every_band(vals):
 
 def test_bands_are_the_specification_bands():
     assert BANDS == (600, 700, 850, 1000)
+
+
+def test_loading_read_back_from_a_nodes_log():
+    # a log whose node figures are exactly the built banks plus a known loading gives that
+    # loading back; a log that lacks a figure fails
+    from model.design import LOADING, design_bands, explicit_values, update_loading
+    from model.ladder import DELTA as D
+    designs = design_bands()
+    rows = explicit_values(designs)
+    known = {b: {"ca": 0.5e-12, "cb": 0.2e-12, "cc": 0.3e-12, "ga": 2e-3, "gb": 1e-4,
+                 "gc": 5e-5} for b in BANDS}
+    lines = []
+    for b in BANDS:
+        r, k = rows[b], known[b]
+        lines += [f"ca_{b}_ff = {(r['c3'] + k['ca']) * 1e15}",
+                  f"cb_{b}_ff = {(r['c2'] + k['cb']) * 1e15}",
+                  f"cc_{b}_ff = {(r['c1'] + k['cc']) * 1e15}",
+                  f"ga_{b}_us = {(r['gt'] + D * r['c3'] + k['ga']) * 1e6}",
+                  f"gb_{b}_us = {(D * r['c2'] + r['gpar_b'] + k['gb']) * 1e6}",
+                  f"gc_{b}_us = {(D * r['c1'] + r['gpar_c'] + k['gc']) * 1e6}"]
+    new = update_loading("\n".join(lines), designs)
+    for b in BANDS:
+        for key, val in known[b].items():
+            assert new[b][key] == pytest.approx(val, rel=1e-6), (b, key)
+    assert LOADING[600]["ca"] > 0
+    with pytest.raises(ValueError):
+        update_loading("\n".join(lines[1:]), designs)

@@ -42,7 +42,11 @@ names the run that gave it. "Block deck" runs were hand runs of the committed de
    of phase.** Cause: the current-injection ratio was taken as -i_y/i_x with i_y measured
    flowing into the OTA side; with that direction the ratio is +i_y/i_x. With no loop gain the
    wrong sign gives T = -1 instead of 0. Fix in benches/cmloop.sp; the phase margin then agrees
-   with the block deck (67.6 against 68.1 deg at two slices, tt).
+   with the block deck (67.8 against 68.1 deg at two slices, tt). The wrong sign had printed
+   "margins" of 230 to 252 deg, which a bound of at least 45 deg passes; the bench now prints
+   -999 deg when the loop gain at its lowest frequency is not positive or the phase at
+   crossover lies above 0 deg (checked by rerunning the deck with the old sign: -999 in all
+   four bands).
 6. **Peaking of the 1000 MHz band sits close to its 1 dB limit** (0.94 dB at fast_hot, worst
    over the supply, temperature and input common-mode extremes with the frozen code; first full
    sign-off run). Cause: node A carries 0.74 pF (differential) of its own loading against an
