@@ -186,16 +186,17 @@ def band_network(designs, band_code, code=MID_CODE, res=1.0, cap=1.0, gm=None, a
     termination conductance trims as (1 - g_step*(code - 4)); each node's own loading (slices,
     follower, switched-off units) is held at its typical, mid-code value."""
     band = BANDS[band_code]
-    r = explicit_values(designs, plan, loading)[band]
+    rows = explicit_values(designs, plan, loading)
+    r = rows[band]
     ld = loading[band]
     kc = plan["c_fixed"] + plan["c_step"] * code
     kg = 1.0 - plan["g_step"] * (code - MID_CODE)
     gm = plan["gm_slice"] if gm is None else gm
-    rows = explicit_values(designs, plan, loading)
     # untrimmed units of the termination (only known once every band is designed)
     g_dn = down_part(rows, "gt", band) if len(rows) == len(BANDS) else 0.0
     return Network(
-        g_a=((r["gt"] - g_dn) * kg + g_dn + DELTA * r["c3"] * kc) / res + ld["ga"], c3=r["c3"] * kc * cap + ld["ca"],
+        g_a=((r["gt"] - g_dn) * kg + g_dn + DELTA * r["c3"] * kc) / res + ld["ga"],
+        c3=r["c3"] * kc * cap + ld["ca"],
         l2=plan["l2"], r2=DELTA * plan["l2"],
         g_b=(DELTA * r["c2"] * kc + r["gpar_b"]) / res + ld["gb"], c2=r["c2"] * kc * cap + ld["cb"],
         l1=plan["l1"], r1=DELTA * plan["l1"],
