@@ -4,6 +4,7 @@
 .include $ROOT/spice/puffin_levels.sp
 .param band=3 trim=4 vicm=0.8 rs_noisy=0
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/pins.sp
 vdd vdd 0 {vdd}
 xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
 vcm cm 0 {vicm}

@@ -2,14 +2,11 @@
 * transient in which the band pins step 600 -> 700 -> 850 -> 1000 MHz every 200 ns through
 * the decoder (100 ps edges through 1 kohm, a driving gate); the power is averaged over the
 * last 50 ns of each step (idle current from a transient, not from an operating point).
-* The surroundings are the fixture's, with the band pins driven by edges here.
+* The surroundings are the fixture's; the band and trim pins are driven here.
 .include $ROOT/spice/puffin_levels.sp
-.param vicm=0.8
+.param vicm=0.8 rs_noisy=1
+.include $ROOT/benches/fixture.sp
 vdd vdd 0 {vdd}
-iiref vdd iref 10u
-riref vdd iref 10meg
-vvocm vocmx 0 0.35
-rvocm vocmx vocm 1k
 * band0: 0 1 0 1, band1: 0 0 1 1 over the four 200 ns steps; trim = 4
 vb0 b0x 0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd})
 vb1 b1x 0 pwl(0 0 400n 0 400.1n {vdd})
@@ -20,11 +17,7 @@ rt1 0 trim1 1k
 rt2 vdd trim2 1k
 vsp sp 0 {vicm}
 vsn sn 0 {vicm}
-rsp sp inp 50
-rsn sn inn 50
 xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
-clp outp 0 0.5p
-cln outn 0 0.5p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -86,6 +86,7 @@ def deck(header, band_code, runs_at, prefix):
             f"{expand(ROOT / 'spice/puffin_levels.sp')}"
             f".param band={band_code} trim={runs_at[0][0]} vicm={runs_at[0][1]:g} rs_noisy=1\n"
             f"{expand(ROOT / 'benches/fixture.sp')}"
+            f"{expand(ROOT / 'benches/pins.sp')}"
             "vdd vdd 0 {vdd}\n"
             "xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder\n"
             "vcm cm 0 {vicm}\nvsp sp cm dc 0 ac 0.5\nvsn sn cm dc 0 ac 0.5 180\n"
