@@ -36,7 +36,7 @@ schematic and names its run; see the README for the sign-off table.
 
 ## Element values
 
-From `python3 -m model.design` (ideal-element ladder fitted with each node's own loading
+Model figures, from `python3 -m model.design` (ideal-element ladder fitted with each node's own loading
 measured by the nodes bench; differential values, coils per side L1 = 28.9 nH, L2 = 17.4 nH,
 Q 6 at 700 MHz, off-core). "expl" is what the banks add; the rest is the slices, follower,
 switched-off units and wire. The bank netlists in `spice/` are generated from this table.

@@ -56,6 +56,11 @@ names the run that gave it. "Block deck" runs were hand runs of the committed de
    picks a lower code there; reverted. The row is met; the margin is thin and is the first
    thing the drawn core must not erode.
 
+7a. **Two bench slips, caught because a failed measure voids the run.** The power bench's
+    first transient version saved no supply current (`save` without `vdd#branch`), so its
+    measures found no vector; the cm bench probed `xdut.xcore.pgate`, but inside the top that
+    net takes the top's name, `xdut.pgate`. Both fixed; neither gave a figure while wrong.
+
 ### Transconductor core (gm_slice, bias, cmfb; block decks)
 
 7. **A slice's drain capacitance read 685 fF.** Driving only ap moved the shared load-gate node
