@@ -30,4 +30,4 @@ the project's own rows ``im3_1000_input_cm`` and ``noise_1000_input_cm`` in
 ``signoff/puffin_ladder.toml`` run the IM3 and noise benches at 0.77 and 0.83 V at every
 corner. Sign-off run: IM3 worst -42.1 dBc at fast_hot with 0.83 V (against -43.1 dBc at
 0.80 V), noise worst 4.15 nV/rtHz. The headroom stack at the hurting limits (slow_cold with
-0.77 V, fast_hot with 0.83 V) is in ``docs/design-notes.md``.
+0.77 V, fast_hot with 0.83 V) is in ``doc/design-notes.md``.

@@ -30,10 +30,10 @@ The transconductor makes up the flat loss this costs.
 | `model/` | the ladder model and its synthesis from H(s - delta) (`ladder.py`), the value table and bank generator (`design.py`, `banks.py`), the production trim procedure (`trim.py`), the tone measurements (`spectrum.py`) |
 | `benches/` | the sign-off benches (plain ngspice decks, the trim command bench) and the block decks (`benches/blocks/`) |
 | `signoff/` | the sign-off configuration, the locked limits and `pending`, the list of what is not met or not built |
-| `docs/` | the datasheet, design notes, design-review table and plots |
+| `doc/` | the datasheet, design notes, design-review table and plots |
 
 The element values are computed, not typed: `python3 -m model.design` prints the value table
-and `make banks` writes the four bank netlists from it (see `docs/datasheet.md`).
+and `make banks` writes the four bank netlists from it (see `doc/datasheet.md`).
 
 ## Set-up and use
 
@@ -87,4 +87,4 @@ layout: these figures are the schematic's, and the drawn core stands in `signoff
 The spread of the untrimmed bandwidth over the corners is reported, not bound.
 The plot below is from `make response` (the response bench at tt, schematic, mid code).
 
-![Response of the four bands at mid trim code](docs/response.png)
+![Response of the four bands at mid trim code](doc/response.png)
