@@ -29,7 +29,7 @@ PLAN = {
     # 1000 MHz band was tried and kept the worst peaking where it was (design notes)
     "rt_margin": {600: 1.10, 700: 1.10, 850: 1.10, 1000: 1.10},
     # Norton transconductance of one slice (S): benches/blocks/gm_slice.sp, tt
-    "gm_slice": 3.68e-3,
+    "gm_slice": 2.935e-3,
     # output source follower gain: benches/blocks/out_follower.sp, tt
     "a_sf": 0.87,
     # single-pole equivalents of the input (50 ohm into the slices' gates) and of the
@@ -50,10 +50,10 @@ PLAN = {
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
 # of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
-    600: {"ca": 560e-15, "cb": 124e-15, "cc": 206e-15, "ga": 2655e-6, "gb": 172e-6, "gc": 67e-6},
-    700: {"ca": 626e-15, "cb": 249e-15, "cc": 249e-15, "ga": 2144e-6, "gb": 113e-6, "gc": 48e-6},
-    850: {"ca": 662e-15, "cb": 346e-15, "cc": 295e-15, "ga": 1680e-6, "gb": 66e-6, "gc": 27e-6},
-    1000: {"ca": 738e-15, "cb": 396e-15, "cc": 330e-15, "ga": 1216e-6, "gb": 42e-6, "gc": 12e-6},
+    600: {"ca": 518e-15, "cb": 124e-15, "cc": 200e-15, "ga": 2156e-6, "gb": 241e-6, "gc": 95e-6},
+    700: {"ca": 581e-15, "cb": 212e-15, "cc": 231e-15, "ga": 1734e-6, "gb": 138e-6, "gc": 61e-6},
+    850: {"ca": 627e-15, "cb": 286e-15, "cc": 266e-15, "ga": 1387e-6, "gb": 71e-6, "gc": 31e-6},
+    1000: {"ca": 708e-15, "cb": 331e-15, "cc": 296e-15, "ga": 1042e-6, "gb": 43e-6, "gc": 12e-6},
 }
 
 

@@ -107,6 +107,20 @@ def butterworth_mag_db(f, f0):
     return -10.0 * np.log10(1.0 + x ** (2 * ORDER))
 
 
+def butterworth_deviation(f, mag_db, span=1.5, n=61):
+    """Shape of a sampled lowpass against the ideal fifth-order Butterworth magnitude of the same
+    -3 dB frequency: returns (f3, fx, dev_db) with fx from 0.05 to span*f3 (n points) and dev_db
+    the measured gain relative to its first point less the ideal at fx (negative: below ideal).
+    The sampled response must reach span*f3."""
+    g0, f3, _ = band_metrics(f, mag_db)
+    f = np.asarray(f, dtype=float)
+    if f[-1] < span * f3:
+        raise ValueError(f"response stops at {f[-1]:.3g} Hz, below {span} x f3 = {span * f3:.3g} Hz")
+    fx = np.linspace(0.05, span, n) * f3
+    g = np.interp(np.log(fx), np.log(f), np.asarray(mag_db, dtype=float)) - g0
+    return f3, fx, g - butterworth_mag_db(fx, f3)
+
+
 def butterworth_poles(w0=1.0):
     k = np.arange(1, ORDER + 1)
     return w0 * np.exp(1j * math.pi * (2 * k + ORDER - 1) / (2 * ORDER))

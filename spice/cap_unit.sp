@@ -19,11 +19,12 @@
 *     0.68 V, about 4600 at slow_cold with 0.89 V), and 4870 ohm*um typical at 0.81 V
 *     for the on value.
 
-.subckt cap_unit p n en enb vdd vss c=100f
+.subckt cap_unit p n en enb vdd vss c=100f fe=1e9
 * --- switched capacitance: p -2c- x -switch- y -2c- n
 .param sc = {max(2, (sqrt(0.0256 + 6e15*2*c) - 0.16)/3)*1e-6}
-* switch series Q >= 50 at 1 GHz at every corner: w0*R_on*c <= 0.02, R_on = 650/W
-.param wn = {max(0.5, 650*6.2832e9*c/0.02)}
+* switch series Q >= 50 at the band edge fe (the highest band in which the unit is on) at
+* every corner: 2*pi*fe*R_on*c <= 0.02, R_on = 650/W
+.param wn = {max(0.5, 650*6.2832*fe*c/0.02)}
 * fingers: odd (source and drain diffusions alike, x and y loaded alike), <= 10 um each
 .param ngn = {2*floor(floor(wn/10 + 0.999)/2) + 1}
 * --- shunt loss branch: p -rh- a -PMOS- b -rh- n, total 1/g with the typical R_on

@@ -14,14 +14,11 @@ xdec band0 band1 trim0 trim1 trim2 sl0 sl1 sl2 slb0 slb1 slb2 sg0 sg1 sg2 sgb0 s
 + trb0 trb1 trb2 trb3 trb4 trb5 trb6 trb7 trb8 trb9 trb10 trb11 vdd vss decoder
 * bias from the 10 uA reference
 xbias iref vbt vbs vdd vss vbp bias
-* five identical slices on node A; 0 and 1 always on, 2..4 by band (5 - band on)
-xs0 inp inn ap an pgate vbt vdd vss vdd vss gm_slice
-xs1 inp inn ap an pgate vbt vdd vss vdd vss gm_slice
-xs2 inp inn ap an pgate vbt sl0 slb0 vdd vss gm_slice
-xs3 inp inn ap an pgate vbt sl1 slb1 vdd vss gm_slice
-xs4 inp inn ap an pgate vbt sl2 slb2 vdd vss gm_slice
-* node A: termination (with the common-mode sense midpoint) and C3
-xterm ap an mid sg0 sg1 sg2 sgb0 sgb1 sgb2 trb0 trb1 trb2 trb3 trb4 trb5 trb6 trb7 trb8 trb9 trb10 trb11 vdd vss term_bank
+* gm_core: five identical slices on node A (0 and 1 always on, 2..4 by band: 5 - band on) and
+* the termination (with the common-mode sense midpoint), drawn together
+xgm inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sg0 sgb1 sgb2 trb0 trb1 trb2 trb6 trb7
++ trb8 trb9 trb10 trb11 vdd vss gm_core
+* node A: C3
 xc3 ap an sg0 sg1 sg2 sgb0 sgb1 sgb2 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 tcb6 tcb7 tcb8 tcb9 tcb10 tcb11 vdd vss c3_bank
 * coils L2 (node A to B) and L1 (node B to C), off-core series-R models, Q 6 at 700 MHz
 xl2p ap bp coil l=17.4n
@@ -35,8 +32,8 @@ xof cp cn outp outn vbs vdd vss out_follower
 * common-mode loop: holds the output common mode at vocm through the slices' PMOS loads
 xcm mid vocm pgo vbs vdd vss vbp cmfb
 * estimated wire loads between blocks (kit parasitic capacitor, follows the cap corner)
-xwap ap vss cparasitic c=20f   $ node A: five slices' drains, bank and coil pad, ~200 um
-xwan an vss cparasitic c=20f
+xwap ap vss cparasitic c=60f   $ node A: gm_core to C3 and the coil pad, ~200 um (20 fF), and
+xwan an vss cparasitic c=60f   $ the drawn core's own wire allowance (40 fF) until it is extracted
 xwbp bp vss cparasitic c=10f   $ node B: coil pads to C2
 xwbn bn vss cparasitic c=10f
 xwcp cp vss cparasitic c=15f   $ node C: coil pad, C1, follower gates
