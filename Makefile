@@ -5,6 +5,7 @@
 #   make signoff    signoff run on every configuration in signoff/ (only SIGNOFF PASS is signed off)
 #   make banks      regenerate spice/*_bank.sp from the model's value table
 #   make decoder    synthesise the band/trim decoder to standard-cell SPICE (build/decoder)
+#   make crossings  the block decks at the corners' crossings -> doc/crossings.md (outside CI)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -17,6 +18,8 @@ export TMPDIR ?= /tmp
 all: decoder
 
 include mk/decoder.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 install: build/.installed
 

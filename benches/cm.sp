@@ -1,5 +1,6 @@
-* PUFFIN-LADDER cm bench: output common mode in each band at the mid trim code
-* (operating point; the sign-off tool runs it over 16 mismatch samples at tt)
+* PUFFIN-LADDER cm bench: output common mode and differential output offset (the DC error
+* the ADC sees, v(outp) - v(outn) with the inputs at rest) in each band at the mid trim code
+* (operating point; the sign-off tool runs it over 16 mismatch samples at every corner)
 .include $ROOT/spice/puffin_levels.sp
 .param band=3 trim=4 vicm=0.8 rs_noisy=1
 .include $ROOT/benches/fixture.sp
@@ -16,31 +17,36 @@ reset
 op
 let ocm_600_mv = 500*(v(outp)+v(outn))
 print ocm_600_mv
+let offset_600_mv = 1000*(v(outp)-v(outn))
+print offset_600_mv
 alterparam band=1
 reset
 op
 let ocm_700_mv = 500*(v(outp)+v(outn))
 print ocm_700_mv
+let offset_700_mv = 1000*(v(outp)-v(outn))
+print offset_700_mv
 alterparam band=2
 reset
 op
 let ocm_850_mv = 500*(v(outp)+v(outn))
 print ocm_850_mv
+let offset_850_mv = 1000*(v(outp)-v(outn))
+print offset_850_mv
 alterparam band=3
 reset
 op
 let ocm_1000_mv = 500*(v(outp)+v(outn))
 print ocm_1000_mv
-* the headroom stack of slice 0 in the 1 GHz band (architecture section 6), node voltages
+let offset_1000_mv = 1000*(v(outp)-v(outn))
+print offset_1000_mv
+* the ends of the headroom stack in the 1 GHz band (architecture section 6): ladder common mode,
+* the PMOS loads' VSD, and pgate (the slices' inner nodes are read in the gm_slice block deck)
 let vl_mv = 500*(v(xdut.xcore.cp)+v(xdut.xcore.cn))
 let load_vsd_mv = 1000*(v(vdd)-v(xdut.xcore.ap))
-let pair_vds_mv = 1000*(v(xdut.xcore.ap)-v(xdut.xcore.xs0.sn))
-let tail_vds_mv = 1000*v(xdut.xcore.xs0.sn)
 let pgate_mv = 1000*v(xdut.pgate)
 print vl_mv
 print load_vsd_mv
-print pair_vds_mv
-print tail_vds_mv
 print pgate_mv
 .endc
 .end

@@ -213,7 +213,12 @@ def slice_subckt(path: Path):
 def write_all(designs, folder: Path, plan=PLAN):
     rows = explicit_values(designs, plan)
     out = []
-    for name, key in (("c1_bank", "c1"), ("c2_bank", "c2"), ("c3_bank", "c3")):
+    banks = [("c1_bank", "c1"), ("c2_bank", "c2")]
+    if plan["c3_bank"]:
+        banks.append(("c3_bank", "c3"))
+    elif any(r["c3"] > MIN_C for r in rows.values()):
+        raise ValueError("the value table asks for an explicit C3, but the plan has no C3 bank")
+    for name, key in banks:
         p = folder / f"{name}.sp"
         p.write_text(cap_bank(name, key, rows, plan))
         out.append(p)

@@ -1,8 +1,8 @@
 """PUFFIN-LADDER element values: per band totals, bank segments and trim, from H(s - delta).
 
 Run `python3 -m model.design` to print the value table; `python3 -m model.design --write`
-also writes the generated bank netlists spice/c1_bank.sp, spice/c2_bank.sp, spice/c3_bank.sp
-and spice/term_bank.sp, which use exactly the values printed.
+also writes the generated netlists spice/c1_bank.sp, spice/c2_bank.sp and spice/gm_core.sp
+(the slices and the termination), which use exactly the values printed.
 
 The plan's numbers that are inputs here (architecture sections 3 to 5) are in PLAN, with the
 typical-corner block figures (slice Gm, follower gain, input and output poles) of the benches
@@ -29,13 +29,18 @@ PLAN = {
     # 1000 MHz band was tried and kept the worst peaking where it was (design notes)
     "rt_margin": {600: 1.10, 700: 1.10, 850: 1.10, 1000: 1.10},
     # Norton transconductance of one slice (S): benches/blocks/gm_slice.sp, tt
-    "gm_slice": 2.935e-3,
+    "gm_slice": 2.612e-3,
     # output source follower gain: benches/blocks/out_follower.sp, tt
     "a_sf": 0.87,
     # single-pole equivalents of the input (50 ohm into the slices' gates) and of the
     # followers into 0.5 pF, from their phase at 600 MHz: nodes bench, tt
     "f_in": 3.9e9,
     "f_out": 6.0e9,
+    # node A has no explicit capacitor (no C3 bank): the slices, the termination and the wire
+    # are C3 in every band, and the 600 and 700 MHz bands take it as it is.  A switched C3 for
+    # the 600 MHz band alone left its off units on node A in the other three bands, where node A
+    # is the binding budget (design notes, node A)
+    "c3_bank": False,
     # capacitor trim: every segment is 72% fixed plus binary sub-units of 7%, 14%, 28%
     "c_fixed": 0.72,
     "c_step": 0.07,
@@ -50,10 +55,10 @@ PLAN = {
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
 # of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
-    600: {"ca": 518e-15, "cb": 124e-15, "cc": 200e-15, "ga": 2156e-6, "gb": 241e-6, "gc": 95e-6},
-    700: {"ca": 581e-15, "cb": 212e-15, "cc": 231e-15, "ga": 1734e-6, "gb": 138e-6, "gc": 61e-6},
-    850: {"ca": 627e-15, "cb": 286e-15, "cc": 266e-15, "ga": 1387e-6, "gb": 71e-6, "gc": 31e-6},
-    1000: {"ca": 708e-15, "cb": 331e-15, "cc": 296e-15, "ga": 1042e-6, "gb": 43e-6, "gc": 12e-6},
+    600: {"ca": 448e-15, "cb": 115e-15, "cc": 201e-15, "ga": 1838e-6, "gb": 252e-6, "gc": 92e-6},
+    700: {"ca": 527e-15, "cb": 206e-15, "cc": 229e-15, "ga": 1522e-6, "gb": 139e-6, "gc": 61e-6},
+    850: {"ca": 595e-15, "cb": 279e-15, "cc": 264e-15, "ga": 1234e-6, "gb": 71e-6, "gc": 32e-6},
+    1000: {"ca": 686e-15, "cb": 325e-15, "cc": 294e-15, "ga": 945e-6, "gb": 43e-6, "gc": 13e-6},
 }
 
 
@@ -86,7 +91,8 @@ def design_bands(plan=PLAN, loading=LOADING):
         target = b * 1e6
         for _ in range(4):
             lad, err = fit_band(target, plan["l1"], plan["l2"], c3_floor=loading[b]["ca"],
-                                f_in=plan["f_in"], f_out=plan["f_out"])
+                                f_in=plan["f_in"], f_out=plan["f_out"],
+                                c3_fixed=not plan["c3_bank"])
             d = BandDesign(band=b, fit=lad, rms_db=err)
             f3 = band_network({i: d}, i, plan=plan, loading=loading).metrics()[1]
             if abs(f3 / (b * 1e6) - 1) < 2e-3:

@@ -167,8 +167,10 @@ def fit_error_db(lad: Ladder, f0, f=None):
     return 20 * np.log10(h / h0) - butterworth_mag_db(f, f0)
 
 
-def fit_band(f0, l1, l2, c3_floor=0.0, start=None, f_in=math.inf, f_out=math.inf):
-    """R_T, C1, C2, C3 of one band with L1, L2 given, C3 held at or above c3_floor.
+def fit_band(f0, l1, l2, c3_floor=0.0, start=None, f_in=math.inf, f_out=math.inf,
+             c3_fixed=False):
+    """R_T, C1, C2, C3 of one band with L1, L2 given, C3 held at or above c3_floor (or, with
+    c3_fixed, at c3_floor exactly: node A then has no explicit capacitor).
 
     Least squares on the dB shape error (Butterworth of f0) with the -3 dB frequency held at
     f0; returns (Ladder, rms shape error dB)."""
@@ -184,13 +186,16 @@ def fit_band(f0, l1, l2, c3_floor=0.0, start=None, f_in=math.inf, f_out=math.inf
 
     def build(x):
         rt, c3, c2, c1 = np.exp(x)
-        return Ladder(rt=rt, c3=max(c3, c3_floor), c2=c2, c1=c1, l2=l2, l1=l1, f_in=f_in,
-                      f_out=f_out)
+        c3 = c3_floor if c3_fixed else max(c3, c3_floor)
+        return Ladder(rt=rt, c3=c3, c2=c2, c1=c1, l2=l2, l1=l1, f_in=f_in, f_out=f_out)
 
     def resid(x):
         lad = build(x)
         r = fit_error_db(lad, f0)
-        pen = 0.0 if np.exp(x[1]) >= c3_floor else 50 * (math.log(c3_floor) - x[1])
+        if c3_fixed:     # x[1] takes no part: hold it at the floor so that it stays finite
+            pen = x[1] - math.log(c3_floor)
+        else:
+            pen = 0.0 if np.exp(x[1]) >= c3_floor else 50 * (math.log(c3_floor) - x[1])
         # the -3 dB point itself is held at f0 (weighted), so that a shape the loading
         # forces away from Butterworth still lands on its nominal bandwidth
         h = np.abs(response(lad, [1e3, f0]))

@@ -9,31 +9,33 @@
 * en=vss, enb=vdd: tg is pulled to vss and lg to vdd; the slice draws no current and loads
 * ap/an with its junction and overlap capacitance only.
 * Five identical instances sit on node A in every band (gm_core).
-* Sizes are 0.8 of the first cut's (120/300/180 um at 1.5 mA): the gain row (-6 dB) left
-* 4.25 dB, and node A's own loading is the binding budget (architecture section 11, lever a).
+* Sizes are 0.73 of the first cut's (120/300/180 um at 1.5 mA per side): the gain row (-6 dB)
+* left 4.25 dB, and node A's own loading is the binding budget (architecture section 11,
+* lever a); 0.8 was tried first and the drawn core's parasitics took back what it saved.
 * Bench benches/blocks/gm_slice.sp (tt): see doc/design-notes.md.
 .subckt gm_slice inp inn ap an pgate vbt en enb vdd vss
-* input pair, per half: 0.6 mA per side at 12.5 uA/um (gm/ID ~ 12.5); minimum L, 8 um fingers
-xm1a an inp spa vss sg13_lv_nmos w=48u l=0.13u ng=6
-xm2a ap inn sna vss sg13_lv_nmos w=48u l=0.13u ng=6
-xm1b an inp spb vss sg13_lv_nmos w=48u l=0.13u ng=6
-xm2b ap inn snb vss sg13_lv_nmos w=48u l=0.13u ng=6
-* R_deg per half: 400 ohm (200 ohm for the slice): T = gm*R_deg/2 ~ 1.5 as before, so
+* input pair, per half: 0.55 mA per side at 13 uA/um (gm/ID ~ 12.5); minimum L, 7 um fingers
+xm1a an inp spa vss sg13_lv_nmos w=42u l=0.13u ng=6
+xm2a ap inn sna vss sg13_lv_nmos w=42u l=0.13u ng=6
+xm1b an inp spb vss sg13_lv_nmos w=42u l=0.13u ng=6
+xm2b ap inn snb vss sg13_lv_nmos w=42u l=0.13u ng=6
+* R_deg per half: 436 ohm (218 ohm for the slice): T = gm*R_deg/2 ~ 1.5 as before, so
 * Gm = gm/(2(1+T)) scales with the current; 4 um wide for matching, tracks the rppd termination
-xrdega spa sna vss rppd w=4u l=5.9u
-xrdegb spb snb vss rppd w=4u l=5.9u
-* split tails, per half: 0.6 mA each (tt), 5 uA/um as the bias diode (w=30u l=0.2u at
-* 150 uA); L = 0.2 um so VDsat stays below the 0.18-0.20 V left at slow_cold; 10 um fingers
-xm3a spa tg vss vss sg13_lv_nmos w=120u l=0.2u ng=12
-xm4a sna tg vss vss sg13_lv_nmos w=120u l=0.2u ng=12
-xm3b spb tg vss vss sg13_lv_nmos w=120u l=0.2u ng=12
-xm4b snb tg vss vss sg13_lv_nmos w=120u l=0.2u ng=12
-* PMOS loads, per half: 0.6 mA each at 8.3 uA/um, moderate inversion; L = 0.2 um for r_out
-* at VSD down to 0.27 V (slow_cold); 8 um fingers
-xm5a an lg vdd vdd sg13_lv_pmos w=72u l=0.2u ng=9
-xm6a ap lg vdd vdd sg13_lv_pmos w=72u l=0.2u ng=9
-xm5b an lg vdd vdd sg13_lv_pmos w=72u l=0.2u ng=9
-xm6b ap lg vdd vdd sg13_lv_pmos w=72u l=0.2u ng=9
+xrdega spa sna vss rppd w=4u l=6.46u
+xrdegb spb snb vss rppd w=4u l=6.46u
+* split tails, per half: 0.54 mA each (tt), 5 uA/um as the bias diode; L = 0.2 um so VDsat
+* stays below the 0.18-0.20 V left at slow_cold; 9 um fingers, near the diode's 10 um (7 um fingers
+* copied it 13% low)
+xm3a spa tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
+xm4a sna tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
+xm3b spb tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
+xm4b snb tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
+* PMOS loads, per half: 0.55 mA each at 8.3 uA/um, moderate inversion; L = 0.2 um for r_out
+* at VSD down to 0.27 V (slow_cold); 7 um fingers
+xm5a an lg vdd vdd sg13_lv_pmos w=63u l=0.2u ng=9
+xm6a ap lg vdd vdd sg13_lv_pmos w=63u l=0.2u ng=9
+xm5b an lg vdd vdd sg13_lv_pmos w=63u l=0.2u ng=9
+xm6b ap lg vdd vdd sg13_lv_pmos w=63u l=0.2u ng=9
 * tail-gate switches: pass vbt (~0.45 V) with en = vdd; pull tg to vss with enb = vdd
 xm7 tg en vbt vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm8 tg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1

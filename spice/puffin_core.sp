@@ -2,7 +2,8 @@
 * pgo is the common-mode OTA's output, pgate the slices' load-gate line; the top level
 * (puffin_ladder) joins them, the common-mode loop bench injects between them.
 *
-*  inp/inn -> 5 Gm slices -> node A (ap/an: termination, C3) -> L2 -> node B (bp/bn: C2)
+*  inp/inn -> 5 Gm slices -> node A (ap/an: termination; its own loading is C3) -> L2
+*          -> node B (bp/bn: C2)
 *          -> L1 -> node C (cp/cn: C1) -> output followers -> outp/outn (to the ADC)
 *  mid (termination midpoint) -> cmfb (replica follower + OTA against vocm) -> pgo
 *  band0..1, trim0..2 -> decoder (kit standard cells) -> slice, segment and trim enables
@@ -18,8 +19,6 @@ xbias iref vbt vbs vdd vss vbp bias
 * the termination (with the common-mode sense midpoint), drawn together
 xgm inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sg0 sgb1 sgb2 trb0 trb1 trb2 trb6 trb7
 + trb8 trb9 trb10 trb11 vdd vss gm_core
-* node A: C3
-xc3 ap an sg0 sg1 sg2 sgb0 sgb1 sgb2 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 tcb6 tcb7 tcb8 tcb9 tcb10 tcb11 vdd vss c3_bank
 * coils L2 (node A to B) and L1 (node B to C), off-core series-R models, Q 6 at 700 MHz
 xl2p ap bp coil l=17.4n
 xl2n an bn coil l=17.4n
@@ -32,8 +31,8 @@ xof cp cn outp outn vbs vdd vss out_follower
 * common-mode loop: holds the output common mode at vocm through the slices' PMOS loads
 xcm mid vocm pgo vbs vdd vss vbp cmfb
 * estimated wire loads between blocks (kit parasitic capacitor, follows the cap corner)
-xwap ap vss cparasitic c=60f   $ node A: gm_core to C3 and the coil pad, ~200 um (20 fF), and
-xwan an vss cparasitic c=60f   $ the drawn core's own wire allowance (40 fF) until it is extracted
+xwap ap vss cparasitic c=20f   $ node A: gm_core to the coil pad, ~200 um (the core's
+xwan an vss cparasitic c=20f   $ own wire is in its extracted netlist)
 xwbp bp vss cparasitic c=10f   $ node B: coil pads to C2
 xwbn bn vss cparasitic c=10f
 xwcp cp vss cparasitic c=15f   $ node C: coil pad, C1, follower gates

@@ -4,7 +4,6 @@
 * `make decoder`; its cells are the kit's standard cells.
 .include $ROOT/spice/c1_bank.sp
 .include $ROOT/spice/c2_bank.sp
-.include $ROOT/spice/c3_bank.sp
 .include $ROOT/build/decoder/decoder.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/puffin_core.sp
