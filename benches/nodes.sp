@@ -2,7 +2,7 @@
 * ladder's nodes A, B and C in each band at the mid trim code, from the node voltages of the
 * whole circuit at 600 MHz.  The coil currents follow from the specification's coil model
 * (I = dV / (2 L (s + delta))); node A's drive is taken as N * Gm * v_in with the slice Gm of
-* the gm_slice block bench (2.612 mS at tt), so C_A also holds the slices' excess phase.  The
+* the gm_slice block bench (2.672 mS at tt), so C_A also holds the slices' excess phase.  The
 * figures are what model/design.py takes as each node's loading beyond the explicit banks.
 * Also the single-pole equivalents, from their phase at 600 MHz, of the input (50 ohm source
 * into the slices' gates) and of the output followers into the ADC's 0.5 pF.
@@ -29,7 +29,7 @@ let vb = v(xdut.xcore.bp)-v(xdut.xcore.bn)
 let vc = v(xdut.xcore.cp)-v(xdut.xcore.cn)
 let i1 = (vb-vc)/(2*28.9e-9*sd)
 let i2 = (va-vb)/(2*17.4e-9*sd)
-let ya = (5*2.612e-3*vin - i2)/va
+let ya = (5*2.672e-3*vin - i2)/va
 let yb = (i2-i1)/vb
 let yc = i1/vc
 let ca_600_ff = 1e15*imag(ya)/w
@@ -59,7 +59,7 @@ let vb = v(xdut.xcore.bp)-v(xdut.xcore.bn)
 let vc = v(xdut.xcore.cp)-v(xdut.xcore.cn)
 let i1 = (vb-vc)/(2*28.9e-9*sd)
 let i2 = (va-vb)/(2*17.4e-9*sd)
-let ya = (4*2.612e-3*vin - i2)/va
+let ya = (4*2.672e-3*vin - i2)/va
 let yb = (i2-i1)/vb
 let yc = i1/vc
 let ca_700_ff = 1e15*imag(ya)/w
@@ -89,7 +89,7 @@ let vb = v(xdut.xcore.bp)-v(xdut.xcore.bn)
 let vc = v(xdut.xcore.cp)-v(xdut.xcore.cn)
 let i1 = (vb-vc)/(2*28.9e-9*sd)
 let i2 = (va-vb)/(2*17.4e-9*sd)
-let ya = (3*2.612e-3*vin - i2)/va
+let ya = (3*2.672e-3*vin - i2)/va
 let yb = (i2-i1)/vb
 let yc = i1/vc
 let ca_850_ff = 1e15*imag(ya)/w
@@ -119,7 +119,7 @@ let vb = v(xdut.xcore.bp)-v(xdut.xcore.bn)
 let vc = v(xdut.xcore.cp)-v(xdut.xcore.cn)
 let i1 = (vb-vc)/(2*28.9e-9*sd)
 let i2 = (va-vb)/(2*17.4e-9*sd)
-let ya = (2*2.612e-3*vin - i2)/va
+let ya = (2*2.672e-3*vin - i2)/va
 let yb = (i2-i1)/vb
 let yc = i1/vc
 let ca_1000_ff = 1e15*imag(ya)/w

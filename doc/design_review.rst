@@ -1,33 +1,166 @@
-Second review of the plan: cases
-================================
+Design-review table
+===================
 
-Cases found by reading the plan and the specification, each checked here by the shortest run
-that shows it. Figures are from the schematic.
+One table for every finding held against PUFFIN-LADDER: the plan review (findings 1 to 6), the
+second review of the plan (cases A and B), the review of the first cut (findings 7 to 11) and
+the review of the phase-two plan (findings 12 to 16).  Each row gives the failing case, its
+severity, the fix (or the reason for none), the test or run that covers it, and its status.
 
-1. The trim bench trimmed again at every corner
------------------------------------------------
+"Run" is ``signoff run signoff/puffin_ladder.toml`` and ``signoff run signoff/gm_core.toml``
+on the tree of the commit that last changed this table; its figures are in the README and in
+``doc/design-notes.md``, each marked schematic, extracted or model.  Since gm_core is drawn,
+every whole-circuit bench simulates its extracted netlist; the other blocks stay schematic.
+Severity: high (a row can be missed or a part shipped wrong), medium (margin or coverage
+lost), low (bookkeeping).
 
-Held for the plan. A part is trimmed once in production and keeps its code over supply and
-temperature; a bench that chose a new code at each corner's own supply and temperature trimmed
-any drift out before measuring it (slice output resistance and the PMOS switches' resistance,
-both inside the termination, move with supply and temperature).
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 24 18
 
-Fixed in ``benches/trim_bench.py``: for the corner's process, resistor and capacitor corner,
-the code is chosen at 27 C and 1.2 V and frozen; the trimmed rows (``bw_trimmed_*``,
-``dc_gain_*``, ``peaking_*``) then take the worst of the four supply and temperature extremes
-(1.14 / 1.26 V by -20 / 85 C) at the three input common modes, with that code. The locked rows
-themselves now carry the case. Sign-off run: met at every corner (worst peaking 0.94 dB, 1000
-MHz band; worst bandwidth 983 MHz, 1000 MHz band, slow_cold).
-
-2. The input common-mode range was in no bench
-----------------------------------------------
-
-Held for the plan. The port table allows the driver 0.77 to 0.83 V, but the headroom budget
-and the benches used 0.80 V only; the margins of the stack are tens of millivolts.
-
-Fixed: the trim bench takes gain, bandwidth and peaking over 0.77 / 0.80 / 0.83 V (case 1);
-the project's own rows ``im3_1000_input_cm`` and ``noise_1000_input_cm`` in
-``signoff/puffin_ladder.toml`` run the IM3 and noise benches at 0.77 and 0.83 V at every
-corner. Sign-off run: IM3 worst -42.1 dBc at fast_hot with 0.83 V (against -43.1 dBc at
-0.80 V), noise worst 4.15 nV/rtHz. The headroom stack at the hurting limits (slow_cold with
-0.77 V, fast_hot with 0.83 V) is in ``doc/design-notes.md``.
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - status
+   * - 1
+     - Node A's own capacitance (five slices' drains, switches, wire) cannot fit the 1 GHz
+       band's C3 as budgeted.
+     - high
+     - C3 is node A's own loading in every band; R_T, C2, C1 refitted around it
+       (``model/design.py``); each node's loading measured per band (nodes bench) and fed to
+       the fit; node A budgeted at 1.2 pF per side.
+     - nodes bench; ``benches/blocks/gm_core.sp`` (``node_a_1000``); rows ``main_bw_tt_*``,
+       ``peaking_*`` in the run
+     - met in the 1000 MHz band (see 7 and 14); the 700 and 850 MHz bands stand 2-4% over
+       the 1.2 pF budget (design notes, node A)
+   * - 2
+     - Slice Gm, current and input VGS did not agree.
+     - high
+     - Gm re-derived from the gm_slice block deck; the slice is now sized to the gain row
+       (0.73 of the first cut's widths and current, T about 1.5).
+     - ``benches/blocks/gm_slice.sp`` at every crossing (``make crossings``); rows
+       ``dc_gain_*`` and ``gmrt_*`` in the run
+     - met: DC gain at least -6 dB at every corner (worst figure in the README)
+   * - 3
+     - The headroom stack fails at both ends (loads at slow_cold, input pair at fast_hot).
+     - high
+     - FOLLOWER_FIX_3
+     - gm_slice block deck at the crossings (stack table, design notes); rows ``im3_1000``,
+       ``im3_1000_input_cm``, ``dc_gain_*`` at slow_cold and fast_hot
+     - STATUS_3
+   * - 4
+     - Peaking at the fast corner under-estimated (R_T against C with ideal coils).
+     - high
+     - R_T centred 10% above the fit; termination conductance trimmed -1.75% per code; the
+       model varies rppd and cmim independently.
+     - rows ``peaking_*`` at fast_hot and at the two passive corners (finding 16)
+     - met (worst figure in the README)
+   * - 5
+     - The common-mode loop was to be compensated in the wrong band (N = 5 instead of 2).
+     - high
+     - Compensated at two slices with a fixed 10 pF cmim on pgate, independent of band.
+     - rows ``cm_pm_*`` in all four bands at every corner, ``cm_pm_*_mismatch`` (16 samples,
+       tt); planted fault ``tests/faults/cm_compensation.patch`` caught by ``cm_pm_1000``
+     - met; fault caught at every corner
+   * - 6
+     - Production trim silently shipped an untrimmable part.
+     - high
+     - ``model/trim.py`` rejects a part whose end code stays on the wrong side of -3 dB or
+       whose chosen code lies outside +-10%; the trim bench fails a rejected band.
+     - ``tests/test_trim.py`` (untrimmable part, chosen code outside 10%)
+     - covered by the tests
+   * - A
+     - The trim bench trimmed again at every corner, trimming out the drift it should show.
+     - high
+     - The code is chosen at 27 C and 1.2 V for the corner's process and frozen; the rows take
+       the worst of the supply and temperature extremes at 0.77 / 0.80 / 0.83 V input CM.
+     - ``benches/trim_bench.py``; ``tests/test_trim_bench.py``; rows ``bw_trimmed_*``,
+       ``dc_gain_*``, ``peaking_*``
+     - met at five corners
+   * - B
+     - The driver's input common-mode range (0.80 V +- 30 mV) was in no bench.
+     - high
+     - The trim bench covers 0.77..0.83 V; project rows ``im3_1000_input_cm`` and
+       ``noise_1000_input_cm`` run IM3 and noise at 0.77 and 0.83 V at every corner.
+     - those rows; gm_slice block deck at 0.77 / 0.83 V (crossings)
+     - met
+   * - 7
+     - Node A over budget: the 850 and 1000 MHz bands are not Butterworth in shape.
+     - high
+     - Node A cut by slices sized to the gain row (0.8, then 0.73 of the first cut), unit
+       switches sized at their own band edge, and no C3 bank (its off units loaded node A in
+       three bands to serve one); the drawn core added 220 fF per side of its own metal.
+       The 1000 MHz band meets the 1.2 pF budget; the shape does not reach Butterworth: at
+       1.5 f3 the 1000 MHz band stands 3 dB above the ideal.  No cheaper lever is left: the
+       600 MHz band's Gm sets the slices' total width, and only two of five slices are on in
+       the 1000 MHz band (design notes, node A).
+     - node-A contributor table and the Butterworth comparison (``make response``, the
+       second panel of ``doc/response.png``); row ``node_a_1000`` on the extracted core;
+       peaking rows
+     - budget met in the 1000 MHz band; shape open, recorded with its figures
+   * - 8
+     - IM3 margin about 2 dB at the fast end.
+     - medium
+     - FOLLOWER_FIX_8
+     - rows ``im3_1000`` and ``im3_1000_input_cm`` at five corners; crossings
+     - STATUS_8
+   * - 9
+     - Tail currents spread -16% / +19% over corners.
+     - medium
+     - FIX_9
+     - gm_slice block deck (``id_tail_ma``) at every crossing (``doc/crossings.md``)
+     - STATUS_9
+   * - 10
+     - Mismatch run only at tt and only on the output CM.
+     - medium
+     - Project rows with 16 fixed-seed samples: ``ocm_*_corners`` (the four other corners),
+       ``offset_*`` (differential output offset, +-12 mV, every corner),
+       ``cm_pm_*_mismatch`` (tt).
+     - those rows in the run
+     - met
+   * - 11
+     - Blocks that stay schematic carried no inner wire loads.
+     - medium
+     - FIX_11
+     - rows ``cm_pm_*``, ``ocm_*``, ``startup`` in the run
+     - STATUS_11
+   * - 12
+     - A servo that holds VGS(SF) starves the follower at slow_cold and puts the 1000 MHz band
+       out of trim range.
+     - high
+     - FIX_12
+     - rows ``bw_trimmed_1000`` and ``main_bw_tt_1000``; the trim at slow_cold and at
+       slow_rwcs_cbcs
+     - STATUS_12
+   * - 13
+     - The model leaves out node C's loads (follower input admittance, node B/C wire).
+     - medium
+     - Belongs to the model bench, which is not built yet: listed in ``signoff/pending``
+       (``puffin_ladder:spec:model_*``).
+     - the model rows, once built
+     - open (not built)
+   * - 14
+     - Levers (a) and (b) reach about 1.2 pF per side, not 1.0.
+     - medium
+     - As predicted: the 1000 MHz band lands at 1.16-1.17 pF per side with the drawn core,
+       not at the 1.0 aim; the table by contributor, band and corner is kept.
+     - node-A table (design notes); row ``node_a_1000`` (gm_core's share, 1180 fF)
+     - budget met in the 1000 MHz band; 1.0 aim missed
+   * - 15
+     - The planted layout fault would be caught only if drawn 20% short or more.
+     - medium
+     - gm_core's own rows: the core's DC gain Gm*R_T per band (``gmrt_*``, +-8% about the tt
+       schematic) and node A's capacitance (``node_a_1000``).  A termination body drawn long
+       turned out to be caught by LVS as well (it compares rppd lengths), so the planted
+       layout fault is one LVS passes: the dummy half-slices tied to node A (shorted dummies
+       are dropped by LVS), caught by ``node_a_1000`` with 50% to spare.
+     - ``tests/faults/layout_dummies_on_node_a.patch`` in ``signoff/gm_core.toml``
+     - caught at every corner
+   * - 16
+     - Passives against each other were not crossed (res bcs with cap wcs peaked 1.08 dB).
+     - high
+     - Two more corners in the project's configuration, fast_rbcs_cwcs and slow_rwcs_cbcs;
+       every row runs there.
+     - the run at five corners (``peaking_1000`` at fast_rbcs_cwcs is the thinnest row)
+     - met

@@ -29,7 +29,7 @@ PLAN = {
     # 1000 MHz band was tried and kept the worst peaking where it was (design notes)
     "rt_margin": {600: 1.10, 700: 1.10, 850: 1.10, 1000: 1.10},
     # Norton transconductance of one slice (S): benches/blocks/gm_slice.sp, tt
-    "gm_slice": 2.612e-3,
+    "gm_slice": 2.672e-3,
     # output source follower gain: benches/blocks/out_follower.sp, tt
     "a_sf": 0.87,
     # single-pole equivalents of the input (50 ohm into the slices' gates) and of the
@@ -55,10 +55,10 @@ PLAN = {
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
 # of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
-    600: {"ca": 448e-15, "cb": 115e-15, "cc": 201e-15, "ga": 1838e-6, "gb": 252e-6, "gc": 92e-6},
-    700: {"ca": 527e-15, "cb": 206e-15, "cc": 229e-15, "ga": 1522e-6, "gb": 139e-6, "gc": 61e-6},
-    850: {"ca": 595e-15, "cb": 279e-15, "cc": 264e-15, "ga": 1234e-6, "gb": 71e-6, "gc": 32e-6},
-    1000: {"ca": 686e-15, "cb": 325e-15, "cc": 294e-15, "ga": 945e-6, "gb": 43e-6, "gc": 13e-6},
+    600: {"ca": 442e-15, "cb": 113e-15, "cc": 203e-15, "ga": 1859e-6, "gb": 240e-6, "gc": 82e-6},
+    700: {"ca": 522e-15, "cb": 202e-15, "cc": 231e-15, "ga": 1546e-6, "gb": 133e-6, "gc": 52e-6},
+    850: {"ca": 589e-15, "cb": 276e-15, "cc": 266e-15, "ga": 1252e-6, "gb": 68e-6, "gc": 23e-6},
+    1000: {"ca": 678e-15, "cb": 321e-15, "cc": 296e-15, "ga": 952e-6, "gb": 41e-6, "gc": 6e-6},
 }
 
 

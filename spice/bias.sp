@@ -1,25 +1,94 @@
 * bias - reference mirrors of PUFFIN-LADDER (IHP SG13G2)
 * iref: 10 uA sunk by the macro.  Outputs:
-*   vbt  gate line of the ten slice tails (diode of the tail's L, 1/10 of one tail's width)
+*   vbt  gate line of the slice tails: the gate voltage at which a replica tail (1/3 of one
+*        tail, w=36u l=0.2u) sinks 180 uA with its drain at the tails' drain level, so each
+*        tail (w=108u l=0.2u) sinks 0.54 mA
 *   vbs  gate voltage at which one sg13_lv_nmos w=2u l=0.5u ng=1 sinks 25 uA (output-follower
-*        sinks, replica follower sink): two such units, diode connected, carry 50 uA
-*   vbp  PMOS gate line: 20 uA per w=4u l=0.5u (the common-mode OTA tail mirrors it)
-* No start-up circuit: every branch is a mirror of the external reference; with iref at zero
-* all branches are off, and they follow iref up with the supply ramp.
+*        sinks, replica follower sink): two such units, diode connected, carry 50 uA; the
+*        common-mode block adds current into this node at the fast, hot end (follower_boost
+*        in cmfb.sp)
+*   vbp  PMOS gate line: 20 uA per w=4u l=0.5u (the common-mode OTA's tail mirrors it)
+* The tails sit at VDS = vicm - VGS(input pair), 0.15-0.34 V over the corners and the input
+* common-mode range, and with L = 0.2 um their current moves 1.2-1.4% per 10 mV of it.  A
+* diode-connected replica (VDS = VGS = 0.32-0.50 V) put them at -17% / +20% over the corners.
+* Here the replica's drain is held by a servo (OTA xma/xmb) at vxr, the source level of a
+* replica input device whose gate is at vcn; its sink is a tail copy, so xmi/xms is one slice
+* side in small.  vcn stands for the input common mode at its nominal 0.80 V (2/3 of vdd): the
+* bias block does not see the input common mode, so the tails still follow it (+-3% over
+* 0.77..0.83 V) and the supply (vcn is 0.76..0.84 V over 1.14..1.26 V).
+* Start-up: every branch is a mirror of the external reference; with iref at zero all branches
+* are off and they follow iref up with the supply ramp.  The servo has one stable state: with
+* vbt low the replica's drain rises and the OTA drives vbt up, with vbt high the reverse.
+* Bench benches/blocks/bias.sp: servo loop gain and phase margin with 2..5 slices on, start-up.
 .subckt bias iref vbt vbs vdd vss vbp
-* reference diode: 10 uA at 2.5 uA/um, L = 1 um for matching and output resistance
-xmn0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
-* 2x mirror: 20 uA out of the PMOS reference diode
-xmn1 vbp iref vss vss sg13_lv_nmos w=8u l=1u ng=1
-* PMOS reference diode: 20 uA at 5 uA/um, L = 0.5 um
-xmp0 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-* 2.5x PMOS mirror: 50 uA into the vbs diode
-xmp1 vbs vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
-* vbs diode: two vbs units in parallel (50 uA), the unit the followers' sinks copy
-xmn2 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmn3 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-* 6.75x PMOS mirror: ~150 uA into the vbt diode
-xmp2 vbt vbp vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3
-* vbt diode: w = 1/10 of one tail (300u, l=0.2u) at 150 uA, so each tail sinks ~1.5 mA
-xmn4 vbt vbt vss vss sg13_lv_nmos w=30u l=0.2u ng=3
+xcore iref vbt vbt vbs vdd vss vbp bias_core
 .ends bias
+* bias_core: the bias with the servo loop's one break point brought out: vbo is the servo OTA's
+* output, vbt the tail gate line (replica gates, 2 pF); bias joins them, the block deck injects
+* between them.
+.subckt bias_core iref vbo vbt vbs vdd vss vbp
+* --- reference and mirrors ---
+* reference: a self-cascode diode, 10 uA: the lower device (W/L = 1/2, L = 4 um, strong
+* inversion) sets the current, the upper one (8x its W/L) holds the lower one's drain near
+* 0.2 V; the copies below are built the same way, so their lower devices see the same drain
+* voltage wherever their outputs sit (the first cut's 4u/1u diode sat in weak inversion and
+* its 2x copy gave 27 uA instead of 20)
+xmn0 iref iref xr0 vss sg13_lv_nmos w=8u l=2u ng=2
+xmn0b xr0 iref vss vss sg13_lv_nmos w=2u l=4u ng=1
+* 2x: 20 uA into the vbp diode
+xmn1 vbp iref xr1 vss sg13_lv_nmos w=16u l=2u ng=4
+xmn1b xr1 iref vss vss sg13_lv_nmos w=4u l=4u ng=2
+* vbp diode: 20 uA at 5 uA/um, L = 0.5 um (the common-mode OTA's tail copies it)
+xmp0 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* 2x: 20 uA into vpl, the long PMOS diode that feeds the branches below
+xmn2 vpl iref xr2 vss sg13_lv_nmos w=16u l=2u ng=4
+xmn2b xr2 iref vss vss sg13_lv_nmos w=4u l=4u ng=2
+* vpl diode: L = 2 um so that its copies hold their ratio while their drains sit 0.6-0.9 V
+* below vdd; 4 um fingers in every copy
+xmp1 vpl vpl vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+* 2.5x: 50 uA into the vbs diodes
+xmp2 vbs vpl vdd vdd sg13_lv_pmos w=20u l=2u ng=5
+* vbs diodes: two vbs units in parallel (50 uA), the unit the followers' sinks copy
+xmn3 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmn4 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* --- tail reference ---
+* 9x: 180 uA into the replica's drain vx
+xmp3 vx vpl vdd vdd sg13_lv_pmos w=72u l=2u ng=18
+* tail replica: 1/3 of one tail (108u, l=0.2u, 9 um fingers) at 180 uA
+xmt vx vbt vss vss sg13_lv_nmos w=36u l=0.2u ng=4
+* vcn: the input common mode's nominal 0.80 V as 2/3 of vdd (40k over 80k of rppd, 10 uA):
+* a ratio, so it holds over the resistor corners (10 uA into 80k moved the tails up to +19%
+* with ss MOS and bcs rppd); it follows the supply: the tails move -0.7% per +10 mV of vdd
+xrvt vdd vcn vss rppd w=0.5u l=77u
+xrv vcn vss vss rppd w=0.5u l=154u
+* vxr = vcn - VGS(input pair): replica input device at the pair's density (90 uA in 7 um,
+* as 0.54 mA in 42 um), L and finger; its drain on a PMOS diode, so that its VDS (0.41-0.44 V)
+* is near the pair's (0.38-0.68 V)
+xmi vdi vcn vxr vss sg13_lv_nmos w=7u l=0.13u ng=1
+xmpi vdi vdi vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+* its sink: a tail copy (gate vbt, 18u/0.2u, 90 uA) at the tails' own drain level
+xms vxr vbt vss vss sg13_lv_nmos w=18u l=0.2u ng=2
+* servo OTA: PMOS pair (inputs at 0.15-0.35 V), 10 uA tail (0.5x), NMOS mirror load; vx above
+* vxr raises vbt.  Pair 8u/1u (8 um^2 each against offset); L = 1 um loads for gain (the
+* loop gain is 44-49 dB)
+xmp6 ots vpl vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xma oda vx ots vdd sg13_lv_pmos w=8u l=1u ng=2
+xmb vbo vxr ots vdd sg13_lv_pmos w=8u l=1u ng=2
+xmna oda oda vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmnb vbo oda vss vss sg13_lv_nmos w=2u l=1u ng=1
+* dominant pole: 2 pF cap_cmim on vbt, so the loop does not rest on the enabled tails' gates
+* alone (2..5 slices by band): PM 78..104 deg, crossover 25..31 MHz (block deck, 7 corners)
+xcbt vbt vss cap_cmim w=36.5u l=36.5u
+* --- estimated wire loads (kit parasitic capacitor, about 0.15 fF/um of metal) ---
+xwir iref vss cparasitic c=5f  $ reference gate line to three self-cascode pairs, ~30 um
+xwpl vpl vss cparasitic c=12f  $ vpl gate line along four PMOS (104 um of gates), ~80 um
+xwbp vbp vss cparasitic c=3f   $ vbp diode to its NMOS feed, ~20 um
+xwbs vbs vss cparasitic c=3f   $ vbs diodes to their PMOS feed, ~20 um
+xwx vx vss cparasitic c=6f     $ replica drain to the 72 um PMOS and the OTA input, ~40 um
+xwxr vxr vss cparasitic c=5f   $ replica input source to its sink and the OTA input, ~30 um
+xwcn vcn vss cparasitic c=5f   $ rppd end to the replica input gate, ~30 um
+xwdi vdi vss cparasitic c=2f   $ replica input drain to its PMOS diode, ~10 um
+xwts ots vss cparasitic c=2f   $ OTA tail node, ~10 um
+xwda oda vss cparasitic c=2f   $ OTA mirror node, ~10 um
+xwbt vbt vss cparasitic c=8f   $ OTA output to the 2 pF and the replica gates, ~50 um
+.ends bias_core

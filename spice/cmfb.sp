@@ -1,16 +1,18 @@
 * cmfb - common-mode feedback of PUFFIN-LADDER (IHP SG13G2)
-* mid: midpoint of the termination halves (ladder common mode, ~0.69-0.87 V).
+* mid: midpoint of the termination halves (ladder common mode, ~0.73-0.87 V).
 * A replica NMOS follower from mid (the output follower's density, L, drain and body) gives
 * the output common mode; a symmetrical PMOS-input OTA compares it with vocm (0.35 V, a gate)
 * and drives pgate, the gates of the enabled slices' PMOS loads.  Replica above vocm raises
-* pgate (less load current).  The dominant pole is a fixed 10 pF cap_cmim on pgate, so the
-* pgate capacitance does not depend on how many slices are enabled.
-* Bench benches/blocks/cmfb_loop.sp: PM >= 61.9 deg, loop gain >= 46.9 dB for N = 2..5 at
-* tt, slow_cold, fast_hot; offset sigma 4.9 mV (32 mismatch samples, tt).
+* pgate (less load current).  The crossover is set by the OTA's output current (3/8 of its
+* input branches) into pgate, where a fixed 10 pF cap_cmim sits beside the enabled loads' gate
+* capacitance (that part grows with the slices on, so the margin is least at N = 2, 1 GHz band).
+* Bench benches/blocks/cmfb_loop.sp, N = 2..5 slices at tt, slow_cold, fast_hot and the
+* crossings (ss 1.26 V, ff 1.14 V, ff with res/cap wcs, ss with bcs): PM 65.6..83.2 deg (least
+* at N = 2, fast_hot), loop gain 45.6..53.8 dB, crossover 4.6..8.6 MHz at N = 2.
 .subckt cmfb mid vocm pgate vbs vdd vss vbp
 * replica follower: 1/32 of the output follower (w=400u l=0.13u ng=64 at 0.8 mA), drain at vdd
 xmr vdd mid vr vss sg13_lv_nmos w=12.5u l=0.13u ng=2
-* replica sink: one vbs unit, 25 uA (the output sinks are 32 such units)
+* replica sink: one vbs unit, 25 uA plus the boost's share (the output sinks are 32 such units)
 xms vr vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * OTA tail: 2x the vbp reference (4u/0.5u at 20 uA), 40 uA
 xmt ts vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
@@ -22,18 +24,47 @@ xm2 d2 vocm ts vdd sg13_lv_pmos w=16u l=2u ng=1
 * output VDS (systematic offset)
 xm3 d1 d1 vss vss sg13_lv_nmos w=8u l=2u ng=1
 xm4 d2 d2 vss vss sg13_lv_nmos w=8u l=2u ng=1
-* output sink: 1/2 of the d1 branch (10 uA); the 1/2 ratio halves the OTA gm, which with the
-* 10 pF sets the crossover (~10 MHz at N = 2) below half the node-A common-mode pole (~40 MHz)
-xm5 pgate d1 vss vss sg13_lv_nmos w=4u l=2u ng=1
-* 1/2 of the d2 branch into the PMOS diode
-xm6 d3 d2 vss vss sg13_lv_nmos w=4u l=2u ng=1
-* PMOS diode and output source, 10 uA each
+* output sink: 3/8 of the d1 branch (7.5 uA); the ratio sets the OTA's output gm and with it
+* the crossover, 7.4 MHz at N = 2 (tt), below a quarter of the node-A common-mode pole
+* (32 MHz); 1/2 gave 59 deg at N = 2, fast_hot (block deck)
+xm5 pgate d1 vss vss sg13_lv_nmos w=3u l=2u ng=1
+* 3/8 of the d2 branch into the PMOS diode
+xm6 d3 d2 vss vss sg13_lv_nmos w=3u l=2u ng=1
+* PMOS diode and output source, 7.5 uA each
 xm7 d3 d3 vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 xm8 pgate d3 vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+* estimated wire loads (kit parasitic capacitor, about 0.15 fF/um of metal)
+xwvr vr vss cparasitic c=5f     $ replica source to its sink and the OTA input, ~30 um
+xwts ts vss cparasitic c=5f     $ OTA tail node between the two 16u/2u inputs, ~30 um
+xwd1 d1 vss cparasitic c=4f     $ diode d1 to the output sink gate, ~25 um
+xwd2 d2 vss cparasitic c=4f     $ diode d2 to its half copy, ~25 um
+xwd3 d3 vss cparasitic c=4f     $ PMOS diode d3 to the output source gate, ~25 um
+xwpo pgate vss cparasitic c=25f $ OTA output around the four 40 um capacitors, ~170 um
 * compensation: 4 x ~2.5 pF cap_cmim (1660 um^2 each at 1.5 fF/um^2) from pgate (top plate)
 * to vdd (bottom plate on the stiff node; the load gates are referred to vdd)
 xc1 pgate vdd cap_cmim w=40u l=41.5u
 xc2 pgate vdd cap_cmim w=40u l=41.5u
 xc3 pgate vdd cap_cmim w=40u l=41.5u
 xc4 pgate vdd cap_cmim w=40u l=41.5u
+* follower current boost at the fast, hot end, into the vbs line (below)
+xboost vocm vbs vdd vss vbp follower_boost
 .ends cmfb
+* follower_boost: adds current into the vbs diodes (bias.sp) only where the output followers'
+* VGS falls (fast process, hot), so the ladder common mode vocm + VGS does not fall as far.
+* xmx has vocm (0.35 V, the ADC's reference) on its gate and its source at vss: at that VGS it
+* conducts 0.02 / 0.6 / 4.5 uA/um at slow_cold / tt / fast_hot, the spread of the followers'
+* own VT.  What it draws above the knee (10 uA from vbp) is copied into vbs; below the knee
+* nothing is, so the followers keep the 0.8 mA floor of bias.sp (pole >= 3.5 GHz at
+* slow_cold).  Open loop: vocm is an external reference and nothing here depends on vbs.
+.subckt follower_boost vocm vbs vdd vss vbp
+* vocm sense: L = 0.13 um as the followers (same VT roll-off), 8 um: 5 uA at tt, 36 uA at
+* fast_hot
+xmx nb vocm vss vss sg13_lv_nmos w=8u l=0.13u ng=1
+* knee: 10 uA, half the vbp reference (4u/0.5u at 20 uA)
+xmk nb vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* the excess over the knee flows in this diode and is copied 3.4x into vbs (each 25 uA of
+* boost adds 0.4 mA per output follower)
+xmd nb nb vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+xmo vbs nb vdd vdd sg13_lv_pmos w=17u l=1u ng=3
+xwnb nb vss cparasitic c=3f      $ knee node between four devices, ~20 um
+.ends follower_boost

@@ -1,30 +1,48 @@
-* out_follower block bench: DC level, gain, bandwidth into 0.5 pF, input capacitance, HD3
+* out_follower block bench: current, VGS and ladder common mode, gain, pole into 0.5 pF, input
+* capacitance, HD3.  The sink line vbs comes from the bias block (10 uA reference) with the
+* follower boost of the common-mode block (vocm = 0.35 V), as in the core.  The gate common mode
+* is the level that puts the output common mode at vocm, as the common-mode loop does: a copy
+* of one follower side with its own sink (bench only) sets it through a high-gain map.
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/cmfb.sp
 .include $ROOT/spice/out_follower.sp
-* ladder CM at the gate: V_L of the corner, chosen by its supply (1.14 V slow_cold,
-* 1.2 V typical, 1.26 V fast_hot)
-.param vl={vdd<1.17 ? 0.89 : (vdd>1.23 ? 0.705 : 0.81)}
 .param va=0.1 fsig=800e6
 vdd vdd 0 {vdd}
-* sink bias: one diode-connected unit fed 25 uA
-ib vdd vbs dc 25u
-xmb vbs vbs 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-* differential drive about V_L; AC 0.5 V per side (1 V differential)
-vip inp 0 dc {vl} ac 0.5 sin({vl} {va} {fsig})
-vin inn 0 dc {vl} ac -0.5 sin({vl} {-va} {fsig})
+iref vdd irefn 10u
+riref vdd irefn 10meg
+xb irefn vbt vbs vdd 0 vbp bias
+vocm vocm 0 0.35
+xbo vocm vbs vdd 0 vbp follower_boost
+* the tail line of bias carries the slices' gate load in the core (about 1.4 pF with two slices)
+cvbt vbt 0 1.4p
+* gate common mode: a copy of one follower side pulled to 0.35 V at its source
+xsf vdd vl vo 0 sg13_lv_nmos w=400u l=0.13u ng=64
+xsk vo vbs 0 0 sg13_lv_nmos w=64u l=0.5u ng=32
+bvl vl 0 v = 0.8 - 0.4*tanh(2500*(v(vo)-0.35))
+* differential drive about the gate common mode; AC 0.5 V per side (1 V differential)
+vip inp vl dc 0 ac 0.5 sin(0 {va} {fsig})
+vin inn vl dc 0 ac -0.5 sin(0 {-va} {fsig})
 xdut inp inn outp outn vbs vdd 0 out_follower
 * the ADC input, 0.5 pF per side
 clp outp 0 0.5p
 cln outn 0 0.5p
+.nodeset v(vl)=0.8 v(vo)=0.35
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 op
 let ocm = (v(outp)+v(outn))/2
-* supply current less the 25 uA of the bias diode, per side
-let isf = (-i(vdd)-25e-6)/2*1e3
-let vl_v = v(inp)
+let isf = 1000*@n.xdut.xmsp.nsg13_lv_nmos[ids]
+let vl_v = v(vl)
+let vgs = v(vl) - ocm
+let iboost = 1e6*@n.xbo.xmo.nsg13_lv_pmos[ids]
+let vdsat_sink = @n.xdut.xmsp.nsg13_lv_nmos[vdss]
 echo "vl_v = $&vl_v"
 echo "ocm_v = $&ocm"
+echo "vgs_v = $&vgs"
 echo "i_side_ma = $&isf"
+echo "iboost_ua = $&iboost"
+echo "vdsat_sink_v = $&vdsat_sink"
 ac dec 100 1e6 100e9
 * single-ended gain per side (AC 0.5 V per side)
 meas ac gain_se find vm(outp) at=10e6
@@ -34,9 +52,6 @@ meas ac bw_hz when vm(outp)=g3 fall=1
 let cin = -imag(i(vip))/(2*pi*frequency*0.5)
 meas ac cin_700m_f find cin at=700e6
 echo "gain_v_v = $&gain_lf"
-* gate level that puts the output at 0.35 V (linear step from the operating point)
-let vl_035 = op1.vl_v - (op1.ocm - 0.35)/gain_lf
-echo "vl_for_ocm350_v = $&vl_035"
 let bw_ghz = bw_hz/1e9
 echo "bw_ghz = $&bw_ghz"
 let cin_ff = cin_700m_f*1e15
