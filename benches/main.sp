@@ -13,7 +13,9 @@ v1p sp x1p dc 0 sin(0 0.025 200meg)
 v2p x1p cm dc 0 sin(0 0.025 2.5g)
 v1n sn x1n dc 0 sin(0 -0.025 200meg)
 v2n x1n cm dc 0 sin(0 -0.025 2.5g)
-.options method=gear reltol=1e-4
+* KLU: with the extracted core's coupling capacitors the default solver's factorisation takes
+* ten times as long (an im3 run: 132 s against 12 s for 2 ns); KLU breaks only .noise
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save outp outn

@@ -21,7 +21,9 @@ rsn cm inn 50
 xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
 clp outp 0 0.5p
 cln outn 0 0.5p
-.options method=gear reltol=1e-4
+* KLU: with the extracted core's coupling capacitors the default solver's factorisation takes
+* ten times as long (an im3 run: 132 s against 12 s for 2 ns); KLU breaks only .noise
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save outp outn

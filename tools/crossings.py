@@ -52,6 +52,7 @@ DECKS = {
     "gm_slice": list(CROSSINGS),
     "out_follower": PLAIN,
     "cmfb_loop": PLAIN,
+    "bias": PLAIN,
     "units": PLAIN,
     "unit_kit": PLAIN,
     "decoder_dc": PLAIN,

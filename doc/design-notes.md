@@ -1,12 +1,19 @@
 # PUFFIN-LADDER design notes
 
-Each design failure met while building the first cut: what failed, its cause, its fix. Every
-figure here is from the schematic (hand-written blocks, estimated wire loads, no layout) and
-names the run that gave it. "Block deck" runs were hand runs of the committed decks in
-`benches/blocks/` with the corner's model lines added; "signoff sim" runs are
-`signoff sim signoff/puffin_ladder.toml BENCH --corner CORNER`.
+Each design failure met while building PUFFIN-LADDER: what failed, its cause, its fix; the node-A
+table, the comparison with Butterworth, the headroom, crossing and mismatch figures. Every figure
+names the run that gave it and says whether it is from the schematic, the extracted core or the
+model. "Block deck" runs are hand runs of the committed decks in `benches/blocks/` with the
+corner's model lines added (`make crossings` runs them at every crossing); "signoff sim" runs are
+`signoff sim signoff/CONFIG.toml BENCH --corner CORNER`; "the run" is the whole
+`signoff run` of both configurations on the commit that last changed the README's table.
 
-## Failures and fixes
+Part one is the first cut (schematic only, three corners); part two is the work that drew the
+core and closed the corners (gm_core extracted, five corners).
+
+# Part one: the first cut
+
+## First cut: failures and fixes
 
 ### Whole circuit
 
@@ -91,7 +98,7 @@ names the run that gave it. "Block deck" runs were hand runs of the committed de
 15. **The transient check missed a tc0/tc1 swap** (trim bits 0 and 1 were equal in every step);
     the operating-point sweep of all 32 codes catches it and is the full check.
 
-## Node A and the headroom stack (architecture section 6)
+## First cut: node A and the headroom stack (architecture section 6)
 
 Node A in the 1000 MHz band, total effective capacitance (nodes bench at 600 MHz; this band
 has no explicit C3, so all of it is the node's own loading): 0.738 pF differential, 1.48 pF per
@@ -124,14 +131,273 @@ fast_hot with 0.83 V (project row im3_1000_input_cm). IM3 is worst at fast_hot, 
 pair's VDS is smallest; it meets -40 dBc with 2.1 dB to spare and misses the -45 dBc stretch.
 The crossing "ff at 1.14 V, 85 C" has not been run on the whole circuit yet.
 
-## Attempts on rows not met
 
-None: every built row is met at the three corners (see the README's table). The stretch row
-im3_1000_stretch (-45 dBc) is missed at fast_hot (-43.1 dBc); it gates nothing.
+# Part two: the drawn core and the corners closed
 
-## Not yet run
+Design changes, each with its reason beside the device in `spice/`:
+- gm_core: the five slices and the termination as one drawn cell (`layout/gm_core.py`, from
+  the generated `spice/gm_core.sp`); the slice as two halves (A B C D E E D C B A on one axis,
+  dummies at both ends), each half with its own degeneration; slices at 0.73 of the first cut.
+- No C3 bank; capacitor-unit switches sized at their own band edge.
+- Bias: the tails copy the reference through a replica tail whose drain a servo holds at the
+  tails' drain level (`bias_core`); a self-cascode reference chain; a follower current boost
+  that only acts at the fast, hot end (`follower_boost` in `spice/cmfb.sp`); inner wire loads
+  in bias, cmfb and the follower; the CM loop OTA's output ratio 3/8 (was 1/2).
+- Five corners in the configuration (the passive crossings fast_rbcs_cwcs and slow_rwcs_cbcs),
+  mismatch and offset rows, the bias servo's stability and start-up rows.
 
-The crossings of the specification's ranges (slow and cold; fast and hot at low supply;
-resistors against capacitors) on each block's shortest bench; mismatch beyond the cm bench's
-16 samples; the tail-current spread over corners (1.26 / 1.50 / 1.79 mA per side at slow_cold /
-tt / fast_hot, gm_slice block deck), which moves Gm by -5% / +6% and is not mended yet.
+## Node A
+
+Node A (ap/an) carries the termination and, in the 850 and 1000 MHz bands, a capacitance of its
+own far above the ideal C3 (0.29 pF differential, 0.58 pF per side, in the 1000 MHz band). The
+plan's budget is 1.2 pF per side at every corner with the drawn wire, the aim 1.0 pF in the
+1000 MHz band at tt.
+
+How it is measured. Capacitance per side is 2 Im(Y_diff)/omega at 600 MHz with the inputs quiet
+at 0.8 V through the 50 ohm source (a known capacitor reads back exactly): gm_core alone in
+its block bench (`signoff sim signoff/gm_core.toml rt --corner C`, figures `ca_B_ff`, extracted
+unless marked schematic), and the whole circuit with the gm_core parts probed apart (a scratch
+copy of the nodes bench's deck with 0 V probes between node A and the slices, the termination
+and the wire; hand run, not committed). The nodes bench's own figure (`ca_B_ff` of
+`benches/nodes.sp`, the effective loading the value table fits) is larger: it takes the
+slices' drive as N Gm v_in with the block deck's Gm, so it also holds what the slices do in
+the circuit beyond a capacitance; it is listed last for comparison with the first cut's
+1.37-1.58 pF per side, which was that figure.
+
+Node A by contributor, fF per side, tt, mid code (schematic contributors from the probed
+whole-circuit run; drawn metal = extracted gm_core less schematic gm_core):
+
+| contributor | 600 MHz | 700 MHz | 850 MHz | 1000 MHz |
+|---|---|---|---|---|
+| slices on (gm_slice block deck: 132 fF each) | 661 (5) | 529 (4) | 397 (3) | 264 (2) |
+| slices off (120 fF each) | 0 | 120 | 240 | 360 |
+| slices in the circuit beyond the block deck (Cgd feedback through the 50 ohm source) | 254 | 201 | 149 | 99 |
+| termination: on branches' rppd, off switches seen through their halves | 63 | 149 | 208 | 200 |
+| drawn core's own metal (extracted less schematic gm_core) | 161 | 197 | 221 | 222 |
+| wire from gm_core to the coil pad (estimate, `cparasitic`) | 20 | 20 | 20 | 20 |
+| C3 bank off units | - | - | - | - |
+| **total** | **1159** | **1216** | **1235** | **1164** |
+| nodes-bench effective figure, per side | 896 | 1054 | 1190 | 1372 |
+
+Over the corners, gm_core alone extracted (row `node_a_1000`, limit 1180 fF = the budget less
+the 20 fF outside the core), plus the 20 fF outside:
+
+| corner | 600 | 700 | 850 | 1000 |
+|---|---|---|---|---|
+| tt | 1159 | 1216 | 1235 | 1164 |
+| slow_cold | 1150 | 1216 | 1241 | 1174 |
+| fast_hot | 1181 | 1228 | 1238 | 1161 |
+
+(the passive crossings read as their MOS corners: gm_core holds no cmim, and the extracted wire
+does not follow the cap corner.)
+
+So the 1000 MHz band meets the 1.2 pF budget at every corner with 26-39 fF to spare and
+misses the 1.0 pF aim; the 700 and 850 MHz bands stand 16-41 fF (1.3-3.4%) over it, loaded
+by the termination's switched-off 600 and 700 MHz branches (their switches are 139 and 59 um
+wide by the R_on <= 10% rule).
+
+Attempts, in order (each run named):
+1. Slices to 0.8 of the first cut's widths and current, each drawn as two halves (lever a):
+   Gm 2.935 mS, drain 151 / 137 fF on / off against 183 / 165 (gm_slice block deck, tt). In
+   the probed run (1000 MHz band, tt, schematic) node A then held 1162 fF per side: slices
+   840 in the circuit, termination 167, C3 bank off units 95, wire 60 (20 plus a 40 fF
+   allowance for the core not yet drawn).
+2. Capacitor-unit switches sized for Q >= 50 at the edge of the highest band each unit is on in
+   (not at 1 GHz for all): the C3 bank's off units fell from 112 to 90-95 fF per side.
+3. The drawn core: extracted, gm_core put 180-220 fF per side of its own metal on node A,
+   not 40: about 130 fF of it is Metal1 inside the multi-finger devices (load drain strips
+   beside their vdd source strips and over the n-well, input drains beside their sources),
+   the rest the node-A tracks. Node A rose to about 1.30 pF per side in the 1000 MHz band.
+4. Slices to 0.73 of the first cut (Gm 2.67 mS at 1.10 mA per side with the new bias, tt), and no C3 bank: its off
+   units loaded node A by 95 fF per side in three bands to give the 600 MHz band an explicit
+   C3 it can do without (fit: largest deviation from Butterworth 0.3 dB to 1.5 f3, signoff
+   sim response, tt). Result: the table above.
+Not taken: unequal slices (lever b; off slices load almost as much as on ones); NMOS or
+series termination switches (a series switch needs 1200 um for the same R_on share); a
+lower gain (the worst DC gain is about -4.4 dB against -6, at fast_rbcs_cwcs).
+
+Why the shape stays off in the upper bands: the slices' total width is set by the 600 MHz
+band's Gm (all five on), and in the 1000 MHz band two are on while all five load node A; the
+ideal C3 there (0.58 pF per side) is below what the off slices and the termination alone put
+on the node. Only a lower gain or a slice whose off state leaves node A would move it.
+
+## Response against Butterworth
+
+`make response` (signoff sim response, tt, extracted gm_core, mid code; `doc/response.png`,
+second panel): each band against the ideal fifth-order Butterworth magnitude of its own -3 dB
+frequency, from 0.05 to 1.5 f3 (`model.ladder.butterworth_deviation`):
+
+| band | f3 (MHz) | DC gain (dB) | peaking (dB) | largest deviation (dB, at f/f3) | at 1.5 f3: measured / ideal (dB) |
+|---|---|---|---|---|---|
+| 600 | 595.1 | -3.02 | 0.00 | -0.30 at 0.68 | -17.51 / -17.68 |
+| 700 | 690.7 | -2.01 | 0.00 | +0.68 at 1.50 | -17.01 / -17.68 |
+| 850 | 832.1 | -1.67 | 0.00 | +2.05 at 1.43 | -15.73 / -17.68 |
+| 1000 | 995.0 | -3.91 | 0.41 | +3.49 at 1.38 | -14.66 / -17.68 |
+
+(The run before the bias change; the bias moves these by a few hundredths of a dB.) The 600
+and 700 MHz bands are Butterworth within 0.7 dB; the 850 and 1000 MHz bands keep their -3 dB
+point and peaking but lose 2 and 3 dB of selectivity near the band edge (the first cut: 14.1
+dB against 17.7 at 1.5 f3 in the 1000 MHz band, review finding 7; now 14.7). The cause and
+what would move it are in the node-A section: it stays open.
+
+## Headroom and IM3
+
+The ladder common mode V_L = vocm + VGS(follower). The follower boost (`follower_boost`,
+open loop: a device with vocm on its gate conducts above a 10 uA knee only where the NMOS
+threshold is low, and that excess is copied 3.4x into the followers' sinks) raises the
+followers' current at the fast, hot end and leaves the 0.8 mA floor elsewhere, so V_L no
+longer falls as far where the input pair binds (out_follower block deck, `make crossings`):
+
+| crossing | follower current per side (mA) | VGS (V) | V_L (V) | pole into 0.5 pF (GHz) | HD3 (dBc) |
+|---|---|---|---|---|---|
+| tt | 0.76 | 0.430 | 0.780 | 4.0 | -62.2 |
+| slow_cold | 0.73 | 0.520 | 0.870 | 4.2 | -61.9 |
+| fast_hot | 1.95 | 0.381 | 0.731 | 7.3 | -61.3 |
+| ff, 1.14 V, 85 C | 1.79 | 0.382 | 0.732 | 6.8 | -62.1 |
+
+(without the boost, VGS at fast_hot is 0.33 V and V_L 0.68 V.) The pole stays at 4.0 GHz or
+more at slow_cold (finding 12's floor is 3.5 GHz): the boost is one-sided.
+
+Headroom stack of one slice at rest against its saturation voltages (gm_slice block deck,
+`doc/crossings.md`), mV:
+
+| crossing | input CM (V) | load VSD (VDsat) | input VDS (VDsat) | tail VDS (VDsat) |
+|---|---|---|---|---|
+| slow_cold | 0.77 | 266 (205) | 723 (145) | 151 (128) |
+| slow_cold | 0.83 | 266 (210) | 675 (148) | 199 (128) |
+| fast_hot | 0.77 | 579 (234) | 391 (185) | 290 (162) |
+| fast_hot | 0.83 | 579 (238) | 344 (188) | 337 (162) |
+
+(The deck holds the drains at its own V_L from a copy of the follower without the boost:
+0.874 V at slow_cold, 0.681 V at fast_hot; in the circuit fast_hot's V_L is 0.73 V, 50 mV
+more for the input pair.) The thinnest are the tails at slow_cold with 0.77 V (23 mV above
+VDsat) and the loads at slow_cold (61 mV).
+
+IM3 (im3 bench, 1 GHz band, whole circuit with gm_core extracted): see the README's table
+for the run; before the bias change, with the same core, fast_hot read -44.98 / -44.80 /
+-44.36 dBc at 0.77 / 0.80 / 0.83 V input CM (signoff sim im3 --corner fast_hot --at vicm=V).
+The aim of -43 dBc (3 dB margin) is met at every corner; the -45 dBc stretch is missed at the
+fast corners by up to 0.8 dB. Attempts: (1) the boost: -42.68 -> -44.36 dBc at fast_hot with
+0.83 V (schematic core); (2) a boost twice as strong: +0.08 dB, and the followers' sinks enter
+triode at the low peaks; (3) the tails corrected to the reference take the fast_hot tail
+current from 1.27 to 1.08 mA per side, which costs about 0.4 dB there.
+
+## Tail current
+
+Tail current per side of one slice, mA (gm_slice block deck; bias and tails of this cut):
+
+| crossing | 0.77 V | 0.80 V | 0.83 V |
+|---|---|---|---|
+| tt | 1.064 | 1.096 | 1.127 |
+| slow_cold | 1.113 | 1.153 | 1.190 |
+| fast_hot | 1.027 | 1.054 | 1.080 |
+| ss, 1.26 V | 1.018 | 1.054 | 1.088 |
+| ff, 1.14 V | 1.099 | 1.127 | 1.155 |
+
+Spread -7.1% / +8.6% about tt at 0.80 V over all 21 points (the first cut's mirror:
+-19.6% / +23% on these slices). The rest is the input common mode (the tails' VDS follows it,
++-3% over 0.77..0.83 V) and the supply (the servo's reference level vcn is 2/3 of vdd, -0.7%
+per +10 mV): the bias block does not see the input common mode. A bias that takes vcn from
+the inputs through two 40 kohm rppd held the tails within +-0.5% in a scratch run (earlier
+slices, schematic core); it changes the bias block's ports and is not in this cut.
+The servo (`bias_core`, block deck `benches/blocks/bias.sp`, rows `bias_servo_pm` and
+`bias_servo_startup`): phase margin 78..103 deg with 2..5 slices on, loop gain 43..49 dB,
+crossover 14..31 MHz; after a 1 us ramp of supply and reference, vbt is within 0.1 mV of its
+operating point 1 us later, at every corner and crossing.
+
+## Crossings
+
+`make crossings` (tools/crossings.py) ran every block deck once at the crossings of the
+specification's ranges; the tables are `doc/crossings.md` (schematic, generated, named run).
+What the crossings showed, and what was done:
+- Nothing stopped working; no deck failed at any crossing.
+- gm_slice: the tail headroom at slow_cold with 0.77 V input CM is the least (23 mV above
+  VDsat at rest); Gm is least at ff with res/cap wcs (2.39 mS, -11% from tt: hot and high
+  rppd) and noise highest there (6.25 nV/rtHz for the slice alone). Both are covered by the
+  five-corner rows (the passive corners run the whole circuit).
+- cmfb_loop: phase margin 65.6..83.2 deg over 2..5 slices; the first run of this cut gave
+  59 deg at fast_hot with two slices, mended by the OTA's 3/8 output ratio.
+- out_follower, bias: above. units: the deck takes the ladder common mode from the supply
+  alone, so at ss 1.26 V and ff 1.14 V it tests the switches at the other corner's level (a
+  15.8% switch share at ss 1.26 V is that, not the circuit: at the real level of that
+  crossing, 0.87 V, the PMOS switches conduct better than at slow_cold's). Kept as a known
+  limit of the deck.
+- decoder_dc: all 32 codes right at every crossing, settled within 6.1 ns.
+The passive crossings became corners of the configuration (fast_rbcs_cwcs, slow_rwcs_cbcs),
+so every row holds there too; ff at 1.14 V, 85 C was run on the blocks only (the whole
+circuit's rows run at the five corners).
+
+## Mismatch
+
+16 fixed-seed samples (the run; figures in the README): the output common mode in every band
+at all five corners (locked rows at tt, project rows `ocm_*_corners` at the other four); the
+differential output offset at every corner (`offset_*`, +-12 mV: 3% of the 0.4 Vppd full scale,
+about 0.5 dB of the ADC's range); the CM loop's phase margin at tt (`cm_pm_*_mismatch`).
+Before the bias change (helper runs at 17:43-17:53, schematic core): output CM 338.3..360.2 mV,
+offset -7.7..+6.1 mV (sigma 2.3..3.2 mV per corner), CM loop margin 64.6..77.4 deg.
+
+## Layout (gm_core)
+
+`layout/gm_core.py` draws 133 devices in 257 x 80 um (20,650 um^2) from the kit's PCells:
+the ten half-slices in a common-centroid row with a dummy half at each end, each half a column
+(R_deg across the differential axis, tail, input device, PMOS load in the n-well), the p side
+above the axis and the n side its mirror, the five slices' switches at the left end, the
+termination bank at the right. `signoff run signoff/gm_core.toml`: DRC clean, LVS match,
+extraction (capacitance); rows `gmrt_*` (the core's DC gain, +-12% about tt schematic) and
+`node_a_1000`. Failures met while drawing it:
+1. Vias snapped edge by edge came out 0.185 / 0.195 um wide: snapped at their centre.
+2. Via2/Via3 end-cap errors at lane ends, Metal1 spacing at gate-bar vias, Metal2 minimum
+   area on one-strip bars: full pads, vias on the gate bar as drawn, a 0.5 um minimum bar.
+3. A PCell-bent rppd extracts as its drawn centre line (L = 104.4 for a 4 x 24 um body) and
+   fails LVS: long bodies are straight segments of at most the row's height in series (LVS
+   merges series resistors). The rppd PCell also crashes for b >= 2 with ps between 0.36 and
+   0.67 um.
+4. Segment lengths l/n off the 5 nm grid failed DRC (offgrid rppd and EXTBlock) once the row
+   got shorter: the segments are now on the 10 nm grid with the last taking the remainder.
+5. With the slices resized, the always-on slices' xm11 gates lost their vdd connection (the
+   vdd track came to lie below the switch column's top device): the enable lane now reaches
+   the higher of the two.
+6. 7 um tail fingers copied the 10 um-finger bias diode 13% low; the tails keep 9 um fingers
+   (and the bias's replica the same).
+7. The first planted layout fault (a termination body drawn 1.5x long) is caught by LVS too:
+   signoff's LVS compares rppd lengths. The fault now planted is one LVS passes: the dummy
+   half-slices' devices tied to node A, dropped by LVS as shorted dummies, +580..650 fF per
+   side on node A, caught by `node_a_1000`.
+Not checked: current density, antennas (`signoff` does not run them), the trb/sg gate labels
+are on Metal1 only.
+
+## Other failures and fixes of part two
+
+1. Two `signoff sim` runs of the same bench at once emptied each other's run folder (every
+   run empties it first): parallel runs now use separate copies of the tree.
+2. The nodes bench's node-A figure took the slices' drive with the block deck's Gm; after each
+   change of the slices or the bias, Gm in `benches/nodes.sp` and `model/design.py` is taken
+   again from the gm_slice block deck (2.672 mS now), or the loading fit absorbs the error.
+3. The bias block (first cut): the 4u/1u reference diode sat in weak inversion and its 2x copy
+   gave 26.7 uA, not 20; unequal finger widths cost another 5%; a plain L = 4 um mirror moved
+   2.3% per 0.2 V of drain. A strong-inversion self-cascode chain with equal fingers holds
+   +-1.3% over the corners.
+4. A wide-swing cascode diode for the tails cannot reach fast_hot, where the tails' VDS
+   (0.31..0.33 V) is about their VGS: a servo OTA holds the replica's drain instead.
+5. The servo's reference level from a current into rppd followed the resistor corner (+19%
+   tail current with ss MOS and bcs rppd): a vdd divider took its place.
+6. The replica input device at low VDS (L = 0.13 um, DIBL) read 26 mV low, and an NMOS diode
+   for the replica's sink lost 12..16% at VDS 0.2 V: a wider PMOS diode load and a tail copy
+   on vbt mended them.
+7. The CM loop margin fell to 59 deg (two slices, fast_hot) with the first cut's OTA output
+   ratio: 3/8 restores 65.6 deg or more.
+8. The compensation slips first tried for the planted fault (one cmim of four, or all four
+   at 1/100) left 49..65 deg: the load gates' Miller capacitance on pgate holds the loop near
+   50 deg by itself. The fault planted wires the four cmim to the replica's output instead,
+   which drops the 1000 MHz band's margin to 12..23 deg at the five corners.
+
+## Not run, or left open
+
+- The model bench, the decoder's bench, reset test and flow, and their two faults: listed in
+  `signoff/pending`.
+- The shape of the 850 and 1000 MHz bands (above) and node A in the 700 and 850 MHz bands
+  (1.3-3.4% over 1.2 pF per side).
+- The tail current's remaining input-CM and supply dependence (+-8%); the IM3 stretch at the
+  fast corners.
+- Mismatch of the bias servo's OTA and of the follower boost is inside the cm and offset
+  rows' samples, not run on its own.
