@@ -45,10 +45,13 @@ lost), low (bookkeeping).
    * - 3
      - The headroom stack fails at both ends (loads at slow_cold, input pair at fast_hot).
      - high
-     - FOLLOWER_FIX_3
+     - Follower boost (``follower_boost`` in ``spice/cmfb.sp``): the followers' current rises
+       only at the fast, hot end, so V_L falls 50 mV less there (0.731 V at fast_hot) while
+       slow_cold keeps the 0.8 mA floor; slices sized to the gain row (less node-A swing).
      - gm_slice block deck at the crossings (stack table, design notes); rows ``im3_1000``,
        ``im3_1000_input_cm``, ``dc_gain_*`` at slow_cold and fast_hot
-     - STATUS_3
+     - met; the thinnest are the tails at slow_cold with 0.77 V input CM (23 mV above VDsat
+       at rest) and the loads at slow_cold (61 mV), design notes
    * - 4
      - Peaking at the fast corner under-estimated (R_T against C with ideal coils).
      - high
@@ -102,15 +105,21 @@ lost), low (bookkeeping).
    * - 8
      - IM3 margin about 2 dB at the fast end.
      - medium
-     - FOLLOWER_FIX_8
+     - The follower boost (finding 3's fix); attempts and their figures in the design notes
+       (headroom and IM3).
      - rows ``im3_1000`` and ``im3_1000_input_cm`` at five corners; crossings
-     - STATUS_8
+     - aim (-43 dBc at every corner and input CM) met; the -45 dBc stretch missed at the fast
+       corners by up to 0.8 dB (stretch, gates nothing)
    * - 9
      - Tail currents spread -16% / +19% over corners.
      - medium
-     - FIX_9
+     - The tails copy the reference through a replica tail whose drain a servo OTA holds at the
+       tails' drain level (``bias_core``); a self-cascode reference chain with equal fingers.
+       Its stability and start-up are project rows (``bias_servo_pm``, ``bias_servo_startup``).
      - gm_slice block deck (``id_tail_ma``) at every crossing (``doc/crossings.md``)
-     - STATUS_9
+     - improved from -20% / +23% to -7% / +9% over corners and input CM; the rest follows the
+       input CM and the supply, which the bias block does not see (fix identified, not in this
+       cut: design notes, tail current)
    * - 10
      - Mismatch run only at tt and only on the output CM.
      - medium
@@ -122,17 +131,19 @@ lost), low (bookkeeping).
    * - 11
      - Blocks that stay schematic carried no inner wire loads.
      - medium
-     - FIX_11
+     - Estimated ``cparasitic`` loads on the inner nets of bias, cmfb and out_follower, each
+       with its wire-length reason.
      - rows ``cm_pm_*``, ``ocm_*``, ``startup`` in the run
-     - STATUS_11
+     - done; the CM loop margin is least 62 deg (1000 MHz band, fast_hot) in the run
    * - 12
      - A servo that holds VGS(SF) starves the follower at slow_cold and puts the 1000 MHz band
        out of trim range.
      - high
-     - FIX_12
+     - No servo on VGS: a one-sided, open-loop boost that leaves the followers at their 0.8 mA
+       floor (pole 4.0 GHz or more) at tt and slow_cold.
      - rows ``bw_trimmed_1000`` and ``main_bw_tt_1000``; the trim at slow_cold and at
        slow_rwcs_cbcs
-     - STATUS_12
+     - met: the 1000 MHz band trims at slow_cold and slow_rwcs_cbcs (bandwidth rows)
    * - 13
      - The model leaves out node C's loads (follower input admittance, node B/C wire).
      - medium

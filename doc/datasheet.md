@@ -31,8 +31,10 @@ schematic and names its run; see the README for the sign-off table.
   chosen code's bandwidth lies outside +-10%. The code is then fixed for life.
 - **Common mode.** The output common mode follows vocm through a loop that senses the
   termination's midpoint with a replica of the output follower and drives the slices' PMOS loads.
-- **Bias.** All currents are mirrors of iref; there is no start-up circuit, and the macro
-  starts from a supply ramp from 0 V (startup bench).
+- **Bias.** All currents are copies of iref; the slices' tails copy it through a replica tail
+  whose drain a servo holds at the tails' drain level, and the output followers' current rises
+  only at the fast, hot end (follower boost). There is no start-up circuit: the macro starts
+  from a supply ramp from 0 V (startup bench, bias servo start-up row).
 
 ## Element values
 
@@ -43,20 +45,24 @@ switched-off units and wire. The bank netlists in `spice/` are generated from th
 
 | band (MHz) | R_T built (ohm) | C3 total / expl (pF) | C2 total / expl (pF) | C1 total / expl (pF) | slices on |
 |---|---|---|---|---|---|
-| 600 | 119.4 | 0.930 / 0.370 | 4.238 / 4.114 | 2.311 / 2.105 | 5 |
-| 700 | 148.2 | 0.626 / 0 | 2.746 / 2.497 | 1.813 / 1.564 | 4 |
-| 850 | 182.4 | 0.662 / 0 | 1.565 / 1.219 | 1.293 / 0.998 | 3 |
-| 1000 | 190.0 | 0.738 / 0 | 0.985 / 0.589 | 0.901 / 0.571 | 2 |
+| 600 | 109.9 | 0.442 / 0 | 4.318 / 4.205 | 2.259 / 2.056 | 5 |
+| 700 | 145.8 | 0.522 / 0 | 2.765 / 2.563 | 1.807 / 1.576 | 4 |
+| 850 | 187.1 | 0.589 / 0 | 1.599 / 1.323 | 1.292 / 1.026 | 3 |
+| 1000 | 196.5 | 0.678 / 0 | 1.001 / 0.680 | 0.911 / 0.615 | 2 |
 
-## Blocks (typical figures from the block decks in `benches/blocks/`, hand runs, schematic)
+(C3 is node A's own loading in every band: there is no C3 bank. The loading is measured on the
+extracted gm_core by the nodes bench at tt.)
+
+## Blocks (typical figures from the block decks in `benches/blocks/`, `make crossings`, schematic)
 
 | block | what | main figures (tt) |
 |---|---|---|
-| gm_slice (x5) | NMOS pair 120/0.13 um at 1.5 mA per side, R_deg 160 ohm rppd, split tails 300/0.2 um, PMOS loads 180/0.2 um | Gm 3.68 mS (3.49 slow_cold, 3.91 fast_hot); r_out 1.9 kohm differential; drain 183 fF per side on, 165 fF off |
-| term_bank, cap banks | rppd branches with mid-branch PMOS switches; cmim units with an NMOS series switch, each with its own shunt rppd G = delta x C | switch series Q >= 50 at 1 GHz; PMOS switch 6% of its branch (7.4% fast_hot) |
-| cmfb | replica follower, PMOS-input OTA, 10 pF cmim on pgate | loop PM 67.8 deg at two slices (sign-off run) |
-| out_follower | NMOS follower 400/0.13 um at 0.8 mA per side | gain 0.87, -3 dB at 4.1 GHz into 0.5 pF, 206 fF input per side |
-| bias | iref mirrors: tails, follower sinks, OTA tail | - |
+| gm_slice (x5, in gm_core) | two halves, each: NMOS pair 42/0.13 um, R_deg 436 ohm rppd, split tails 108/0.2 um, PMOS loads 63/0.2 um; 1.10 mA per side | Gm 2.67 mS (2.74 slow_cold, 2.64 fast_hot); drain 133 fF per side on, 120 fF off |
+| gm_core (drawn) | the five slices in common centroid and the termination (rppd branches with mid-branch PMOS switches), 257 x 80 um | DRC clean, LVS match; node A 1.15-1.17 pF per side in the 1000 MHz band (extracted, with 20 fF of outside wire) |
+| cap banks | cmim units with an NMOS series switch (Q >= 50 at their band edge), each with its own shunt rppd G = delta x C | - |
+| cmfb | replica follower, PMOS-input OTA (output ratio 3/8), 10 pF cmim on pgate; follower boost | loop PM 65.6-83.2 deg over 2..5 slices (block deck, all crossings) |
+| out_follower | NMOS follower 400/0.13 um, 0.8 mA floor per side, 1.95 mA at fast_hot (boost) | gain 0.87, -3 dB at 4.0 GHz (4.2 slow_cold, 7.3 fast_hot) into 0.5 pF |
+| bias | self-cascode reference chain; tail servo (replica tail held at the tails' drain level) | tail current 1.10 mA (-7% / +9% over corners and input CM); servo PM >= 78 deg |
 | decoder | 48 sg13g2 standard cells (Yosys) | settles in 4.5 ns (tt), 6.1 ns (slow_cold) |
 
 ## Electrical characteristics (sign-off run, schematic, worst of tt / slow_cold / fast_hot)
