@@ -229,15 +229,15 @@ frequency, from 0.05 to 1.5 f3 (`model.ladder.butterworth_deviation`):
 
 | band | f3 (MHz) | DC gain (dB) | peaking (dB) | largest deviation (dB, at f/f3) | at 1.5 f3: measured / ideal (dB) |
 |---|---|---|---|---|---|
-| 600 | 595.1 | -3.02 | 0.00 | -0.30 at 0.68 | -17.51 / -17.68 |
-| 700 | 690.7 | -2.01 | 0.00 | +0.68 at 1.50 | -17.01 / -17.68 |
-| 850 | 832.1 | -1.67 | 0.00 | +2.05 at 1.43 | -15.73 / -17.68 |
-| 1000 | 995.0 | -3.91 | 0.41 | +3.49 at 1.38 | -14.66 / -17.68 |
+| 600 | 594.2 | -2.81 | 0.00 | -0.31 at 0.68 | -17.53 / -17.68 |
+| 700 | 689.1 | -1.81 | 0.00 | +0.66 at 1.50 | -17.03 / -17.68 |
+| 850 | 828.6 | -1.46 | 0.00 | +2.05 at 1.43 | -15.72 / -17.68 |
+| 1000 | 986.8 | -3.69 | 0.36 | +3.56 at 1.38 | -14.55 / -17.68 |
 
-(The run before the bias change; the bias moves these by a few hundredths of a dB.) The 600
+(`make response` on the tree of the commit that adds the bias servo and KLU, fa89cb2.) The 600
 and 700 MHz bands are Butterworth within 0.7 dB; the 850 and 1000 MHz bands keep their -3 dB
 point and peaking but lose 2 and 3 dB of selectivity near the band edge (the first cut: 14.1
-dB against 17.7 at 1.5 f3 in the 1000 MHz band, review finding 7; now 14.7). The cause and
+dB against 17.7 at 1.5 f3 in the 1000 MHz band, review finding 7; now 14.6). The cause and
 what would move it are in the node-A section: it stays open.
 
 ## Headroom and IM3
