@@ -109,7 +109,7 @@ lost), low (bookkeeping).
        (headroom and IM3).
      - rows ``im3_1000`` and ``im3_1000_input_cm`` at five corners; crossings
      - aim (-43 dBc at every corner and input CM) met; the -45 dBc stretch missed at the fast
-       corners by up to 0.8 dB (stretch, gates nothing)
+       corners by up to 0.6 dB (stretch, gates nothing)
    * - 9
      - Tail currents spread -16% / +19% over corners.
      - medium

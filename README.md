@@ -63,4 +63,57 @@ is signed off. `signoff/gm_core.toml` ends in `SIGNOFF PASS`; `signoff/puffin_la
 ends in `SIGNOFF OPEN`: every failure is on `signoff/pending` (the model's agreement, the
 decoder's own bench, reset test and flow, and their two planted faults are not built yet).
 
-RESULTS
+## Results
+
+Every figure is from the whole circuit with **gm_core extracted** (the drawn slices and
+termination, capacitance extracted) and every other block **schematic** (hand-written, with
+estimated wire loads), unless marked model. The run: `signoff run signoff/puffin_ladder.toml`
+on the tree of commit 653e74d (clean clone, `.ci/run`), whose verdict was SIGNOFF FAIL for one
+reason: the IM3 transients at the two fast corners did not finish within signoff's 30 minutes
+with ngspice's default solver. Commit fa89cb2 runs the transient benches with KLU (the same
+waveform within 1e-4, ten times faster); the IM3 figures at the fast corners below are from
+`signoff sim signoff/puffin_ladder.toml im3 --corner C` on that tree. Every other row was met
+at all five corners. The trimmed rows take the code chosen at 27 C and 1.2 V and the worst of
+the supply, temperature and input common-mode extremes with it (`benches/trim_bench.py`).
+Bands are listed 600 / 700 / 850 / 1000 MHz.
+
+| row | limit | tt | slow_cold | fast_hot | fast_rbcs_cwcs | slow_rwcs_cbcs |
+|---|---|---|---|---|---|---|
+| bandwidth after trim (MHz) | +-10% | 593 / 688 / 866 / 987 | 613 / 710 / 831 / 984 | 592 / 690 / 836 / 1007 | 590 / 688 / 863 / 1009 | 613 / 711 / 835 / 984 |
+| DC gain at the trimmed code (dB) | >= -6 | -3.27 / -2.28 / -1.87 / -4.13 | -2.42 / -1.55 / -1.35 / -3.63 | -4.24 / -3.13 / -2.61 / -4.65 | -3.72 / -2.72 / -2.31 / -4.65 | -2.91 / -1.93 / -1.55 / -3.63 |
+| peaking at the trimmed code (dB) | <= 1 | 0.04 / 0.00 / 0.00 / 0.51 | 0.05 / 0.00 / 0.00 / 0.50 | 0.14 / 0.00 / 0.02 / 0.69 | 0.15 / 0.01 / 0.20 / 0.82 | 0.04 / 0.00 / 0.00 / 0.41 |
+| mid-code bandwidth, untrimmed (MHz) | tt: +-5% | 594 / 690 / 829 / 987 | - | - | - | - |
+| IM3, 760 + 800 MHz, 0.4 Vppd, 1 GHz band (dBc) | <= -40 (stretch -45) | -49.2 | -53.4 | -44.9 (sim) | IM3_FX | -53.0 |
+| the same at input CM 0.77 / 0.83 V (dBc) | <= -40 | -49.0 / -49.3 | -52.2 / -54.2 | -45.0 (sim) / -44.4 | IM3_FX2 / -44.5 | -51.9 / -53.7 |
+| input-referred noise, 100 MHz, 1 GHz band (nV/rtHz) | <= 8 | 4.85 | 4.47 | 5.10 | 5.10 | 4.47 |
+| the same at input CM 0.77 .. 0.83 V | <= 8 | 4.84..4.86 | 4.42..4.51 | 5.10 | 5.10 | 4.42..4.51 |
+| output CM, 16 samples, every band (mV) | 310..390 | 339.2..355.9 | 337.1..353.9 | 339.6..356.9 | 339.6..356.9 | 337.1..353.9 |
+| differential output offset, 16 samples, every band (mV) | +-12 | -4.9..4.9 | -5.0..5.2 | -4.7..4.5 | -4.7..4.5 | -5.0..5.2 |
+| CM loop phase margin (deg) | >= 45 | 76.4 / 74.8 / 72.3 / 68.2 | 82.4 / 81.7 / 80.7 / 79.3 | 73.6 / 71.4 / 68.1 / 62.5 | 74.4 / 72.5 / 69.7 / 64.9 | 81.8 / 80.9 / 79.7 / 77.9 |
+| the same over 16 samples (deg) | >= 45 | 67.5..77.1 | - | - | - | - |
+| output CM after power-up from 0 V (mV) | 310..390 | 346.7 | 344.6 | 347.1 | 347.1 | 344.6 |
+| bias servo phase margin (deg) / start-up error (mV) | >= 45 / +-5 | 82.0 / 0.00 (sim) | 95.5 / 0.00 (sim) | 78.2 / 0.00 (sim) | 79.0 / 0.00 (sim) | 97.1 / 0.00 (sim) |
+| power, mid code (mW) | tt: <= 40 | 15.5 / 12.9 / 10.3 / 7.6 | - | - | - | - |
+| 2.5 GHz tone below a 200 MHz tone (dB) | >= 30 | 42.6 | 44.0 | 39.7 | 42.5 | 41.2 |
+| model against transistors; decoder bench, reset test, flow | - | not built (pending) | | | | |
+
+The drawn core alone (`signoff run signoff/gm_core.toml`, same clean clone: SIGNOFF PASS): DRC
+clean, LVS "133 devices and 27 ports match", 20,070 um^2; its DC gain Gm x R_T 1.305..1.417 /
+1.370..1.484 / 1.309..1.417 / 0.915..1.024 V/V over the five corners (windows +-12% about tt);
+node A 1135..1168 fF per side in the 1000 MHz band (limit 1180, the 1.2 pF budget less 20 fF of
+wire outside the core); the planted layout fault is caught at every corner.
+
+"(sim)": `signoff sim` on commit fa89cb2, which adds the bias servo's rows and KLU, not yet in
+a whole run. The spread of the untrimmed bandwidth over the corners is reported, not bound.
+Open, and written down in `doc/design-notes.md`: the 850 and 1000 MHz bands are less selective
+than Butterworth near the band edge (the 1000 MHz band 3 dB above the ideal at 1.5 f3); node A
+is 1.3-3.4% over its 1.2 pF budget in the 700 and 850 MHz bands; the IM3 stretch (-45 dBc) is
+missed at the fast corners; the tail current still moves -7% / +9% with the input common mode
+and the supply.
+
+The plots are from `make response` (tt, extracted gm_core, mid code; right: each band against
+the ideal Butterworth of its own -3 dB frequency) and `make layout-png` (gm_core as drawn).
+
+![Response of the four bands at mid trim code](doc/response.png)
+
+![gm_core, the drawn core](doc/gm_core_layout.png)

@@ -2,8 +2,10 @@
 
 Fully differential fifth-order Butterworth lowpass, 600 / 700 / 850 / 1000 MHz, for IHP SG13G2
 (sg13_lv MOS, cap_cmim, rppd). Hard macro for the baseband of a wideband receiver, driving its
-ADC. Status: first cut, schematic; the core is not drawn. Every figure below is from the
-schematic and names its run; see the README for the sign-off table.
+ADC. Status: gm_core (the five slices and the termination) drawn, DRC clean and LVS matched;
+every whole-circuit figure below is from the circuit with gm_core extracted and the other blocks
+schematic, and names its run; the model's agreement and the decoder's own bench and flow are
+not built yet. The README holds the sign-off table at all five corners.
 
 ## Pins
 
@@ -65,24 +67,29 @@ extracted gm_core by the nodes bench at tt.)
 | bias | self-cascode reference chain; tail servo (replica tail held at the tails' drain level) | tail current 1.10 mA (-7% / +9% over corners and input CM); servo PM >= 78 deg |
 | decoder | 48 sg13g2 standard cells (Yosys) | settles in 4.5 ns (tt), 6.1 ns (slow_cold) |
 
-## Electrical characteristics (sign-off run, schematic, worst of tt / slow_cold / fast_hot)
+## Electrical characteristics (the README's run, gm_core extracted, worst of five corners)
 
 | parameter | min | worst measured | max | unit |
 |---|---|---|---|---|
-| -3 dB bandwidth after trim, each band | -10% | 593 / 688 / 859 / 983 .. 610 / 708 / 873 / 1015 | +10% | MHz |
-| DC gain at the trimmed code | -6 | -1.75 (1000 MHz band, fast_hot) | | dB |
-| passband peaking | | 0.94 (1000 MHz band, tt and fast_hot) | 1 | dB |
-| IM3, 760 and 800 MHz, 0.4 Vppd, 1 GHz band | | -42.1 (fast_hot, input CM 0.83 V) | -40 | dBc |
-| input-referred noise, 100 MHz, 1 GHz band | | 4.15 (fast_hot, input CM 0.83 V) | 8 | nV/rtHz |
-| output common mode, 16 mismatch samples (tt) | 310 | 340.2 .. 357.3 | 390 | mV |
+| -3 dB bandwidth after trim, each band | -10% | 590..613 / 688..711 / 831..866 / 984..1009 | +10% | MHz |
+| DC gain at the trimmed code | -6 | -4.65 (1000 MHz band, fast_hot and fast_rbcs_cwcs) | | dB |
+| passband peaking | | 0.82 (1000 MHz band, fast_rbcs_cwcs) | 1 | dB |
+| IM3, 760 and 800 MHz, 0.4 Vppd, 1 GHz band | | -44.4 (fast_hot, input CM 0.83 V) | -40 | dBc |
+| input-referred noise, 100 MHz, 1 GHz band | | 5.10 (fast_hot) | 8 | nV/rtHz |
+| output common mode, 16 mismatch samples, five corners | 310 | 337.1 .. 356.9 | 390 | mV |
+| differential output offset, 16 samples, five corners | -12 | -5.0 .. 5.2 | 12 | mV |
 | common-mode loop phase margin | 45 | 62.5 (1000 MHz band, fast_hot) | | deg |
-| power, 600 MHz band (highest), tt | | 20.8 | 40 | mW |
-| 2.5 GHz tone below 200 MHz tone (1 GHz band) | 30 | 41.5 (fast_hot) | | dB |
+| power, 600 MHz band (highest), tt | | 15.5 | 40 | mW |
+| 2.5 GHz tone below 200 MHz tone (1 GHz band) | 30 | 39.7 (fast_hot) | | dB |
 
 ## Limitations of this cut
 
-- Schematic only: the drawn and extracted core, the model's agreement with the transistors,
-  the decoder's own bench and flow and the planted faults are not built (`signoff/pending`).
-- The 1000 MHz band's peaking has 0.06 dB to its limit, set by node A's own loading (design
-  notes 6).
-- Tail currents follow the corner (-16% / +19% at slow_cold / fast_hot), moving Gm by about 5%.
+- The model's agreement with the transistors, the decoder's own bench, reset test and flow, and
+  their planted faults are not built (`signoff/pending`).
+- The 850 and 1000 MHz bands keep their -3 dB point and peaking but are less selective than
+  Butterworth near the band edge (1000 MHz band: -14.6 dB at 1.5 f3 against -17.7 ideal),
+  set by node A's own capacitance (design notes, node A).
+- Node A is within its 1.2 pF per side budget in the 1000 MHz band, 1.3-3.4% over in the 700
+  and 850 MHz bands.
+- Tail current moves -7% / +9% with the input common mode and the supply; IM3 misses the
+  -45 dBc stretch at the fast corners by up to 0.6 dB.

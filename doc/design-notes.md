@@ -273,11 +273,11 @@ Headroom stack of one slice at rest against its saturation voltages (gm_slice bl
 more for the input pair.) The thinnest are the tails at slow_cold with 0.77 V (23 mV above
 VDsat) and the loads at slow_cold (61 mV).
 
-IM3 (im3 bench, 1 GHz band, whole circuit with gm_core extracted): see the README's table
-for the run; before the bias change, with the same core, fast_hot read -44.98 / -44.80 /
--44.36 dBc at 0.77 / 0.80 / 0.83 V input CM (signoff sim im3 --corner fast_hot --at vicm=V).
+IM3 (im3 bench, 1 GHz band, whole circuit with gm_core extracted; the README's table): tt
+-49.2 dBc, slow_cold -53.4, slow_rwcs_cbcs -53.0 (the run), fast_hot -44.85 / -45.03 / -44.40
+dBc at 0.80 / 0.77 / 0.83 V input CM (signoff sim im3 --corner fast_hot, KLU, commit fa89cb2).
 The aim of -43 dBc (3 dB margin) is met at every corner; the -45 dBc stretch is missed at the
-fast corners by up to 0.8 dB. Attempts: (1) the boost: -42.68 -> -44.36 dBc at fast_hot with
+fast corners by up to 0.6 dB. Attempts: (1) the boost: -42.68 -> -44.36 dBc at fast_hot with
 0.83 V (schematic core); (2) a boost twice as strong: +0.08 dB, and the followers' sinks enter
 triode at the low peaks; (3) the tails corrected to the reference take the fast_hot tail
 current from 1.27 to 1.08 mA per side, which costs about 0.4 dB there.
@@ -329,12 +329,12 @@ circuit's rows run at the five corners).
 
 ## Mismatch
 
-16 fixed-seed samples (the run; figures in the README): the output common mode in every band
-at all five corners (locked rows at tt, project rows `ocm_*_corners` at the other four); the
-differential output offset at every corner (`offset_*`, +-12 mV: 3% of the 0.4 Vppd full scale,
-about 0.5 dB of the ADC's range); the CM loop's phase margin at tt (`cm_pm_*_mismatch`).
-Before the bias change (helper runs at 17:43-17:53, schematic core): output CM 338.3..360.2 mV,
-offset -7.7..+6.1 mV (sigma 2.3..3.2 mV per corner), CM loop margin 64.6..77.4 deg.
+16 fixed-seed samples (the README's run, gm_core extracted): the output common mode in every
+band at all five corners (locked rows at tt, project rows `ocm_*_corners` at the other four),
+337.1..356.9 mV against 310..390; the differential output offset at every corner (`offset_*`,
++-12 mV: 3% of the 0.4 Vppd full scale, about 0.5 dB of the ADC's range), -5.0..+5.2 mV; the
+CM loop's phase margin at tt (`cm_pm_*_mismatch`), 67.5..77.1 deg. The offset limit was not
+tried against a planted gross mismatch; it rests on the sigma (about 2 to 3 mV per corner).
 
 ## Layout (gm_core)
 
