@@ -131,14 +131,18 @@ def with_points(f, g, band):
     return ff[order], gg[order]
 
 
+def write_spiceinit(work: Path):
+    """The kit's compiled device models for the ngspice runs in `work`, one thread a run."""
+    osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {osdi / n}\n" for n in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi",
+                                       "mosvar.osdi")))
+
+
 def run(work: Path):
     header_text = Path(env("SIGNOFF_HEADER")).read_text()
     temp, vdd = float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD"))
-    init = work / ".spiceinit"
-    osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    init.write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {osdi / n}\n" for n in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi",
-                                       "mosvar.osdi")))
+    write_spiceinit(work)
     prod = header_at(header_text, *PRODUCTION)
     # 1. production trim at 27 C, 1.2 V, input common mode 0.80 V
     sweeps = {}

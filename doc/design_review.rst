@@ -147,10 +147,15 @@ lost), low (bookkeeping).
    * - 13
      - The model leaves out node C's loads (follower input admittance, node B/C wire).
      - medium
-     - Belongs to the model bench, which is not built yet: listed in ``signoff/pending``
-       (``puffin_ladder:spec:model_*``).
-     - the model rows, once built
-     - open (not built)
+     - The model bench (``benches/model_bench.py``) simulates the output follower with its
+       sink (bias and follower boost) into the ADC's 0.5 pF and the output wire, and gives the
+       model its input admittance (about 0.11 pF differential at tt, with its Miller part) and
+       gain; the wire estimates at nodes A, B, C, the input and the output are read from
+       ``spice/puffin_core.sp`` and from the banks, and simulated as kit parasitic
+       capacitors at the corner.
+     - rows ``model_600`` .. ``model_1000`` (the model against the whole circuit at mid code,
+       +-5%) at the five corners; the planted fault ``model_banks_swapped``
+     - met (figures in the README and the design notes, part three)
    * - 14
      - Levers (a) and (b) reach about 1.2 pF per side, not 1.0.
      - medium

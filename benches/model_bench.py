@@ -1,0 +1,458 @@
+"""PUFFIN-LADDER model bench: block simulations -> the model -> against the whole circuit.
+
+Run by the sign-off tool as a command bench once per corner (SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_TEMP, SIGNOFF_VDD set); every deck includes the corner's header and the
+netlist of the leaf blocks, so gm_core is its extracted netlist here as in every other bench.
+
+Block simulations (AC from 20 MHz to 3 GHz, .noise where a density is taken):
+  fol    the output follower with its sink (bias and follower boost) into the ADC's 0.5 pF and
+         the output wire: gain and pole, input admittance, input-referred noise density; its
+         gate level (the ladder's common mode, which holds the output at vocm) is kept for
+         the unit decks;
+  units  every element of the C1 and C2 banks (each cap_unit on and off: C, switch R_on,
+         shunt G, what the open switch leaves; each fixed unit and loss unit), the core's
+         wire loads at nodes A, B, C and at the input (read from spice/puffin_core.sp; design
+         review finding 13: node C is where the bandwidth is most sensitive to capacitance),
+         and the two coils, each driven on its own at the ladder's common mode;
+  core   the drawn core with its bias and common-mode loop, at every band and trim code: the
+         Norton Gm (node A's voltage over the gate voltage, times node A's admittance), node
+         A's own admittance (the slices on and off, the termination at the code, the core's
+         wire) and the input admittance; node A's noise current density at the mid code.
+The model (model/circuit.py) then predicts response, step response and noise for all 32
+band and trim codes (written to model_codes.csv), and the whole circuit is simulated at the
+mid code in every band at the corner's supply and temperature.  Prints err_B_pct, the
+model's -3 dB bandwidth against the circuit's, for each band, and beside it the two
+bandwidths, the model's step overshoot and noise at the mid code, and the worst fit residual
+of the block figures.  A failed simulation, an unreadable output or a fit that does not
+describe its block (the model on the fitted forms against the model on the sampled block
+figures themselves, more than MAX_FIT_BW_PCT apart in bandwidth) exits non-zero.
+"""
+from __future__ import annotations
+
+import csv
+import importlib.util
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.blocks import (BlockError, Shunt, bank_elements, decoder_levels,  # noqa: E402
+                          Sampled, fit_series, fit_zero_pole, fit_shunt, fit_switched, read_wrdata,
+                          wire_loads)
+from model.circuit import BlockSet, CoreFigures, Model, pct_error, step_figures  # noqa: E402
+from model.design import BANDS, MID_CODE, PLAN  # noqa: E402
+from model.distortion import cubic_ratio, im3_dbc  # noqa: E402
+from model.ladder import band_metrics  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim_bench.py")
+tb = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(tb)
+BenchError = tb.BenchError
+
+F_FIT = (20e6, 3e9)            # the fits' frequency span
+AC = "ac dec 20 20meg 3g"
+NOISE_SPAN = "dec 10 10meg 3g"
+DC_CORE = 0.3                  # differential DC sweeps (V) for the third-order coefficients:
+DC_FOL = 0.5                   # the core's gates, the follower's gates
+R_HOLD = 20                    # ohm across node A for the core's held sweep
+IM3_TONES = (760e6, 800e6)     # the im3 bench's tones and amplitude (0.05 V a side a tone)
+IM3_AMP = 0.1
+MAX_FIT_BW_PCT = 1.0           # the fitted forms against the sampled block figures: the model's
+                               # bandwidth may move this much, no more
+CORE_PINS = ["sl0", "sl1", "sl2", "slb0", "slb1", "slb2", "sg0", "sgb1", "sgb2", "trb0", "trb1",
+             "trb2", "trb6", "trb7", "trb8", "trb9", "trb10", "trb11"]
+WIRE_NETS = {"a": "ap", "b": "bp", "c": "cp", "in": "inp", "out": "outp"}
+
+
+def preamble(header, title):
+    return (f"* PUFFIN-LADDER model bench: {title} (written by benches/model_bench.py)\n"
+            f"{header}.include {tb.env('SIGNOFF_NETLIST')}\n")
+
+
+def run_deck(work, name, text):
+    tb.simulate(work, name, text)
+
+
+# --- the output follower ------------------------------------------------------------------
+
+def follower_deck(header, out_wire):
+    return preamble(header, "output follower") + f"""
+vdd vdd 0 {{vdd}}
+iref vdd irefn 10u
+riref vdd irefn 10meg
+xb irefn vbt vbs vdd 0 vbp bias
+cvbt vbt 0 1.4p
+vvocm vocmx 0 0.35
+rvocm vocmx vocm 1k
+xbo vocm vbs vdd 0 vbp follower_boost
+* gate level: a copy of the follower with both gates at vl, pulled to 0.35 V at its sources
+* (the common-mode loop's job in the core) through a high-gain map
+xcopy vl vl vo vo2 vbs vdd 0 out_follower
+bvl vl 0 v = 0.8 - 0.4*tanh(2500*(v(vo)-0.35))
+* differential drive about the gate level (DC sweep and AC, 1 V differential), each side
+* through a 0 V ammeter for the input current
+vdm dm 0 dc 0 ac 1
+eip inpx vl dm 0 0.5
+ein innx vl dm 0 -0.5
+vamp inpx inp 0
+vamn innx inn 0
+xdut inp inn outp outn vbs vdd 0 out_follower
+clp outp 0 0.5p
+cln outn 0 0.5p
+xwop outp 0 cparasitic c={out_wire}
+xwon outn 0 cparasitic c={out_wire}
+.nodeset v(vl)=0.8 v(vo)=0.35
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vl_v = v(vl)
+echo "fol_vl_v = $&vl_v"
+{AC}
+let a = (v(outp)-v(outn))/(v(inp)-v(inn))
+let yin = i(vamp)/(v(inp)-v(inn))
+wrdata fol_ac.txt a yin
+noise v(outp,outn) vdm {NOISE_SPAN}
+setplot previous
+wrdata fol_noise.txt onoise_spectrum
+dc vdm {-DC_FOL} {DC_FOL} {DC_FOL / 40}
+let vout = v(outp)-v(outn)
+wrdata fol_dc.txt vout
+.endc
+.end
+"""
+
+
+def read_follower(work):
+    """(gain, input admittance) fitted, the same sampled, the input-referred noise density and
+    the gate level."""
+    f, v = read_wrdata(work / "fol_ac.txt", ["a", "yin"])
+    k = (f >= F_FIT[0]) & (f <= F_FIT[1])
+    fitted = (fit_zero_pole(f[k], v["a"][k], "follower gain"),
+              fit_shunt(f[k], v["yin"][k], "follower input", direct=True))
+    sampled = (Sampled(f[k], v["a"][k]), Sampled(f[k], v["yin"][k]))
+    fn, nv = read_wrdata(work / "fol_noise.txt", ["onoise_spectrum"])
+    a = np.interp(fn, f, np.abs(v["a"]))
+    en2 = (np.abs(nv["onoise_spectrum"]) / a) ** 2
+    vl = read_figure(work / "fol.log", "fol_vl_v")
+    return fitted, sampled, (fn, en2), vl
+
+
+def read_figure(log, name):
+    import re
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as exc:
+        raise BenchError(f"{log}: {exc}") from None
+    m = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not m:
+        raise BenchError(f"{log}: no figure {name}")
+    return float(m[-1])
+
+
+# --- the bank units, wires and coils --------------------------------------------------------
+
+def unit_elements():
+    """[(tag, Element, one_sided)] of both banks, and the core's wires and the coils."""
+    from model.blocks import Element
+    out = []
+    for bank, tag in (("c2_bank", "b"), ("c1_bank", "c")):
+        text = (ROOT / "spice" / f"{bank}.sp").read_text()
+        for el in bank_elements(text, bank):
+            out.append((f"{tag}_{el.name}", el, el.cell == "cparasitic"))
+    wires = wire_loads((ROOT / "spice/puffin_core.sp").read_text(), list(WIRE_NETS.values()))
+    for node, net in WIRE_NETS.items():
+        out.append((f"w_{node}", Element(f"w_{node}", "cparasitic", (net,), {"c": wires[net]}),
+                    False))
+    return out, wires
+
+
+def unit_names(elements):
+    return [f"y_{tag}" for tag, _, _ in elements]
+
+
+def units_deck(header, vl, elements):
+    lines = [preamble(header, "bank units, wires and coils"), "vdd vdd 0 {vdd}",
+             f".param vl={vl:.6g} on=1"]
+    names = []
+    for k, (tag, el, one_sided) in enumerate(elements):
+        p, n = f"p{k}", f"n{k}"
+        lines.append(f"vp{k} {p} 0 dc {{vl}} ac 0.5")
+        lines.append(f"vn{k} {n} 0 dc {{vl}} ac 0.5 180")
+        par = " ".join(f"{a}={b}" for a, b in el.params.items())
+        if el.cell == "cap_unit":
+            lines.append(f"ve{k} e{k} 0 {{vdd*on}}")
+            lines.append(f"veb{k} eb{k} 0 {{vdd*(1-on)}}")
+            lines.append(f"x{tag} {p} {n} e{k} eb{k} vdd 0 cap_unit {par}")
+        elif el.cell == "term_unit":
+            lines.append(f"veb{k} eb{k} 0 {{vdd*(1-on)}}")
+            lines.append(f"x{tag} {p} {n} eb{k} vdd 0 term_unit {par}")
+        elif el.cell == "cap_fixed":
+            lines.append(f"x{tag} {p} {n} 0 cap_fixed {par}")
+        elif el.cell == "term_fixed":
+            lines.append(f"x{tag} {p} {n} m{k} 0 term_fixed {par}")
+        elif el.cell == "cparasitic" and one_sided:
+            lines.append(f"x{tag} {p} 0 cparasitic {par}")
+        elif el.cell == "cparasitic":
+            lines.append(f"x{tag}p {p} 0 cparasitic {par}")
+            lines.append(f"x{tag}n {n} 0 cparasitic {par}")
+        else:
+            raise BenchError(f"no unit deck for {el.cell}")
+        lines.append(f"let y_{tag} = -i(vp{k})")
+        names.append(f"y_{tag}")
+    # coils, one a side, from the design's values (the model's ladder, not the core's wiring)
+    for tag, l in (("l1", PLAN["l1"]), ("l2", PLAN["l2"])):
+        lines.append(f"v{tag} {tag} 0 dc 0 ac 1")
+        lines.append(f"x{tag} {tag} 0 coil l={l:g}")
+    lets = [ln for ln in lines if ln.startswith("let ")]
+    body = [ln for ln in lines if not ln.startswith("let ")]
+    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for state in (1, 0):
+        ctl += [f"alterparam on={state}", "reset", AC] + lets
+        ctl += ["let z_l1 = -1/i(vl1)", "let z_l2 = -1/i(vl2)"]
+        ctl.append(f"wrdata units_{'on' if state else 'off'}.txt {' '.join(names)} z_l1 z_l2")
+    return "\n".join(body) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+def read_units(work, elements, names):
+    """Banks B and C as [(Element, on, off)], the wires {node: admittance} and the coils
+    (l1, l2), fitted and sampled: two dicts with those keys."""
+    f, on = read_wrdata(work / "units_on.txt", names + ["z_l1", "z_l2"])
+    _, off = read_wrdata(work / "units_off.txt", names)
+    k = (f >= F_FIT[0]) & (f <= F_FIT[1])
+    f = f[k]
+    fit = {"bank_b": [], "bank_c": [], "wire": {}}
+    smp = {"bank_b": [], "bank_c": [], "wire": {}}
+    for (tag, el, one_sided), name in zip(elements, names):
+        scale = 0.5 if one_sided else 1.0       # one side of a pair: half the differential
+        y_on, y_off = on[name][k] * scale, off[name][k] * scale
+        if el.cell in ("cap_unit", "term_unit"):
+            f_off = fit_shunt(f, y_off, f"{tag} off")
+            f_on = (fit_switched(f, y_on, f_off, f"{tag} on") if el.cell == "cap_unit"
+                    else fit_shunt(f, y_on, f"{tag} on"))
+            s_on, s_off = Sampled(f, y_on), Sampled(f, y_off)
+        else:
+            f_on = f_off = fit_shunt(f, y_on, tag)
+            s_on = s_off = Sampled(f, y_on)
+        if tag[0] in "bc":
+            fit[f"bank_{tag[0]}"].append((el, f_on, f_off))
+            smp[f"bank_{tag[0]}"].append((el, s_on, s_off))
+        else:
+            fit["wire"][tag[2:]] = f_on
+            smp["wire"][tag[2:]] = s_on
+    for coil in ("l1", "l2"):
+        fit[coil] = fit_series(f, on[f"z_{coil}"][k], f"coil {coil}")
+        smp[coil] = Sampled(f, on[f"z_{coil}"][k])
+    return fit, smp
+
+
+# --- the drawn core -----------------------------------------------------------------------------
+
+def core_deck(header):
+    pins = "\n".join(f"v{p} {p} 0 {{vdd*p_{p}}}" for p in CORE_PINS)
+    lv0 = decoder_levels(0, MID_CODE)
+    params = " ".join(f"p_{p}={lv0[p]}" for p in CORE_PINS)
+    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for b in range(4):
+        for c in range(8):
+            lv = decoder_levels(b, c)
+            ctl += [f"alterparam p_{p}={lv[p]}" for p in CORE_PINS]
+            ctl += ["reset", "alter @vid[acmag]=1", "alter @iinj[acmag]=0", AC,
+                    "let va = v(ap)-v(an)", "let vg = v(inp)-v(inn)",
+                    "let iin = (v(inps)-v(inp))/50",
+                    f"wrdata core_d_{b}_{c}.txt va vg iin",
+                    "alter @vid[acmag]=0", "alter @iinj[acmag]=1", AC,
+                    "let za = v(ap)-v(an)", f"wrdata core_i_{b}_{c}.txt za"]
+            if c == MID_CODE:
+                ctl += ["alter @vid[acmag]=1", "alter @iinj[acmag]=0",
+                        f"noise v(ap,an) vid {NOISE_SPAN}", "setplot previous",
+                        f"wrdata core_n_{b}.txt onoise_spectrum",
+                        f"dc vid {-DC_CORE} {DC_CORE} {DC_CORE / 40}",
+                        "let va = v(ap)-v(an)", f"wrdata core_dc_{b}.txt va",
+                        f"alterparam rl={R_HOLD}", "reset",
+                        f"dc vid {-DC_CORE} {DC_CORE} {DC_CORE / 40}",
+                        "let va = v(ap)-v(an)", f"wrdata core_dch_{b}.txt va",
+                        "alterparam rl=1e9"]
+    return preamble(header, "drawn core at every band and trim code") + f"""
+.param {params} rl=1e9
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+iref vdd irefn 10u
+riref vdd irefn 10meg
+xb irefn vbt vbs vdd vss vbp bias
+vvocm vocmx 0 0.35
+rvocm vocmx vocm 1k
+xcm mid vocm pgate vbs vdd vss vbp cmfb
+* input at 0.8 V common mode through 50 ohm a side (noiseless: the filter's own noise)
+vcm cm 0 0.8
+vid di 0 dc 0 ac 1
+einp inps cm di 0 0.5
+einn inns cm di 0 -0.5
+rsp inps inp 50 noisy=0
+rsn inns inn 50 noisy=0
+* node-A probe: a floating AC current into ap and out of an
+iinj an ap dc 0 ac 0
+* node A held for the second DC sweep (R_HOLD across it; open otherwise): its swing then stays
+* small, so that the sweep gives the slices' input nonlinearity alone
+rhold ap an {{rl}}
+{pins}
+xdut inp inn ap an mid pgate vbt {' '.join(CORE_PINS)} vdd vss gm_core
+.nodeset v(mid)=0.8 v(ap)=0.8 v(an)=0.8 v(pgate)=0.6
+.control
+""" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+def read_core(work):
+    """{(band, code): CoreFigures} fitted and sampled, and node A's noise current density
+    {band: (f, A^2/Hz)} at the mid code."""
+    fit, smp, noise = {}, {}, {}
+    for b in range(4):
+        for c in range(8):
+            f, d = read_wrdata(work / f"core_d_{b}_{c}.txt", ["va", "vg", "iin"])
+            _, i = read_wrdata(work / f"core_i_{b}_{c}.txt", ["za"])
+            k = (f >= F_FIT[0]) & (f <= F_FIT[1])
+            y_a, gm, y_in = 1.0 / i["za"][k], (d["va"] / i["za"] / d["vg"])[k], \
+                (d["iin"] / d["vg"])[k]
+            fit[(b, c)] = CoreFigures(gm=fit_zero_pole(f[k], gm, f"core Gm {b}/{c}"),
+                                      y_a=fit_shunt(f[k], y_a, f"core node A {b}/{c}"),
+                                      y_in=fit_shunt(f[k], y_in, f"core input {b}/{c}", direct=True))
+            smp[(b, c)] = CoreFigures(gm=Sampled(f[k], gm), y_a=Sampled(f[k], y_a),
+                                      y_in=Sampled(f[k], y_in))
+            if c == MID_CODE:
+                fn, nv = read_wrdata(work / f"core_n_{b}.txt", ["onoise_spectrum"])
+                za = np.interp(fn, f, np.abs(i["za"]))
+                noise[b] = (fn, (np.abs(nv["onoise_spectrum"]) / za) ** 2)
+    return fit, smp, noise
+
+
+def worst_fit(fit):
+    """The largest rms relative residual among the fitted forms of a block set."""
+    errs = [fit.follower.err, fit.follower_y_in.err, fit.l1.err, fit.l2.err]
+    errs += [w.err for w in fit.wire.values()]
+    errs += [u.err for bank in (fit.bank_b, fit.bank_c) for _, on, off in bank for u in (on, off)]
+    errs += [x.err for cf in fit.core.values() for x in (cf.gm, cf.y_a, cf.y_in)]
+    return max(errs)
+
+
+# --- the whole circuit at mid code ---------------------------------------------------------------
+
+def circuit_bandwidths(work, header):
+    out = {}
+    for b, band in enumerate(BANDS):
+        name = f"ckt_{band}"
+        run_deck(work, name, tb.deck(header, b, [(MID_CODE, 0.80)], name))
+        out[band] = band_metrics(*tb.read_sweep(work / f"{name}_{MID_CODE}_80.txt"))
+    return out
+
+
+def write_codes(path, model):
+    f_noise = np.array([100e6])
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["band_mhz", "code", "gain_db", "bw_mhz", "peak_db", "overshoot_pct",
+                    "rise_ps", "noise_100m_nv"])
+        for b, band in enumerate(BANDS):
+            for c in range(8):
+                g, bw, pk = model.metrics(b, c)
+                ov, tr = step_figures(*model.step(b, c))
+                nz = model.noise(b, c, f_noise)[0]
+                w.writerow([band, c, f"{g:.3f}", f"{bw / 1e6:.2f}", f"{pk:.3f}", f"{ov:.2f}",
+                            f"{tr * 1e12:.1f}", f"{nz * 1e9:.3f}"])
+
+
+def read_cubic(work, core):
+    """Third-order coefficients: the core's input (gm3/gm1, from the sweep with node A held)
+    and output (g_o3, A/V^3: the slices' output conductance against node A's swing, from the
+    open sweep, v_A = a1 v + a3 v^3 with G_A v_A = gm1 (v + k3 v^3) - g_o3 v_A^3) per band at
+    mid code, and the follower's a3/a1."""
+    k3_in, g3_out = {}, {}
+    for b in range(4):
+        v, d = read_wrdata(work / f"core_dch_{b}.txt", ["va"])
+        k3_in[b] = cubic_ratio(v, d["va"].real, DC_CORE)
+        v, d = read_wrdata(work / f"core_dc_{b}.txt", ["va"])
+        c = np.polynomial.polynomial.polyfit(v, d["va"].real, 7)
+        a1, a3 = float(c[1]), float(c[3])
+        gm1, g_a = core[(b, MID_CODE)].gm.a0, core[(b, MID_CODE)].y_a.g
+        g3_out[b] = (gm1 * k3_in[b] - g_a * a3) / a1 ** 3
+    v, d = read_wrdata(work / "fol_dc.txt", ["vout"])
+    return k3_in, g3_out, cubic_ratio(v, d["vout"].real, DC_FOL)
+
+
+def load(work, temp):
+    """The block figures of a finished run folder: the fitted and the sampled block sets, the
+    ladder's common mode, and the cubic ratios (core per band, follower)."""
+    elements, _ = unit_elements()
+    fol_fit, fol_smp, fol_noise, vl = read_follower(work)
+    u_fit, u_smp = read_units(work, elements, unit_names(elements))
+    core_fit, core_smp, core_noise = read_core(work)
+    sets = {}
+    for key, fol, u, core in (("fit", fol_fit, u_fit, core_fit),
+                              ("sampled", fol_smp, u_smp, core_smp)):
+        sets[key] = BlockSet(temp_c=temp, core=core, core_noise=core_noise,
+                             bank_b=u["bank_b"], bank_c=u["bank_c"], wire=u["wire"],
+                             l1=u["l1"], l2=u["l2"], follower=fol[0], follower_y_in=fol[1],
+                             follower_noise=fol_noise)
+    return sets, vl, read_cubic(work, core_fit)
+
+
+def run(work: Path):
+    header_text = Path(tb.env("SIGNOFF_HEADER")).read_text()
+    temp, vdd = float(tb.env("SIGNOFF_TEMP")), float(tb.env("SIGNOFF_VDD"))
+    header = tb.header_at(header_text, temp, vdd)
+    tb.write_spiceinit(work)
+    elements, wires = unit_elements()
+    run_deck(work, "fol", follower_deck(header, wires["outp"]))
+    vl = read_figure(work / "fol.log", "fol_vl_v")
+    run_deck(work, "units", units_deck(header, vl, elements))
+    run_deck(work, "core", core_deck(header))
+    sets, vl, (k3c, g3o, k3f) = load(work, temp)
+    model = Model(sets["fit"])
+    # the forms against the sampled block figures, where both are known (F_FIT)
+    fit_err = {}
+    for b, band in enumerate(BANDS):
+        bw_f = model.metrics(b, MID_CODE, *F_FIT)[1]
+        bw_s = Model(sets["sampled"]).metrics(b, MID_CODE, *F_FIT)[1]
+        fit_err[band] = pct_error(bw_f, bw_s)
+    write_codes(work / "model_codes.csv", model)
+    (work / "model_run.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd": vdd}) + "\n")
+    ckt = circuit_bandwidths(work, header)
+    print(f"ladder_cm_v = {vl:.4f}")
+    print(f"fit_worst_pct = {100 * worst_fit(sets['fit']):.2f}")
+    for b, band in enumerate(BANDS):
+        _, bw_m, pk_m = model.metrics(b, MID_CODE)
+        _, bw_c, pk_c = ckt[band]
+        print(f"fit_bw_{band}_pct = {fit_err[band]:.3f}")
+        print(f"model_bw_{band}_mhz = {bw_m / 1e6:.2f}")
+        print(f"circuit_bw_{band}_mhz = {bw_c / 1e6:.2f}")
+        print(f"model_peak_{band}_db = {pk_m:.3f}")
+        print(f"circuit_peak_{band}_db = {pk_c:.3f}")
+        print(f"err_{band}_pct = {pct_error(bw_m, bw_c):.2f}")
+    # the im3 row's condition: 1000 MHz band, mid code, 760 and 800 MHz, 0.1 V a tone
+    im3, _, _ = im3_dbc(model, 3, MID_CODE, IM3_AMP, *IM3_TONES, k3c[3], g3o[3], k3f)
+    print(f"model_im3_1000_dbc = {im3:.2f}")
+    print(f"model_noise_1000_nv = {1e9 * model.noise(3, MID_CODE, [100e6])[0]:.3f}")
+    bad = {b: e for b, e in fit_err.items() if abs(e) > MAX_FIT_BW_PCT}
+    if bad:
+        raise BlockError(f"the fitted block forms move the bandwidth by {bad} % against the "
+                         f"sampled block figures: a form does not describe its block")
+    return 0
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        return run(work)
+    except (BenchError, BlockError, ValueError, np.linalg.LinAlgError) as exc:
+        print(f"model bench: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
