@@ -2,6 +2,10 @@
 # Included from the top Makefile; run from the repository root.
 #   make decoder           build/decoder/decoder.sp (and decoder.v, decoder.stat)
 #   make decoder-rtl-test  Icarus check of the RTL and of the gate-level netlist, 32 codes
+#   make logic             the decoder's bench and reset test in Icarus on a fresh gate-level
+#                          netlist (benches/logic_bench.py -> build/logic): failures, unknown_outputs
+#   make flow              the stock OpenROAD flow on rtl/decoder.sv (flow/run.sh -> build/flow):
+#                          drc_violations and the setup and hold slacks at the slow and fast corners
 
 PDK_ROOT          ?= /opt/pdk
 YOSYS             ?= yosys
@@ -12,7 +16,9 @@ DECODER_PORTS     := band0 band1 trim0 trim1 trim2 sl0 sl1 sl2 slb0 slb1 slb2 \
                      sg0 sg1 sg2 sgb0 sgb1 sgb2 \
                      $(foreach p,tc tcb trb,$(foreach i,0 1 2 3 4 5 6 7 8 9 10 11,$(p)$(i)))
 
-.PHONY: decoder decoder-rtl-test decoder-clean
+FLOW_HOME         ?= /opt/orfs/flow
+
+.PHONY: decoder decoder-rtl-test decoder-clean logic flow
 
 decoder: $(DECODER_BUILD)/decoder.sp
 
@@ -29,5 +35,11 @@ decoder-rtl-test: $(DECODER_BUILD)/decoder.v
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tests/rtl/test_decoder_rtl.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tests/rtl/test_decoder_rtl.py --gates $(DECODER_BUILD)/decoder.v
 
+logic:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) benches/logic_bench.py --work build/logic --check
+
+flow:
+	FLOW_HOME=$(FLOW_HOME) NUM_CORES=3 flow/run.sh
+
 decoder-clean:
-	rm -rf $(DECODER_BUILD)
+	rm -rf $(DECODER_BUILD) build/logic build/flow
