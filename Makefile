@@ -6,6 +6,7 @@
 #   make banks      regenerate spice/*_bank.sp from the model's value table
 #   make decoder    synthesise the band/trim decoder to standard-cell SPICE (build/decoder)
 #   make crossings  the block decks at the corners' crossings -> doc/crossings.md (outside CI)
+#   make records    the model bench at the five corners -> doc/records/ (IM3 and trim steps, all 32 codes; outside CI)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -20,6 +21,8 @@ all: decoder
 include mk/decoder.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/records.mk
+include mk/plots.mk
 
 install: build/.installed
 
