@@ -204,12 +204,16 @@ def fit_shunt(f, y, what="shunt", direct=False):
         d = build(x).y(f) / y - 1.0
         return np.concatenate([d.real, d.imag])
 
+    # c_d is a physical capacitance beside c: held between 0 and 2 c0 (unbounded, the two can
+    # run off to large values of opposite sign that cancel)
+    lo = [-np.inf, -np.inf, -np.inf] + ([0.0] if direct else [])
+    hi = [np.inf, np.inf, np.inf] + ([2.0] if direct else [])
     best = None
     for split in ((0.0,) if not direct else (0.3, 0.7)):
         x0 = [g0 / g_scale, math.log(c0 * (1 - split)), min(r0 / r_scale, 0.5)]
         if direct:
             x0.append(split)
-        sol = least_squares(resid, x0, xtol=1e-12, ftol=1e-12)
+        sol = least_squares(resid, x0, xtol=1e-12, ftol=1e-12, bounds=(lo, hi))
         if best is None or sol.cost < best.cost:
             best = sol
     sh = build(best.x)
