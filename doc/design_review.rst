@@ -2,9 +2,10 @@ Design-review table
 ===================
 
 One table for every finding held against PUFFIN-LADDER: the plan review (findings 1 to 6), the
-second review of the plan (cases A and B), the review of the first cut (findings 7 to 11) and
-the review of the phase-two plan (findings 12 to 16).  Each row gives the failing case, its
-severity, the fix (or the reason for none), the test or run that covers it, and its status.
+second review of the plan (cases A and B), the review of the first cut (findings 7 to 11), the
+review of the phase-two plan (findings 12 to 16) and the review of the model and decoder work
+(findings 17 to 19).  Each row gives the failing case, its severity, the fix (or the reason for
+none), the test or run that covers it, and its status.
 
 "Run" is ``signoff run signoff/puffin_ladder.toml`` and ``signoff run signoff/gm_core.toml``
 on the tree of the commit that last changed this table; its figures are in the README and in
@@ -180,3 +181,28 @@ lost), low (bookkeeping).
        every row runs there.
      - the run at five corners (``peaking_1000`` at fast_rbcs_cwcs is the thinnest row)
      - met
+   * - 17
+     - The model's block forms: single residuals of 6-27% rms on the small switched-off units,
+       so a gate on each element's fit could not be set, and none meant nothing.
+     - medium
+     - The model bench builds the model twice, on the fitted forms and on the sampled block
+       figures, and fails when their bandwidths differ by more than 1% (design notes, part
+       three).
+     - the model bench at every corner (``fit_bw_B_pct``, printed)
+     - met: 0.28% at worst (the run, fast_hot)
+   * - 18
+     - The model's IM3 adds the core's and the follower's products in magnitude: 5-6 dB
+       pessimistic at the slow corners against the im3 bench.
+     - low
+     - None: a bound, not an estimate; stated with the records (``doc/records/README.md``)
+       and the datasheet. IM3 is judged on the transistors (``im3_1000``).
+     - ``make records``; the model bench's ``model_im3_1000_dbc`` against the im3 row
+     - open, documented
+   * - 19
+     - The decoder's flow lays out its own synthesis of ``rtl/decoder.sv``, not the netlist the
+       whole-circuit benches simulate (``rtl/synth.tcl``).
+     - low
+     - None yet: both come from the same RTL and pass the same bench; the routed netlist was
+       run once through the bench by hand (0 failures, 0 unknown outputs), not in CI.
+     - rows ``logic_bench``, ``logic_reset`` (the Yosys netlist); the flow rows (the routed one)
+     - open, documented

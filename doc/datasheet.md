@@ -1,11 +1,23 @@
 # PUFFIN-LADDER datasheet
 
-Fully differential fifth-order Butterworth lowpass, 600 / 700 / 850 / 1000 MHz, for IHP SG13G2
-(sg13_lv MOS, cap_cmim, rppd). Hard macro for the baseband of a wideband receiver, driving its
-ADC. Status: gm_core (the five slices and the termination) drawn, DRC clean and LVS matched;
-every whole-circuit figure below is from the circuit with gm_core extracted and the other blocks
-schematic, and names its run; the model's agreement and the decoder's own bench and flow are
-not built yet. The README holds the sign-off table at all five corners.
+A hard macro for IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd): a fully differential fifth-order
+Butterworth lowpass for the baseband of a wideband receiver, driving its ADC. Its -3 dB
+bandwidth is 600, 700, 850 or 1000 MHz by two band pins, held within 10% after production trim
+through three trim pins, from 1.14 to 1.26 V and -20 to 85 C. It is a lossy ladder with
+predistortion: the coils stay outside the core with Q 6, the element values come from
+H(s - delta), and a shunt rppd gives every capacitor the coils' loss ratio (*Design of a
+Tunable Passive Integrated Lowpass Filter*, section 2.3); a switched transconductor makes up the
+flat loss.
+
+**Status.** gm_core (the five transconductor slices and the termination) is drawn, DRC clean and
+LVS matched, and every whole-circuit figure is from the circuit with gm_core **extracted** and
+the other blocks **schematic** (hand-written, with estimated wire loads). Figures marked
+**model** come from the Python model fed by block simulations. Each figure names its run:
+
+- **the run**: `signoff run signoff/puffin_ladder.toml` on a clean clone (the commit is named in
+  the specification table below);
+- **signoff sim**: `signoff sim signoff/puffin_ladder.toml BENCH --corner C` on the named commit;
+- **block deck**: the committed decks of `benches/blocks/`, hand-run or by `make crossings`.
 
 ## Pins
 
@@ -21,22 +33,263 @@ not built yet. The README holds the sign-off table at all five corners.
 
 ## Operation
 
-- **Bands.** Five identical transconductor slices drive node A; 5 - band of them are on
-  (slices 0 and 1 always). Every bank (C1, C2, C3, termination) is a base segment (the 1000 MHz
-  value) plus three band segments switched in as a thermometer.
-- **Trim.** Each capacitor segment is 72% fixed plus sub-units of 7%, 14%, 28% (C = C_band x
-  (0.72 + 0.07 x code)); the termination conductance falls 1.75% per code (sub-units on the
-  inverted trim bits). One code moves the bandwidth by about 3.5%.
-- **Production trim** (`model/trim.py`): per band, at 27 C and 1.2 V, the gain at the nominal
-  frequency relative to 50 MHz is measured for each code and the code nearest -3 dB is chosen;
-  the part is rejected when code 7 still reads above -3 dB or code 0 already below it, or when the
-  chosen code's bandwidth lies outside +-10%. The code is then fixed for life.
-- **Common mode.** The output common mode follows vocm through a loop that senses the
-  termination's midpoint with a replica of the output follower and drives the slices' PMOS loads.
-- **Bias.** All currents are copies of iref; the slices' tails copy it through a replica tail
-  whose drain a servo holds at the tails' drain level, and the output followers' current rises
-  only at the fast, hot end (follower boost). There is no start-up circuit: the macro starts
-  from a supply ramp from 0 V (startup bench, bias servo start-up row).
+### Supply, reference and signal pins
+
+- **vdd, vss.** One supply, 1.14 to 1.26 V, over -20 to 85 C; vss is the ground of the whole
+  macro (signal path, common-mode loop, bias and decoder). There is no enable or power-down pin:
+  the macro draws its current whenever vdd and iref are present. Supply power at the mid trim
+  code, tt (power bench, the run: gm_core extracted, other blocks schematic): 15.5 /
+  12.9 / 10.3 / 7.6 mW in the 600 / 700 / 850 / 1000 MHz bands; it falls with the band because
+  fewer transconductor slices are on.
+- **iref.** 10 uA, sunk by the macro (the source sits between vdd and iref; the benches use a
+  current source with 10 Mohm in parallel). Every bias current is a copy of it: the slices'
+  tails (1.10 mA per side per slice, through a replica tail whose drain a servo holds at the tails' drain
+  level), the output followers' sinks (0.8 mA per side floor), the common-mode OTA's tail and
+  the PMOS gate line. The filter's gain, bandwidth, noise and linearity are specified at
+  10 uA; an error in iref scales every current with it.
+- **vocm.** The ADC's common-mode reference, 0.35 V. It is a MOS gate (the common-mode OTA's
+  input and the follower boost's sense device) and draws no DC current; the benches drive it
+  through 1 kohm. The output common mode follows it (below).
+- **inp, inn.** DC-coupled into the gates of the transconductor slices; the input common mode
+  comes from the driving stage, 0.80 V +- 30 mV, with 50 ohm per side as the benches' source.
+  0.4 Vppd (differential, peak to peak) at most, the level at which IM3 is specified.
+- **outp, outn.** NMOS source followers into the ADC's 0.5 pF per side, common mode = vocm.
+
+### Band and trim pins
+
+band1..0 and trim2..0 are static CMOS inputs (0 V / vdd) into the band and trim decoder, a
+purely combinational block of 48 sg13g2 standard cells synthesised from `rtl/decoder.sv`. It
+has no clock, no reset and no storage, and the pins have no pull-up or pull-down: every pin must
+be driven, and the macro keeps no trim code of its own (see *Production trim procedure*). The
+decoder's outputs settle within 4.5 ns at tt and 6.1 ns at slow_cold after a pin changes
+(`decoder_dc` block deck, schematic); the analog path then settles with the common-mode loop
+(crossover 4.6 to 8.6 MHz with two slices on). Settling after a band or trim change has not
+been characterised as a figure: change the pins while the filter's output is not in use.
+
+| band1 band0 | band | transconductor slices on | bank segments on |
+|---|---|---|---|
+| 0 0 | 600 MHz | 5 (all) | base, s1, s2, s3 |
+| 0 1 | 700 MHz | 4 | base, s1, s2 |
+| 1 0 | 850 MHz | 3 | base, s1 |
+| 1 1 | 1000 MHz | 2 (slices 0 and 1, always on) | base |
+
+What the decoder switches:
+
+- **Transconductor slices** (`sl`, `slb`, slices 2, 3 and 4: an enabled slice's tail gate
+  follows the bias line and its PMOS load gate the common-mode loop's line; a disabled slice's
+  tail gate is pulled to vss and its load gate to vdd, so it draws no current and only loads
+  node A with its capacitance). Slice k is on when k < 5 - band. The slices are identical, so
+  the transconductance Gm grows with the number on: the flat loss of the lossy ladder, which it
+  makes up, is largest in the 600 MHz band.
+- **Bank segments** (`sg`, `sgb`). Each bank (C1 at node C, C2 at node B, the termination R_T
+  at node A) is a base segment with the 1000 MHz value plus three band segments s1..s3 added
+  as a thermometer (850 MHz adds s1, 700 MHz s1 and s2, 600 MHz all three). A capacitor unit
+  is two cap_cmim with an NMOS series switch and its own shunt rppd (G = delta x C, the
+  predistortion's equal loss ratio); the shunt-G and termination branches sit at the ladder's
+  common mode and are switched by PMOS.
+- **Trim sub-units** (`tc`, `tcb`, `trb`). Every segment that is on trims with the code:
+  capacitor segments are 72% fixed plus binary sub-units of 7%, 14% and 28% of their nominal
+  value (C = C_band x (0.72 + 0.07 x code), -28% to +21%), each on when its segment is on and
+  its trim bit is set. The termination conductance falls 1.75% per code about the mid code
+  (G = G_band x (1 - 0.0175 x (code - 4))), by sub-units of 1.75%, 3.5% and 7% on the
+  inverted trim bits (active-low PMOS gates). A higher code therefore gives a lower bandwidth,
+  by 2 to 4.5% a step at tt (table below): each node's own, untrimmed loading makes the step
+  smaller than the capacitance step, most in the 1000 MHz band. Code 4 is the mid code.
+
+At tt the eight codes span these -3 dB bandwidths (signoff sim of the trim bench on commit
+196e3a8, production condition 27 C and 1.2 V; gm_core extracted, other blocks schematic;
+`doc/trim_steps.png`; the model's trim steps at every corner are in `doc/records/`):
+
+| band | code 0 | code 4 (mid) | code 7 | step per code |
+|---|---|---|---|---|
+| 600 MHz | 704.0 MHz (+17.3%) | 594.1 MHz (-1.0%) | 537.5 MHz (-10.4%) | 3.0 to 4.4% |
+| 700 MHz | 809.3 MHz (+15.6%) | 689.6 MHz (-1.5%) | 627.6 MHz (-10.3%) | 2.8 to 4.2% |
+| 850 MHz | 947.5 MHz (+11.5%) | 829.0 MHz (-2.5%) | 765.9 MHz (-9.9%) | 2.3 to 3.6% |
+| 1000 MHz | 1095.4 MHz (+9.5%) | 986.8 MHz (-1.3%) | 924.5 MHz (-7.5%) | 2.0 to 2.8% |
+
+The range is narrowest in the 1000 MHz band, where node A's own (untrimmed) capacitance is
+the largest share of its loading.
+
+### Common-mode loop
+
+The termination at node A is split into two halves; their midpoint carries the ladder's common
+mode. A replica of the output follower (1/32 of it, at the same current density) shifts that
+midpoint down by one follower VGS, which is the output common mode; a PMOS-input OTA compares
+it with vocm and drives the gates of the enabled slices' PMOS loads (a 10 pF cap_cmim
+compensates the loop). The output common mode is therefore held at vocm by setting the
+slices' load current, in every band: 337 to 357 mV over 16 mismatch samples at five corners
+(limit 310 to 390 mV), phase margin 62.5 to 82.4 deg (least in the 1000 MHz band, fast_hot;
+limit 45 deg), both from the run (gm_core extracted, other blocks schematic). At the
+fast, hot end a follower boost adds current to the output followers so that the ladder common
+mode (vocm + VGS) does not fall with the followers' threshold; below that end it adds
+nothing, and the followers keep their 0.8 mA floor.
+
+### Power-up
+
+There is no start-up circuit and no power-down state. Every branch is a mirror of iref: with
+iref at zero the macro is off, and it follows iref up as the supply ramps. The tail-reference
+servo in the bias block has one stable state (bias block deck). As simulated (startup bench):
+vdd, iref, vocm and the input common mode ramp together from 0 V over 1 us, with the band and
+trim pins following vdd through 1 kohm (1000 MHz band, code 4), the transient starting from
+all nodes at 0 V; 2 us after the ramp ends the output common mode is 346.7 mV at tt and 344.6
+to 347.1 mV at the other four corners (limit 310 to 390 mV), and the tail gate line is within
+5 mV of its operating point 1 us after the ramp (bias servo start-up row). Other power-up
+orders (iref or vocm arriving after vdd, pins driven before vdd) and a ramp much faster or
+slower than 1 us have not been simulated.
+
+## Production trim procedure
+
+The trim code sets the bandwidth of each band against the spread of rppd and cap_cmim (the
+untrimmed mid-code bandwidth moves with the passives' corners; it is reported, not bound). It is
+chosen per part and per band, once, at the production condition, and then applied for life. The
+procedure is `model/trim.py`; `benches/trim_bench.py` runs it on the whole circuit (gm_core
+extracted, other blocks schematic) at each corner.
+
+### What the tester applies and measures
+
+- **Condition.** 27 C, vdd = 1.2 V, iref = 10 uA, vocm = 0.35 V, input common mode 0.80 V,
+  the output loaded as in use (0.5 pF per side).
+- **Stimulus.** A differential sine into inp/inn, small enough to stay linear (the bench uses
+  an AC analysis of 1 V differential from 50 ohm per side; a tester uses a level well below the
+  0.4 Vppd maximum).
+- **Measurement.** The differential output amplitude (outp - outn), in dB, for each band
+  (band1..0 = 0..3) and each trim code (trim2..0 = 0..7): at 50 MHz, at the band's nominal
+  frequency f_nom (600, 700, 850 or 1000 MHz), and on a sweep from a low frequency (1 MHz in the
+  bench) past the -3 dB point, from which the chosen code's bandwidth is read. Only readings of the
+  same code relative to each other enter the procedure, so the absolute gain of the source and
+  of the measuring path cancels, as long as both are flat from 1 MHz to past f_nom.
+- **Record.** A CSV file `band_mhz,code,freq_hz,gain_db`, one row per frequency point; every
+  code of a band must hold a point at 50 MHz and one at f_nom (the bench takes both from its
+  100-points-a-decade sweep by interpolation in log frequency). A file that cannot be read, lacks
+  a code or lacks one of those points stops the procedure (no code is chosen from an incomplete
+  measurement).
+
+### Choosing the code, band by band
+
+1. For every code 0..7, the relative gain rel(code) = gain(f_nom) - gain(50 MHz).
+   A higher code adds capacitance, so rel falls with the code.
+2. **Reject** the part when even the end code stays on the wrong side of -3 dB: code 7 still
+   above -3 dB (the bandwidth is too wide to trim) or code 0 already below -3 dB (too narrow).
+3. Choose the code whose rel is nearest -3 dB (of two equally near, the lower code).
+4. Read the chosen code's -3 dB bandwidth from its sweep (3 dB below the sweep's lowest point,
+   interpolated on a log-frequency axis). **Reject** the part when it lies outside +-10% of
+   f_nom.
+5. Store the chosen code for the band outside the macro (four codes of three bits, one per
+   band) and drive it on trim2..0 whenever that band is selected.
+
+A rejected part is reported with the band, the end code's relative gain, or the chosen code's
+bandwidth that failed.
+
+At tt (the same signoff sim) the procedure chose codes 4 / 4 / 3 / 4 in the 600 / 700 / 850 / 1000 MHz
+bands, at relative gains of -3.21 / -3.29 / -2.80 / -3.18 dB, for bandwidths of 594.1 / 689.6 /
+860.1 / 986.8 MHz (-1.0 / -1.5 / +1.2 / -1.3% of nominal). In the 850 MHz band code 3
+(-2.80 dB) is nearer -3 dB than code 4 (-3.41 dB), although code 4's bandwidth (829 MHz,
+-2.5%) is about as close to nominal: the choice is made on the gain reading, which is what a
+tester has, and the bandwidth serves only the reject test.
+
+After trim, the code is frozen and the trimmed band holds over the supply (1.14 to 1.26 V),
+temperature (-20 to 85 C) and input common mode (0.77 to 0.83 V): the trim bench simulates the
+frozen code at the four supply and temperature extremes, each at three input common modes, and
+the run takes the worst of them for the bandwidth (within +-10%), DC gain (at least
+-6 dB) and peaking (at most 1 dB) rows, at every one of the five corners.
+
+## Specification: every row at every corner
+
+Every row of the specification (the locked limits) and the project's own rows, with its limit
+and its figure at each of the five corners: typical; slow MOS, 1.14 V, -20 C (slow_cold); fast
+MOS, 1.26 V, 85 C (fast_hot); and the two passive crossings, fast MOS with res bcs and cap wcs
+(fast_rbcs_cwcs), slow MOS with res wcs and cap bcs (slow_rwcs_cbcs). The trimmed rows take the
+code chosen at 27 C and 1.2 V for the corner's process and passives, and the worst of the supply,
+temperature and input common-mode extremes with it. Whole-circuit rows: gm_core extracted,
+the other blocks schematic; model rows: the model against that circuit; logic and flow rows:
+the gate-level decoder in Icarus and the decoder's routed layout.
+
+<!-- spec-table -->
+Generated by `tools/spec_table.py` from `signoff run signoff/puffin_ladder.toml` in `.ci/run` on a clean clone of commit 6f7aa42 (verdict SIGNOFF PASS); do not edit.  Bands are 600 / 700 / 850 / 1000 MHz; a range is the least..greatest of the mismatch samples or of the `at` sweep at that corner; "-" is a corner the row does not ask for.
+
+| row | unit | limit | tt | slow_cold | fast_hot | fast_rbcs_cwcs | slow_rwcs_cbcs |
+|---|---|---|---|---|---|---|---|
+| bw_trimmed_B: -3 dB bandwidth of the B MHz band after production trim, within 10% of nominal | MHz | 540..660 / 630..770 / 765..935 / 900..1100 (stretch 570..630 / 665..735 / 807.5..892.5 / 950..1050) | 592.9 / 688.2 / 865.8 / 987.2 | 613.1 / 710.2 / 831.1 / 984.4 | 591.7 / 690.5 / 836.2 / 1007 | 590.3 / 688.1 / 863.1 / 1009 | 613 / 711.2 / 834.6 / 984 |
+| dc_gain_B: DC gain of the B MHz band at its trimmed code | dB | >= -6 | -3.275 / -2.282 / -1.866 / -4.131 | -2.424 / -1.548 / -1.347 / -3.628 | -4.244 / -3.128 / -2.614 / -4.653 | -3.724 / -2.718 / -2.314 / -4.65 | -2.914 / -1.932 / -1.554 / -3.628 |
+| peaking_B: passband peaking above DC gain of the B MHz band at its trimmed code | dB | <= 1 | 0.037 / 0 / 0 / 0.509 | 0.049 / 0 / 0 / 0.504 | 0.139 / 0.001 / 0.02 / 0.691 | 0.149 / 0.012 / 0.198 / 0.82 | 0.035 / 0 / 0 / 0.408 |
+| im3_B: worse IM3 product for tones at 760 and 800 MHz, 0.4 Vppd peak combined, 1 GHz band, transient | dBc | <= -40 (stretch <= -45) | -49.17 | -53.42 | -44.85 | -45.03 | -53.02 |
+| noise_B: input-referred noise density at 100 MHz, 1 GHz band, from .noise | nV/rtHz | <= 8 | 4.851 | 4.473 | 5.099 | 5.101 | 4.471 |
+| ocm_B: output common mode in the B MHz band, within 40 mV of 350 mV, over mismatch | mV | 310..390 | 339.2..355.9 / 339.2..355.9 / 339.2..355.9 / 339.2..355.9 | - | - | - | - |
+| cm_pm_B: phase margin of the common-mode loop in the B MHz band | deg | >= 45 | 76.43 / 74.77 / 72.34 / 68.24 | 82.39 / 81.69 / 80.73 / 79.31 | 73.57 / 71.39 / 68.15 / 62.52 | 74.36 / 72.48 / 69.7 / 64.87 | 81.78 / 80.91 / 79.72 / 77.91 |
+| startup: output common mode after power-up from zero supply in the 1 GHz band: bias and common-mode loop start | mV | 310..390 | 346.7 | 344.6 | 347.1 | 347.1 | 344.6 |
+| power_B: supply power in the B MHz band at its mid trim code; the highest-power band bounds the specification | mW | <= 40 | 15.53 / 12.9 / 10.27 / 7.641 | - | - | - | - |
+| model_B: model's -3 dB bandwidth of the B MHz band at mid trim code, against the transistors | % | -5..5 | -0.01 / -0.05 / 0.04 / -0.02 | 0.01 / -0.05 / 0.07 / 0.07 | 0.06 / 0.02 / 0.13 / 0.05 | 0.06 / 0.05 / 0.14 / 0.06 | 0 / -0.04 / 0.08 / 0.07 |
+| main_bw_tt_B: untrimmed (mid code) -3 dB bandwidth of the B MHz band at typical, within 5% of nominal: the trim range is centred | MHz | 570..630 / 665..735 / 807.5..892.5 / 950..1050 | 594.1 / 689.6 / 829 / 986.8 | - | - | - | - |
+| main_reject: whole circuit in a transient, 1 GHz band, mid trim code: a 2.5 GHz tone comes out at least 30 dB below a 200 MHz tone of equal input | dB | >= 30 | 42.56 | 44.02 | 39.73 | 42.55 | 41.22 |
+| logic_bench: self-checking bench of the decoder against its reference model, every band and trim code | count | <= 0 | 0 | - | - | - | - |
+| logic_reset: outputs that are unknown after power-up and after every input change in Icarus | count | <= 0 | 0 | - | - | - | - |
+| flow_drc: routing violations of the decoder after the stock OpenROAD flow | count | <= 0 | 0 | - | - | - | - |
+| flow_setup_slow: worst setup slack at the slow corner, 5% derate | ns | >= 0 | 3.829 | - | - | - | - |
+| flow_setup_fast: worst setup slack at the fast corner, 5% derate | ns | >= 0 | 5.077 | - | - | - | - |
+| flow_hold_slow: worst hold slack at the slow corner, 5% derate | ns | >= 0 | 0.5622 | - | - | - | - |
+| flow_hold_fast: worst hold slack at the fast corner, 5% derate | ns | >= 0 | 0.2385 | - | - | - | - |
+| im3_B_input_cm: the im3_1000 row with the input common mode at its limits, 0.77 and 0.83 V | dBc | <= -40 | -49.33..-48.95 | -54.15..-52.23 | -45.03..-44.4 | -45.24..-44.53 | -53.69..-51.93 |
+| noise_B_input_cm: the noise_1000 row with the input common mode at its limits, 0.77 and 0.83 V | nV/rtHz | <= 8 | 4.843..4.859 | 4.418..4.508 | 5.099..5.102 | 5.1..5.103 | 4.416..4.506 |
+| ocm_B_corners: the ocm_600 row over 16 mismatch samples at the slow, fast and passive-crossing corners | mV | 310..390 | - | 337.1..353.9 / 337.1..353.9 / 337.1..353.9 / 337.1..353.9 | 340.5..356.9 / 340.2..356.6 / 339.9..356.2 / 339.6..355.9 | 340.5..356.9 / 340.2..356.6 / 339.9..356.2 / 339.6..355.9 | 337.1..353.9 / 337.1..353.9 / 337.1..353.9 / 337.1..353.9 |
+| offset_B: differential output offset at DC in the B MHz band, mid trim code, over 16 mismatch samples | mV | -12..12 | -4.763..3.802 / -4.865..4.935 / -4.268..4.591 / -4.615..4.275 | -4.959..4.003 / -5.029..5.209 / -4.352..4.78 / -4.808..4.69 | -4.535..3.505 / -4.639..4.476 / -4.165..4.245 / -4.742..3.835 | -4.535..3.505 / -4.639..4.476 / -4.165..4.245 / -4.742..3.835 | -4.959..4.003 / -5.029..5.209 / -4.352..4.78 / -4.808..4.69 |
+| cm_pm_B_mismatch: phase margin of the common-mode loop in the B MHz band over 16 mismatch samples | deg | >= 45 | 76.05..77.09 / 74.33..75.54 / 71.76..73.34 / 67.45..69.59 | - | - | - | - |
+| bias_servo_pm: phase margin of the bias block's tail-reference servo, worst of 2..5 slices on the tail-gate line | deg | >= 45 | 82 | 95.53 | 78.25 | 78.97 | 97.11 |
+| bias_servo_startup: tail-gate line 1 us after a 1 us ramp of supply and reference from 0 V, against its operating point | mV | -5..5 | -3.384e-05 | -1.876e-05 | -1.273e-05 | -1.273e-05 | -1.876e-05 |
+<!-- end spec-table -->
+
+## The model against the transistors
+
+The model (`model/circuit.py`, `model/blocks.py`, `model/distortion.py`) is the ladder of
+`model/ladder.py` as built: a Norton source Gm(s) into node A's own admittance, two coils per
+branch (r = delta L), each bank as the sum of its units at the code (a unit on: its capacitor
+through its switch's R_on, with its shunt G = delta C; off: what the open switch leaves), the
+wire loads at nodes A, B, C (finding 13: node C is where the bandwidth is most sensitive), the
+output follower's gain and input admittance, the input pole, and each noise source as a
+density. Its parameters come from the model bench's block simulations at each corner
+(`benches/model_bench.py`): the drawn core (extracted) at all 32 codes, every unit of both
+banks on and off, the coils, the wires, the follower with its sink and load. It predicts
+response, step response and noise for all 32 codes; the row compares its mid-code -3 dB
+bandwidth with the whole circuit's.
+
+Model figures from the model bench in the run (`signoff run`, the commit named in the
+specification table), against the transistor figures of the same circuit in the same run
+(gm_core extracted, other blocks schematic):
+
+| corner | model against circuit, -3 dB bandwidth at mid code, 600 / 700 / 850 / 1000 (%) | fitted forms against the sampled block figures, worst band (%) | IM3 row, model / transistors (dBc) | noise row, model / transistors (nV/rtHz) |
+|---|---|---|---|---|
+| tt | -0.01 / -0.05 / +0.04 / -0.02 | 0.16 | -48.8 / -49.2 | 4.84 / 4.85 |
+| slow_cold | +0.01 / -0.05 / +0.07 / +0.07 | 0.24 | -47.3 / -53.4 | 4.46 / 4.47 |
+| fast_hot | +0.06 / +0.02 / +0.13 / +0.05 | 0.28 | -44.5 / -44.9 | 5.09 / 5.10 |
+| fast_rbcs_cwcs | +0.06 / +0.05 / +0.14 / +0.06 | 0.25 | -44.4 / -45.0 | 5.09 / 5.10 |
+| slow_rwcs_cbcs | 0.00 / -0.04 / +0.08 / +0.07 | 0.23 | -47.7 / -53.0 | 4.46 / 4.47 |
+
+Peaking agrees within 0.025 dB (1000 MHz band: model 0.913 dB, circuit 0.909 at fast_hot; 0.337
+against 0.359 at tt).
+The bench fails when the fitted forms move the model's bandwidth by more than 1% against the
+model built on the sampled block figures themselves. The planted wiring slip (C1 and C2 banks
+exchanged in the core; `tests/faults/model_banks_swapped.patch`) leaves every block bench as it
+was and moves the whole circuit to 381 / 489 / 662 / 828 MHz at tt: err +56 / +41 / +25 / +19%
+(signoff sim on a patched copy of the tree committed as eee31b4); the run catches it at every
+corner.
+
+Long records on the model (`make records`; committed in `doc/records/`, generated from the
+model bench's run folders of the run): IM3 against amplitude and bandwidth for all 32 codes at
+every corner, and the trim steps of every band. Against the
+transistors, the model's IM3 is close at tt and at the fast corners and 5 to 6 dB pessimistic at
+the slow ones, where the core's and the follower's products partly cancel in the circuit and
+the model adds them in magnitude.
+
+## The decoder
+
+`rtl/decoder.sv`, combinational, synthesised by Yosys to the kit's standard cells for the
+whole-circuit benches (`make decoder`). Its bench (`benches/logic_bench.py`) checks the
+gate-level netlist in Icarus against a reference model at every one of the 32 codes and after
+every single-pin change between codes (352 checks of 48 output bits), and its reset test powers
+up at every code and releases every pin from X at every code. The stock OpenROAD flow
+(`flow/`, `make flow`) places and routes it with both Liberty corners (slow 1.08 V 125 C, fast
+1.32 V -40 C), a virtual clock of 10 ns with 2 ns input and output delays (the pins are static:
+the constraint bounds the pin-to-switch delay at 6 ns) and a 5% derate. Figures in the
+specification table (rows logic_* and flow_*).
 
 ## Element values
 
@@ -67,29 +320,66 @@ extracted gm_core by the nodes bench at tt.)
 | bias | self-cascode reference chain; tail servo (replica tail held at the tails' drain level) | tail current 1.10 mA (-7% / +9% over corners and input CM); servo PM >= 78 deg |
 | decoder | 48 sg13g2 standard cells (Yosys) | settles in 4.5 ns (tt), 6.1 ns (slow_cold) |
 
-## Electrical characteristics (the README's run, gm_core extracted, worst of five corners)
+## Block figures as the model takes them
 
-| parameter | min | worst measured | max | unit |
-|---|---|---|---|---|
-| -3 dB bandwidth after trim, each band | -10% | 590..613 / 688..711 / 831..866 / 984..1009 | +10% | MHz |
-| DC gain at the trimmed code | -6 | -4.65 (1000 MHz band, fast_hot and fast_rbcs_cwcs) | | dB |
-| passband peaking | | 0.82 (1000 MHz band, fast_rbcs_cwcs) | 1 | dB |
-| IM3, 760 and 800 MHz, 0.4 Vppd, 1 GHz band | | -44.4 (fast_hot, input CM 0.83 V) | -40 | dBc |
-| input-referred noise, 100 MHz, 1 GHz band | | 5.10 (fast_hot) | 8 | nV/rtHz |
-| output common mode, 16 mismatch samples, five corners | 310 | 337.1 .. 356.9 | 390 | mV |
-| differential output offset, 16 samples, five corners | -12 | -5.0 .. 5.2 | 12 | mV |
-| common-mode loop phase margin | 45 | 62.5 (1000 MHz band, fast_hot) | | deg |
-| power, 600 MHz band (highest), tt | | 15.5 | 40 | mW |
-| 2.5 GHz tone below 200 MHz tone (1 GHz band) | 30 | 39.7 (fast_hot) | | dB |
+Model bench block simulations at tt (`make records`, build/records), fitted by
+`model/blocks.py` at commit 6f7aa42; differential values (a capacitance to ground on each side
+counts half). The drawn core is one block: its Norton source and its own admittance at node A
+hold the slices on and off and the termination at the code.
 
-## Limitations of this cut
+| block | figures at tt, mid code |
+|---|---|
+| drawn core, Norton Gm (600 / 700 / 850 / 1000) | 13.36 / 10.69 / 8.02 / 5.35 mS; a zero at 1.6-2.5 GHz (degeneration), a pole at 2.0-3.8 GHz and 7-18 ps of excess delay (the off slices' feed-forward) |
+| drawn core, node A's own admittance | G 9.43 / 7.21 / 5.67 / 5.40 mS (termination and slices' output conductance), C 567 / 590 / 595 / 559 fF with 11-17 ohm in series |
+| drawn core, input | 114-148 fF through 344-835 ohm (gate and Miller) and 202-208 fF directly |
+| output follower | gain 0.869 with its pole at 3.63 GHz into 0.5 pF and the output wire; input 107 fF (its real part negative, -148 ohm in series: the load bootstraps Cgs); a3/a1 -0.012 /V^2 |
+| capacitor units on (C1 and C2 banks) | C 5-14% below nominal (the rest is the switch's and plates' parasitic, 6-55 fF), R_on 4.7 ohm (1.13 pF, 600 MHz segment) to 192 ohm (30 fF trim unit): series Q about 50 at each unit's band edge |
+| capacitor units off | 7-65 fF left, through the open switch |
+| coils | 28.9 nH with 21.2 ohm, 17.4 nH with 12.8 ohm (Q 6 at 700 MHz) |
+| wire estimates | node A 20 fF, node B 10 fF, node C 15 fF per side (and 15 fF per side inside each bank) |
+| core nonlinearity | a3/a1 -0.46 /V^2 at the gates (node A held), the slices' output conductance g_o3 0.17-0.67 mA/V^3 against node A's swing |
 
-- The model's agreement with the transistors, the decoder's own bench, reset test and flow, and
-  their planted faults are not built (`signoff/pending`).
+## Main curves
+
+Response of the four bands at the mid code against the ideal Butterworth of its own -3 dB
+frequency (`make response`: signoff sim, response bench, tt, on the tree of commit b7389b7;
+gm_core extracted):
+
+![Response of the four bands](response.png)
+
+Trim steps: the -3 dB bandwidth and the production reading (gain at f_nom against 50 MHz) at
+every code, tt, 27 C, 1.2 V (`make plot-trim`: signoff sim, trim bench, tt, commit 196e3a8;
+gm_core extracted):
+
+![Trim steps](trim_steps.png)
+
+Input-referred noise density at the mid code, the four bands (`make plot-noise`: signoff sim,
+noise_curve bench, tt, commit b4764f3; gm_core extracted):
+
+![Noise](noise.png)
+
+Two-tone output spectrum of the IM3 row (1000 MHz band, mid code, 760 and 800 MHz, 0.4 Vppd;
+`make plot-im3`: signoff sim, im3 bench, tt, commit 196e3a8; gm_core extracted):
+
+![IM3 spectrum](im3_spectrum.png)
+
+gm_core as drawn (`make layout-png`, `layout/gm_core.py`):
+
+![gm_core](gm_core_layout.png)
+
+## Unmet, open and not run
+
+- Stretch rows: IM3 -45 dBc is missed at the fast corners (-44.4 to -45.0 dBc at fast_hot and
+  fast_rbcs_cwcs over the input common mode, the run); the trimmed bandwidth's +-5% stretch is
+  met at every corner.
 - The 850 and 1000 MHz bands keep their -3 dB point and peaking but are less selective than
-  Butterworth near the band edge (1000 MHz band: -14.6 dB at 1.5 f3 against -17.7 ideal),
-  set by node A's own capacitance (design notes, node A).
-- Node A is within its 1.2 pF per side budget in the 1000 MHz band, 1.3-3.4% over in the 700
-  and 850 MHz bands.
-- Tail current moves -7% / +9% with the input common mode and the supply; IM3 misses the
-  -45 dBc stretch at the fast corners by up to 0.6 dB.
+  Butterworth near the band edge (1000 MHz band: -14.6 dB at 1.5 f3 against -17.7 ideal; design
+  notes, node A): node A's own capacitance, 1.15-1.17 pF per side in the 1000 MHz band with the
+  drawn core, within the 1.2 pF budget but not at the 1.0 pF aim, and 1.3-3.4% over the budget in
+  the 700 and 850 MHz bands.
+- Tail current moves -7% / +9% with the input common mode and the supply.
+- Not simulated: settling after a band or trim change; power-up orders other than the supply,
+  reference, vocm and pins ramping together over 1 us; the decoder's routed layout inside the
+  whole circuit (the whole circuit uses the Yosys netlist with the cells' SPICE, the flow routes
+  its own synthesis of the same RTL).
+- `signoff/pending` is empty: every row of the specification is built and run.

@@ -9,7 +9,8 @@ corner's model lines added (`make crossings` runs them at every crossing); "sign
 `signoff run` of both configurations on the commit that last changed the README's table.
 
 Part one is the first cut (schematic only, three corners); part two is the work that drew the
-core and closed the corners (gm_core extracted, five corners).
+core and closed the corners (gm_core extracted, five corners); part three the model against the
+transistors and the decoder's bench and flow.
 
 # Part one: the first cut
 
@@ -393,11 +394,87 @@ are on Metal1 only.
 
 ## Not run, or left open
 
-- The model bench, the decoder's bench, reset test and flow, and their two faults: listed in
-  `signoff/pending`.
 - The shape of the 850 and 1000 MHz bands (above) and node A in the 700 and 850 MHz bands
   (1.3-3.4% over 1.2 pF per side).
 - The tail current's remaining input-CM and supply dependence (+-8%); the IM3 stretch at the
   fast corners.
 - Mismatch of the bias servo's OTA and of the follower boost is inside the cm and offset
   rows' samples, not run on its own.
+
+# Part three: the model against the transistors, the decoder's bench and flow
+
+## The model bench
+
+`benches/model_bench.py` runs three block decks at the corner, through the sign-off's header and
+netlist (gm_core extracted): the output follower with its sink and load (gain, input admittance,
+input-referred noise, its DC transfer), every unit of both banks on and off with the core's wire
+loads and the two coils (at the ladder common mode the follower deck finds), and the drawn core
+with its bias and common-mode loop at all 32 codes (Norton Gm, node A's admittance, the input
+admittance, node A's noise current at the mid code, two DC sweeps). Each block is reduced to a
+few element values (`model/blocks.py`); `model/circuit.py` solves the three-node ladder with
+them. Against the whole circuit at the mid code (the run, commit 6f7aa42), the -3 dB bandwidth
+agrees within 0.14% in every band at every corner, and the peaking within 0.025 dB (1000 MHz
+band: model 0.913 dB, circuit 0.909 at fast_hot; 0.337 against 0.359 at tt).
+
+Failures on the way:
+
+1. The core's Gm fitted as a pole (a0 / (1 + s/wp)) failed outright: its phase leads at 5 slices
+   (the degeneration's zero) and lags at 2 with a rising magnitude (the off slices' feed-forward
+   through their gate-drain capacitance). A zero, a pole and an excess delay describe both
+   within 0.4% rms (ZeroPole).
+2. Admittances fitted as g + s c left 8-26% rms: the core's input and node A have a real part
+   rising as w^2 (gate and plate series resistance, and the Miller capacitance reaching the gate
+   through node A's own pole); the follower's input has a negative real part (its load
+   bootstraps the gate-source capacitance). The form g + s c / (1 + s c r_s) with r_s of either
+   sign, plus a direct part for the inputs, brought node A and the inputs to 1-3%.
+3. A per-element residual gate could not be set: the off units of 8 fF (a distributed RC through
+   their 5 um pull-downs) keep 6-26% rms whatever the form, and matter nothing at nodes of 1 pF.
+   The bench instead builds the model twice, once on the fitted forms and once on the sampled
+   block figures themselves, and fails when the two bandwidths differ by more than 1% (0.28% at
+   worst in the run, fast_hot, after 6 below).
+4. `.noise` leaves two plots, and the spectrum is not the current one after it: `setplot previous`
+   before reading it (a first run failed on a missing vector).
+5. IM3 from the core's open DC transfer was 11 dB pessimistic at the slow corners (-42.6 dBc
+   against -53.4 at slow_cold): node A swings at DC by Gm R_T times the input, far more than at
+   760-800 MHz in the ladder, and the loads near triode dominate a3. A second sweep with node A
+   held by 20 ohm gives the slices' input nonlinearity alone (a3/a1 -0.37 against -0.97 open at
+   slow_cold); the output part (g_o3) follows from the open sweep and is driven by node A's
+   own swing in the ladder. The model's IM3 is then within 0.6 dB of the transistors at tt and
+   the fast corners and 5-6 dB pessimistic at the slow ones (the products are added in
+   magnitude; in the circuit they partly cancel there).
+
+6. With a direct capacitance beside the series-RC one, the inputs' fit ran off at two corners to
+   values of opposite sign that cancel (the follower's input as +9.9 pF and -9.8 pF at
+   slow_cold): the response was right, the element values nonsense. The direct part is now
+   held between 0 and twice the linear fit's capacitance (107 fF and 0 at every corner), and
+   the fitted forms then stay within 0.28% of the sampled figures in bandwidth.
+
+The model's noise at 100 MHz in the 1000 MHz band is 4.84 / 4.46 / 5.09 / 5.09 / 4.46 nV/rtHz
+at the five corners against the noise bench's 4.85 / 4.47 / 5.10 / 5.10 / 4.47 (the run): the
+core's measured density, 4kT Re(Y) of every passive node, the coils' 4kT r and the follower's
+input-referred density account for all of it.
+
+The planted fault (`tests/faults/model_banks_swapped.patch`): the C1 and C2 banks exchanged in
+`spice/puffin_core.sp`. The block benches see the banks on their own and do not move; the whole
+circuit at tt falls to 381 / 489 / 662 / 828 MHz against the model's 594 / 690 / 830 / 988
+(signoff sim on a patched copy of the tree committed as eee31b4): err +56 / +41 / +25 / +19%,
+caught by model_700; the run catches it at every corner.
+
+## The decoder's bench, reset test and flow
+
+- The bench synthesises `rtl/decoder.sv` itself into its run folder, so that a patch to the RTL
+  is seen, and checks the gate-level netlist against `benches/logic/decoder_ref.sv` (the band
+  and trim rules written as a table per band, not from the RTL's expressions) at every code and
+  after every single-pin change: 0 failures in the run. The trim-bit-order fault gives 1760
+  (signoff sim on a patched copy), and the run catches it.
+- The reset test: 0 unknown outputs. A test case with one enable held in a latch
+  (`tests/cases/decoder_latched_enable.sv`) passes the bench and gives 96 unknown outputs: the
+  reset test sees what the functional bench cannot.
+- The flow: ORFS on `flow/config.mk`, 150 um die, slow and fast Liberty, virtual clock 10 ns
+  with 2 ns input and output delays, 5% derate, 50 ps setup and hold margins. The run (commit
+  6f7aa42): 0 DRC violations; setup slack 3.83 ns (slow) and 5.08 ns (fast); hold slack
+  0.56 ns (slow) and 0.24 ns (fast), each with one corner's Liberty loaded; about a minute on
+  three cores.
+- Left as it is: the flow routes its own synthesis of the RTL, not the netlist that the
+  whole-circuit benches simulate (`build/decoder`, from `rtl/synth.tcl`); the routed netlist was
+  checked once by hand with the bench (0 failures, 0 unknown outputs), not in CI.
