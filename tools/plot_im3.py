@@ -14,7 +14,6 @@ read, or a window that it does not cover, exits non-zero and writes no plot.
 """
 import argparse
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,25 +24,13 @@ import numpy as np                # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from tools.tree import commit_of_tree   # noqa: E402
 from model.spectrum import SpectrumError, amplitudes, im3_dbc, read_record   # noqa: E402
 
 F1, F2 = 760e6, 800e6     # the bench's tones
 T_START = 20e-9           # settling before the window, as in the bench's post
 PERIODS = 1
 F_MAX = 2.4e9             # top of the plotted spectrum (the third harmonics of both tones)
-
-
-def commit_of_tree():
-    """The tree's commit, marked -dirty when a source directory differs from it."""
-    try:
-        rev = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                             capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", "benches",
-                                "spice", "model", "rtl", "layout", "signoff"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return None
-    return rev + ("-dirty" if dirty else "")
 
 
 def main(argv=None):

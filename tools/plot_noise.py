@@ -11,7 +11,6 @@ prints each band's density at 100 MHz.  A missing, short or non-finite file exit
 and writes no plot.
 """
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,6 +21,8 @@ from matplotlib.ticker import ScalarFormatter   # noqa: E402
 import numpy as np                # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tools.tree import commit_of_tree   # noqa: E402
 BANDS = (600, 700, 850, 1000)
 F_SPOT = 100e6            # the specification's spot frequency
 LIMIT_NV = 8.0            # its row: 8 nV/rtHz at 100 MHz in the 1000 MHz band
@@ -29,19 +30,6 @@ LIMIT_NV = 8.0            # its row: 8 nV/rtHz at 100 MHz in the 1000 MHz band
 
 class NoiseFileError(ValueError):
     pass
-
-
-def commit_of_tree():
-    """The tree's commit, marked -dirty when a source directory differs from it."""
-    try:
-        rev = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                             capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", "benches",
-                                "spice", "model", "rtl", "layout", "signoff"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return None
-    return rev + ("-dirty" if dirty else "")
 
 
 def read_density(path):

@@ -14,7 +14,6 @@ exits non-zero and writes no plot.
 """
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,24 +23,12 @@ import matplotlib.pyplot as plt   # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from tools.tree import commit_of_tree   # noqa: E402
 from model.ladder import band_metrics                                   # noqa: E402
 from model.trim import (CODES, TARGET_DB, TOLERANCE, TrimError, TrimReject,  # noqa: E402
                         read_measurements, relative_gain, trim_band)
 
 BANDS = (600, 700, 850, 1000)
-
-
-def commit_of_tree():
-    """The tree's commit, marked -dirty when a source directory differs from it."""
-    try:
-        rev = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                             capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", "benches",
-                                "spice", "model", "rtl", "layout", "signoff"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return None
-    return rev + ("-dirty" if dirty else "")
 
 
 def printed_codes(log):
