@@ -296,11 +296,13 @@ def decoder_levels(band_code, trim):
     (capacitor trim sub-units, index 3*segment + bit), trb (termination trim, active low)."""
     if band_code not in range(4) or trim not in range(8):
         raise ValueError(f"band {band_code} / trim {trim} out of range")
-    seg_on = [1, int(band_code <= 2), int(band_code <= 1), int(band_code == 0)]
+    from model.design import segments_on, slices_on
+
+    seg_on = [int(x) for x in segments_on(band_code)]
     bit = [trim >> k & 1 for k in range(3)]
     lv = {}
     for i in range(3):
-        lv[f"sl{i}"] = int(i + 2 < 5 - band_code)
+        lv[f"sl{i}"] = int(i + 2 < slices_on(band_code))     # slices 0 and 1 always on
         lv[f"slb{i}"] = 1 - lv[f"sl{i}"]
         lv[f"sg{i}"] = seg_on[i + 1]
         lv[f"sgb{i}"] = 1 - seg_on[i + 1]

@@ -201,19 +201,6 @@ def test_wire_loads_of_the_core():
         wire_loads((ROOT / "spice/puffin_core.sp").read_text(), ["nosuchnet"])
 
 
-def test_decoder_levels_match_the_rtl_reference():
-    spec = importlib.util.spec_from_file_location(
-        "rtl_ref", ROOT / "tests" / "rtl" / "test_decoder_rtl.py")
-    ref = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(ref)
-    for band in range(4):
-        for trim in range(8):
-            lv = decoder_levels(band, trim)
-            want = ref.reference(band, trim)
-            for name, bits in want.items():
-                assert [lv[f"{name}{i}"] for i in range(len(bits))] == [int(b) for b in bits]
-
-
 # --- the bench's worst fit, in both orders ----------------------------------------------------
 
 def _bench():

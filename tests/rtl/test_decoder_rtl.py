@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Icarus check of the band and trim decoder against its reference, all 32 codes.
+"""Icarus check of the band and trim decoder against the model's decoder function, all 32 codes.
 
   test_decoder_rtl.py                 the RTL (rtl/decoder.sv)
   test_decoder_rtl.py --gates NET.v   a gate-level netlist with the kit's cell models
@@ -12,23 +12,18 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from model.blocks import decoder_levels   # noqa: E402
 
 CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
 PORTS = [("sl", 3), ("slb", 3), ("sg", 3), ("sgb", 3), ("tc", 12), ("tcb", 12), ("trb", 12)]
 
 
 def reference(band, trim):
-    """The decoder's function, from the architecture's band and trim rules."""
-    seg_on = [True, band <= 2, band <= 1, band == 0]       # s0 base, s1..s3 thermometer
-    slice_on = [k < 5 - band for k in range(5)]            # slices 0 and 1 always on
-    bit = [bool(trim >> k & 1) for k in range(3)]
-    out = {"sl": slice_on[2:5], "sg": seg_on[1:4]}
-    out["slb"] = [not v for v in out["sl"]]
-    out["sgb"] = [not v for v in out["sg"]]
-    out["tc"] = [seg_on[i // 3] and bit[i % 3] for i in range(12)]
-    out["tcb"] = [not v for v in out["tc"]]
-    out["trb"] = [not (seg_on[i // 3] and not bit[i % 3]) for i in range(12)]
-    return out
+    """The decoder's function as the model takes it (model.blocks.decoder_levels, from the
+    architecture's band and trim rules), as bit lists per output vector."""
+    lv = decoder_levels(band, trim)
+    return {name: [bool(lv[f"{name}{i}"]) for i in range(width)] for name, width in PORTS}
 
 
 BENCH = """
