@@ -65,8 +65,9 @@ where a row asks for them, and holds each figure to the locked limits and the pr
 rows. For the drawn core it also requires zero DRC errors and an LVS match, and every bench
 simulates gm_core's extracted netlist; the decoder's bench and reset test run in Icarus on its
 gate-level netlist and its flow is the kit's stock OpenROAD flow (ORFS). Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `signoff/pending` is empty: every row of the
-specification is built, and the four planted faults (the common-mode compensation, the banks
+verdict, and only `SIGNOFF PASS` is signed off. Every row of the specification is built, and
+`signoff/pending` holds one row, the IM3 stretch (-45 dBc) missed at the fast corners, which
+gates nothing; the four planted faults (the common-mode compensation, the banks
 exchanged in the core, dummies on node A in the layout, the decoder's trim bit order) are in.
 
 ## Results

@@ -63,7 +63,7 @@ has no clock, no reset and no storage, and the pins have no pull-up or pull-down
 be driven, and the macro keeps no trim code of its own (see *Production trim procedure*). The
 decoder's outputs settle within 4.5 ns at tt and 6.1 ns at slow_cold after a pin changes
 (`decoder_dc` block deck, schematic); the analog path then settles with the common-mode loop
-(crossover 4.6 to 8.6 MHz with two slices on). Settling after a band or trim change has not
+(crossover 4.4 to 9.2 MHz over the five corners with two slices on, cmloop bench, the run). Settling after a band or trim change has not
 been characterised as a figure: change the pins while the filter's output is not in use.
 
 | band1 band0 | band | transconductor slices on | bank segments on |
@@ -128,7 +128,7 @@ nothing, and the followers keep their 0.8 mA floor.
 
 There is no start-up circuit and no power-down state. Every branch is a mirror of iref: with
 iref at zero the macro is off, and it follows iref up as the supply ramps. The tail-reference
-servo in the bias block has one stable state (bias block deck). As simulated (startup bench):
+servo in the bias block has one stable state (bias block deck). As simulated (startup bench, the run; bias servo rows, the run):
 vdd, iref, vocm and the input common mode ramp together from 0 V over 1 us, with the band and
 trim pins following vdd through 1 kohm (1000 MHz band, code 4), the transient starting from
 all nodes at 0 V; 2 us after the ramp ends the output common mode is 346.7 mV at tt and 344.6
@@ -382,4 +382,5 @@ gm_core as drawn (`make layout-png`, `layout/gm_core.py`):
   reference, vocm and pins ramping together over 1 us; the decoder's routed layout inside the
   whole circuit (the whole circuit uses the Yosys netlist with the cells' SPICE, the flow routes
   its own synthesis of the same RTL).
-- `signoff/pending` is empty: every row of the specification is built and run.
+- Every row of the specification is built and run; `signoff/pending` holds the one unmet
+  figure, the IM3 stretch above.

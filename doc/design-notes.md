@@ -274,9 +274,9 @@ Headroom stack of one slice at rest against its saturation voltages (gm_slice bl
 more for the input pair.) The thinnest are the tails at slow_cold with 0.77 V (23 mV above
 VDsat) and the loads at slow_cold (61 mV).
 
-IM3 (im3 bench, 1 GHz band, whole circuit with gm_core extracted; the README's table): tt
--49.2 dBc, slow_cold -53.4, slow_rwcs_cbcs -53.0 (the run), fast_hot -44.85 / -45.03 / -44.40
-dBc at 0.80 / 0.77 / 0.83 V input CM (signoff sim im3 --corner fast_hot, KLU, commit fa89cb2).
+IM3 (im3 bench, 1 GHz band, whole circuit with gm_core extracted; the run of commit 6f7aa42):
+tt -49.2 dBc, slow_cold -53.4, slow_rwcs_cbcs -53.0, fast_rbcs_cwcs -45.0, fast_hot -44.85 /
+-45.03 / -44.40 dBc at 0.80 / 0.77 / 0.83 V input CM. The stretch stands in `signoff/pending`.
 The aim of -43 dBc (3 dB margin) is met at every corner; the -45 dBc stretch is missed at the
 fast corners by up to 0.6 dB. Attempts: (1) the boost: -42.68 -> -44.36 dBc at fast_hot with
 0.83 V (schematic core); (2) a boost twice as strong: +0.08 dB, and the followers' sinks enter
@@ -448,6 +448,11 @@ Failures on the way:
    slow_cold): the response was right, the element values nonsense. The direct part is now
    held between 0 and twice the linear fit's capacitance (107 fF and 0 at every corner), and
    the fitted forms then stay within 0.28% of the sampled figures in bandwidth.
+
+7. The noise-curve deck for the datasheet's plot first read a plot by a fixed name (`ac3`);
+   ngspice's plot numbering skips names, so the run failed and one band read another's
+   gain. The deck now takes each plot's name from `$curplot` after the analysis and goes
+   back with `setplot previous`.
 
 The model's noise at 100 MHz in the 1000 MHz band is 4.84 / 4.46 / 5.09 / 5.09 / 4.46 nV/rtHz
 at the five corners against the noise bench's 4.85 / 4.47 / 5.10 / 5.10 / 4.47 (the run): the
