@@ -36,7 +36,8 @@ banks: install
 test: install decoder
 	$(PYTHON) -m pytest -q tests
 
-response: install decoder
+# the response bench simulates the extracted gm_core: it needs the drawn core's GDS
+response: install decoder layout
 	$(SIGNOFF) sim signoff/puffin_ladder.toml response --corner tt
 	$(PYTHON) tools/plot_response.py build/signoff/puffin_ladder.sim.response/spec/response/tt build/response.png
 

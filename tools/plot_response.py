@@ -45,7 +45,7 @@ def main(argv):
     ax.grid(True, which="both", alpha=0.3)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("differential gain (dB)")
-    ax.set_title(f"schematic, mid trim code, {run.name}", fontsize=10)
+    ax.set_title(f"gm_core extracted, other blocks schematic, mid trim code, {run.name}", fontsize=9)
     ax.legend(fontsize=7, loc="lower left")
     ax2.axhline(0, color="k", lw=0.8)
     ax2.set_xlim(0, 1.5)
