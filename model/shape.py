@@ -7,7 +7,7 @@ prints, as the sign-off reads them:
     shape_<band>_db    the largest deviation, either sign, of the gain relative to DC from the
                        ideal Butterworth magnitude of the band's own -3 dB frequency f3 (relative to the first, DC,
                        point), over 0.05 to 1.5 f3
-    stop_<band>_db     the attenuation at 1.5 f3 relative to DC (ideal: 17.68 dB)
+    stop_<band>_db     the attenuation at 1.5 f3 relative to DC (ideal: 17.66 dB)
 
     python3 -m model.shape RUN_FOLDER
 
@@ -45,19 +45,31 @@ def read_response(path):
     return f, g
 
 
-def shape(f, g_db, span=SPAN, n=141):
-    """(f3, largest deviation from Butterworth in dB with its sign, attenuation at span*f3).
+def half_power(f3):
+    """The half-power frequency of the fifth-order Butterworth that falls 3.000 dB at f3."""
+    return f3 / (10 ** 0.3 - 1) ** (1 / (2 * ORDER))
 
-    f3 is where the gain has fallen 3.000 dB below its first (DC) point; the ideal it is held
-    against is the fifth-order Butterworth magnitude that falls 3.000 dB at that same f3 (its
-    half-power frequency f0 lies 0.05% above).  The sweep is taken onto a fine grid by a cubic
+
+def ideal_stop_db(span=SPAN):
+    """The ideal's attenuation at span times its 3.000 dB frequency (17.66 dB at 1.5)."""
+    return float(-butterworth_mag_db(span, half_power(1.0)))
+
+
+def deviation(f, g_db, span=SPAN, n=141):
+    """(g0, f3, fx, dev): the gain at the first (DC) point, the frequency where the gain has
+    fallen 3.000 dB below it, and the deviation dev (dB) of the gain relative to g0 from the
+    ideal at fx, 0.05 to span*f3 (n points).
+
+    The ideal is the fifth-order Butterworth magnitude that falls 3.000 dB at that same f3 (its
+    half-power frequency lies 0.05% above).  The sweep is taken onto a fine grid by a cubic
     spline in log frequency first, so that neither f3 nor the deviation carries the
     straight-line interpolation error between the simulator's points."""
     from scipy.interpolate import CubicSpline
 
+    f = np.asarray(f, dtype=float)
     lf = np.log(f)
     fine = np.exp(np.linspace(lf[0], lf[-1], 20 * f.size))
-    g = CubicSpline(lf, g_db)(np.log(fine))
+    g = CubicSpline(lf, np.asarray(g_db, dtype=float))(np.log(fine))
     try:
         g0, f3, _ = band_metrics(fine, g)
     except ValueError as exc:
@@ -65,11 +77,16 @@ def shape(f, g_db, span=SPAN, n=141):
     if f[-1] < span * f3:
         raise ShapeError(f"the sweep stops at {f[-1]:.4g} Hz, below {span} x f3 = "
                          f"{span * f3:.4g} Hz")
-    f0 = f3 / (10 ** 0.3 - 1) ** (1 / (2 * ORDER))
     fx = np.linspace(0.05, span, n) * f3
-    dev = np.interp(np.log(fx), np.log(fine), g) - g0 - butterworth_mag_db(fx, f0)
+    return g0, f3, fx, (np.interp(np.log(fx), np.log(fine), g) - g0
+                        - butterworth_mag_db(fx, half_power(f3)))
+
+
+def shape(f, g_db, span=SPAN):
+    """(f3, largest deviation from the ideal in dB with its sign, attenuation at span*f3)."""
+    _, f3, fx, dev = deviation(f, g_db, span)
     i = int(np.argmax(np.abs(dev)))
-    return f3, float(dev[i]), float(-(dev[-1] + butterworth_mag_db(span * f3, f0)))
+    return f3, float(dev[i]), ideal_stop_db(span) - float(dev[-1])
 
 
 def main(argv=None):

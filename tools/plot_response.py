@@ -16,7 +16,8 @@ import matplotlib.pyplot as plt   # noqa: E402
 import numpy as np                # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.ladder import band_metrics, butterworth_deviation, butterworth_mag_db   # noqa: E402
+from model.ladder import band_metrics                                 # noqa: E402
+from model.shape import deviation, ideal_stop_db, read_response, shape   # noqa: E402
 
 
 def main(argv):
@@ -27,19 +28,17 @@ def main(argv):
     fig, (ax, ax2) = plt.subplots(1, 2, figsize=(10, 4.2), dpi=90,
                                   gridspec_kw={"width_ratios": [1.4, 1]})
     for band in (600, 700, 850, 1000):
-        path = run / f"resp_{band}.txt"
-        data = np.loadtxt(path, ndmin=2)
-        f, g = data[:, 0], data[:, 1]
-        g0, f3, pk = band_metrics(f, g)
-        _, fx, dev = butterworth_deviation(f, g)
+        f, g = read_response(run / f"resp_{band}.txt")
+        _, _, pk = band_metrics(f, g)
+        g0, f3, fx, dev = deviation(f, g)
+        _, _, stop = shape(f, g)
         line, = ax.semilogx(f / 1e6, g, label=f"{band} MHz band: -3 dB at {f3 / 1e6:.0f} MHz, "
                                              f"DC {g0:+.2f} dB")
         ax2.plot(fx / f3, dev, color=line.get_color(), label=f"{band} MHz band")
         i = int(np.argmax(np.abs(dev)))
         print(f"band {band}: dc_gain {g0:.2f} dB, f3 {f3 / 1e6:.1f} MHz, peaking {pk:.2f} dB, "
               f"largest deviation from Butterworth {dev[i]:+.2f} dB at {fx[i] / f3:.2f} f3, "
-              f"at 1.5 f3 {dev[-1] + butterworth_mag_db(1.5, 1.0):.2f} dB against "
-              f"{butterworth_mag_db(1.5, 1.0):.2f} ideal")
+              f"at 1.5 f3 {-stop:.2f} dB against {-ideal_stop_db():.2f} ideal")
     ax.set_xlim(10, 5000)
     ax.set_ylim(-60, 5)
     ax.grid(True, which="both", alpha=0.3)
