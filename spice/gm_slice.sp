@@ -6,8 +6,12 @@
 * the common-centroid row of gm_core; each half has its own degeneration resistor between its
 * own sources, so the halves share only their gates (inp, inn, tg, lg) and drains (ap, an).
 * en=vdd, enb=vss: tg follows vbt and lg follows pgate through the pass switches.
-* en=vss, enb=vdd: tg is pulled to vss and lg to vdd; the slice draws no current and loads
-* ap/an with its junction and overlap capacitance only.
+* en=vss, enb=vdd: tg is pulled to vss, lg to vdd and the cascodes' gates (en) to vss; the
+* slice draws no current, and node A sees only the cascodes' drain strips and the loads.
+* The input devices drain into node A through NMOS cascodes whose gate is en: on, they keep
+* the input pair's gate-drain overlap off node A (no feed-forward from the inputs, no feedback
+* through the 50 ohm source); off, they take the whole input side of the slice off node A
+* (architecture section 12, node A at the root).
 * Five identical instances sit on node A in every band (gm_core).
 * Sizes are 0.73 of the first cut's (120/300/180 um at 1.5 mA per side): the gain row (-6 dB)
 * left 4.25 dB, and node A's own loading is the binding budget (architecture section 11,
@@ -15,10 +19,19 @@
 * Bench benches/blocks/gm_slice.sp (tt): see doc/design-notes.md.
 .subckt gm_slice inp inn ap an pgate vbt en enb vdd vss
 * input pair, per half: 0.55 mA per side at 13 uA/um (gm/ID ~ 12.5); minimum L, 7 um fingers
-xm1a an inp spa vss sg13_lv_nmos w=42u l=0.13u ng=6
-xm2a ap inn sna vss sg13_lv_nmos w=42u l=0.13u ng=6
-xm1b an inp spb vss sg13_lv_nmos w=42u l=0.13u ng=6
-xm2b ap inn snb vss sg13_lv_nmos w=42u l=0.13u ng=6
+xm1a dna inp spa vss sg13_lv_nmos w=42u l=0.13u ng=6
+xm2a dpa inn sna vss sg13_lv_nmos w=42u l=0.13u ng=6
+xm1b dnb inp spb vss sg13_lv_nmos w=42u l=0.13u ng=6
+xm2b dpb inn snb vss sg13_lv_nmos w=42u l=0.13u ng=6
+* cascodes, per half: gate en (vdd on, vss off).  14 um, one drain strip between two source
+* strips (ng=2): a third of the input device's width keeps node A's drain junction small, and
+* in the on state it runs saturated where the stack has room (slow_cold: VDS 0.49 V) and near
+* triode where it has not (fast_hot: VDS ~0.12 V at 1.26 V gate); 21 um costs 28 mV less there
+* and puts ~70 fF per side more on node A (nodes bench, schematic, tt).  Gm falls 5.5%.
+xm12a an en dna vss sg13_lv_nmos w=14u l=0.13u ng=2
+xm13a ap en dpa vss sg13_lv_nmos w=14u l=0.13u ng=2
+xm12b an en dnb vss sg13_lv_nmos w=14u l=0.13u ng=2
+xm13b ap en dpb vss sg13_lv_nmos w=14u l=0.13u ng=2
 * R_deg per half: 436 ohm (218 ohm for the slice): T = gm*R_deg/2 ~ 1.5 as before, so
 * Gm = gm/(2(1+T)) scales with the current; 4 um wide for matching, tracks the rppd termination
 xrdega spa sna vss rppd w=4u l=6.46u

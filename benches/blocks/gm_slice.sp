@@ -50,16 +50,21 @@ let ipos = -1000*i(vdd)
 echo "vl_v = $&vl_v"
 echo "pgate_v = $&pg_v"
 echo "idd_ma = $&ipos"
-* stack: VDS against VDsat (side p, half a: load xm6a, input xm2a, tail xm4a; id_tail is both halves)
+* stack: VDS against VDsat (side p, half a: load xm6a, cascode xm13a, input xm2a, tail xm4a;
+* id_tail is both halves)
 let vds_load = v(vdd) - v(ap)
 let vdsat_load = @n.x1.xm6a.nsg13_lv_pmos[vdss]
-let vds_in = v(ap) - v(x1.sna)
+let vds_casc = v(ap) - v(x1.dpa)
+let vdsat_casc = @n.x1.xm13a.nsg13_lv_nmos[vdss]
+let vds_in = v(x1.dpa) - v(x1.sna)
 let vdsat_in = @n.x1.xm2a.nsg13_lv_nmos[vdss]
 let vds_tail = v(x1.sna)
 let vdsat_tail = @n.x1.xm4a.nsg13_lv_nmos[vdss]
 let id_tail = 2000*@n.x1.xm4a.nsg13_lv_nmos[ids]
 echo "vds_load_v = $&vds_load"
 echo "vdsat_load_v = $&vdsat_load"
+echo "vds_casc_v = $&vds_casc"
+echo "vdsat_casc_v = $&vdsat_casc"
 echo "vds_in_v = $&vds_in"
 echo "vdsat_in_v = $&vdsat_in"
 echo "vds_tail_v = $&vds_tail"
