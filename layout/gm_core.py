@@ -18,9 +18,10 @@ images):
 
 A half-slice column, from the axis outwards: R_deg across the axis (its two ends are the
 half's own sources), tail, input device, the cascode-gate lines, cascode, node-A track, PMOS
-load in the n-well, n-well tap.  Node A meets only the cascode's one middle drain strip and
-the load's drains: the input device's drains (node X, beside its source strips) stay behind
-the cascode.  Metal use:
+load in the n-well, n-well tap.  Slices 0 and 1 (gm_slice, always on) have no cascode: their
+input drains go straight up to the loads.  In slices 2..4 (gm_slice_sw) node A meets only the
+cascode's one middle drain strip and the loads' drains: the input device's drains (beside
+its source strips) stay behind the cascode, which the slice's enable turns off.  Metal use:
 Metal1 inside devices, Metal2 bars collect fingers, Metal3 runs vertically inside a column,
 Metal4 runs along the row (node A, inputs, gate lines, supplies), Metal5 joins the two
 supply rails at the ends.  Node A (ap/an) is one Metal4 track per side over the row: it is
@@ -81,8 +82,10 @@ SUB = read_subckts(NETLIST)
 CORE_PORTS, CORE = SUB["gm_core"]
 SLICE_PORTS, SLICE = SUB["gm_slice"]
 SL = {d[0]: d for d in SLICE}                       # gm_slice devices by name
-SLICES = [d for d in CORE if d[2] == "gm_slice"]    # xs0..xs4 with their en/enb nets
+SW = {d[0]: d for d in SUB["gm_slice_sw"][1]}       # gm_slice_sw (cascoded) devices by name
+SLICES = [d for d in CORE if d[2] in ("gm_slice", "gm_slice_sw")]   # xs0..xs4, en/enb nets
 assert len(SLICES) == 5, "the row is drawn for five slices"
+CASCODED = [k for k, d in enumerate(SLICES) if d[2] == "gm_slice_sw"]   # slices with cascodes
 
 # ----------------------------------------------------------------------------- geometry
 ly = pya.Layout()
@@ -219,7 +222,7 @@ def rppd(w, l, x, y):
 
 
 # ----------------------------------------------------------------------------- row plan
-d_in, d_rd, d_tl, d_ld, d_cs = SL["xm1a"], SL["xrdega"], SL["xm3a"], SL["xm5a"], SL["xm12a"]
+d_in, d_rd, d_tl, d_ld, d_cs = SL["xm1a"], SL["xrdega"], SL["xm3a"], SL["xm5a"], SW["xm12a"]
 W = lambda d: si(d[3]["w"])
 Lg = lambda d: si(d[3]["l"])
 NG = lambda d: int(d[3].get("ng", 1))
@@ -230,8 +233,8 @@ Y_TAIL = LD / 2 + 1.65                        # tail active, above the R_deg pad
 H_TAIL = W(d_tl) / NG(d_tl)
 Y_IN = Y_TAIL + H_TAIL + 2.0                  # input device, gate bar below it
 H_IN = W(d_in) / NG(d_in)
-Y_CG = [Y_IN + H_IN + 1.0 + 0.9 * k for k in range(5)]   # cascode-gate lines cg_k (= en_k)
-Y_CAS = Y_CG[-1] + 1.0                        # cascode, gate bar below it
+Y_CG = {k: Y_IN + H_IN + 1.0 + 0.9 * i for i, k in enumerate(CASCODED)}   # cascode gates = en_k
+Y_CAS = max(Y_CG.values()) + 1.0              # cascode, gate bar below it
 H_CAS = W(d_cs) / NG(d_cs)
 Y_LOAD = Y_CAS + H_CAS + 3.4                  # PMOS load in the n-well; node A track between
 H_LOAD = W(d_ld) / NG(d_ld)
@@ -257,7 +260,8 @@ def col_center(i):
 def half_column(i, k, half):
     """half-slice `half` ('a' or 'b') of slice k in column i, or a dummy (k is None)"""
     cx = col_center(i)
-    d = (lambda n: SL[n + half]) if k is not None else (lambda n: SL[n + "a"])
+    lib = SW if k in CASCODED else SL
+    d = (lambda n: lib[n + half]) if k is not None else (lambda n: SL[n + "a"])
     # R_deg across the axis: its upper end is the p side's source (sn), the lower the n side's (sp)
     wd = W(d("xrdeg"))
     (pb, pt), (px1, px2) = rppd(wd, Lg(d("xrdeg")), cx - wd / 2, -Lg(d("xrdeg")) / 2)
@@ -266,7 +270,8 @@ def half_column(i, k, half):
     for s in (+1, -1):
         # devices of this side: p side (s=+1) drains ap, gate inn, source sn; n side the mirror
         din, dtl, dld = (d("xm2"), d("xm4"), d("xm6")) if s > 0 else (d("xm1"), d("xm3"), d("xm5"))
-        dcs = d("xm13") if s > 0 else d("xm12")
+        cascoded = k in CASCODED
+        dcs = (d("xm13") if s > 0 else d("xm12")) if cascoded else None
         # tail: even strips vss, odd strips the source node; gate bar toward the axis
         ht, hi, hl = W(dtl) / NG(dtl), W(din) / NG(din), W(dld) / NG(dld)
         yt = Y_TAIL if s > 0 else -(Y_TAIL + ht)
@@ -277,7 +282,7 @@ def half_column(i, k, half):
         win = _width("nmos", din)
         inp = Mos("nmos", W(din), Lg(din), NG(din), cx - win / 2, yi)
         ygi, gi1, gi2 = inp.gate(-s)
-        if k is not None:
+        if cascoded:
             hc = W(dcs) / NG(dcs)
             yc0 = Y_CAS if s > 0 else -(Y_CAS + hc)
             wcs = _width("nmos", dcs)
@@ -340,27 +345,34 @@ def half_column(i, k, half):
         vwire("M3", x_sn, y_pad, y_sn_i[1], 0.4)
         for y in y_sn_t + y_sn_i:
             via("M2", "M3", x_sn, y)
-        # node X: input drains -> cascode sources (even strips), on Metal3 at x_ap
-        y_x_c = [s * (Y_CAS + 1.0), s * (Y_CAS + 2.4)]
-        y_a_c = [s * (Y_CAS + hc - 2.4), s * (Y_CAS + hc - 1.0)]
-        for y in y_x_c:
-            cas.bar(0, y, None, x_ap + 0.2)
-        vwire("M3", x_ap, y_ap_i[0], y_x_c[1], 0.4)
-        for y in y_ap_i + y_x_c:
-            via("M2", "M3", x_ap, y)
-        # node A: the cascode's drain strip -> load drains, and to the Metal4 track
-        for y in y_a_c:
-            cas.bar(1, y, None, x_ap + 0.2)
-        vwire("M3", x_ap, y_a_c[0], y_ap_l[1], 0.4)
-        for y in y_a_c + y_ap_l:
-            via("M2", "M3", x_ap, y)
-        via("M3", "M4", x_ap, s * Y_AP)
-        # cascode gate: Metal1 stub to x_sn, Metal3 down to this slice's cg line
-        x_cg = x_sn
-        hwire("M1", x_cg - 0.2, gc2, ygc, 0.26)
-        via("M1", "M3", x_cg, ygc, pad_lo=False)
-        vwire("M3", x_cg, ygc, s * Y_CG[k], 0.4)
-        via("M3", "M4", x_cg, s * Y_CG[k])
+        if not cascoded:
+            # node A: input drains -> load drains, and to the Metal4 track
+            vwire("M3", x_ap, y_ap_i[0], y_ap_l[1], 0.4)
+            for y in y_ap_i + y_ap_l:
+                via("M2", "M3", x_ap, y)
+            via("M3", "M4", x_ap, s * Y_AP)
+        else:
+            # node X: input drains -> cascode sources (even strips), on Metal3 at x_ap
+            y_x_c = [s * (Y_CAS + 1.0), s * (Y_CAS + 2.4)]
+            y_a_c = [s * (Y_CAS + hc - 2.4), s * (Y_CAS + hc - 1.0)]
+            for y in y_x_c:
+                cas.bar(0, y, None, x_ap + 0.2)
+            vwire("M3", x_ap, y_ap_i[0], y_x_c[1], 0.4)
+            for y in y_ap_i + y_x_c:
+                via("M2", "M3", x_ap, y)
+            # node A: the cascode's drain strip -> load drains, and to the Metal4 track
+            for y in y_a_c:
+                cas.bar(1, y, None, x_ap + 0.2)
+            vwire("M3", x_ap, y_a_c[0], y_ap_l[1], 0.4)
+            for y in y_a_c + y_ap_l:
+                via("M2", "M3", x_ap, y)
+            via("M3", "M4", x_ap, s * Y_AP)
+            # cascode gate: Metal1 stub to x_sn, Metal3 down to this slice's cg line
+            x_cg = x_sn
+            hwire("M1", x_cg - 0.2, gc2, ygc, 0.26)
+            via("M1", "M3", x_cg, ygc, pad_lo=False)
+            vwire("M3", x_cg, ygc, s * Y_CG[k], 0.4)
+            via("M3", "M4", x_cg, s * Y_CG[k])
         # vdd: load sources up to the vdd track
         vwire("M3", x_vdd, y_vdd_l[0], s * Y_VDD, 0.4)
         for y in y_vdd_l:
@@ -465,9 +477,12 @@ def switch_set(k, en, enb):
         via("M3", "M4", lane["R2"], s * Y_LG[k])
     # enables: slices 0 and 1 are always on (en = vdd, enb = vss); the others are ports
     top_e = max(Y_VDD, ys["xm11_g"]) if en == "vdd" else ys["xm11_g"]   # vdd may lie below xm11
-    vwire("M3", lane["E"], -Y_CG[k], max(top_e, Y_CG[k]), 0.4)        # en, also the cascodes' gates
-    for s in (+1, -1):
-        via("M3", "M4", lane["E"], s * Y_CG[k])
+    if k in Y_CG:                                                       # en, also the cascodes' gates
+        vwire("M3", lane["E"], -Y_CG[k], max(top_e, Y_CG[k]), 0.4)
+        for s in (+1, -1):
+            via("M3", "M4", lane["E"], s * Y_CG[k])
+    else:
+        vwire("M3", lane["E"], ys["xm7_g"], top_e, 0.4)
     bot_f = Y_VSS if enb == "vss" else ys["xm8_g"]
     vwire("M3", lane["F"], min(bot_f, ys["xm8_g"]), ys["xm10_g"], 0.4)
     if en == "vdd":
@@ -602,7 +617,8 @@ def main():
         hwire("M4", xa, xb, s * Y_VDD, 1.0)
         for k in range(5):
             hwire("M4", XS, XR, s * Y_LG[k], 0.4)
-            hwire("M4", XS, XR, s * Y_CG[k], 0.4)
+            if k in Y_CG:
+                hwire("M4", XS, XR, s * Y_CG[k], 0.4)
         hwire("M4", XL, xb - 1.0, s * Y_AP, 0.6)
         hwire("M4", XL, XR, s * Y_INN, 0.4)
     for k in range(5):

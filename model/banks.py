@@ -133,9 +133,18 @@ def term_branch(tag, g, gate):
             f"xr{tag}n {tag}b an vss rppd w={w:g}u l={l:g}u"]
 
 
-def gm_core(rows, slice_text, plan=PLAN):
-    """The netlist of gm_core: five gm_slice instances and the termination at node A, every
-    termination device written out with its size (the layout draws and LVS compares these)."""
+def gm_core(rows, slice_text, plan=PLAN, sw_text=None):
+    """The netlist of gm_core: five slices and the termination at node A, every termination
+    device written out with its size (the layout draws and LVS compares these).  Slices 0 and 1
+    (always on) are gm_slice (slice_text); slices 2..4, switched by band, are gm_slice_sw, the
+    cascoded slice whose off state leaves node A (sw_text; by default read from the same
+    spice/gm_slice.sp)."""
+    if sw_text is None:
+        src = (Path(__file__).resolve().parents[1] / "spice" / "gm_slice.sp").read_text()
+        i, j = src.find(".subckt gm_slice_sw"), src.find(".ends gm_slice_sw")
+        if i < 0 or j < 0:
+            raise ValueError("spice/gm_slice.sp: no gm_slice_sw subcircuit")
+        sw_text = src[i:j + len(".ends gm_slice_sw")]
     base, units = thermometer(rows, "gt")
     gs = plan["g_step"]
     fixed = 1.0 - 3 * gs          # the sub-units of 1 and 2 are on at the mid code (inverted 011)
@@ -185,19 +194,22 @@ def gm_core(rows, slice_text, plan=PLAN):
              "* trim bits); a 'down' unit is on while its segment is off.  Each switched branch is\n"
              "* p - rppd half - PMOS switch - rppd half - n, the switch at the differential null.",
              f".subckt gm_core {GM_CORE_PORTS}",
-             "* five identical slices; 0 and 1 always on, 2..4 by band (5 - band on)",
+             "* five slices; 0 and 1 always on (gm_slice), 2..4 by band (5 - band on), cascoded so",
+             "* that an off one leaves node A (gm_slice_sw)",
              "xs0 inp inn ap an pgate vbt vdd vss vdd vss gm_slice",
              "xs1 inp inn ap an pgate vbt vdd vss vdd vss gm_slice",
-             "xs2 inp inn ap an pgate vbt sl0 slb0 vdd vss gm_slice",
-             "xs3 inp inn ap an pgate vbt sl1 slb1 vdd vss gm_slice",
-             "xs4 inp inn ap an pgate vbt sl2 slb2 vdd vss gm_slice"] + body
+             "xs2 inp inn ap an pgate vbt sl0 slb0 vdd vss gm_slice_sw",
+             "xs3 inp inn ap an pgate vbt sl1 slb1 vdd vss gm_slice_sw",
+             "xs4 inp inn ap an pgate vbt sl2 slb2 vdd vss gm_slice_sw"] + body
     if left:
         lines.insert(2, "* left out as below " + f"{MIN_G * 1e6:.0f} uS: " + "; ".join(left))
     lines.append(".ends gm_core")
     lines.append("")
-    lines.append("* gm_slice, as in spice/gm_slice.sp (copied here by the generator so that this file")
-    lines.append("* holds the whole cell for the layout check)")
+    lines.append("* gm_slice and gm_slice_sw, as in spice/gm_slice.sp (copied here by the generator so")
+    lines.append("* that this file holds the whole cell for the layout check)")
     lines.append(slice_text.strip())
+    lines.append("")
+    lines.append(sw_text.strip())
     return "\n".join(lines) + "\n"
 
 
