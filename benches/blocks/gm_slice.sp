@@ -1,5 +1,7 @@
 * gm_slice block bench: Gm, differential r_out, drain capacitance, stack, input-referred noise
-* One slice enabled, outputs held at the ladder common mode V_L = vocm + VGS(output SF),
+* of both slice kinds: gm_slice (always on) and gm_slice_sw (cascoded, switched by band; its
+* figures end in _sw).
+* Each kind enabled once, outputs held at the ladder common mode V_L = vocm + VGS(output SF),
 * V_L made here by a copy of the output SF (w=400u l=0.13u ng=64, 0.8 mA, source at 0.35 V).
 * A bench-only integrator on pgate nulls the DC current into the holding sources, as the
 * common-mode loop does in the filter.  vbt comes from the bias block fed by 10 uA.
@@ -29,6 +31,15 @@ x1 inp inn ap an pg vbt en enb vdd vss gm_slice
 x2 inp inn ap2 an2 pg vbt enb en vdd vss gm_slice
 vh2p ap2 vl 0 ac 0
 vh2n an2 vl 0 ac 0
+* the cascoded kind, enabled (x3, outputs held through 1 mohm like x1's) and disabled (x4)
+x3 inp inn ap3 an3 pg vbt en enb vdd vss gm_slice_sw
+vh3p ap3 ap3x 0 ac 0
+vh3n an3 an3x 0 ac 0
+rh3p ap3x vl 1m noisy=0
+rh3n an3x vl 1m noisy=0
+x4 inp inn ap4 an4 pg vbt enb en vdd vss gm_slice_sw
+vh4p ap4 vl 0 ac 0
+vh4n an4 vl 0 ac 0
 * holding sources (AC probes) and the noiseless stand-in termination (rh: ~0 for Gm/r_out,
 * 110 ohm per side for noise)
 vhp ap apx 0 ac 0
@@ -50,61 +61,94 @@ let ipos = -1000*i(vdd)
 echo "vl_v = $&vl_v"
 echo "pgate_v = $&pg_v"
 echo "idd_ma = $&ipos"
-* stack: VDS against VDsat (side p, half a: load xm6a, cascode xm13a, input xm2a, tail xm4a;
-* id_tail is both halves)
+* stack: VDS against VDsat (side p, half a: load xm6a, input xm2a, tail xm4a; id_tail is both halves)
 let vds_load = v(vdd) - v(ap)
 let vdsat_load = @n.x1.xm6a.nsg13_lv_pmos[vdss]
-let vds_casc = v(ap) - v(x1.dpa)
-let vdsat_casc = @n.x1.xm13a.nsg13_lv_nmos[vdss]
-let vds_in = v(x1.dpa) - v(x1.sna)
+let vds_in = v(ap) - v(x1.sna)
 let vdsat_in = @n.x1.xm2a.nsg13_lv_nmos[vdss]
 let vds_tail = v(x1.sna)
 let vdsat_tail = @n.x1.xm4a.nsg13_lv_nmos[vdss]
 let id_tail = 2000*@n.x1.xm4a.nsg13_lv_nmos[ids]
 echo "vds_load_v = $&vds_load"
 echo "vdsat_load_v = $&vdsat_load"
-echo "vds_casc_v = $&vds_casc"
-echo "vdsat_casc_v = $&vdsat_casc"
 echo "vds_in_v = $&vds_in"
 echo "vdsat_in_v = $&vdsat_in"
 echo "vds_tail_v = $&vds_tail"
 echo "vdsat_tail_v = $&vdsat_tail"
 echo "id_tail_ma = $&id_tail"
+* the cascoded kind's stack: load xm6a, cascode xm13a, input xm2a, tail xm4a
+let vds_load_sw = v(vdd) - v(ap3)
+let vds_casc_sw = v(ap3) - v(x3.dpa)
+let vdsat_casc_sw = @n.x3.xm13a.nsg13_lv_nmos[vdss]
+let vds_in_sw = v(x3.dpa) - v(x3.sna)
+let vdsat_in_sw = @n.x3.xm2a.nsg13_lv_nmos[vdss]
+let vds_tail_sw = v(x3.sna)
+let id_tail_sw = 2000*@n.x3.xm4a.nsg13_lv_nmos[ids]
+echo "vds_load_sw_v = $&vds_load_sw"
+echo "vds_casc_sw_v = $&vds_casc_sw"
+echo "vdsat_casc_sw_v = $&vdsat_casc_sw"
+echo "vds_in_sw_v = $&vds_in_sw"
+echo "vdsat_in_sw_v = $&vdsat_in_sw"
+echo "vds_tail_sw_v = $&vds_tail_sw"
+echo "id_tail_sw_ma = $&id_tail_sw"
 * Gm: current leaving ap per differential input volt, outputs held (1 MHz and 100 MHz)
 ac lin 1 1meg 1meg
 let gm_ms = 1000*real(i(vhp))
 echo "gm_ms = $&gm_ms"
+let gm_sw_ms = 1000*real(i(vh3p))
+echo "gm_sw_ms = $&gm_sw_ms"
 ac lin 1 100meg 100meg
 let gm100_ms = 1000*mag(i(vhp))
 echo "gm_100m_ms = $&gm100_ms"
+let gm100_sw_ms = 1000*mag(i(vh3p))
+echo "gm_100m_sw_ms = $&gm100_sw_ms"
 * differential drive +-0.5 V on the holding sources, input quiet: r_out (differential, at
 * 1 MHz) and the drain capacitance per side at 100 MHz.  The load gates are common to both
 * sides, so in this (signal) mode they stay still.
 alter vid acmag=0
 alter vhp acmag=0.5
 alter vhn acmag=-0.5
+alter vh3p acmag=0.5
+alter vh3n acmag=-0.5
 ac lin 1 1meg 1meg
 let rout_ohm = 1/real(-i(vhp))
 echo "rout_ohm = $&rout_ohm"
+let rout_sw_ohm = 1/real(-i(vh3p))
+echo "rout_sw_ohm = $&rout_sw_ohm"
 ac lin 1 100meg 100meg
 let cdrain_ff = 1e15*imag(-i(vhp))/(2*pi*1e8*0.5)
 echo "cdrain_ff = $&cdrain_ff"
+let cdrain_sw_ff = 1e15*imag(-i(vh3p))/(2*pi*1e8*0.5)
+echo "cdrain_sw_ff = $&cdrain_sw_ff"
 * the same on the disabled slice
 alter vhp acmag=0
 alter vhn acmag=0
+alter vh3p acmag=0
+alter vh3n acmag=0
 alter vh2p acmag=0.5
 alter vh2n acmag=-0.5
+alter vh4p acmag=0.5
+alter vh4n acmag=-0.5
 ac lin 1 100meg 100meg
 let cdis_ff = 1e15*imag(-i(vh2p))/(2*pi*1e8*0.5)
 echo "cdrain_off_ff = $&cdis_ff"
+let cdis_sw_ff = 1e15*imag(-i(vh4p))/(2*pi*1e8*0.5)
+echo "cdrain_off_sw_ff = $&cdis_sw_ff"
 alter vh2p acmag=0
 alter vh2n acmag=0
+alter vh4p acmag=0
+alter vh4n acmag=0
 * input-referred noise at 100 MHz into a 110 ohm/side noiseless termination
 alter vid acmag=1
 alter rhp = 110
 alter rhn = 110
+alter rh3p = 110
+alter rh3n = 110
 noise v(ap,an) vid lin 1 100meg 100meg
 let in_100m_nv = 1e9*inoise_spectrum
 echo "in_100m_nv = $&in_100m_nv"
+noise v(ap3,an3) vid lin 1 100meg 100meg
+let in_100m_sw_nv = 1e9*inoise_spectrum
+echo "in_100m_sw_nv = $&in_100m_sw_nv"
 .endc
 .end
