@@ -483,3 +483,176 @@ caught by model_700; the run catches it at every corner.
 - Left as it is: the flow routes its own synthesis of the RTL, not the netlist that the
   whole-circuit benches simulate (`build/decoder`, from `rtl/synth.tcl`); the routed netlist was
   checked once by hand with the bench (0 failures, 0 unknown outputs), not in CI.
+
+
+# Part four: node A at the root (architecture section 12, design review finding 21)
+
+Target: node A at most 1.10 pF per side effective in the 1000 MHz band at every corner (the
+nodes bench's figure, which the value fit takes as node A's loading); 0.84 pF per side is what
+a later 1200 MHz band would need (not built). Baseline: the tree of commit 19833c0.
+
+How each figure was made. "Effective" is `ca_B_ff` of `benches/nodes.sp` times two (the bench
+prints the differential figure; a capacitance to ground per side reads twice that), from
+`signoff sim signoff/puffin_ladder.toml nodes --corner C` with gm_core extracted. "Core" is
+`ca_B_ff` of gm_core's rt bench (`signoff run signoff/gm_core.toml`, extracted), node A's own
+capacitance per side with the inputs quiet through 50 ohm. Slice figures are the gm_slice block
+deck run as `tools/crossings.py` runs it. Decompositions (Y21 of the core at 600 MHz, probes at
+the core's node-A pins, ideal test capacitors) were hand runs of scratch copies of those decks
+and are marked "scratch"; they are not committed.
+
+## Where the 207 fF came from
+
+The nodes bench takes node A's admittance as Y_eff = (N Gm0 v_in - i_L2) / v_A with Gm0 the
+gm_slice block deck's DC Gm. With the core's own admittance Y22 and its transadmittance Y21,
+Y_eff = Y22 + (N Gm0 - Y21(jw)) v_in/v_A: any part of the slices' output current that is not
+N Gm0 v_in is read through v_in/v_A, and in the 1000 MHz band at 600 MHz |v_in/v_A| is 2.5
+(v_A/v_in = 0.39 + 0.10j, scratch, tt). Two consequences:
+- The input pair's gate-drain overlap (18.5 fF per 42 um half device, the PSP operating point's
+  cgdol; 185 fF per side over five slices, on or off) carries the input into node A against the
+  slices' own current: seen at 2.5 times its size, it is most of the 207 fF. An ideal
+  neutralising capacitor inp-ap / inn-an (scratch, schematic core, tt) took the effective figure
+  down by 83 fF per 60 fF, but raised the core's own figure by 28 fF per 60 fF.
+- The bench's Gm0 is one constant (2.672 mS, tt): a slice of another Gm is read as capacitance.
+  With v_in/v_A = 2.45 - 0.79j, a Gm 0.147 mS lower than the constant reads as +124 fF per side
+  in the 1000 MHz band (calc). The bench's figures are exact only for slices of that Gm.
+
+## Levers, measured (fF per side)
+
+Effective, nodes bench, extracted core; 600 / 700 / 850 / 1000 MHz bands:
+
+| attempt | tt | slow_cold | fast_hot | fast_rbcs_cwcs | slow_rwcs_cbcs |
+|---|---|---|---|---|---|
+| baseline (19833c0) | 883 / 1044 / 1178 / 1355 | 911 / 1031 / 1186 / 1343 | 911 / 1070 / 1207 / 1423 | 907 / 1085 / 1203 / 1384 | 879 / 1038 / 1195 / 1364 |
+| d1: all five slices cascoded (5b1ec5d)* | 888 / 987 / 975 / 984 | 885 / 1000 / 999 / 988 | 1047 / 1087 / 1059 / 1079 | 993 / - / - / 1024 | 905 / - / - / 1023 |
+| d2: slices 2..4 cascoded (d692660) | 888 / 972 / 984 / 931 | 897 / 972 / 1005 / 962 | 993 / 1030 / 1015 / 947 | 959 / 1060 / 1021 / 942 | 896 / 961 / 1005 / 944 |
+| d2 with each slice's own Gm as drive (scratch)** | 970 / 999 / 1015 / 931 | 999 / 994 / 1032 / 962 | 1058 / 1062 / 1047 / 947 | - | - |
+
+\* read with the bench's 2.672 mS for slices of 2.525 mS: about 124 fF per side optimistic in the
+1000 MHz band (calc above; 959 against 835 in a scratch schematic run with 2.525). ** The bench's
+constant is right for the 1000 MHz band of d2 (slices 0 and 1 are unchanged); in the other bands
+one to three gm_slice_sw of 2.525 mS are on, read here with their own Gm.
+
+Core alone (gm_core rt bench, extracted, 600 / 700 / 850 / 1000):
+
+| attempt | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| baseline | 1145 / 1201 / 1219 / 1147 | 1165 / 1223 / 1241 / 1168 | 1140 / 1192 / 1208 / 1135 |
+| d1 | 699 / 797 / 858 / 832 | 694 / 801 / 869 / 846 | 877 / 924 / 942 / 878 |
+| d2 (final) | 878 / 956 / 998 / 951 | 883 / 969 / 1017 / 973 | 983 / 1016 / 1018 / 938 |
+
+(The passive crossings read as their MOS corners here: the core holds no cmim.)
+
+Per lever:
+- (a) Drains and node-A tracks away from source strips. Extracted wiring on ap (`signoff extract`):
+  165 fF at the baseline, of which 72 to vdd (the loads' drain strips beside their vdd strips,
+  inside the PMOS PCell), 51 to the input devices' sources (their drain strips beside the
+  source strips) and 26 to vss. Attempt a1 came with d1: node A meets a cascode's single middle
+  drain strip instead of the input device's three, 165 -> 133 fF (all cascoded), 151 fF as built
+  (d2: slices 0 and 1 keep their input drains on node A). The load's 72 fF is Metal1 lateral
+  coupling inside the PCell (proportional to the device width whatever the finger count; the
+  PCell has no option for its strips): not reducible without a hand-drawn device. Frozen.
+- (b) The termination's low-band branches. Measured: the s2 and s3 segments with their trim
+  sub-units put 179 fF per side on node A in the 1000 and 850 MHz bands (scratch, schematic core
+  without those branches, tt: 670 -> 491 fF). No arrangement moves it (calc): a switch sized by
+  the R_on <= 10% rule has C_off proportional to its branch's conductance, so w R_half C_off is
+  about 0.1 at 600 MHz for every branch, wherever it sits; a tap partway along the base body
+  scales the branch's conductance and its capacitance alike; a switch at each end doubles the
+  width at node A. The rule's basis, 8000 ohm um, is 45% above the switch measured in place
+  (4980 ohm um at fast_hot with the source at 0.731 V, 5530 at tt with 0.780 V, scratch), but
+  R_on climbs steeply as the ladder CM falls (6730 at tt with 0.74 V): sizing on the measured
+  value would spend the rule's margin, so it was not taken. No attempt built; frozen.
+- (c) Off slice biased for least capacitance. Attempt c1: each half's sources pulled to vdd by a
+  1 um PMOS when off (scratch): off drain capacitance 120.04 -> 120.04 fF per side (block deck,
+  tt). The off input device already sits in subthreshold (source at 0.62 V with tails off): only
+  junction and overlap remain. Frozen.
+- (d) Off slice that leaves node A. A switched cascode (NMOS, gate = the slice's enable) between
+  the input drains and node A, the loads staying on node A (they carry the DC current, and the
+  common-mode loop drives them). The load behind the cascode was not tried: the cascode would
+  then carry no DC current, and an NMOS pass device with its gate at vdd does not conduct at
+  slow_cold (VGS 1.14 - 0.87 V); a series switch also shows the on slices' drain capacitance
+  through its R_on and costs more on the on slices than it saves on the off ones (calc).
+  Attempt d1, all five slices (schematic width sweep first: 14 / 21 / 42 um per half side gave
+  835 / 904 / 1068 fF effective, 1000 MHz band, tt, bench constant): failed on IM3, below.
+  Attempt d2 (built): slices 2..4 only (gm_slice_sw); slices 0 and 1, always on, stay as they
+  were. In the 1000 MHz band the on slices are then unchanged and the three off ones leave node A
+  (off drain capacitance 86 against 120 fF per side, on 104 against 132; block deck, tt).
+- (e) Excess phase. Y21 of the core at 600 MHz against DC (scratch, tt, extracted): baseline
+  -0.68 deg in the 1000 MHz band (the overlap feed-forward), d1 -2.1 deg (the cascodes' source
+  node, 14 um: tau about 10 ps, plus the on slices' overlap, which the cascode passes on), d2
+  +0.44 deg (schematic). The part of the effective figure that the core's own capacitance does
+  not explain (effective - core - 20 fF wire, 1000 MHz band, tt): baseline +188, d2 -40 fF.
+  Attempts: e1 ideal neutralising capacitors inp-ap (above; not built: the core's own figure
+  rises and the row could not be held); e2 MOS neutralisation at the cascodes' source nodes on
+  the d1 core, 14 / 21 um per half side: -33 / -49 fF effective (scratch, tt), for about 125 /
+  190 fF per side more input capacitance; not built once d2 removed the cascode from the
+  1000 MHz band's on slices. Frozen at d2.
+
+Result: 1000 MHz band 931 / 962 / 947 / 942 / 944 fF per side at tt / slow_cold / fast_hot /
+fast_rbcs_cwcs / slow_rwcs_cbcs: 1.10 pF per side is met at every corner, with 138 fF to spare
+at the worst (slow_cold). 0.84 pF per side is not reached (short by 91..122 fF): of what is
+left, the off termination branches' 179 fF is the largest and lever (b) shows no way to move it
+under the R_on rule; a 1200 MHz band's own off segment would add about 80.
+
+## The cascoded slice (gm_slice_sw)
+
+Block deck (schematic), gm_slice / gm_slice_sw: Gm 2.672 / 2.525 mS, r_out 2.63 / 4.37 kohm,
+drain capacitance on 132.5 / 104.3 and off 120.0 / 86.0 fF per side, input noise 5.38 /
+5.59 nV/rtHz (tt). Headroom of gm_slice_sw at rest, mV (VDsat in brackets); gm_slice is as in
+part two:
+
+| crossing | input CM (V) | load VSD | cascode VDS | input VDS | tail VDS | Gm (mS) |
+|---|---|---|---|---|---|---|
+| tt | 0.80 | 418 (218) | 291 (231) | 266 (173) | 225 (144) | 2.525 |
+| slow_cold | 0.77 | 266 (205) | 487 (207) | 256 (155) | 131 (128) | 2.631 |
+| slow_cold | 0.83 | 266 (210) | 494 (212) | 203 (161) | 176 (128) | 2.550 |
+| fast_hot | 0.77 | 579 (234) | 112 (triode) | 286 (188) | 282 (162) | 2.489 |
+| fast_hot | 0.83 | 579 (238) | 117 (triode) | 237 (192) | 328 (162) | 2.483 |
+
+The cascode takes its VDS from the input pair: at fast_hot with 0.83 V the pair keeps 45 mV
+above VDsat (gm_slice: 156), and at slow_cold with 0.77 V the tail keeps 3 mV (gm_slice: 23),
+because the pair's VGS rises as its VDS falls. The loads do not move (node A's CM is the
+ladder's). These apply only where gm_slice_sw is on: the 600, 700 and 850 MHz bands.
+
+## Checks on the final core (d2)
+
+- `signoff run signoff/gm_core.toml` (tree of 78304e1): DRC clean, LVS match, SIGNOFF PASS;
+  gmrt 1.314..1.442 / 1.379..1.509 / 1.310..1.429 / 0.908..1.024 V/V over the five corners;
+  node A (core) 938..973 fF against the row's new 1020; the planted fault reads 1445..1539 fF
+  (+507..566) and is caught at every corner, 425 fF beyond the limit at least.
+- IM3, 1000 MHz band, fast_hot with 0.83 V input CM (`signoff sim ... im3 --corner fast_hot
+  --at vicm=0.83`, extracted): -45.46 dBc (baseline -44.40); d1 gave -40.46.
+- Noise, 1000 MHz band, tt: 4.85 nV/rtHz (4.84..4.86 over 0.77..0.83 V); common-mode loop phase
+  margin at tt: 77.2 / 75.3 / 72.6 / 68.5 deg (600..1000), against 76.4 / 74.8 / 72.3 / 68.2
+  before (signoff sim noise / cmloop --samples 0, extracted).
+- DC gain: the 1000 MHz band runs on the unchanged slices (gmrt 0.991 against 0.992, tt);
+  the other bands' core transresistance rose 0.9..1.7% (the cascoded slices' r_out).
+
+## Failures on the way
+
+1. All five slices cascoded (d1): IM3 -40.46 dBc at fast_hot with 0.83 V, 0.46 dB from the
+   limit. Cause: in the 1000 MHz band the two on slices' cascodes run near triode at fast_hot
+   (VDS about 0.11 V, gate at 1.26 V) and take that from the input pair (344 -> 237 mV against
+   192 mV VDsat). Fix: cascode only the band-switched slices; the 1000 MHz band's on slices keep
+   their headroom (-45.46 dBc).
+2. d1's effective figures looked better than they were: the nodes bench drives node A with
+   N x 2.672 mS, and the cascoded slice gives 2.525 mS, which the bench reads as about +124 fF
+   per side of capacitance it did not show (calc, 1000 MHz band). Found by a scratch run with the
+   right Gm (959 against 835 fF, schematic). Fix: d2, where the 1000 MHz band's slices are the
+   bench's; the lower bands are given both ways in the table.
+3. The layout script selected the slices by the subcircuit name gm_slice and stopped ("the row
+   is drawn for five slices") once slices 2..4 became gm_slice_sw; a stale GDS was then extracted
+   and failed the match (75 NMOS against 67). Fix: select both names; rebuild before extracting.
+4. The block deck edited for d1 read the cascode node x1.dpa, which gm_slice no longer has in d2
+   (commit d692660 left it so); fixed in the next commit, where the deck measures both kinds.
+
+## Left open
+
+- The nodes bench's drive constant (2.672 mS for every slice) and the value table: the model's
+  LOADING and PLAN gm_slice must be refitted for two slice kinds (2.672 and 2.525 mS) and the
+  new node-A loading; `benches/nodes.sp`, `model/design.py` and the datasheet were not changed
+  here (the datasheet's "the slices are identical" no longer holds).
+- The block decks `cmfb_loop`, `cm`, `bias` still place five gm_slice; `doc/crossings.md` was
+  not regenerated.
+- IM3 in the 600..850 MHz bands, where gm_slice_sw is on with less headroom, has no row and
+  was not run; the stack tables above are its only figures. Offset and mismatch rows were not
+  rerun.
