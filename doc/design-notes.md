@@ -523,7 +523,7 @@ Effective, nodes bench, extracted core; 600 / 700 / 850 / 1000 MHz bands:
 | attempt | tt | slow_cold | fast_hot | fast_rbcs_cwcs | slow_rwcs_cbcs |
 |---|---|---|---|---|---|
 | baseline (19833c0) | 883 / 1044 / 1178 / 1355 | 911 / 1031 / 1186 / 1343 | 911 / 1070 / 1207 / 1423 | 907 / 1085 / 1203 / 1384 | 879 / 1038 / 1195 / 1364 |
-| d1: all five slices cascoded (5b1ec5d)* | 888 / 987 / 975 / 984 | 885 / 1000 / 999 / 988 | 1047 / 1087 / 1059 / 1079 | 993 / - / - / 1024 | 905 / - / - / 1023 |
+| d1: all five slices cascoded (5b1ec5d)* | 888 / 987 / 975 / 984 | 885 / 1000 / 999 / 988 | 1047 / 1087 / 1059 / 1079 | 993 / 1136 / 1068 / 1024 | 905 / 966 / 995 / 1023 |
 | d2: slices 2..4 cascoded (d692660) | 888 / 972 / 984 / 931 | 897 / 972 / 1005 / 962 | 993 / 1030 / 1015 / 947 | 959 / 1060 / 1021 / 942 | 896 / 961 / 1005 / 944 |
 | d2 with each slice's own Gm as drive (scratch)** | 970 / 999 / 1015 / 931 | 999 / 994 / 1032 / 962 | 1058 / 1062 / 1047 / 947 | - | - |
 
@@ -620,10 +620,11 @@ ladder's). These apply only where gm_slice_sw is on: the 600, 700 and 850 MHz ba
   node A (core) 938..973 fF against the row's new 1020; the planted fault reads 1445..1539 fF
   (+507..566) and is caught at every corner, 425 fF beyond the limit at least.
 - IM3, 1000 MHz band, fast_hot with 0.83 V input CM (`signoff sim ... im3 --corner fast_hot
-  --at vicm=0.83`, extracted): -45.46 dBc (baseline -44.40); d1 gave -40.46.
+  --at vicm=0.83`, extracted): -45.46 dBc (-44.40 in the run of 6f7aa42, part two); d1 gave
+  -40.46.
 - Noise, 1000 MHz band, tt: 4.85 nV/rtHz (4.84..4.86 over 0.77..0.83 V); common-mode loop phase
   margin at tt: 77.2 / 75.3 / 72.6 / 68.5 deg (600..1000), against 76.4 / 74.8 / 72.3 / 68.2
-  before (signoff sim noise / cmloop --samples 0, extracted).
+  in the datasheet's run (signoff sim noise / cmloop --corner tt --samples 0, extracted).
 - DC gain: the 1000 MHz band runs on the unchanged slices (gmrt 0.991 against 0.992, tt);
   the other bands' core transresistance rose 0.9..1.7% (the cascoded slices' r_out).
 
