@@ -206,3 +206,17 @@ lost), low (bookkeeping).
        run once through the bench by hand (0 failures, 0 unknown outputs), not in CI.
      - rows ``logic_bench``, ``logic_reset`` (the Yosys netlist); the flow rows (the routed one)
      - open, documented
+   * - 21
+     - Node A's effective loading limits the 1000 MHz band and blocks a wider band: 1372 fF per
+       side effective (nodes bench), 207 fF above the contributors' sum.
+     - high
+     - The 207 fF was the input pair's gate-drain overlap feeding the input forward into node A,
+       read 2.5 times by the nodes bench in that band. Slices 2..4, switched by band, are
+       cascoded by their own enable (``gm_slice_sw``): off, they leave node A; slices 0 and 1,
+       always on, are unchanged and keep the input pair's headroom. Each lever measured and
+       tabled by band and attempt (design notes, part four); the termination's off branches
+       (179 fF per side) cannot move under the R_on <= 10% rule.
+     - the nodes bench at five corners; gm_core's ``node_a_1000`` (tightened from 1180 to
+       1020 fF per side) and ``gmrt_*``; ``im3_1000_input_cm`` at fast_hot with 0.83 V
+     - 1.10 pF per side met: 931..962 fF at the five corners (extracted, 1000 MHz band); the
+       0.84 pF a 1200 MHz band needs is not reached
