@@ -585,13 +585,22 @@ Per lever:
   rises and the row could not be held); e2 MOS neutralisation at the cascodes' source nodes on
   the d1 core, 14 / 21 um per half side: -33 / -49 fF effective (scratch, tt), for about 125 /
   190 fF per side more input capacitance; not built once d2 removed the cascode from the
-  1000 MHz band's on slices. Frozen at d2.
+  1000 MHz band's on slices. e3, on d2, drawn and run, then taken out: a 7 x 7 um cmim (74.6
+  fF, the always-on slices' 4 x 18.5 fF of overlap) from each input to its own side of node A,
+  over the middle of the row (DRC clean, LVS match). Effective, 1000 MHz band: 837 / 880 / 846 /
+  842 fF per side at tt / slow_cold / fast_hot / fast_rbcs_cwcs (600..850: 871 / 964 / 969 at
+  tt); but the core's own figure rose to 992 / 1015 / 976 fF (tt / slow_cold / fast_hot), 5 fF
+  under the row's 1020, and the input pole fell from 5.42 to 5.20 GHz (850 MHz band, tt). Kept
+  out: the row would have to be set above the value it was tightened to, and its margin gone.
+  Frozen at d2.
 
 Result: 1000 MHz band 931 / 962 / 947 / 942 / 944 fF per side at tt / slow_cold / fast_hot /
 fast_rbcs_cwcs / slow_rwcs_cbcs: 1.10 pF per side is met at every corner, with 138 fF to spare
 at the worst (slow_cold). 0.84 pF per side is not reached (short by 91..122 fF): of what is
 left, the off termination branches' 179 fF is the largest and lever (b) shows no way to move it
-under the R_on rule; a 1200 MHz band's own off segment would add about 80.
+under the R_on rule; a 1200 MHz band's own off segment would add about 80. With e3's
+neutralisation it would be reached at tt only (837 fF) and missed by 2..40 fF at the other
+corners.
 
 ## The cascoded slice (gm_slice_sw)
 
