@@ -633,9 +633,12 @@ ladder's). These apply only where gm_slice_sw is on: the 600, 700 and 850 MHz ba
   -40.46.
 - Noise, 1000 MHz band, tt: 4.85 nV/rtHz (4.84..4.86 over 0.77..0.83 V); common-mode loop phase
   margin at tt: 77.2 / 75.3 / 72.6 / 68.5 deg (600..1000), against 76.4 / 74.8 / 72.3 / 68.2
-  in the datasheet's run (signoff sim noise / cmloop --corner tt --samples 0, extracted).
-- DC gain: the 1000 MHz band runs on the unchanged slices (gmrt 0.991 against 0.992, tt);
-  the other bands' core transresistance rose 0.9..1.7% (the cascoded slices' r_out).
+  in the datasheet's run (signoff sim noise / cmloop --corner tt --samples 0, extracted); at
+  fast_hot 74.2 / 71.8 / 68.4 / 63.0 deg (datasheet 73.6 / 71.4 / 68.2 / 62.5) and noise
+  5.14 nV/rtHz (5.10), at slow_cold 83.0 / 82.2 / 81.1 / 79.4 deg (82.4 / 81.7 / 80.7 / 79.3).
+- DC gain (the trim bench's rows were not run): the 1000 MHz band runs on the unchanged slices
+  (gmrt 0.991 against 0.992, tt; 0.908 against 0.915 at fast_hot); the other bands' core
+  transresistance rose 0.9..1.7% at tt (the cascoded slices' r_out).
 
 ## Failures on the way
 
