@@ -171,7 +171,7 @@ lost), low (bookkeeping).
        schematic) and node A's capacitance (``node_a_1000``).  A termination body drawn long
        turned out to be caught by LVS as well (it compares rppd lengths), so the planted
        layout fault is one LVS passes: the dummy half-slices tied to node A (shorted dummies
-       are dropped by LVS), caught by ``node_a_1000`` with 50% to spare.
+       are dropped by LVS), caught by ``node_a_1000`` with 42% to spare (1445 fF at least against 1020).
      - ``tests/faults/layout_dummies_on_node_a.patch`` in ``signoff/gm_core.toml``
      - caught at every corner
    * - 16
