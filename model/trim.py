@@ -116,6 +116,23 @@ def choose_code(codes, band):
     return best, rel[best]
 
 
+@dataclass(frozen=True)
+class TrimMargins:
+    rel_lo_db: float     # code 0's relative gain (the least capacitance: the widest)
+    rel_hi_db: float     # code 7's relative gain (the most capacitance: the narrowest)
+    lo_db: float         # how far code 0 reads above -3 dB
+    hi_db: float         # how far code 7 reads below -3 dB
+
+
+def trim_margins(codes, band):
+    """The trim range's margins at the production condition: a higher code adds capacitance,
+    so code 0 must read above -3 dB (lo_db = rel0 - (-3)) and code 7 below it
+    (hi_db = -3 - rel7).  A negative margin is a part that cannot be trimmed on that side."""
+    lo = relative_gain(*codes[min(CODES)], band)
+    hi = relative_gain(*codes[max(CODES)], band)
+    return TrimMargins(rel_lo_db=lo, rel_hi_db=hi, lo_db=lo - TARGET_DB, hi_db=TARGET_DB - hi)
+
+
 def trim_band(codes, band):
     """Choose the code, read its bandwidth, gain and peaking, and reject out-of-limit parts."""
     code, rel = choose_code(codes, band)

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.trim import (TrimError, TrimReject, choose_code, read_measurements, trim_band, worst_case,
-                        write_measurements)
+from model.trim import (TrimError, TrimReject, choose_code, read_measurements, trim_band,
+                        trim_margins, worst_case, write_measurements)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -120,3 +120,21 @@ def test_worst_case_high_side():
 def test_worst_case_of_nothing_fails():
     with pytest.raises(TrimError):
         worst_case(700, [])
+
+
+def test_trim_margins_known_answer():
+    # code 0 at -2.0 dB, code 7 at -4.5 dB: 1.0 dB of margin low, 1.5 dB high
+    f = np.array([1e6, 50e6, 700e6])
+    rel = {c: -2.0 - 2.5 * c / 7 for c in range(8)}
+    m = trim_margins({c: (f, np.array([0.0, 0.1, 0.1 + r])) for c, r in rel.items()}, 700)
+    assert (m.rel_lo_db, m.rel_hi_db) == pytest.approx((-2.0, -4.5))
+    assert (m.lo_db, m.hi_db) == pytest.approx((1.0, 1.5))
+
+
+def test_trim_margins_of_a_narrow_range_go_negative():
+    # a part too wide to trim: code 7 still reads -2.9 dB, above -3 dB
+    sw = sweep(1000, lambda c: 1000e6 * (1.545 - 0.035 * c))
+    m = trim_margins(sw, 1000)
+    assert m.hi_db < 0 < m.lo_db
+    with pytest.raises(TrimReject):
+        trim_band(sw, 1000)

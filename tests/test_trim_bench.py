@@ -1,5 +1,7 @@
 """Tests of the trim bench's own measurement steps (benches/trim_bench.py)."""
 import importlib.util
+import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -25,14 +27,116 @@ def test_header_without_temperature_fails():
         tb.header_at("* tt\n.param vdd=1.2\n", 27.0, 1.2)
 
 
-def test_production_points_are_read_on_the_sweep(tmp_path):
-    f = np.geomspace(1e6, 5e9, 500)
-    g = -1.0 - 10 * np.log10(1 + (f / 700e6) ** 10)
-    ff, gg = tb.with_points(f, g, 700)
-    i50, inom = np.argmin(abs(ff - 50e6)), np.argmin(abs(ff - 700e6))
-    assert ff[i50] == 50e6 and ff[inom] == 700e6
-    assert gg[inom] - gg[i50] == pytest.approx(-3.01, abs=0.02)
-    assert np.all(np.diff(ff) > 0)
+def grid_of(line):
+    """The frequencies of an `ac lin N fstart fstop` line."""
+    kind, n, f0, f1 = line.split()[1:]
+    assert kind == "lin"
+    return np.linspace(float(f0), float(f1), int(n))
+
+
+@pytest.mark.parametrize("band", tb.BANDS)
+def test_sweep_holds_the_production_points(band):
+    f = grid_of(tb.ac_line(band))
+    for need in (50e6, band * 1e6):
+        assert np.min(np.abs(f / need - 1)) < 1e-12
+    assert f[0] <= 5e6 and f[-1] >= 1.5 * band * 1e6
+
+
+@pytest.mark.parametrize("f3_rel", [0.85, 1.0, 1.137, 1.3])
+def test_bandwidth_on_the_sweep_within_0p01_pct(f3_rel):
+    band = 700
+    f3 = f3_rel * band * 1e6
+    f = grid_of(tb.ac_line(band))
+    g = -1.0 - 10 * np.log10(1 + (f / f3) ** 10)
+    g0, bw, peak = tb.band_metrics(f, g)
+    # the exact point 3 dB below the first point's gain
+    want = f3 * (10 ** (0.3 + np.log10(1 + (f[0] / f3) ** 10)) - 1) ** 0.1
+    assert bw == pytest.approx(want, rel=1e-4)
+    assert g0 == pytest.approx(-1.0, abs=1e-6) and peak == 0.0
+
+
+def test_production_points_are_simulated_points():
+    f = grid_of(tb.ac_line(850))
+    g = -1.0 - 10 * np.log10(1 + (f / 850e6) ** 10)
+    ff, gg = tb.production_points(f * (1 + 1e-9), g, 850)
+    i50, inom = np.argmin(abs(ff - 50e6)), np.argmin(abs(ff - 850e6))
+    assert ff[i50] == 50e6 and ff[inom] == 850e6
+    assert gg[inom] - gg[i50] == pytest.approx(-3.01, abs=0.01)
+
+
+def test_sweep_without_the_nominal_point_fails():
+    f = np.geomspace(1e6, 5e9, 371)
+    with pytest.raises(tb.BenchError, match="no simulated point"):
+        tb.production_points(f, np.zeros_like(f), 700)
+
+
+def test_pin_levels_known_answer():
+    assert tb.pin_levels(2, 5, 1.14) == {"vb0": 0.0, "vb1": 1.14, "vt0": 1.14, "vt1": 0.0,
+                                         "vt2": 1.14}
+    with pytest.raises(tb.BenchError):
+        tb.pin_levels(4, 0, 1.2)
+    with pytest.raises(tb.BenchError):
+        tb.pin_levels(0, 8, 1.2)
+
+
+def pins_sp_levels(band, trim, vdd):
+    """benches/pins.sp's own expressions, evaluated."""
+    out = {}
+    text = (Path(__file__).resolve().parents[1] / "benches" / "pins.sp").read_text()
+    for line in text.splitlines():
+        m = re.match(r"^(v[bt]\d)\s+\S+\s+0\s+\{(.*)\}\s*$", line)
+        if m:
+            out[m.group(1)] = eval(m.group(2), {"floor": math.floor, "vdd": vdd,
+                                                 "band": band, "trim": trim})
+    return out
+
+
+def test_pin_levels_agree_with_pins_sp():
+    for band in range(4):
+        for trim in range(8):
+            want = pins_sp_levels(band, trim, 1.26)
+            assert set(want) == {"vb0", "vb1", "vt0", "vt1", "vt2"}
+            got = tb.pin_levels(band, trim, 1.26)
+            assert got == pytest.approx(want)
+
+
+def test_deck_alters_only_what_changes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    text = tb.deck(HEADER, 1.14, [(0, 3, 0.80), (0, 4, 0.80), (0, 4, 0.77), (3, 4, 0.77)], "p")
+    ctl = text[text.index(".control"):]
+    assert "reset" not in ctl and "alterparam" not in ctl
+    assert re.search(r"^\.options .*\bklu gminfactor=100$", text, re.M)
+    assert ".param band=0 trim=3 vicm=0.8 " in text
+    alters = re.findall(r"^alter (\S+) dc=(\S+)$", ctl, re.M)
+    # 3 -> 4 flips all three trim bits; 0.80 -> 0.77 moves the input source; band 0 -> 3
+    assert alters == [("vt0", "0"), ("vt1", "0"), ("vt2", "1.14"), ("vcm", "0.77"),
+                      ("vb0", "1.14"), ("vb1", "1.14")]
+    assert re.findall(r"^wrdata (\S+) gdb$", ctl, re.M) == [
+        "p_600_3_80.txt", "p_600_4_80.txt", "p_600_4_77.txt", "p_1000_4_77.txt"]
+    assert ctl.count("ac lin ") == 4 and tb.ac_line(1000) in ctl
+
+
+def test_deck_without_runs_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    with pytest.raises(tb.BenchError):
+        tb.deck(HEADER, 1.2, [], "p")
+
+
+def test_codes_with_the_same_sweep_fail():
+    f = np.linspace(5e6, 1e9, 200)
+    sw = {c: (f, -0.1 * c - (f / 1e9) ** 2) for c in range(8)}
+    tb.distinct_codes(700, sw)
+    sw[5] = sw[4]
+    with pytest.raises(tb.BenchError, match="codes 4 and 5"):
+        tb.distinct_codes(700, sw)
+
+
+def test_mid_runs_are_not_simulated_twice():
+    runs = [(b, c, 0.8) for b in range(4) for c in range(8)]
+    mid = [(b, 4, 0.8) for b in range(4)]
+    assert tb.with_mid(runs, mid) == runs
+    assert tb.with_mid([(0, 2, 0.77)], mid) == [(0, 2, 0.77)] + mid
 
 
 def test_garbled_sweep_fails(tmp_path):
