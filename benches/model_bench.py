@@ -20,12 +20,18 @@ Block simulations (AC from 20 MHz to 3 GHz, .noise where a density is taken):
          wire) and the input admittance; node A's noise current density at the mid code.
 The model (model/circuit.py) then predicts response, step response and noise for all 32
 band and trim codes (written to model_codes.csv), and the whole circuit is simulated at the
-mid code in every band at the corner's supply and temperature.  Prints err_B_pct, the
-model's -3 dB bandwidth against the circuit's, for each band, and beside it the two
-bandwidths, the model's step overshoot and noise at the mid code, and the worst fit residual
-of the block figures.  A failed simulation, an unreadable output or a fit that does not
+mid code in every band at the corner's supply and temperature (the trim bench's deck).
+Prints err_B_pct, the model's -3 dB bandwidth against the circuit's, for each band, and
+beside it the two bandwidths, the model's step overshoot and noise at the mid code, and the
+worst fit residual of the block figures.  A failed simulation, an unreadable output or a fit that does not
 describe its block (the model on the fitted forms against the model on the sampled block
 figures themselves, more than MAX_FIT_BW_PCT apart in bandwidth) exits non-zero.
+
+Run time: inside a deck, band, trim and switch states change by `alter` of their source
+values (the netlist is parsed once a deck); every deck without .noise runs on KLU, so the
+core's node-A noise at mid code is a deck of its own (core_noise) on the default solver and
+settings; the core and whole-circuit decks find their operating points as the trim bench
+does (trim_bench.OP_SETTING).
 """
 from __future__ import annotations
 
@@ -177,9 +183,10 @@ def unit_names(elements):
     return [f"y_{tag}" for tag, _, _ in elements]
 
 
-def units_deck(header, vl, elements):
+def units_deck(header, vdd, vl, elements):
     lines = [preamble(header, "bank units, wires and coils"), "vdd vdd 0 {vdd}",
              f".param vl={vl:.6g} on=1"]
+    off_levels = {}            # the switch-gate sources' levels with the units off
     names = []
     for k, (tag, el, one_sided) in enumerate(elements):
         p, n = f"p{k}", f"n{k}"
@@ -189,10 +196,12 @@ def units_deck(header, vl, elements):
         if el.cell == "cap_unit":
             lines.append(f"ve{k} e{k} 0 {{vdd*on}}")
             lines.append(f"veb{k} eb{k} 0 {{vdd*(1-on)}}")
+            off_levels.update({f"ve{k}": 0.0, f"veb{k}": vdd})
             lines.append(f"x{tag} {p} {n} e{k} eb{k} vdd 0 cap_unit {par}")
         elif el.cell == "term_unit":
             lines.append(f"veb{k} eb{k} 0 {{vdd*(1-on)}}")
             lines.append(f"x{tag} {p} {n} eb{k} vdd 0 term_unit {par}")
+            off_levels[f"veb{k}"] = vdd
         elif el.cell == "cap_fixed":
             lines.append(f"x{tag} {p} {n} 0 cap_fixed {par}")
         elif el.cell == "term_fixed":
@@ -212,9 +221,14 @@ def units_deck(header, vl, elements):
         lines.append(f"x{tag} {tag} 0 coil l={l:g}")
     lets = [ln for ln in lines if ln.startswith("let ")]
     body = [ln for ln in lines if not ln.startswith("let ")]
+    # the switches change state by `alter` of their gate sources (no reset, one parse); KLU, as
+    # no .noise runs here (the units' operating points converge directly: no other setting)
+    body.append(".options klu")
     ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for state in (1, 0):
-        ctl += [f"alterparam on={state}", "reset", AC] + lets
+        if state == 0:
+            ctl += [f"alter {src} dc={lvl:g}" for src, lvl in off_levels.items()]
+        ctl += [AC] + lets
         ctl += ["let z_l1 = -1/i(vl1)", "let z_l2 = -1/i(vl2)"]
         ctl.append(f"wrdata units_{'on' if state else 'off'}.txt {' '.join(names)} z_l1 z_l2")
     return "\n".join(body) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
@@ -254,33 +268,20 @@ def read_units(work, elements, names):
 
 # --- the drawn core -----------------------------------------------------------------------------
 
-def core_deck(header):
-    pins = "\n".join(f"v{p} {p} 0 {{vdd*p_{p}}}" for p in CORE_PINS)
+def core_alters(vdd, band_code, trim, now):
+    """`alter` lines that take the core's pin sources from levels `now` ({pin: 0 or 1}) to
+    the decoder's levels at (band_code, trim); `now` is updated."""
+    lv = decoder_levels(band_code, trim)
+    out = [f"alter v{p} dc={vdd * lv[p]:g}" for p in CORE_PINS if lv[p] != now[p]]
+    now.update({p: lv[p] for p in CORE_PINS})
+    return out
+
+
+def core_netlist(header, title, vdd):
+    """The drawn core with its bias and common-mode loop, its pins at band 0, mid code."""
     lv0 = decoder_levels(0, MID_CODE)
-    params = " ".join(f"p_{p}={lv0[p]}" for p in CORE_PINS)
-    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for b in range(4):
-        for c in range(8):
-            lv = decoder_levels(b, c)
-            ctl += [f"alterparam p_{p}={lv[p]}" for p in CORE_PINS]
-            ctl += ["reset", "alter @vid[acmag]=1", "alter @iinj[acmag]=0", AC,
-                    "let va = v(ap)-v(an)", "let vg = v(inp)-v(inn)",
-                    "let iin = (v(inps)-v(inp))/50",
-                    f"wrdata core_d_{b}_{c}.txt va vg iin",
-                    "alter @vid[acmag]=0", "alter @iinj[acmag]=1", AC,
-                    "let za = v(ap)-v(an)", f"wrdata core_i_{b}_{c}.txt za"]
-            if c == MID_CODE:
-                ctl += ["alter @vid[acmag]=1", "alter @iinj[acmag]=0",
-                        f"noise v(ap,an) vid {NOISE_SPAN}", "setplot previous",
-                        f"wrdata core_n_{b}.txt onoise_spectrum",
-                        f"dc vid {-DC_CORE} {DC_CORE} {DC_CORE / 40}",
-                        "let va = v(ap)-v(an)", f"wrdata core_dc_{b}.txt va",
-                        f"alterparam rl={R_HOLD}", "reset",
-                        f"dc vid {-DC_CORE} {DC_CORE} {DC_CORE / 40}",
-                        "let va = v(ap)-v(an)", f"wrdata core_dch_{b}.txt va",
-                        "alterparam rl=1e9"]
-    return preamble(header, "drawn core at every band and trim code") + f"""
-.param {params} rl=1e9
+    pins = "\n".join(f"v{p} {p} 0 {vdd * lv0[p]:g}" for p in CORE_PINS)
+    return preamble(header, title) + f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 iref vdd irefn 10u
@@ -300,12 +301,53 @@ rsn inns inn 50 noisy=0
 iinj an ap dc 0 ac 0
 * node A held for the second DC sweep (R_HOLD across it; open otherwise): its swing then stays
 * small, so that the sweep gives the slices' input nonlinearity alone
-rhold ap an {{rl}}
+rhold ap an 1e9
 {pins}
 xdut inp inn ap an mid pgate vbt {' '.join(CORE_PINS)} vdd vss gm_core
 .nodeset v(mid)=0.8 v(ap)=0.8 v(an)=0.8 v(pgate)=0.6
-.control
-""" + "\n".join(ctl) + "\n.endc\n.end\n"
+"""
+
+
+def core_deck(header, vdd):
+    """AC (Norton Gm, node A, input) at every band and code, and the DC sweeps at mid code: the
+    pins change by `alter` of their sources (one parse); KLU, since no .noise runs here."""
+    now = dict(decoder_levels(0, MID_CODE))
+    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for b in range(4):
+        for c in range(8):
+            ctl += core_alters(vdd, b, c, now)
+            ctl += ["alter @vid[acmag]=1", "alter @iinj[acmag]=0", AC,
+                    "let va = v(ap)-v(an)", "let vg = v(inp)-v(inn)",
+                    "let iin = (v(inps)-v(inp))/50",
+                    f"wrdata core_d_{b}_{c}.txt va vg iin",
+                    "alter @vid[acmag]=0", "alter @iinj[acmag]=1", AC,
+                    "let za = v(ap)-v(an)", f"wrdata core_i_{b}_{c}.txt za"]
+            if c == MID_CODE:
+                ctl += [f"dc vid {-DC_CORE} {DC_CORE} {DC_CORE / 40}",
+                        "let va = v(ap)-v(an)", f"wrdata core_dc_{b}.txt va",
+                        f"alter rhold resistance={R_HOLD}",
+                        f"dc vid {-DC_CORE} {DC_CORE} {DC_CORE / 40}",
+                        "let va = v(ap)-v(an)", f"wrdata core_dch_{b}.txt va",
+                        "alter rhold resistance=1e9"]
+            ctl.append("destroy all")
+    return (core_netlist(header, "drawn core at every band and trim code", vdd)
+            + f"{tb.SOLVER_NOTE}* noopiter: direct Newton fails on the core's operating points (54 of 72 went\n"
+            + "* on to gmin stepping); going straight to gmin stepping saved 20% of the deck's time\n"
+            + f".options {tb.SOLVER} noopiter\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+
+
+def core_noise_deck(header, vdd):
+    """Node A's noise at mid code in every band: a deck of its own on the default solver (KLU
+    breaks .noise); the pins change by `alter`."""
+    now = dict(decoder_levels(0, MID_CODE))
+    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+           "alter @vid[acmag]=1", "alter @iinj[acmag]=0"]
+    for b in range(4):
+        ctl += core_alters(vdd, b, MID_CODE, now)
+        ctl += [f"noise v(ap,an) vid {NOISE_SPAN}", "setplot previous",
+                f"wrdata core_n_{b}.txt onoise_spectrum", "destroy all"]
+    return (core_netlist(header, "drawn core's noise at mid code", vdd)
+            + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
 
 
 def read_core(work):
@@ -342,13 +384,12 @@ def worst_fit(fit):
 
 # --- the whole circuit at mid code ---------------------------------------------------------------
 
-def circuit_bandwidths(work, header):
-    out = {}
-    for b, band in enumerate(BANDS):
-        name = f"ckt_{band}"
-        run_deck(work, name, tb.deck(header, b, [(MID_CODE, 0.80)], name))
-        out[band] = band_metrics(*tb.read_sweep(work / f"{name}_{MID_CODE}_80.txt"))
-    return out
+def circuit_bandwidths(work, header, vdd):
+    """The whole circuit at mid code in every band: one deck (the trim bench's), the bands
+    changed by `alter` of the band pins."""
+    run_deck(work, "ckt", tb.deck(header, vdd, [(b, MID_CODE, 0.80) for b in range(4)], "ckt"))
+    return {band: band_metrics(*tb.read_sweep(
+        work / f"{tb.sweep_name('ckt', band, MID_CODE, 0.80)}.txt")) for band in BANDS}
 
 
 def write_codes(path, model):
@@ -409,8 +450,9 @@ def run(work: Path):
     elements, wires = unit_elements()
     run_deck(work, "fol", follower_deck(header, wires["outp"]))
     vl = read_figure(work / "fol.log", "fol_vl_v")
-    run_deck(work, "units", units_deck(header, vl, elements))
-    run_deck(work, "core", core_deck(header))
+    run_deck(work, "units", units_deck(header, vdd, vl, elements))
+    run_deck(work, "core", core_deck(header, vdd))
+    run_deck(work, "core_noise", core_noise_deck(header, vdd))
     sets, vl, (k3c, g3o, k3f) = load(work, temp)
     model = Model(sets["fit"])
     # the forms against the sampled block figures, where both are known (F_FIT)
@@ -422,7 +464,7 @@ def run(work: Path):
     write_codes(work / "model_codes.csv", model)
     (work / "model_run.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd": vdd}) + "\n")
-    ckt = circuit_bandwidths(work, header)
+    ckt = circuit_bandwidths(work, header, vdd)
     print(f"ladder_cm_v = {vl:.4f}")
     print(f"fit_worst_pct = {100 * worst_fit(sets['fit']):.2f}")
     for b, band in enumerate(BANDS):
