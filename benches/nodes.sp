@@ -7,7 +7,7 @@
 * Also the single-pole equivalents, from their phase at 600 MHz, of the input (50 ohm source
 * into the slices' gates) and of the output followers into the ADC's 0.5 pF.
 .include $ROOT/spice/puffin_levels.sp
-.param band=3 trim=4 vicm=0.8 rs_noisy=1
+.param band=0 trim=4 vicm=0.8 rs_noisy=1
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/pins.sp
 vdd vdd 0 {vdd}
@@ -15,11 +15,14 @@ xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladd
 vcm cm 0 {vicm}
 vsp sp cm dc 0 ac 0.5
 vsn sn cm dc 0 ac 0.5 180
-.options method=gear reltol=1e-4
+* KLU (no .noise runs here); the operating point by dynamic gmin stepping in steps of 100
+* (benches/trim_bench.py, OP_SETTING, has the measurements)
+.options method=gear reltol=1e-4 klu gminfactor=100
 .control
 set num_threads=1
-alterparam band=0
-reset
+* the bands change by `alter` of the band pins' sources (no reset: one parse), at the supply
+let vpin = @vdd[dc]
+* band 0: 600 MHz (the deck's own band parameter)
 ac lin 1 600meg 600meg
 let w = 2*pi*600e6
 let sd = j(w) + 7.3304e8
@@ -48,8 +51,8 @@ let in_pole_600_mhz = 600/tan(-ph(vin))
 let out_pole_600_mhz = 600/tan(-ph((v(outp)-v(outn))/vc))
 print in_pole_600_mhz
 print out_pole_600_mhz
-alterparam band=1
-reset
+* band 1: 700 MHz
+alter vb0 dc = vpin
 ac lin 1 600meg 600meg
 let w = 2*pi*600e6
 let sd = j(w) + 7.3304e8
@@ -78,8 +81,9 @@ let in_pole_700_mhz = 600/tan(-ph(vin))
 let out_pole_700_mhz = 600/tan(-ph((v(outp)-v(outn))/vc))
 print in_pole_700_mhz
 print out_pole_700_mhz
-alterparam band=2
-reset
+* band 2: 850 MHz
+alter vb0 dc = 0
+alter vb1 dc = vpin
 ac lin 1 600meg 600meg
 let w = 2*pi*600e6
 let sd = j(w) + 7.3304e8
@@ -108,8 +112,8 @@ let in_pole_850_mhz = 600/tan(-ph(vin))
 let out_pole_850_mhz = 600/tan(-ph((v(outp)-v(outn))/vc))
 print in_pole_850_mhz
 print out_pole_850_mhz
-alterparam band=3
-reset
+* band 3: 1000 MHz
+alter vb0 dc = vpin
 ac lin 1 600meg 600meg
 let w = 2*pi*600e6
 let sd = j(w) + 7.3304e8
