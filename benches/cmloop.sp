@@ -4,7 +4,7 @@
 * Ti = i_y/i_x with the shunt current source driven (i_y into the OTA side, i_x = 1 - i_y
 * into the slices).  Phase margin and unity-gain frequency in each band at the mid trim code.
 .include $ROOT/spice/puffin_levels.sp
-.param band=3 trim=4 vicm=0.8 rs_noisy=1 vac=1 iac=0
+.param band=0 trim=4 vicm=0.8 rs_noisy=1 vac=1 iac=0
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/pins.sp
 vdd vdd 0 {vdd}
@@ -13,19 +13,21 @@ vsp sp 0 {vicm}
 vsn sn 0 {vicm}
 vinj pgate pgo dc 0 ac {vac}
 iinj 0 pgate dc 0 ac {iac}
-.options method=gear reltol=1e-4
+* KLU (no .noise runs here); the operating point by dynamic gmin stepping in steps of 100
+* (benches/trim_bench.py, OP_SETTING, has the measurements)
+.options method=gear reltol=1e-4 klu gminfactor=100
 .control
 set num_threads=1
+* the bands and the injections change by `alter` of the sources (no reset: one parse); the
+* band pins at the supply
+let vpin = @vdd[dc]
 * band 600 MHz: voltage injection (plot ac1), then current injection (plot ac2)
-alterparam band=0
-alterparam vac=1
-alterparam iac=0
-reset
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
 ac dec 20 100k 5g
 let tv = -v(pgo)/v(pgate)
-alterparam vac=0
-alterparam iac=1
-reset
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
 ac dec 20 100k 5g
 let iy = i(vinj)
 let ti = iy/(1-iy)
@@ -45,15 +47,13 @@ print dc_gain_600_db
 print pm_600_deg
 print ugf_600_mhz
 * band 700 MHz: voltage injection (plot ac3), then current injection (plot ac4)
-alterparam band=1
-alterparam vac=1
-alterparam iac=0
-reset
+alter vb0 dc = vpin
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
 ac dec 20 100k 5g
 let tv = -v(pgo)/v(pgate)
-alterparam vac=0
-alterparam iac=1
-reset
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
 ac dec 20 100k 5g
 let iy = i(vinj)
 let ti = iy/(1-iy)
@@ -73,15 +73,14 @@ print dc_gain_700_db
 print pm_700_deg
 print ugf_700_mhz
 * band 850 MHz: voltage injection (plot ac5), then current injection (plot ac6)
-alterparam band=2
-alterparam vac=1
-alterparam iac=0
-reset
+alter vb0 dc = 0
+alter vb1 dc = vpin
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
 ac dec 20 100k 5g
 let tv = -v(pgo)/v(pgate)
-alterparam vac=0
-alterparam iac=1
-reset
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
 ac dec 20 100k 5g
 let iy = i(vinj)
 let ti = iy/(1-iy)
@@ -101,15 +100,13 @@ print dc_gain_850_db
 print pm_850_deg
 print ugf_850_mhz
 * band 1000 MHz: voltage injection (plot ac7), then current injection (plot ac8)
-alterparam band=3
-alterparam vac=1
-alterparam iac=0
-reset
+alter vb0 dc = vpin
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
 ac dec 20 100k 5g
 let tv = -v(pgo)/v(pgate)
-alterparam vac=0
-alterparam iac=1
-reset
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
 ac dec 20 100k 5g
 let iy = i(vinj)
 let ti = iy/(1-iy)
