@@ -18,7 +18,9 @@ v2n x1n cm dc 0 sin(0 -0.05 800meg)
 .control
 set num_threads=1
 save outp outn
-tran 5p 45n 0 5p
+* steps of at most 10 ps: 125 a period of the upper tone; 5 ps gave the same IM3 (-49.17 dBc at
+* tt, the tones 0.06% apart) in twice the time
+tran 10p 45n 0 10p
 let vod = v(outp)-v(outn)
 wrdata im3.txt vod
 .endc
