@@ -220,6 +220,38 @@ def test_worst_fit_is_the_largest_in_either_order(errs):
     assert mb.worst_fit(replace(bs, bank_b=bank)) == pytest.approx(0.2)
 
 
+# --- the bench's decks: pins by alter, KLU only where no .noise runs ---------------------------
+
+def test_core_pins_alter_only_what_changes():
+    from model.blocks import decoder_levels
+    mb = _bench()
+    now = dict(decoder_levels(0, 4))
+    # band 0 -> band 3 at the mid code: the three extra slices and the bank segments switch
+    lines = mb.core_alters(1.2, 3, 4, now)
+    want = decoder_levels(3, 4)
+    assert {p: now[p] for p in mb.CORE_PINS} == {p: want[p] for p in mb.CORE_PINS}
+    changed = {ln.split()[1][1:]: float(ln.split("=")[1]) for ln in lines}
+    assert changed and all(changed[p] == 1.2 * want[p] for p in changed)
+    assert set(changed) == {p for p in mb.CORE_PINS if decoder_levels(0, 4)[p] != want[p]}
+    assert mb.core_alters(1.2, 3, 4, now) == []
+    with pytest.raises(ValueError):
+        mb.core_alters(1.2, 4, 0, now)
+
+
+def test_core_decks_keep_klu_off_the_noise_runs(monkeypatch):
+    import re
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    mb = _bench()
+    ac = mb.core_deck("* tt\n.temp 27\n.param vdd=1.2\n", 1.2)
+    nz = mb.core_noise_deck("* tt\n.temp 27\n.param vdd=1.2\n", 1.2)
+    for text in (ac, nz):
+        ctl = text[text.index(".control"):]
+        assert not re.search(r"^(reset|alterparam)", ctl, re.M)
+    assert re.search(r"^\.options .*\bklu\b", ac, re.M) and not re.search(r"^noise ", ac, re.M)
+    assert not re.search(r"\bklu\b", nz) and nz.count("noise v(ap,an)") == 4
+    assert ac.count("wrdata core_d_") == 32 and ac.count("wrdata core_dch_") == 4
+
+
 # --- distortion --------------------------------------------------------------------------------
 
 def test_cubic_ratio_of_a_known_transfer():
