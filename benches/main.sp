@@ -1,7 +1,8 @@
 * PUFFIN-LADDER main bench: the whole circuit in a transient, 1 GHz band, mid trim code.
 * A 200 MHz and a 2.5 GHz tone of equal input (0.05 V differential peak each) drive it;
-* model/spectrum.py reads both at the output over one 10 ns period after 20 ns: the
-* rejection is how far the 2.5 GHz tone lies below the 200 MHz tone.
+* model/spectrum.py reads both at the output over one 10 ns period after 10 ns: the
+* rejection is how far the 2.5 GHz tone lies below the 200 MHz tone.  (Read after 20 ns, as
+* first: the same 42.01 dB at tt, in 1.4 times the time.)
 .include $ROOT/spice/puffin_levels.sp
 .param band=3 trim=4 vicm=0.8 rs_noisy=1
 .include $ROOT/benches/fixture.sp
@@ -19,7 +20,7 @@ v2n x1n cm dc 0 sin(0 -0.025 2.5g)
 .control
 set num_threads=1
 save outp outn
-tran 5p 30n 0 5p
+tran 5p 20n 0 5p
 let vod = v(outp)-v(outn)
 wrdata main.txt vod
 .endc

@@ -19,7 +19,9 @@ Block simulations (AC from 20 MHz to 3 GHz, .noise where a density is taken):
          A's own admittance (the slices on and off, the termination at the code, the core's
          wire) and the input admittance; node A's noise current density at the mid code.
 The model (model/circuit.py) then predicts response, step response and noise for all 32
-band and trim codes (written to model_codes.csv), and the whole circuit is simulated at the
+band and trim codes (written to model_codes.csv; `--codes mid` simulates the core at the mid
+code alone, which is all the rows compare: the sign-off's bench, and its planted fault's five
+reruns, take that; `make records` takes all 32), and the whole circuit is simulated at the
 mid code in every band at the corner's supply and temperature (the trim bench's deck).
 Prints err_B_pct, the model's -3 dB bandwidth against the circuit's, for each band, and
 beside it the two bandwidths, the model's step overshoot and noise at the mid code, and the
@@ -35,6 +37,7 @@ does (trim_bench.OP_SETTING).
 """
 from __future__ import annotations
 
+import argparse
 import csv
 import importlib.util
 import json
@@ -60,6 +63,7 @@ tb = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(tb)
 BenchError = tb.BenchError
 
+ALL_CODES = tuple(range(8))     # the core at every trim code: the model for all 32 codes
 F_FIT = (20e6, 3e9)            # the fits' frequency span
 AC = "ac dec 20 20meg 3g"
 NOISE_SPAN = "dec 10 10meg 3g"
@@ -308,13 +312,14 @@ xdut inp inn ap an mid pgate vbt {' '.join(CORE_PINS)} vdd vss gm_core
 """
 
 
-def core_deck(header, vdd):
-    """AC (Norton Gm, node A, input) at every band and code, and the DC sweeps at mid code: the
-    pins change by `alter` of their sources (one parse); KLU, since no .noise runs here."""
+def core_deck(header, vdd, codes=ALL_CODES):
+    """AC (Norton Gm, node A, input) in every band at the given trim codes, and the DC sweeps at
+    mid code: the pins change by `alter` of their sources (one parse); KLU, since no .noise runs
+    here."""
     now = dict(decoder_levels(0, MID_CODE))
     ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for b in range(4):
-        for c in range(8):
+        for c in codes:
             ctl += core_alters(vdd, b, c, now)
             ctl += ["alter @vid[acmag]=1", "alter @iinj[acmag]=0", AC,
                     "let va = v(ap)-v(an)", "let vg = v(inp)-v(inn)",
@@ -330,7 +335,7 @@ def core_deck(header, vdd):
                         "let va = v(ap)-v(an)", f"wrdata core_dch_{b}.txt va",
                         "alter rhold resistance=1e9"]
             ctl.append("destroy all")
-    return (core_netlist(header, "drawn core at every band and trim code", vdd)
+    return (core_netlist(header, f"drawn core in every band at codes {list(codes)}", vdd)
             + f"{tb.SOLVER_NOTE}* noopiter: direct Newton fails on the core's operating points (54 of 72 went\n"
             + "* on to gmin stepping); going straight to gmin stepping saved 20% of the deck's time\n"
             + f".options {tb.SOLVER} noopiter\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
@@ -350,12 +355,12 @@ def core_noise_deck(header, vdd):
             + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
 
 
-def read_core(work):
+def read_core(work, codes=ALL_CODES):
     """{(band, code): CoreFigures} fitted and sampled, and node A's noise current density
     {band: (f, A^2/Hz)} at the mid code."""
     fit, smp, noise = {}, {}, {}
     for b in range(4):
-        for c in range(8):
+        for c in codes:
             f, d = read_wrdata(work / f"core_d_{b}_{c}.txt", ["va", "vg", "iin"])
             _, i = read_wrdata(work / f"core_i_{b}_{c}.txt", ["za"])
             k = (f >= F_FIT[0]) & (f <= F_FIT[1])
@@ -425,13 +430,13 @@ def read_cubic(work, core):
     return k3_in, g3_out, cubic_ratio(v, d["vout"].real, DC_FOL)
 
 
-def load(work, temp):
+def load(work, temp, codes=ALL_CODES):
     """The block figures of a finished run folder: the fitted and the sampled block sets, the
     ladder's common mode, and the cubic ratios (core per band, follower)."""
     elements, _ = unit_elements()
     fol_fit, fol_smp, fol_noise, vl = read_follower(work)
     u_fit, u_smp = read_units(work, elements, unit_names(elements))
-    core_fit, core_smp, core_noise = read_core(work)
+    core_fit, core_smp, core_noise = read_core(work, codes)
     sets = {}
     for key, fol, u, core in (("fit", fol_fit, u_fit, core_fit),
                               ("sampled", fol_smp, u_smp, core_smp)):
@@ -442,7 +447,7 @@ def load(work, temp):
     return sets, vl, read_cubic(work, core_fit)
 
 
-def run(work: Path):
+def run(work: Path, codes=ALL_CODES):
     header_text = Path(tb.env("SIGNOFF_HEADER")).read_text()
     temp, vdd = float(tb.env("SIGNOFF_TEMP")), float(tb.env("SIGNOFF_VDD"))
     header = tb.header_at(header_text, temp, vdd)
@@ -451,9 +456,9 @@ def run(work: Path):
     run_deck(work, "fol", follower_deck(header, wires["outp"]))
     vl = read_figure(work / "fol.log", "fol_vl_v")
     run_deck(work, "units", units_deck(header, vdd, vl, elements))
-    run_deck(work, "core", core_deck(header, vdd))
+    run_deck(work, "core", core_deck(header, vdd, codes))
     run_deck(work, "core_noise", core_noise_deck(header, vdd))
-    sets, vl, (k3c, g3o, k3f) = load(work, temp)
+    sets, vl, (k3c, g3o, k3f) = load(work, temp, codes)
     model = Model(sets["fit"])
     # the forms against the sampled block figures, where both are known (F_FIT)
     fit_err = {}
@@ -461,7 +466,8 @@ def run(work: Path):
         bw_f = model.metrics(b, MID_CODE, *F_FIT)[1]
         bw_s = Model(sets["sampled"]).metrics(b, MID_CODE, *F_FIT)[1]
         fit_err[band] = pct_error(bw_f, bw_s)
-    write_codes(work / "model_codes.csv", model)
+    if tuple(codes) == ALL_CODES:
+        write_codes(work / "model_codes.csv", model)
     (work / "model_run.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd": vdd}) + "\n")
     ckt = circuit_bandwidths(work, header, vdd)
@@ -487,10 +493,15 @@ def run(work: Path):
     return 0
 
 
-def main():
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--codes", choices=("all", "mid"), default="all",
+                    help="the core's trim codes simulated: all eight (the model for every code, "
+                    "model_codes.csv) or the mid code alone (what the rows compare)")
+    args = ap.parse_args(argv)
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        return run(work)
+        return run(work, ALL_CODES if args.codes == "all" else (MID_CODE,))
     except (BenchError, BlockError, ValueError, np.linalg.LinAlgError) as exc:
         print(f"model bench: {exc}", file=sys.stderr)
         return 1

@@ -2,6 +2,8 @@
 * transient in which the band pins step 600 -> 700 -> 850 -> 1000 MHz every 200 ns through
 * the decoder (100 ps edges through 1 kohm, a driving gate); the power is averaged over the
 * last 50 ns of each step (idle current from a transient, not from an operating point).
+* Steps of at most 1 ns: the figures are settled DC averages (the same to seven digits as with
+* 200 ps steps at tt, in half the time).
 * The surroundings are the fixture's; the band and trim pins are driven here.
 .include $ROOT/spice/puffin_levels.sp
 .param vicm=0.8 rs_noisy=1
@@ -24,7 +26,7 @@ xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladd
 .control
 set num_threads=1
 save vdd vdd#branch outp outn band0 band1
-tran 100p 800n 0 200p
+tran 100p 800n 0 1n
 let pw = -v(vdd)*i(vdd)
 meas tran pavg_600 avg pw from=150n to=200n
 meas tran pavg_700 avg pw from=350n to=400n

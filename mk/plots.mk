@@ -6,7 +6,7 @@
 # minutes, im3 (its three input common modes) about 6, noise_curve about 1.
 #   make plots             doc/im3_spectrum.png, doc/noise.png, doc/trim_steps.png
 #   make plot-im3          the im3 bench -> doc/im3_spectrum.png
-#   make plot-noise        the noise_curve bench -> doc/noise.png
+#   make plot-noise        the noise_curve bench (benches/records.toml) -> doc/noise.png
 #   make plot-trim         the trim bench -> doc/trim_steps.png
 # Each plot's title names its bench, corner and the tree's commit (git rev-parse --short HEAD,
 # -dirty when benches/, spice/, model/, rtl/, layout/ or signoff/ differ from it).
@@ -25,8 +25,8 @@ plot-im3: install decoder layout
 	$(PYTHON) tools/plot_im3.py $(PLOTS_RUNS).im3/spec/im3/tt doc/im3_spectrum.png
 
 plot-noise: install decoder layout
-	$(SIGNOFF) sim -j 1 $(PLOTS_CONFIG) noise_curve --corner tt
-	$(PYTHON) tools/plot_noise.py $(PLOTS_RUNS).noise_curve/spec/noise_curve/tt doc/noise.png
+	$(SIGNOFF) sim -j 1 benches/records.toml noise_curve --corner tt
+	$(PYTHON) tools/plot_noise.py build/signoff/records.sim.noise_curve/spec/noise_curve/tt doc/noise.png
 
 plot-trim: install decoder layout
 	$(SIGNOFF) sim -j 1 $(PLOTS_CONFIG) trim --corner tt

@@ -2,7 +2,8 @@
 # trim steps of every band, at the five corners of the sign-off configuration.
 # Included from the top Makefile; run from the repository root (outside CI: about ten
 # minutes on five cores).
-#   make records    the model bench at every corner (signoff sim, build/records), then
+#   make records    the model bench with the core at all eight codes (model_codes in
+#                   benches/records.toml) at every corner (signoff sim, build/records), then
 #                   benches/model_records.py -> doc/records/ (im3_codes.csv, trim_steps.csv,
 #                   README.md; committed, generated)
 
@@ -14,7 +15,7 @@ space := $(empty) $(empty)
 .PHONY: records
 
 records: install decoder layout
-	$(SIGNOFF) sim signoff/puffin_ladder.toml model -j 5 --out build/records \
+	$(SIGNOFF) sim benches/records.toml model_codes -j 5 --out build/records \
 	    --corner $(subst $(space),$(comma),$(RECORD_CORNERS))
 	$(PYTHON) benches/model_records.py doc/records \
-	    $(foreach c,$(RECORD_CORNERS),build/records/spec/model/$(c))
+	    $(foreach c,$(RECORD_CORNERS),build/records/spec/model_codes/$(c))

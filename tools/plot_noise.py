@@ -4,7 +4,7 @@ source resistors, output noise referred to the input by the differential gain).
 
     python3 tools/plot_noise.py RUN_FOLDER OUT.png [--commit REV]
 
-RUN_FOLDER is one run of the bench (build/signoff/puffin_ladder.sim.noise_curve/spec/
+RUN_FOLDER is one run of the bench (build/signoff/records.sim.noise_curve/spec/
 noise_curve/tt) and holds noise_600.txt .. noise_1000.txt (frequency in Hz, density in
 nV/rtHz).  The title names the run (bench, corner) and the commit of the tree; the script
 prints each band's density at 100 MHz.  A missing, short or non-finite file exits non-zero
