@@ -206,3 +206,66 @@ def fit_band(f0, l1, l2, c3_floor=0.0, start=None, f_in=math.inf, f_out=math.inf
     lad = build(sol.x)
     err = fit_error_db(lad, f0)
     return lad, float(np.sqrt(np.mean(err ** 2)))
+
+
+# --- the fit as built: minimax shape error with the -3 dB point held (design review finding 20)
+
+SHAPE_SPAN = 1.5      # the shape is judged from 0.05 to 1.5 f3
+F_DC = 1e6            # the DC reference of every shape figure (the benches' first point)
+
+
+def shape_error(net: Network, f_hi=5e9):
+    """Shape of a network against the ideal fifth-order Butterworth of its own -3 dB frequency,
+    sampled as the response bench samples the circuit (50 points a decade from 1 MHz): returns
+    (largest |deviation| over 0.05-1.5 f3 in dB, with its sign; gain at 1.5 f3 relative to DC
+    in dB)."""
+    f = np.geomspace(F_DC, f_hi, int(round(50 * math.log10(f_hi / F_DC))) + 1)
+    mag = 20 * np.log10(np.abs(net.response(f)))
+    f3, fx, dev = butterworth_deviation(f, mag, span=SHAPE_SPAN)
+    i = int(np.argmax(np.abs(dev)))
+    return float(dev[i]), float(dev[-1] + butterworth_mag_db(SHAPE_SPAN, 1.0))
+
+
+def fit_minimax(build, starts, f0, n=91):
+    """Minimax fit of a network's shape to Butterworth with its -3 dB point held at f0.
+
+    build(x) gives the Network of a parameter vector x (any smooth parametrisation, e.g. log
+    element values); starts is a list of start vectors (multi-start: the best end wins).
+    Minimises the largest |20 log|H(f)/H(DC)| - B(f, f0)| on n points from 0.05 to 1.5 f0,
+    subject to |H(f0)/H(DC)| = -3.01 dB (so the deviation is taken against the Butterworth of
+    the network's own -3 dB frequency).  Epigraph form: minimise t with -t <= err_i <= t, by
+    SLSQP.  Returns (x, t): the parameters and the largest deviation on the grid, dB."""
+    from scipy.optimize import minimize
+
+    fx = np.linspace(0.05, SHAPE_SPAN, n) * f0
+    ideal = butterworth_mag_db(fx, f0)
+    f_all = np.concatenate(([F_DC, f0], fx))
+
+    def err(x):
+        h = np.abs(build(x).response(f_all))
+        g = 20 * np.log10(h / h[0])
+        return g[2:] - ideal, g[1] - butterworth_mag_db(f0, f0)
+
+    def ineq(z):
+        e, _ = err(z[:-1])
+        return np.concatenate((z[-1] - e, z[-1] + e))
+
+    best = None
+    for x0 in starts:
+        x0 = np.asarray(x0, dtype=float)
+        e0, _ = err(x0)
+        z0 = np.append(x0, np.max(np.abs(e0)))
+        sol = minimize(lambda z: z[-1], z0, method="SLSQP",
+                       constraints=[{"type": "ineq", "fun": ineq},
+                                    {"type": "eq", "fun": lambda z: err(z[:-1])[1]}],
+                       options={"maxiter": 400, "ftol": 1e-10})
+        x = sol.x[:-1]
+        e, edge = err(x)
+        if not (np.all(np.isfinite(e)) and abs(edge) < 1e-3):
+            continue          # this start did not hold the -3 dB point: discard it
+        t = float(np.max(np.abs(e)))
+        if best is None or t < best[1]:
+            best = (x, t)
+    if best is None:
+        raise ValueError(f"no start of the minimax fit held the -3 dB point at {f0 / 1e6:.1f} MHz")
+    return best
