@@ -3,7 +3,7 @@
 #   make response   the main job: the four bands' response at tt on transistors -> build/response.png
 #   make test       the project's tests (pytest: trim procedure, spectrum, model, decoder RTL)
 #   make signoff    signoff run on every configuration in signoff/ (only SIGNOFF PASS is signed off)
-#   make banks      regenerate spice/*_bank.sp from the model's value table
+#   make banks      regenerate spice/c1_bank.sp, c2_bank.sp, gm_core.sp from the model's value table (python3 -m model.banks)
 #   make decoder    synthesise the band/trim decoder to standard-cell SPICE (build/decoder)
 #   make crossings  the block decks at the corners' crossings -> doc/crossings.md (outside CI)
 #   make records    the model bench at the five corners -> doc/records/ (IM3 and trim steps, all 32 codes; outside CI)
@@ -31,7 +31,7 @@ build/.installed: requirements.txt
 	@mkdir -p build && touch $@
 
 banks: install
-	$(PYTHON) -m model.design --write
+	$(PYTHON) -m model.banks
 
 test: install decoder
 	$(PYTHON) -m pytest -q tests

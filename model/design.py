@@ -1,22 +1,36 @@
 """PUFFIN-LADDER element values: per band totals, bank segments and trim, from H(s - delta).
 
-Run `python3 -m model.design` to print the value table; `python3 -m model.design --write`
-also writes the generated netlists spice/c1_bank.sp, spice/c2_bank.sp and spice/gm_core.sp
-(the slices and the termination), which use exactly the values printed.
+Run `python3 -m model.design` to print the value table: per band the fitted totals, what the
+banks add to each node's own loading, and the ladder as built (mid code, tt): DC gain, -3 dB
+frequency, peaking and its shape against Butterworth next to the fit's; then the production
+trim emulated on the model at the five corners.  `python3 -m model.banks` writes the generated
+netlists from this table (the value table computes, the generator writes).
+
+The fit (design review finding 20): per band, R_T, C2 and C1 (totals) with L1, L2 fixed and C3
+held at node A's own loading (no C3 bank), minimising the largest deviation from the ideal
+fifth-order Butterworth magnitude over 0.05-1.5 f3 with the -3 dB point held at nominal, on the
+network as built (input and output poles, each node's measured loading, node A's conductance
+from the slices), with no termination margin.  The margin's job, peaking after trim at the fast
+and passive-crossing corners, is a bound checked on the model's trim emulation instead.
 
 The plan's numbers that are inputs here (architecture sections 3 to 5) are in PLAN, with the
 typical-corner block figures (slice Gm, follower gain, input and output poles) of the benches
-named beside them; each node's own loading per band is in LOADING, from the nodes bench.
+named beside them; the corners' figures are in CORNERS; each node's own loading per band is in
+LOADING, from the nodes bench.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from model.ladder import DELTA, Ladder, Network, fit_band
+import numpy as np
+
+from model.ladder import (DELTA, Ladder, Network, band_metrics, fit_band, fit_minimax,
+                          shape_error)
+from model.trim import F_REF, TARGET_DB, TrimReject, choose_code, relative_gain
 
 BANDS = (600, 700, 850, 1000)           # nominal -3 dB bandwidth, MHz; band pin code 0..3
 MID_CODE = 4
@@ -25,9 +39,6 @@ PLAN = {
     # coils, per side (architecture section 3): fixed for all bands, outside the core
     "l1": 28.9e-9,
     "l2": 17.4e-9,
-    # termination centred above the fit (design review finding 4), per band; 20% in the
-    # 1000 MHz band was tried and kept the worst peaking where it was (design notes)
-    "rt_margin": {600: 1.10, 700: 1.10, 850: 1.10, 1000: 1.10},
     # Norton transconductance of one slice (S): benches/blocks/gm_slice.sp, tt
     "gm_slice": 2.672e-3,
     # output source follower gain: benches/blocks/out_follower.sp, tt
@@ -46,7 +57,49 @@ PLAN = {
     "c_step": 0.07,
     # termination trim: conductance -1.75% per code about the mid code
     "g_step": 0.0175,
+    # peaking bound of the model after the emulated production trim at the fast and the
+    # passive-crossing corners: half the locked row's 1 dB, the rest left for what the model
+    # does not hold (switch R_on and the off units' loading over corners, the slices' excess
+    # phase beyond tt)
+    "peak_bound_db": 0.5,
+    # the end codes must bracket -3 dB at f_nom by at least this much (design review finding 22)
+    "trim_margin_db": 0.3,
 }
+
+# The configuration's five corners as the ladder sees them.  Passives from the kit's corner
+# libraries ($PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models): rppd sheet 234 / 260 / 286 ohm/sq
+# (cornerRES.lib, bcs / typ / wcs) with tc1 = 170e-6, tc2 = 0.4e-6 per K about 27 C
+# (resistors_mod.lib); cmim area capacitance 0.9 / 1.0 / 1.1 of typical (cornerCAP.lib).
+# Slice Gm and differential output resistance, follower gain and bandwidth: doc/crossings.md
+# (gm_slice and out_follower block decks, schematic); the passive crossings take their MOS
+# corner's figures, since the slice's Gm follows the res corner and these share it with the
+# corresponding sign-off corner (fast_rbcs_cwcs: res bcs as fast_hot; slow_rwcs_cbcs: res wcs
+# as slow_cold).
+RPPD_SHEET = {"bcs": 234.0, "typ": 260.0, "wcs": 286.0}
+RPPD_TC = (170e-6, 0.4e-6)
+CMIM_AREA = {"bcs": 0.9, "typ": 1.0, "wcs": 1.1}
+CORNERS = {
+    "tt": {"res": "typ", "cap": "typ", "temp": 27, "gm": 2.672e-3, "rout": 2629,
+           "a_sf": 0.8686, "bw_sf": 4.013e9},
+    "slow_cold": {"res": "wcs", "cap": "wcs", "temp": -20, "gm": 2.739e-3, "rout": 1746,
+                  "a_sf": 0.8744, "bw_sf": 4.196e9},
+    "fast_hot": {"res": "bcs", "cap": "bcs", "temp": 85, "gm": 2.636e-3, "rout": 2686,
+                 "a_sf": 0.8546, "bw_sf": 7.271e9},
+    "fast_rbcs_cwcs": {"res": "bcs", "cap": "wcs", "temp": 85, "gm": 2.636e-3, "rout": 2686,
+                       "a_sf": 0.8546, "bw_sf": 7.271e9},
+    "slow_rwcs_cbcs": {"res": "wcs", "cap": "bcs", "temp": -20, "gm": 2.739e-3, "rout": 1746,
+                       "a_sf": 0.8744, "bw_sf": 4.196e9},
+}
+PEAK_CORNERS = ("fast_hot", "fast_rbcs_cwcs")     # where the peaking bound is checked
+
+
+def passive_scale(corner):
+    """(res, cap): rppd resistance and cmim capacitance at a corner relative to typical."""
+    c = CORNERS[corner]
+    dt = c["temp"] - 27.0
+    res = RPPD_SHEET[c["res"]] / RPPD_SHEET["typ"] * (1 + RPPD_TC[0] * dt + RPPD_TC[1] * dt ** 2)
+    return res, CMIM_AREA[c["cap"]]
+
 
 # Each node's loading beyond the explicit bank elements, per band at the mid code, at tt:
 # capacitance (F) and conductance (S), differential.  It holds the slices' drains and output
@@ -75,54 +128,97 @@ def segments_on(band_code):
 @dataclass(frozen=True)
 class BandDesign:
     band: int            # MHz
-    fit: Ladder          # fitted totals (termination before the margin)
-    rms_db: float        # shape error of the fit against Butterworth
+    fit: Ladder          # fitted totals, built as they are (no termination margin)
+    dev_db: float        # the fit's largest deviation from Butterworth, 0.05-1.5 f3, dB
 
 
-def design_bands(plan=PLAN, loading=LOADING):
-    """Fit R_T, C1, C2, C3 (totals) per band with L1, L2 fixed and C3 at or above node A's
-    own loading (the floor of design review finding 1).
-
-    The fit's target frequency is then scaled until the ladder as built (termination at its
-    margin, loading, input and output poles) has its mid-code -3 dB point on the nominal
-    bandwidth, so that the trim range is centred."""
-    out = []
-    for i, b in enumerate(BANDS):
-        target = b * 1e6
-        for _ in range(4):
-            lad, err = fit_band(target, plan["l1"], plan["l2"], c3_floor=loading[b]["ca"],
-                                f_in=plan["f_in"], f_out=plan["f_out"],
-                                c3_fixed=not plan["c3_bank"])
-            d = BandDesign(band=b, fit=lad, rms_db=err)
-            f3 = band_network({i: d}, i, plan=plan, loading=loading).metrics()[1]
-            if abs(f3 / (b * 1e6) - 1) < 2e-3:
-                break
-            target *= b * 1e6 / f3
-        out.append(d)
-    return out
-
-
-def explicit_values(designs, plan=PLAN, loading=LOADING):
-    """Per band, what the banks must add to each node's own loading (differential values).
+def explicit_row(fit: Ladder, band_code, plan=PLAN, loading=LOADING):
+    """What the banks must add to a band's own loading (differential values).
 
     C_explicit = C_total - loading.  Every explicit capacitor carries its shunt G = delta*C;
     the node's own loading needs delta*C_loading too, less the conductance it already has:
-      node A: termination bank G_T = 1/(margin*R_T) + delta*C3_load - G_A_load (the slices'
-              output conductance is counted inside the termination);
+      node A: termination bank G_T = 1/R_T + delta*C3_load - G_A_load (the slices' output
+              conductance is counted inside the termination);
       nodes B, C: a shunt g_par = delta*C_load - G_load, at least zero."""
-    rows = {}
-    items = designs.items() if isinstance(designs, dict) else enumerate(designs)
-    for i, d in items:
-        ld = loading[d.band]
-        rows[d.band] = {
-            "c3": max(d.fit.c3 - ld["ca"], 0.0), "c2": d.fit.c2 - ld["cb"],
-            "c1": d.fit.c1 - ld["cc"],
-            "gt": 1.0 / (plan["rt_margin"][d.band] * d.fit.rt) + DELTA * ld["ca"] - ld["ga"],
+    ld = loading[BANDS[band_code]]
+    return {"c3": max(fit.c3 - ld["ca"], 0.0), "c2": fit.c2 - ld["cb"], "c1": fit.c1 - ld["cc"],
+            "gt": 1.0 / fit.rt + DELTA * ld["ca"] - ld["ga"],
             "gpar_b": max(DELTA * ld["cb"] - ld["gb"], 0.0),
             "gpar_c": max(DELTA * ld["cc"] - ld["gc"], 0.0),
-            "n_on": slices_on(i),
-        }
-    return rows
+            "n_on": slices_on(band_code)}
+
+
+def explicit_values(designs, plan=PLAN, loading=LOADING):
+    """Per band, explicit_row of each design: {band: row}."""
+    items = designs.items() if isinstance(designs, dict) else enumerate(designs)
+    return {d.band: explicit_row(d.fit, i, plan, loading) for i, d in items}
+
+
+def row_network(r, band_code, code=MID_CODE, corner="tt", g_dn=0.0, plan=PLAN, loading=LOADING):
+    """The ladder as built from one band's explicit row, at a trim code and a corner.
+
+    Explicit capacitors trim as (c_fixed + c_step*code), scale with the cmim corner and carry
+    their shunt G = delta*C, which scales with the rppd corner; the termination conductance
+    trims as (1 - g_step*(code - 4)) except its untrimmed 'down' part g_dn.  Each node's own
+    loading (slices, follower, switched-off units) is held at its typical, mid-code value,
+    except the slices' output conductance at node A (n_on / r_out of the corner), the slice Gm,
+    and the follower's gain and pole (scaled with its block bandwidth)."""
+    band = BANDS[band_code]
+    ld = loading[band]
+    c = CORNERS[corner]
+    t = CORNERS["tt"]
+    res, cap = passive_scale(corner)
+    kc = plan["c_fixed"] + plan["c_step"] * code
+    kg = 1.0 - plan["g_step"] * (code - MID_CODE)
+    g_sl = r["n_on"] * (1.0 / c["rout"] - 1.0 / t["rout"])
+    return Network(
+        g_a=((r["gt"] - g_dn) * kg + g_dn + DELTA * r["c3"] * kc) / res + ld["ga"] + g_sl,
+        c3=r["c3"] * kc * cap + ld["ca"],
+        l2=plan["l2"], r2=DELTA * plan["l2"],
+        g_b=(DELTA * r["c2"] * kc + r["gpar_b"]) / res + ld["gb"], c2=r["c2"] * kc * cap + ld["cb"],
+        l1=plan["l1"], r1=DELTA * plan["l1"],
+        g_c=(DELTA * r["c1"] * kc + r["gpar_c"]) / res + ld["gc"], c1=r["c1"] * kc * cap + ld["cc"],
+        gm=plan["gm_slice"] * c["gm"] / t["gm"] * r["n_on"],
+        a_sf=plan["a_sf"] * c["a_sf"] / t["a_sf"],
+        f_in=plan["f_in"], f_out=plan["f_out"] * c["bw_sf"] / t["bw_sf"])
+
+
+def fit_built(band_code, plan=PLAN, loading=LOADING):
+    """Minimax fit of one band on its network as built (mid code, tt), -3 dB held at nominal.
+
+    Parameters: log R_T, C2, C1 (totals); C3 is node A's own loading.  Starts: the RMS fit of
+    model.ladder.fit_band (the previous procedure, without its margin) and four spreads about
+    it.  Returns a BandDesign."""
+    band = BANDS[band_code]
+    f0 = band * 1e6
+    ld = loading[band]
+
+    def ladder(x):
+        rt, c2, c1 = np.exp(x)
+        return Ladder(rt=rt, c3=ld["ca"], c2=c2, c1=c1, l2=plan["l2"], l1=plan["l1"],
+                      f_in=plan["f_in"], f_out=plan["f_out"])
+
+    def build(x):
+        return row_network(explicit_row(ladder(x), band_code, plan, loading), band_code,
+                           plan=plan, loading=loading)
+
+    rms, _ = fit_band(f0, plan["l1"], plan["l2"], c3_floor=ld["ca"], f_in=plan["f_in"],
+                      f_out=plan["f_out"], c3_fixed=True)
+    x0 = np.log([rms.rt, rms.c2, rms.c1])
+    starts = [x0] + [x0 + np.log(k) for k in
+                     ([1.15, 1.0, 1.0], [1.3, 0.9, 1.0], [1.0, 1.1, 0.9], [1.2, 1.0, 1.1])]
+    x, dev = fit_minimax(build, starts, f0)
+    lad = ladder(x)
+    r = explicit_row(lad, band_code, plan, loading)
+    if min(r["c2"], r["c1"], r["gt"]) <= 0:
+        raise ValueError(f"band {band}: the fit asks for a negative bank ({r}): the node's own "
+                         "loading exceeds the total it needs")
+    return BandDesign(band=band, fit=lad, dev_db=dev)
+
+
+def design_bands(plan=PLAN, loading=LOADING):
+    """The four bands' fits (model.design.fit_built), 600 MHz first."""
+    return [fit_built(i, plan, loading) for i in range(len(BANDS))]
 
 
 def update_loading(log_text, designs, plan=PLAN, loading=LOADING):
@@ -184,74 +280,147 @@ def down_part(rows, key, band):
     return sum(v for k, v, kind in units if kind == "down" and not on[k])
 
 
-def band_network(designs, band_code, code=MID_CODE, res=1.0, cap=1.0, gm=None, a_sf=None,
-                 plan=PLAN, loading=LOADING):
-    """The ladder as built at a trim code and passive corner (res, cap: rppd and cmim scale).
-
-    Explicit capacitors trim as (c_fixed + c_step*code) and carry their shunt G = delta*C; the
-    termination conductance trims as (1 - g_step*(code - 4)); each node's own loading (slices,
-    follower, switched-off units) is held at its typical, mid-code value."""
+def band_network(designs, band_code, code=MID_CODE, corner="tt", plan=PLAN, loading=LOADING):
+    """The ladder as built at a trim code and corner, with the termination's untrimmed 'down'
+    units (known once every band is designed) held at their value."""
     band = BANDS[band_code]
     rows = explicit_values(designs, plan, loading)
-    r = rows[band]
-    ld = loading[band]
-    kc = plan["c_fixed"] + plan["c_step"] * code
-    kg = 1.0 - plan["g_step"] * (code - MID_CODE)
-    gm = plan["gm_slice"] if gm is None else gm
-    # untrimmed units of the termination (only known once every band is designed)
     g_dn = down_part(rows, "gt", band) if len(rows) == len(BANDS) else 0.0
-    return Network(
-        g_a=((r["gt"] - g_dn) * kg + g_dn + DELTA * r["c3"] * kc) / res + ld["ga"],
-        c3=r["c3"] * kc * cap + ld["ca"],
-        l2=plan["l2"], r2=DELTA * plan["l2"],
-        g_b=(DELTA * r["c2"] * kc + r["gpar_b"]) / res + ld["gb"], c2=r["c2"] * kc * cap + ld["cb"],
-        l1=plan["l1"], r1=DELTA * plan["l1"],
-        g_c=(DELTA * r["c1"] * kc + r["gpar_c"]) / res + ld["gc"], c1=r["c1"] * kc * cap + ld["cc"],
-        gm=gm * r["n_on"], a_sf=plan["a_sf"] if a_sf is None else a_sf,
-        f_in=plan["f_in"], f_out=plan["f_out"])
+    return row_network(rows[band], band_code, code, corner, g_dn, plan, loading)
+
+
+@dataclass(frozen=True)
+class TrimEmulation:
+    band: int            # MHz
+    code: int | None     # chosen code; None when the part would be rejected
+    rel: tuple           # gain at f_nom relative to 50 MHz, dB, codes 0..7
+    peak_db: float       # peaking at the chosen code
+    f3: float            # -3 dB frequency at the chosen code, Hz
+    gain_db: float       # DC gain at the chosen code
+    reject: str = ""
+
+    @property
+    def margin0(self):
+        """How far code 0 stays above -3 dB at f_nom (dB; the trim needs it positive)."""
+        return self.rel[0] - TARGET_DB
+
+    @property
+    def margin7(self):
+        """How far code 7 stays below -3 dB at f_nom (dB; the trim needs it positive)."""
+        return TARGET_DB - self.rel[-1]
+
+
+def emulate_trim(designs, band_code, corner, plan=PLAN, loading=LOADING):
+    """The production trim (model/trim.py's rule) on the model at a corner: every code's gain at
+    f_nom relative to 50 MHz, the code nearest -3 dB, and that code's peaking, f3 and gain."""
+    band = BANDS[band_code]
+    f = np.unique(np.concatenate((np.geomspace(1e6, 5e9, 371), [F_REF, band * 1e6])))
+    sweeps = {}
+    for code in range(8):
+        net = band_network(designs, band_code, code, corner, plan, loading)
+        sweeps[code] = (f, 20 * np.log10(np.abs(net.response(f))))
+    rel = tuple(relative_gain(*sweeps[c], band) for c in range(8))
+    try:
+        code, _ = choose_code(sweeps, band)
+    except TrimReject as exc:
+        return TrimEmulation(band, None, rel, math.nan, math.nan, math.nan, str(exc))
+    g, f3, pk = band_metrics(*sweeps[code])
+    return TrimEmulation(band, code, rel, pk, f3, g)
+
+
+def check_bounds(designs, plan=PLAN, loading=LOADING):
+    """The bounds that replace the termination margin: at the fast and passive-crossing corners
+    the peaking after trim within plan['peak_bound_db'], and at every corner the end codes
+    bracketing -3 dB by plan['trim_margin_db'].  Returns the list of violations (empty: met)."""
+    bad = []
+    for corner in CORNERS:
+        for i in range(len(BANDS)):
+            e = emulate_trim(designs, i, corner, plan, loading)
+            if e.code is None:
+                bad.append(f"{corner}, {e.band} MHz: {e.reject}")
+                continue
+            if corner in PEAK_CORNERS and e.peak_db > plan["peak_bound_db"]:
+                bad.append(f"{corner}, {e.band} MHz: peaking {e.peak_db:.2f} dB after trim "
+                           f"(code {e.code}) above {plan['peak_bound_db']} dB")
+            if min(e.margin0, e.margin7) < plan["trim_margin_db"]:
+                bad.append(f"{corner}, {e.band} MHz: end codes {e.margin0:+.2f} / {e.margin7:+.2f} "
+                           f"dB from -3 dB, below {plan['trim_margin_db']} dB")
+    return bad
 
 
 def table(designs, plan=PLAN):
     rows = explicit_values(designs, plan)
-    lines = ["band | R_T fit | R_T built | C3 tot | C2 tot | C1 tot | C3 expl | C2 expl | "
-             "C1 expl | G_T bank | g_par B | g_par C | slices | fit rms | gain | f3 | peak",
-             "MHz | ohm | ohm | pF | pF | pF | pF | pF | pF | mS | uS | uS | on | dB | dB | MHz | dB"]
+    lines = ["band | R_T | C3 tot | C2 tot | C1 tot | C2 expl | C1 expl | G_T bank | g_par B | "
+             "g_par C | slices | gain | f3 | peak | fit dev | built dev | built at 1.5 f3",
+             "MHz | ohm | pF | pF | pF | pF | pF | mS | uS | uS | on | dB | MHz | dB | dB | dB | dB"]
     for i, d in enumerate(designs):
         r = rows[d.band]
-        g, f3, pk = band_network(designs, i, plan=plan).metrics()
+        net = band_network(designs, i, plan=plan)
+        g, f3, pk = net.metrics()
+        dev, att = shape_error(net)
         lines.append(
-            f"{d.band} | {d.fit.rt:.1f} | {plan['rt_margin'][d.band] * d.fit.rt:.1f} | "
-            f"{d.fit.c3 * 1e12:.3f} | {d.fit.c2 * 1e12:.3f} | {d.fit.c1 * 1e12:.3f} | "
-            f"{r['c3'] * 1e12:.3f} | {r['c2'] * 1e12:.3f} | {r['c1'] * 1e12:.3f} | "
-            f"{r['gt'] * 1e3:.3f} | {r['gpar_b'] * 1e6:.0f} | {r['gpar_c'] * 1e6:.0f} | {r['n_on']} | {d.rms_db:.3f} | {g:.2f} | {f3 / 1e6:.1f} | {pk:.2f}")
+            f"{d.band} | {d.fit.rt:.1f} | {d.fit.c3 * 1e12:.3f} | {d.fit.c2 * 1e12:.3f} | "
+            f"{d.fit.c1 * 1e12:.3f} | {r['c2'] * 1e12:.3f} | {r['c1'] * 1e12:.3f} | "
+            f"{r['gt'] * 1e3:.3f} | {r['gpar_b'] * 1e6:.0f} | {r['gpar_c'] * 1e6:.0f} | "
+            f"{r['n_on']} | {g:.2f} | {f3 / 1e6:.1f} | {pk:.2f} | {d.dev_db:.2f} | {dev:+.2f} | "
+            f"{att:.2f}")
     return "\n".join(lines)
+
+
+def trim_table(designs, plan=PLAN):
+    lines = ["corner | band | code | peak | f3 | gain | code 0 | code 7 | end-code margins",
+             " | MHz | | dB | MHz | dB | dB at f_nom | dB at f_nom | dB (code 0 / code 7)"]
+    for corner in CORNERS:
+        for i in range(len(BANDS)):
+            e = emulate_trim(designs, i, corner, plan)
+            if e.code is None:
+                lines.append(f"{corner} | {e.band} | rejected | | | | {e.rel[0]:+.2f} | "
+                             f"{e.rel[-1]:+.2f} | {e.margin0:+.2f} / {e.margin7:+.2f}")
+                continue
+            lines.append(f"{corner} | {e.band} | {e.code} | {e.peak_db:.2f} | {e.f3 / 1e6:.1f} | "
+                         f"{e.gain_db:.2f} | {e.rel[0]:+.2f} | {e.rel[-1]:+.2f} | "
+                         f"{e.margin0:+.2f} / {e.margin7:+.2f}")
+    return "\n".join(lines)
+
+
+def print_loading(new):
+    print("LOADING = {")
+    for b in BANDS:
+        v = new[b]
+        print(f'    {b}: {{"ca": {v["ca"] * 1e15:.0f}e-15, "cb": {v["cb"] * 1e15:.0f}e-15, '
+              f'"cc": {v["cc"] * 1e15:.0f}e-15, "ga": {v["ga"] * 1e6:.0f}e-6, '
+              f'"gb": {v["gb"] * 1e6:.0f}e-6, "gc": {v["gc"] * 1e6:.0f}e-6}},')
+    print("}")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--write", action="store_true", help="write the generated bank netlists")
     ap.add_argument("--nodes", metavar="LOG", help="a nodes-bench log measured on the banks of "
                     "the current table: print the loading table it gives")
     args = ap.parse_args(argv)
     designs = design_bands()
     if args.nodes:
-        new = update_loading(Path(args.nodes).read_text(), designs)
-        print("LOADING = {")
-        for b in BANDS:
-            v = new[b]
-            print(f'    {b}: {{"ca": {v["ca"] * 1e15:.0f}e-15, "cb": {v["cb"] * 1e15:.0f}e-15, '
-                  f'"cc": {v["cc"] * 1e15:.0f}e-15, "ga": {v["ga"] * 1e6:.0f}e-6, '
-                  f'"gb": {v["gb"] * 1e6:.0f}e-6, "gc": {v["gc"] * 1e6:.0f}e-6}},')
-        print("}")
+        with open(args.nodes) as fh:
+            print_loading(update_loading(fh.read(), designs))
         return 0
-    print("PUFFIN-LADDER value table (model, ideal-element ladder; differential values)")
+    print("PUFFIN-LADDER value table (model: the ladder as built, mid code, tt; differential values)")
     print(f"L1 = {PLAN['l1'] * 1e9:.1f} nH, L2 = {PLAN['l2'] * 1e9:.1f} nH per side, "
-          f"delta = {DELTA:.4g} rad/s")
+          f"delta = {DELTA:.4g} rad/s; shape: largest deviation from Butterworth of the same "
+          "f3 over 0.05-1.5 f3 (fit: on the fit's grid; built: sampled as the response bench)")
     print(table(designs))
-    if args.write:
-        from model.banks import write_all
-        for p in write_all(designs, Path("spice")):
-            print("wrote", p)
+    print()
+    print("Production trim emulated on the model (code nearest -3 dB at f_nom against 50 MHz)")
+    print(trim_table(designs))
+    bad = check_bounds(designs)
+    print()
+    if bad:
+        print("BOUNDS NOT MET:")
+        for b in bad:
+            print("  " + b)
+        return 1
+    print(f"bounds met: peaking after trim <= {PLAN['peak_bound_db']} dB at "
+          f"{', '.join(PEAK_CORNERS)}; end codes >= {PLAN['trim_margin_db']} dB from -3 dB at "
+          "every corner")
     return 0
 
 
