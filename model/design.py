@@ -43,10 +43,11 @@ PLAN = {
     "gm_slice": 2.672e-3,
     # output source follower gain: benches/blocks/out_follower.sp, tt
     "a_sf": 0.87,
-    # single-pole equivalents of the input (50 ohm into the slices' gates) and of the
-    # followers into 0.5 pF, from their phase at 600 MHz: nodes bench, tt
-    "f_in": 3.9e9,
-    "f_out": 6.0e9,
+    # single-pole equivalents of the input (50 ohm into the slices' gates; per band, as the
+    # slices' Miller capacitance follows node A) and of the followers into 0.5 pF, from their
+    # phase at 600 MHz: nodes bench, tt, extracted gm_core (in_pole_B_mhz, out_pole_B_mhz)
+    "f_in": {600: 5.70e9, 700: 5.44e9, 850: 5.40e9, 1000: 5.99e9},
+    "f_out": 4.92e9,
     # node A has no explicit capacitor (no C3 bank): the slices, the termination and the wire
     # are C3 in every band, and the 600 and 700 MHz bands take it as it is.  A switched C3 for
     # the 600 MHz band alone left its off units on node A in the other three bands, where node A
@@ -58,12 +59,20 @@ PLAN = {
     # termination trim: conductance -1.75% per code about the mid code
     "g_step": 0.0175,
     # peaking bound of the model after the emulated production trim at the fast and the
-    # passive-crossing corners: half the locked row's 1 dB, the rest left for what the model
-    # does not hold (switch R_on and the off units' loading over corners, the slices' excess
-    # phase beyond tt)
-    "peak_bound_db": 0.5,
+    # passive-crossing corners: the locked row's 1 dB less 0.35 dB for what the model does not
+    # hold (switch R_on and the off units' loading over corners, the slices' excess phase beyond
+    # tt); on the previous value table the model read 0.82 / 0.77 dB in the 1000 MHz band where
+    # the circuit read 0.69 / 0.82 (fast_hot / fast_rbcs_cwcs, signoff run of 6f7aa42)
+    "peak_bound_db": 0.65,
     # the end codes must bracket -3 dB at f_nom by at least this much (design review finding 22)
     "trim_margin_db": 0.3,
+    # the least 'down' unit of the termination drawn (the s1 unit, on in the 1000 MHz band
+    # alone): 50 uS, a 4 um switch with two 9.4 kohm halves
+    "down_min": 50e-6,
+    # the model's DC gain at mid code, tt, at least this in every band: the fast corners lie
+    # about 1 dB lower in the model's trim emulation and the circuit a little lower again (the
+    # 1000 MHz band read -4.65 dB at the fast corners with -4.00 here), against the -6 dB row
+    "gain_floor_db": -4.0,
 }
 
 # The configuration's five corners as the ladder sees them.  Passives from the kit's corner
@@ -108,10 +117,10 @@ def passive_scale(corner):
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
 # of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
-    600: {"ca": 442e-15, "cb": 113e-15, "cc": 203e-15, "ga": 1859e-6, "gb": 240e-6, "gc": 82e-6},
-    700: {"ca": 522e-15, "cb": 202e-15, "cc": 231e-15, "ga": 1546e-6, "gb": 133e-6, "gc": 52e-6},
-    850: {"ca": 589e-15, "cb": 276e-15, "cc": 266e-15, "ga": 1252e-6, "gb": 68e-6, "gc": 23e-6},
-    1000: {"ca": 678e-15, "cb": 321e-15, "cc": 296e-15, "ga": 952e-6, "gb": 41e-6, "gc": 6e-6},
+    600: {"ca": 441e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1854e-6, "gb": 219e-6, "gc": 84e-6},
+    700: {"ca": 516e-15, "cb": 191e-15, "cc": 234e-15, "ga": 1534e-6, "gb": 123e-6, "gc": 53e-6},
+    850: {"ca": 612e-15, "cb": 256e-15, "cc": 273e-15, "ga": 1259e-6, "gb": 66e-6, "gc": 22e-6},
+    1000: {"ca": 693e-15, "cb": 297e-15, "cc": 299e-15, "ga": 975e-6, "gb": 43e-6, "gc": 7e-6},
 }
 
 
@@ -180,15 +189,17 @@ def row_network(r, band_code, code=MID_CODE, corner="tt", g_dn=0.0, plan=PLAN, l
         g_c=(DELTA * r["c1"] * kc + r["gpar_c"]) / res + ld["gc"], c1=r["c1"] * kc * cap + ld["cc"],
         gm=plan["gm_slice"] * c["gm"] / t["gm"] * r["n_on"],
         a_sf=plan["a_sf"] * c["a_sf"] / t["a_sf"],
-        f_in=plan["f_in"], f_out=plan["f_out"] * c["bw_sf"] / t["bw_sf"])
+        f_in=plan["f_in"][band], f_out=plan["f_out"] * c["bw_sf"] / t["bw_sf"])
 
 
-def fit_built(band_code, plan=PLAN, loading=LOADING):
+def fit_built(band_code, gain_db=None, gt_max=None, gt_min=None, peak_db=None, plan=PLAN,
+              loading=LOADING):
     """Minimax fit of one band on its network as built (mid code, tt), -3 dB held at nominal.
 
-    Parameters: log R_T, C2, C1 (totals); C3 is node A's own loading.  Starts: the RMS fit of
-    model.ladder.fit_band (the previous procedure, without its margin) and four spreads about
-    it.  Returns a BandDesign."""
+    Parameters: log R_T, C2, C1 (totals); C3 is node A's own loading.  Optional constraints:
+    gain_db, the DC gain held at this value (dB); gt_max, gt_min, the termination bank's
+    conductance at most, at least this (S); peak_db, the passband (up to f0) at most this above DC (dB).  Starts: the RMS fit of model.ladder.fit_band (the previous procedure,
+    without its margin) and four spreads about it.  Returns a BandDesign."""
     band = BANDS[band_code]
     f0 = band * 1e6
     ld = loading[band]
@@ -196,18 +207,31 @@ def fit_built(band_code, plan=PLAN, loading=LOADING):
     def ladder(x):
         rt, c2, c1 = np.exp(x)
         return Ladder(rt=rt, c3=ld["ca"], c2=c2, c1=c1, l2=plan["l2"], l1=plan["l1"],
-                      f_in=plan["f_in"], f_out=plan["f_out"])
+                      f_in=plan["f_in"][band], f_out=plan["f_out"])
+
+    def row(x):
+        return explicit_row(ladder(x), band_code, plan, loading)
 
     def build(x):
-        return row_network(explicit_row(ladder(x), band_code, plan, loading), band_code,
-                           plan=plan, loading=loading)
+        return row_network(row(x), band_code, plan=plan, loading=loading)
 
-    rms, _ = fit_band(f0, plan["l1"], plan["l2"], c3_floor=ld["ca"], f_in=plan["f_in"],
+    eq, ineq = [], []
+    if gain_db is not None:
+        eq.append(lambda x: 20 * math.log10(abs(build(x).response([1e6])[0])) - gain_db)
+    if gt_max is not None:
+        ineq.append(lambda x: 1e3 * (gt_max - row(x)["gt"]))
+    if gt_min is not None:
+        ineq.append(lambda x: 1e3 * (row(x)["gt"] - gt_min))
+    if peak_db is not None:
+        fp = np.concatenate(([1e6], np.linspace(0.05, 1.0, 60) * f0))
+        ineq.append(lambda x: peak_db - 20 * np.log10(np.abs(build(x).response(fp)[1:])
+                                                      / abs(build(x).response(fp[:1])[0])))
+    rms, _ = fit_band(f0, plan["l1"], plan["l2"], c3_floor=ld["ca"], f_in=plan["f_in"][band],
                       f_out=plan["f_out"], c3_fixed=True)
     x0 = np.log([rms.rt, rms.c2, rms.c1])
     starts = [x0] + [x0 + np.log(k) for k in
                      ([1.15, 1.0, 1.0], [1.3, 0.9, 1.0], [1.0, 1.1, 0.9], [1.2, 1.0, 1.1])]
-    x, dev = fit_minimax(build, starts, f0)
+    x, dev = fit_minimax(build, starts, f0, ineq=ineq, eq=eq)
     lad = ladder(x)
     r = explicit_row(lad, band_code, plan, loading)
     if min(r["c2"], r["c1"], r["gt"]) <= 0:
@@ -217,8 +241,24 @@ def fit_built(band_code, plan=PLAN, loading=LOADING):
 
 
 def design_bands(plan=PLAN, loading=LOADING):
-    """The four bands' fits (model.design.fit_built), 600 MHz first."""
-    return [fit_built(i, plan, loading) for i in range(len(BANDS))]
+    """The four bands' fits (fit_built), 600 MHz first.
+
+    The termination is a thermometer whose s1 unit (the 850 MHz band's step) gm_core can only
+    build as a 'down' unit, on in the 1000 MHz band alone (its pins carry sg0, not sgb0 and
+    trb3..5): the 1000 MHz band's termination bank must exceed the 850 MHz band's by at least
+    the least 'down' unit drawn (plan['down_min']).  When the free fits break that, the 1000 MHz
+    band keeps its own fit (its node A sets the table's worst shape, and its R_T its DC gain and
+    peaking, the locked rows with the least margin) and the 850 MHz band is refitted with its
+    bank below the 1000 MHz band's; its shape may then not exceed the 1000 MHz band's."""
+    d = [fit_built(i, plan=plan, loading=loading) for i in range(len(BANDS))]
+    g1000 = explicit_row(d[3].fit, 3, plan, loading)["gt"]
+    if explicit_row(d[2].fit, 2, plan, loading)["gt"] > g1000 - plan["down_min"]:
+        d[2] = fit_built(2, gt_max=g1000 - plan["down_min"], plan=plan, loading=loading)
+        if d[2].dev_db > d[3].dev_db:
+            raise ValueError(f"850 MHz band: shape {d[2].dev_db:.2f} dB with its termination "
+                             f"below the 1000 MHz band's, worse than that band's "
+                             f"{d[3].dev_db:.2f} dB")
+    return d
 
 
 def update_loading(log_text, designs, plan=PLAN, loading=LOADING):
@@ -331,8 +371,13 @@ def emulate_trim(designs, band_code, corner, plan=PLAN, loading=LOADING):
 def check_bounds(designs, plan=PLAN, loading=LOADING):
     """The bounds that replace the termination margin: at the fast and passive-crossing corners
     the peaking after trim within plan['peak_bound_db'], and at every corner the end codes
-    bracketing -3 dB by plan['trim_margin_db'].  Returns the list of violations (empty: met)."""
+    bracketing -3 dB by plan['trim_margin_db']; and the DC gain floor at mid code, tt.  Returns the list of violations (empty: met)."""
     bad = []
+    for i, d in enumerate(designs):
+        g = band_network(designs, i, plan=plan, loading=loading).metrics()[0]
+        if g < plan["gain_floor_db"] - 0.01:
+            bad.append(f"tt, {d.band} MHz: DC gain {g:.2f} dB at mid code below the floor "
+                       f"{plan['gain_floor_db']} dB")
     for corner in CORNERS:
         for i in range(len(BANDS)):
             e = emulate_trim(designs, i, corner, plan, loading)
@@ -420,7 +465,7 @@ def main(argv=None):
         return 1
     print(f"bounds met: peaking after trim <= {PLAN['peak_bound_db']} dB at "
           f"{', '.join(PEAK_CORNERS)}; end codes >= {PLAN['trim_margin_db']} dB from -3 dB at "
-          "every corner")
+          f"every corner; DC gain >= {PLAN['gain_floor_db']} dB at mid code, tt")
     return 0
 
 

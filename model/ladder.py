@@ -226,7 +226,7 @@ def shape_error(net: Network, f_hi=5e9):
     return float(dev[i]), float(dev[-1] + butterworth_mag_db(SHAPE_SPAN, 1.0))
 
 
-def fit_minimax(build, starts, f0, n=91):
+def fit_minimax(build, starts, f0, n=91, ineq=(), eq=()):
     """Minimax fit of a network's shape to Butterworth with its -3 dB point held at f0.
 
     build(x) gives the Network of a parameter vector x (any smooth parametrisation, e.g. log
@@ -234,7 +234,8 @@ def fit_minimax(build, starts, f0, n=91):
     Minimises the largest |20 log|H(f)/H(DC)| - B(f, f0)| on n points from 0.05 to 1.5 f0,
     subject to |H(f0)/H(DC)| = -3.01 dB (so the deviation is taken against the Butterworth of
     the network's own -3 dB frequency).  Epigraph form: minimise t with -t <= err_i <= t, by
-    SLSQP.  Returns (x, t): the parameters and the largest deviation on the grid, dB."""
+    SLSQP.  ineq and eq are further constraints, functions of x (>= 0, == 0).  Returns (x, t):
+    the parameters and the largest deviation on the grid, dB."""
     from scipy.optimize import minimize
 
     fx = np.linspace(0.05, SHAPE_SPAN, n) * f0
@@ -246,7 +247,7 @@ def fit_minimax(build, starts, f0, n=91):
         g = 20 * np.log10(h / h[0])
         return g[2:] - ideal, g[1] - butterworth_mag_db(f0, f0)
 
-    def ineq(z):
+    def within(z):
         e, _ = err(z[:-1])
         return np.concatenate((z[-1] - e, z[-1] + e))
 
@@ -255,14 +256,18 @@ def fit_minimax(build, starts, f0, n=91):
         x0 = np.asarray(x0, dtype=float)
         e0, _ = err(x0)
         z0 = np.append(x0, np.max(np.abs(e0)))
-        sol = minimize(lambda z: z[-1], z0, method="SLSQP",
-                       constraints=[{"type": "ineq", "fun": ineq},
-                                    {"type": "eq", "fun": lambda z: err(z[:-1])[1]}],
+        cons = [{"type": "ineq", "fun": within},
+                {"type": "eq", "fun": lambda z: err(z[:-1])[1]}]
+        cons += [{"type": "ineq", "fun": (lambda z, c=c: c(z[:-1]))} for c in ineq]
+        cons += [{"type": "eq", "fun": (lambda z, c=c: c(z[:-1]))} for c in eq]
+        sol = minimize(lambda z: z[-1], z0, method="SLSQP", constraints=cons,
                        options={"maxiter": 400, "ftol": 1e-10})
         x = sol.x[:-1]
         e, edge = err(x)
-        if not (np.all(np.isfinite(e)) and abs(edge) < 1e-3):
-            continue          # this start did not hold the -3 dB point: discard it
+        if not (np.all(np.isfinite(e)) and abs(edge) < 1e-3
+                and all(np.all(np.asarray(c(x)) >= -1e-6) for c in ineq)
+                and all(np.all(np.abs(c(x)) < 1e-3) for c in eq)):
+            continue          # this start did not hold the -3 dB point or a constraint: discard it
         t = float(np.max(np.abs(e)))
         if best is None or t < best[1]:
             best = (x, t)
