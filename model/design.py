@@ -117,10 +117,10 @@ def passive_scale(corner):
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
 # of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
-    600: {"ca": 441e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1854e-6, "gb": 219e-6, "gc": 84e-6},
-    700: {"ca": 516e-15, "cb": 191e-15, "cc": 234e-15, "ga": 1534e-6, "gb": 123e-6, "gc": 53e-6},
-    850: {"ca": 612e-15, "cb": 256e-15, "cc": 273e-15, "ga": 1259e-6, "gb": 66e-6, "gc": 22e-6},
-    1000: {"ca": 693e-15, "cb": 297e-15, "cc": 299e-15, "ga": 975e-6, "gb": 43e-6, "gc": 7e-6},
+    600: {"ca": 441e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1850e-6, "gb": 217e-6, "gc": 85e-6},
+    700: {"ca": 515e-15, "cb": 191e-15, "cc": 234e-15, "ga": 1533e-6, "gb": 122e-6, "gc": 54e-6},
+    850: {"ca": 617e-15, "cb": 255e-15, "cc": 273e-15, "ga": 1262e-6, "gb": 66e-6, "gc": 22e-6},
+    1000: {"ca": 698e-15, "cb": 295e-15, "cc": 299e-15, "ga": 981e-6, "gb": 44e-6, "gc": 6e-6},
 }
 
 
