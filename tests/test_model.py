@@ -136,3 +136,116 @@ def test_loading_read_back_from_a_nodes_log():
     assert LOADING[600]["ca"] > 0
     with pytest.raises(ValueError):
         update_loading("\n".join(lines[1:]), designs)
+
+
+# --- the fit as built (design review finding 20)
+
+from dataclasses import replace  # noqa: E402
+
+from model.ladder import fit_minimax, shape_error  # noqa: E402
+
+L1, L2 = 28.9e-9, 17.4e-9
+
+
+def _ladder_build(c3=None, **kw):
+    """x -> Network of a lossy ladder with L fixed: log (R_T, C3, C2, C1), or log (R_T, C2, C1)
+    with C3 held."""
+    def build(x):
+        v = np.exp(x)
+        if c3 is None:
+            rt, c3v, c2, c1 = v
+        else:
+            (rt, c2, c1), c3v = v, c3
+        return Ladder(rt=rt, c3=c3v, c2=c2, c1=c1, l2=L2, l1=L1, **kw).network()
+    return build
+
+
+def test_minimax_fits_the_ideal_lossy_ladder_to_butterworth():
+    # with R_T and every capacitor free and no parasitic, the lossy ladder realises Butterworth
+    # (H(s - delta)) but for the coils held at the plan's values (the plan's residual: at most
+    # 0.09 dB): the minimax fit must find it within 0.06 dB, -3 dB on f0
+    start = np.log([PLAN_1000.rt * 1.2, PLAN_1000.c3 * 0.8, PLAN_1000.c2 * 1.1, PLAN_1000.c1])
+    x, dev = fit_minimax(_ladder_build(), [start], 1000e6)
+    assert dev < 0.06
+    net = _ladder_build()(x)
+    assert net.metrics()[1] == pytest.approx(1000e6, rel=2e-3)
+    assert abs(shape_error(net)[0]) < 0.08
+    assert np.exp(x[0]) == pytest.approx(201.3, rel=0.03)      # the plan's R_T of the band
+
+
+def test_minimax_is_not_worse_than_the_rms_fit_on_the_same_network():
+    # node A held at 0.7 pF (differential), the input and output poles in: the RMS fit of
+    # fit_band gives up the band edge; the minimax fit's largest deviation is no larger
+    kw = {"f_in": 6e9, "f_out": 4.9e9}
+    rms, _ = fit_band(1000e6, L1, L2, c3_floor=0.7e-12, c3_fixed=True, **kw)
+    rms_dev, _ = shape_error(rms.network())
+    build = _ladder_build(c3=0.7e-12, **kw)
+    x, dev = fit_minimax(build, [np.log([rms.rt, rms.c2, rms.c1])], 1000e6)
+    mm_dev, att = shape_error(build(x))
+    assert abs(mm_dev) <= abs(rms_dev) + 0.01
+    assert abs(rms_dev) > 2.0 and abs(mm_dev) < 1.2
+    assert build(x).metrics()[1] == pytest.approx(1000e6, rel=3e-3)
+    assert att < -17.0                    # the band edge kept: ideal -17.7 dB at 1.5 f3
+
+
+def test_minimax_refuses_a_garbled_network_and_no_start():
+    def nan_build(x):
+        return replace(_ladder_build()(x), gm=float("nan"))
+    start = np.log([PLAN_1000.rt, PLAN_1000.c3, PLAN_1000.c2, PLAN_1000.c1])
+    with pytest.raises(ValueError):
+        fit_minimax(nan_build, [start], 1000e6)
+    with pytest.raises(ValueError):
+        fit_minimax(_ladder_build(), [], 1000e6)
+
+
+def test_value_table_as_built_holds_f3_and_beats_the_old_shape():
+    from model.design import band_network, design_bands
+    designs = design_bands()
+    for i, d in enumerate(designs):
+        net = band_network(designs, i)
+        assert net.metrics()[1] == pytest.approx(d.band * 1e6, rel=3e-3)
+        dev, att = shape_error(net)
+        assert abs(dev) < 1.0, d.band            # the previous table: +3.80 dB at 1000 MHz
+        assert att < -17.0, d.band
+
+
+def test_value_table_fails_on_missing_or_garbled_loading():
+    from model.design import LOADING, design_bands
+    short = {b: v for b, v in LOADING.items() if b != 850}
+    with pytest.raises(KeyError):
+        design_bands(loading=short)
+    bad = {b: dict(v) for b, v in LOADING.items()}
+    bad[1000]["cb"] = 5e-12       # node B loaded beyond the total it needs: no bank can fit
+    with pytest.raises(ValueError):
+        design_bands(loading=bad)
+
+
+def test_passive_corners_from_the_kit():
+    from model.design import passive_scale
+    assert passive_scale("tt") == (pytest.approx(1.0), 1.0)
+    res, cap = passive_scale("fast_rbcs_cwcs")     # rppd 234 ohm/sq at 85 C, cmim wcs
+    assert res == pytest.approx(0.9 * (1 + 170e-6 * 58 + 0.4e-6 * 58 ** 2))
+    assert cap == 1.1
+    assert passive_scale("slow_rwcs_cbcs")[1] == 0.9
+
+
+def test_trim_emulation_centred_and_bounded():
+    from model.design import BANDS, PLAN, check_bounds, design_bands, emulate_trim
+    designs = design_bands()
+    for i in range(len(BANDS)):
+        e = emulate_trim(designs, i, "tt")
+        assert e.code == 4                      # the table is centred at the mid code
+        assert e.margin0 > 0.3 and e.margin7 > 0.3
+    assert check_bounds(designs) == []
+    # a bound the table cannot meet is reported, not passed
+    tight = dict(PLAN, peak_bound_db=0.05)
+    assert any("peaking" in b for b in check_bounds(designs, plan=tight))
+
+
+def test_value_table_does_not_import_the_writer():
+    import ast
+    from pathlib import Path
+    tree = ast.parse((Path(__file__).resolve().parents[1] / "model" / "design.py").read_text())
+    names = {n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom)}
+    names |= {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
+    assert "model.banks" not in names
