@@ -192,14 +192,12 @@ def row_network(r, band_code, code=MID_CODE, corner="tt", g_dn=0.0, plan=PLAN, l
         f_in=plan["f_in"][band], f_out=plan["f_out"] * c["bw_sf"] / t["bw_sf"])
 
 
-def fit_built(band_code, gain_db=None, gt_max=None, gt_min=None, peak_db=None, plan=PLAN,
-              loading=LOADING):
+def fit_built(band_code, gt_max=None, plan=PLAN, loading=LOADING):
     """Minimax fit of one band on its network as built (mid code, tt), -3 dB held at nominal.
 
-    Parameters: log R_T, C2, C1 (totals); C3 is node A's own loading.  Optional constraints:
-    gain_db, the DC gain held at this value (dB); gt_max, gt_min, the termination bank's
-    conductance at most, at least this (S); peak_db, the passband (up to f0) at most this above DC (dB).  Starts: the RMS fit of model.ladder.fit_band (the previous procedure,
-    without its margin) and four spreads about it.  Returns a BandDesign."""
+    Parameters: log R_T, C2, C1 (totals); C3 is node A's own loading.  gt_max, if given, holds
+    the termination bank's conductance at most this (S).  Starts: the RMS fit of model.ladder.fit_band (the
+    previous procedure, without its margin) and four spreads about it.  Returns a BandDesign."""
     band = BANDS[band_code]
     f0 = band * 1e6
     ld = loading[band]
@@ -215,23 +213,15 @@ def fit_built(band_code, gain_db=None, gt_max=None, gt_min=None, peak_db=None, p
     def build(x):
         return row_network(row(x), band_code, plan=plan, loading=loading)
 
-    eq, ineq = [], []
-    if gain_db is not None:
-        eq.append(lambda x: 20 * math.log10(abs(build(x).response([1e6])[0])) - gain_db)
+    ineq = []
     if gt_max is not None:
         ineq.append(lambda x: 1e3 * (gt_max - row(x)["gt"]))
-    if gt_min is not None:
-        ineq.append(lambda x: 1e3 * (row(x)["gt"] - gt_min))
-    if peak_db is not None:
-        fp = np.concatenate(([1e6], np.linspace(0.05, 1.0, 60) * f0))
-        ineq.append(lambda x: peak_db - 20 * np.log10(np.abs(build(x).response(fp)[1:])
-                                                      / abs(build(x).response(fp[:1])[0])))
     rms, _ = fit_band(f0, plan["l1"], plan["l2"], c3_floor=ld["ca"], f_in=plan["f_in"][band],
                       f_out=plan["f_out"], c3_fixed=True)
     x0 = np.log([rms.rt, rms.c2, rms.c1])
     starts = [x0] + [x0 + np.log(k) for k in
                      ([1.15, 1.0, 1.0], [1.3, 0.9, 1.0], [1.0, 1.1, 0.9], [1.2, 1.0, 1.1])]
-    x, dev = fit_minimax(build, starts, f0, ineq=ineq, eq=eq)
+    x, dev = fit_minimax(build, starts, f0, ineq=ineq)
     lad = ladder(x)
     r = explicit_row(lad, band_code, plan, loading)
     if min(r["c2"], r["c1"], r["gt"]) <= 0:
@@ -371,7 +361,8 @@ def emulate_trim(designs, band_code, corner, plan=PLAN, loading=LOADING):
 def check_bounds(designs, plan=PLAN, loading=LOADING):
     """The bounds that replace the termination margin: at the fast and passive-crossing corners
     the peaking after trim within plan['peak_bound_db'], and at every corner the end codes
-    bracketing -3 dB by plan['trim_margin_db']; and the DC gain floor at mid code, tt.  Returns the list of violations (empty: met)."""
+    bracketing -3 dB by plan['trim_margin_db']; and the DC gain floor at mid code, tt.
+    Returns the list of violations (empty: met)."""
     bad = []
     for i, d in enumerate(designs):
         g = band_network(designs, i, plan=plan, loading=loading).metrics()[0]
