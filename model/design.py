@@ -69,10 +69,19 @@ PLAN = {
     # the least 'down' unit of the termination drawn (the s1 unit, on in the 1000 MHz band
     # alone): 50 uS, a 4 um switch with two 9.4 kohm halves
     "down_min": 50e-6,
+    # node A's budget (gm_core row node_a_1000, at most 1180 fF per side): the termination's
+    # 'up' units s2 and s3 (G_T(600) - G_T(850)) are off in the 1000 MHz band and load node A
+    # through their rppd halves with their switches' junctions, about 60 fF per side per mS
+    # (gm_core rt bench, extracted: 1144 / 1208 / 1168 fF at 3.04 / 4.13 / 3.40 mS, tt; 1190 fF
+    # at slow_cold with 3.40 mS).  At most 3.0 mS: about 1145 fF at tt, 1165 at slow_cold
+    "term_off_max": 3.0e-3,
     # the model's DC gain at mid code, tt, at least this in every band: the fast corners lie
     # about 1 dB lower in the model's trim emulation and the circuit a little lower again (the
     # 1000 MHz band read -4.65 dB at the fast corners with -4.00 here), against the -6 dB row
     "gain_floor_db": -4.0,
+    # the 1000 MHz band's DC gain, which sets its R_T (design_bands): the 850 MHz band's shape
+    # (its termination below this band's) against this band's gain and peaking after trim
+    "gain_1000_db": -3.7,
 }
 
 # The configuration's five corners as the ladder sees them.  Passives from the kit's corner
@@ -117,10 +126,10 @@ def passive_scale(corner):
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
 # of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
-    600: {"ca": 441e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1850e-6, "gb": 217e-6, "gc": 85e-6},
-    700: {"ca": 515e-15, "cb": 191e-15, "cc": 234e-15, "ga": 1533e-6, "gb": 122e-6, "gc": 54e-6},
-    850: {"ca": 617e-15, "cb": 255e-15, "cc": 273e-15, "ga": 1262e-6, "gb": 66e-6, "gc": 22e-6},
-    1000: {"ca": 698e-15, "cb": 295e-15, "cc": 299e-15, "ga": 981e-6, "gb": 44e-6, "gc": 6e-6},
+    600: {"ca": 448e-15, "cb": 111e-15, "cc": 205e-15, "ga": 1881e-6, "gb": 212e-6, "gc": 84e-6},
+    700: {"ca": 483e-15, "cb": 187e-15, "cc": 232e-15, "ga": 1549e-6, "gb": 122e-6, "gc": 55e-6},
+    850: {"ca": 587e-15, "cb": 252e-15, "cc": 271e-15, "ga": 1282e-6, "gb": 65e-6, "gc": 22e-6},
+    1000: {"ca": 667e-15, "cb": 291e-15, "cc": 297e-15, "ga": 1004e-6, "gb": 44e-6, "gc": 7e-6},
 }
 
 
@@ -192,11 +201,12 @@ def row_network(r, band_code, code=MID_CODE, corner="tt", g_dn=0.0, plan=PLAN, l
         f_in=plan["f_in"][band], f_out=plan["f_out"] * c["bw_sf"] / t["bw_sf"])
 
 
-def fit_built(band_code, gt_max=None, plan=PLAN, loading=LOADING):
+def fit_built(band_code, gt_max=None, gain_db=None, plan=PLAN, loading=LOADING):
     """Minimax fit of one band on its network as built (mid code, tt), -3 dB held at nominal.
 
     Parameters: log R_T, C2, C1 (totals); C3 is node A's own loading.  gt_max, if given, holds
-    the termination bank's conductance at most this (S).  Starts: the RMS fit of model.ladder.fit_band (the
+    the termination bank's conductance at most this (S); gain_db the DC gain at this value (dB,
+    mid code, tt).  Starts: the RMS fit of model.ladder.fit_band (the
     previous procedure, without its margin) and four spreads about it.  Returns a BandDesign."""
     band = BANDS[band_code]
     f0 = band * 1e6
@@ -213,15 +223,17 @@ def fit_built(band_code, gt_max=None, plan=PLAN, loading=LOADING):
     def build(x):
         return row_network(row(x), band_code, plan=plan, loading=loading)
 
-    ineq = []
+    ineq, eq = [], []
     if gt_max is not None:
         ineq.append(lambda x: 1e3 * (gt_max - row(x)["gt"]))
+    if gain_db is not None:
+        eq.append(lambda x: 20 * math.log10(abs(build(x).response([1e6])[0])) - gain_db)
     rms, _ = fit_band(f0, plan["l1"], plan["l2"], c3_floor=ld["ca"], f_in=plan["f_in"][band],
                       f_out=plan["f_out"], c3_fixed=True)
     x0 = np.log([rms.rt, rms.c2, rms.c1])
     starts = [x0] + [x0 + np.log(k) for k in
                      ([1.15, 1.0, 1.0], [1.3, 0.9, 1.0], [1.0, 1.1, 0.9], [1.2, 1.0, 1.1])]
-    x, dev = fit_minimax(build, starts, f0, ineq=ineq)
+    x, dev = fit_minimax(build, starts, f0, ineq=ineq, eq=eq)
     lad = ladder(x)
     r = explicit_row(lad, band_code, plan, loading)
     if min(r["c2"], r["c1"], r["gt"]) <= 0:
@@ -236,11 +248,16 @@ def design_bands(plan=PLAN, loading=LOADING):
     The termination is a thermometer whose s1 unit (the 850 MHz band's step) gm_core can only
     build as a 'down' unit, on in the 1000 MHz band alone (its pins carry sg0, not sgb0 and
     trb3..5): the 1000 MHz band's termination bank must exceed the 850 MHz band's by at least
-    the least 'down' unit drawn (plan['down_min']).  When the free fits break that, the 1000 MHz
-    band keeps its own fit (its node A sets the table's worst shape, and its R_T its DC gain and
-    peaking, the locked rows with the least margin) and the 850 MHz band is refitted with its
-    bank below the 1000 MHz band's; its shape may then not exceed the 1000 MHz band's."""
-    d = [fit_built(i, plan=plan, loading=loading) for i in range(len(BANDS))]
+    the least 'down' unit drawn (plan['down_min']).  The 1000 MHz band's shape hardly depends on
+    its R_T (0.81-0.85 dB from 214 to 222 ohm at the loading of December), its DC gain and
+    peaking do: its R_T is set by its DC gain, plan['gain_1000_db'] (a free minimax leaves R_T
+    ill-determined and it wandered by 5% between loading iterations), and the 850 MHz band is
+    refitted with its bank below the 1000 MHz band's; its shape may then not exceed the 1000
+    MHz band's.  Then the
+    600 and 700 MHz bands' banks are held within plan['term_off_max'] of the 850 MHz band's
+    (node A's budget in the upper bands)."""
+    d = [fit_built(i, plan=plan, loading=loading) for i in range(3)]
+    d.append(fit_built(3, gain_db=plan["gain_1000_db"], plan=plan, loading=loading))
     g1000 = explicit_row(d[3].fit, 3, plan, loading)["gt"]
     if explicit_row(d[2].fit, 2, plan, loading)["gt"] > g1000 - plan["down_min"]:
         d[2] = fit_built(2, gt_max=g1000 - plan["down_min"], plan=plan, loading=loading)
@@ -248,6 +265,12 @@ def design_bands(plan=PLAN, loading=LOADING):
             raise ValueError(f"850 MHz band: shape {d[2].dev_db:.2f} dB with its termination "
                              f"below the 1000 MHz band's, worse than that band's "
                              f"{d[3].dev_db:.2f} dB")
+    # node A's budget: the 600 and 700 MHz bands' termination at most term_off_max above the
+    # 850 MHz band's (their units are off, and load node A, in the upper bands)
+    cap = explicit_row(d[2].fit, 2, plan, loading)["gt"] + plan["term_off_max"]
+    for k in (0, 1):
+        if explicit_row(d[k].fit, k, plan, loading)["gt"] > cap:
+            d[k] = fit_built(k, gt_max=cap, plan=plan, loading=loading)
     return d
 
 
