@@ -249,13 +249,12 @@ def design_bands(plan=PLAN, loading=LOADING):
     build as a 'down' unit, on in the 1000 MHz band alone (its pins carry sg0, not sgb0 and
     trb3..5): the 1000 MHz band's termination bank must exceed the 850 MHz band's by at least
     the least 'down' unit drawn (plan['down_min']).  The 1000 MHz band's shape hardly depends on
-    its R_T (0.81-0.85 dB from 214 to 222 ohm at the loading of December), its DC gain and
-    peaking do: its R_T is set by its DC gain, plan['gain_1000_db'] (a free minimax leaves R_T
-    ill-determined and it wandered by 5% between loading iterations), and the 850 MHz band is
-    refitted with its bank below the 1000 MHz band's; its shape may then not exceed the 1000
-    MHz band's.  Then the
-    600 and 700 MHz bands' banks are held within plan['term_off_max'] of the 850 MHz band's
-    (node A's budget in the upper bands)."""
+    its R_T (0.81-0.85 dB from 214 to 222 ohm at the measured loading), its DC gain and peaking
+    do: its R_T is set by its DC gain, plan['gain_1000_db'] (a free minimax leaves R_T
+    ill-determined, and it wandered by 5% between loading iterations), and the 850 MHz band is
+    refitted with its bank below the 1000 MHz band's; its shape may then not exceed the 1000 MHz
+    band's.  Then the 600 and 700 MHz bands' banks are held within plan['term_off_max'] of the
+    850 MHz band's (node A's budget in the upper bands)."""
     d = [fit_built(i, plan=plan, loading=loading) for i in range(3)]
     d.append(fit_built(3, gain_db=plan["gain_1000_db"], plan=plan, loading=loading))
     g1000 = explicit_row(d[3].fit, 3, plan, loading)["gt"]

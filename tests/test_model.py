@@ -249,3 +249,17 @@ def test_value_table_does_not_import_the_writer():
     names = {n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom)}
     names |= {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
     assert "model.banks" not in names
+
+
+def test_termination_fits_the_drawn_core_and_node_a_budget():
+    # gm_core builds the 850 MHz band's step as a 'down' unit only (pin sg0), so the 1000 MHz
+    # band's bank must exceed the 850 MHz band's by the least unit drawn; the low bands' units,
+    # off in the upper bands, stay within node A's budget; the 1000 MHz band's gain is its rule
+    from model.design import PLAN, band_network, design_bands, explicit_values, thermometer
+    designs = design_bands()
+    rows = explicit_values(designs)
+    assert rows[1000]["gt"] >= rows[850]["gt"] + PLAN["down_min"] - 1e-9
+    assert rows[600]["gt"] - rows[850]["gt"] <= PLAN["term_off_max"] + 1e-9
+    base, units = thermometer(rows, "gt")
+    assert [kind for _, _, kind in units] == ["down", "up", "up"]
+    assert band_network(designs, 3).metrics()[0] == pytest.approx(PLAN["gain_1000_db"], abs=0.01)
