@@ -74,8 +74,8 @@ IM3_TONES = (760e6, 800e6)     # the im3 bench's tones and amplitude (0.05 V a s
 IM3_AMP = 0.1
 MAX_FIT_BW_PCT = 1.0           # the fitted forms against the sampled block figures: the model's
                                # bandwidth may move this much, no more
-CORE_PINS = ["sl0", "sl1", "sl2", "slb0", "slb1", "slb2", "sg0", "sgb1", "sgb2", "trb0", "trb1",
-             "trb2", "trb6", "trb7", "trb8", "trb9", "trb10", "trb11"]
+CORE_PINS = ["sl0", "sl1", "sl2", "slb0", "slb1", "slb2", "sgb0", "sgb1", "sgb2"] + \
+    [f"trb{k}" for k in range(12)]
 WIRE_NETS = {"a": "ap", "b": "bp", "c": "cp", "in": "inp", "out": "outp"}
 
 

@@ -572,7 +572,11 @@ def termination(x0):
                     label("M3", rp[1][1] if rp[1][0] == "ap" else rp[1][0], xe, 0.0)
             else:
                 hp = W(m) / NG(m)
-                yb = s * hp / 4
+                # the two halves' via stacks meet the switch at +-yb: at least 0.31 um off the
+                # axis so that their Metal2/Metal3 pads keep 0.21 um apart (M2.b, M3.b), inside
+                # the finger (0.4 um pads: a 1.15 um finger put them 0.175 um apart at hp/4)
+                assert hp >= 1.0, f"switch {m[0]}: a {hp:.2f} um finger is too short for its vias"
+                yb = s * max(hp / 4, 0.31)
                 vwire("M3", xe, ye, yb, 0.4)
                 via("M2", "M3", xe, yb)
                 if s > 0:

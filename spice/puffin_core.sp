@@ -17,8 +17,8 @@ xdec band0 band1 trim0 trim1 trim2 sl0 sl1 sl2 slb0 slb1 slb2 sg0 sg1 sg2 sgb0 s
 xbias iref vbt vbs vdd vss vbp bias
 * gm_core: five identical slices on node A (0 and 1 always on, 2..4 by band: 5 - band on) and
 * the termination (with the common-mode sense midpoint), drawn together
-xgm inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sg0 sgb1 sgb2 trb0 trb1 trb2 trb6 trb7
-+ trb8 trb9 trb10 trb11 vdd vss gm_core
+xgm inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sgb0 sgb1 sgb2 trb0 trb1 trb2 trb3
++ trb4 trb5 trb6 trb7 trb8 trb9 trb10 trb11 vdd vss gm_core
 * coils L2 (node A to B) and L1 (node B to C), off-core series-R models, Q 6 at 700 MHz
 xl2p ap bp coil l=17.4n
 xl2n an bn coil l=17.4n

@@ -46,12 +46,15 @@ vsl2 sl2 0 {vdd*s3}
 vslb0 slb0 0 {vdd*(1 - s1)}
 vslb1 slb1 0 {vdd*(1 - s2)}
 vslb2 slb2 0 {vdd*(1 - s3)}
-vsg0 sg0 0 {vdd*s1}
+vsgb0 sgb0 0 {vdd*(1 - s1)}
 vsgb1 sgb1 0 {vdd*(1 - s2)}
 vsgb2 sgb2 0 {vdd*(1 - s3)}
 vtrb0 trb0 0 {vdd*(1 - (1 - t0))}
 vtrb1 trb1 0 {vdd*(1 - (1 - t1))}
 vtrb2 trb2 0 {vdd*(1 - (1 - t2))}
+vtrb3 trb3 0 {vdd*(1 - s1*(1 - t0))}
+vtrb4 trb4 0 {vdd*(1 - s1*(1 - t1))}
+vtrb5 trb5 0 {vdd*(1 - s1*(1 - t2))}
 vtrb6 trb6 0 {vdd*(1 - s2*(1 - t0))}
 vtrb7 trb7 0 {vdd*(1 - s2*(1 - t1))}
 vtrb8 trb8 0 {vdd*(1 - s2*(1 - t2))}
@@ -59,8 +62,8 @@ vtrb9 trb9 0 {vdd*(1 - s3*(1 - t0))}
 vtrb10 trb10 0 {vdd*(1 - s3*(1 - t1))}
 vtrb11 trb11 0 {vdd*(1 - s3*(1 - t2))}
 * device under test
-xdut inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sg0 sgb1 sgb2 trb0 trb1 trb2
-+ trb6 trb7 trb8 trb9 trb10 trb11 vdd vss gm_core
+xdut inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sgb0 sgb1 sgb2 trb0 trb1 trb2
++ trb3 trb4 trb5 trb6 trb7 trb8 trb9 trb10 trb11 vdd vss gm_core
 .nodeset v(mid)=0.8 v(ap)=0.8 v(an)=0.8 v(pgate)=0.6
 .control
 set num_threads=1
