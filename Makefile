@@ -37,8 +37,12 @@ test: install decoder
 	$(PYTHON) -m pytest -q tests
 
 # the response bench simulates the extracted gm_core: it needs the drawn core's GDS
+# signoff sim exits 1 when a row on the bench misses (a pending shape row does): that verdict is
+# the sign-off's (make signoff), not this plot's; any other exit stops here, and a simulation
+# that failed leaves no response files, so the plot stops on it (every run empties its folder)
 response: install decoder layout
-	$(SIGNOFF) sim signoff/puffin_ladder.toml response --corner tt
+	@$(SIGNOFF) sim signoff/puffin_ladder.toml response --corner tt; rc=$$?; \
+	    if [ $$rc -gt 1 ]; then echo "response: signoff sim exited $$rc" >&2; exit $$rc; fi
 	$(PYTHON) tools/plot_response.py build/signoff/puffin_ladder.sim.response/spec/response/tt build/response.png
 
 signoff: install decoder

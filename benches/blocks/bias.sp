@@ -1,7 +1,8 @@
 * bias block bench: tail reference servo - operating point, loop gain (Middlebrook double
 * injection between the servo OTA's output vbo and the tail gate line vbt) with N = 2..5 slices
 * enabled, and a supply-ramp start-up.
-* Five gm_slice instances on the line (N enabled, as the band decoder does), inputs at vicm
+* Five slices on the line (N enabled, as the band decoder does: 0 and 1 gm_slice, 2..4 the
+* cascoded gm_slice_sw), inputs at vicm
 * through 50 ohm per side, drains held at the ladder common mode (0.80 V) and load gates at
 * 0.60 V by ideal sources (bench only: the tail gates are the line's load, the drains do not
 * enter the loop), the tail-gate wire of the core (30 fF).
@@ -30,9 +31,9 @@ venb3 enb3 0 {nsl > 3 ? 0 : vdd}
 venb4 enb4 0 {nsl > 4 ? 0 : vdd}
 x0 inp inn vl vl pg vbt vdd vss vdd vss gm_slice
 x1 inp inn vl vl pg vbt vdd vss vdd vss gm_slice
-x2 inp inn vl vl pg vbt en2 enb2 vdd vss gm_slice
-x3 inp inn vl vl pg vbt en3 enb3 vdd vss gm_slice
-x4 inp inn vl vl pg vbt en4 enb4 vdd vss gm_slice
+x2 inp inn vl vl pg vbt en2 enb2 vdd vss gm_slice_sw
+x3 inp inn vl vl pg vbt en3 enb3 vdd vss gm_slice_sw
+x4 inp inn vl vl pg vbt en4 enb4 vdd vss gm_slice_sw
 .control
 set num_threads=1
 option method=gear reltol=1e-4

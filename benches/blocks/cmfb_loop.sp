@@ -1,5 +1,6 @@
 * cmfb_loop block bench: common-mode loop gain (Middlebrook double injection at pgate)
-* Five gm_slice instances on node A, N of them enabled (slices 0 and 1 always), bias from a
+* Five slices on node A (0 and 1 gm_slice, always on; 2..4 the cascoded gm_slice_sw), N of
+* them enabled, bias from a
 * 10 uA reference, cmfb closing on the stand-in ladder's midpoint.  Stand-in ladder (bench
 * only): per side 1.0 pF at node A, a 110 ohm rppd half to mid, a coil model 46 nH + 34 ohm to
 * node B with 0.6 pF; a copy of the output follower at node B reports the output CM.
@@ -26,9 +27,9 @@ venb3 enb3 0 {nsl > 3 ? 0 : vdd}
 venb4 enb4 0 {nsl > 4 ? 0 : vdd}
 x0 inp inn ap an pg vbt vdd vss vdd vss gm_slice
 x1 inp inn ap an pg vbt vdd vss vdd vss gm_slice
-x2 inp inn ap an pg vbt en2 enb2 vdd vss gm_slice
-x3 inp inn ap an pg vbt en3 enb3 vdd vss gm_slice
-x4 inp inn ap an pg vbt en4 enb4 vdd vss gm_slice
+x2 inp inn ap an pg vbt en2 enb2 vdd vss gm_slice_sw
+x3 inp inn ap an pg vbt en3 enb3 vdd vss gm_slice_sw
+x4 inp inn ap an pg vbt en4 enb4 vdd vss gm_slice_sw
 * stand-in ladder
 xcap ap vss cap_cmim w=25.8u l=25.8u
 xcan an vss cap_cmim w=25.8u l=25.8u
