@@ -32,13 +32,14 @@ class ShapeError(ValueError):
 
 
 def read_response(path):
-    """(f, gain_db) of one wrdata file of the response bench."""
+    """(f, y) of one two-column wrdata sweep (the response bench's gain in dB; also the noise
+    curve's density): at least ten finite points in rising frequency."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as exc:
         raise ShapeError(f"{path}: {exc}") from None
     if data.shape[1] != 2 or data.shape[0] < 10:
-        raise ShapeError(f"{path}: {data.shape} is not a frequency and gain sweep")
+        raise ShapeError(f"{path}: {data.shape} is not a two-column frequency sweep")
     f, g = data[:, 0], data[:, 1]
     if not (np.all(np.isfinite(data)) and np.all(np.diff(f) > 0) and f[0] > 0):
         raise ShapeError(f"{path}: non-finite values or unordered frequencies")

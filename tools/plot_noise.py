@@ -22,6 +22,7 @@ import numpy as np                # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from model.shape import ShapeError, read_response   # noqa: E402
 from tools.tree import commit_of_tree   # noqa: E402
 BANDS = (600, 700, 850, 1000)
 F_SPOT = 100e6            # the specification's spot frequency
@@ -33,16 +34,14 @@ class NoiseFileError(ValueError):
 
 
 def read_density(path):
-    """(frequency, density) of one band; the grid must cover 100 MHz."""
+    """(frequency, density) of one band (model.shape's two-column sweep reader); the density
+    must be positive and the grid must cover 100 MHz."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as exc:
-        raise NoiseFileError(f"{path}: {exc}") from None
-    if data.shape[1] != 2 or data.shape[0] < 10:
-        raise NoiseFileError(f"{path}: {data.shape} is not a frequency sweep of one density")
-    f, d = data[:, 0], data[:, 1]
-    if not (np.all(np.isfinite(d)) and np.all(d > 0) and np.all(np.diff(f) > 0)):
-        raise NoiseFileError(f"{path}: density not finite and positive, or frequency unordered")
+        f, d = read_response(path)
+    except ShapeError as exc:
+        raise NoiseFileError(str(exc)) from None
+    if not np.all(d > 0):
+        raise NoiseFileError(f"{path}: density not positive")
     if not f[0] <= F_SPOT <= f[-1]:
         raise NoiseFileError(f"{path}: sweep {f[0]:.3g}..{f[-1]:.3g} Hz misses 100 MHz")
     return f, d
