@@ -3,8 +3,9 @@ band and trim codes, and the trim steps of every band, at every corner.
 
     python3 benches/model_records.py OUT RUN_DIR [RUN_DIR ...]
 
-Each RUN_DIR is a finished run folder of the model bench at one corner (`make records` runs
-`signoff sim signoff/puffin_ladder.toml model` at the five corners first); the block figures
+Each RUN_DIR is a finished run folder of the model bench with the core at all eight codes at
+one corner (`make records` runs `signoff sim benches/records.toml model_codes` at the five
+corners first); the block figures
 are read there again (benches/model_bench.py, load) and the model is evaluated.  Writes
 OUT/im3_codes.csv, OUT/trim_steps.csv and OUT/README.md, each saying that it is generated
 and from which runs.  A run folder that cannot be read stops the record (non-zero exit).
