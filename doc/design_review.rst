@@ -3,8 +3,9 @@ Design-review table
 
 One table for every finding held against PUFFIN-LADDER: the plan review (findings 1 to 6), the
 second review of the plan (cases A and B), the review of the first cut (findings 7 to 11), the
-review of the phase-two plan (findings 12 to 16) and the review of the model and decoder work
-(findings 17 to 19).  Each row gives the failing case, its severity, the fix (or the reason for
+review of the phase-two plan (findings 12 to 16), the review of the model and decoder work
+(findings 17 to 19) and the review of the brief-complete cut and the phase-three plan
+(findings 20 to 25).  Each row gives the failing case, its severity, the fix (or the reason for
 none), the test or run that covers it, and its status.
 
 "Run" is ``signoff run signoff/puffin_ladder.toml`` and ``signoff run signoff/gm_core.toml``
@@ -206,6 +207,20 @@ lost), low (bookkeeping).
        run once through the bench by hand (0 failures, 0 unknown outputs), not in CI.
      - rows ``logic_bench``, ``logic_reset`` (the Yosys netlist); the flow rows (the routed one)
      - open, documented
+   * - 20
+     - The value fit gives up the band edge: RMS fit to 2.5 f0 and the termination 10% above it;
+       the circuit deviated 0.31 / 0.63 / 2.06 / 3.57 dB from Butterworth (tt), 14.5 dB at
+       1.5 f3 in the 1000 MHz band against 17.7.
+     - high
+     - Minimax over 0.05..1.5 f3 on the network as built, f3 held, no margin; a peaking bound
+       after the production trim emulated on the model at the fast and passive-crossing corners
+       (0.65 dB), end codes and DC gain bounded; the termination a thermometer of up units
+       (gm_core takes sgb0 and trb3..5); ``python3 -m model.design`` prints each band's shape.
+     - rows ``shape_B`` (response bench, at most 0.5 dB at every corner; ``model/shape.py`` with
+       its tests); ``peaking_B`` and ``trim_range_*`` in the run
+     - 0.43 / 0.33 / 0.39 / 0.74 dB at tt, 17.4..17.7 dB at 1.5 f3 (the run); the 1000 MHz band
+       misses 0.5 dB after three attempts, and the other bands at the slow and passive-crossing
+       corners (0.52..0.66 dB): in ``signoff/pending``
    * - 21
      - Node A's effective loading limits the 1000 MHz band and blocks a wider band: 1372 fF per
        side effective (nodes bench), 207 fF above the contributors' sum.
@@ -215,8 +230,43 @@ lost), low (bookkeeping).
        cascoded by their own enable (``gm_slice_sw``): off, they leave node A; slices 0 and 1,
        always on, are unchanged and keep the input pair's headroom. Each lever measured and
        tabled by band and attempt (design notes, part four); the termination's off branches
-       (179 fF per side) cannot move under the R_on <= 10% rule.
-     - the nodes bench at five corners; gm_core's ``node_a_1000`` (tightened from 1180 to
-       1020 fF per side) and ``gmrt_*``; ``im3_1000_input_cm`` at fast_hot with 0.83 V
-     - 1.10 pF per side met: 931..962 fF at the five corners (extracted, 1000 MHz band); the
-       0.84 pF a 1200 MHz band needs is not reached
+       cannot move under the R_on <= 10% rule. The nodes bench and the value table take both
+       slice kinds' Gm.
+     - the nodes bench at five corners (by hand, outside CI: the bench has no row); gm_core's
+       ``node_a_1000`` (1080 fF: the 1.10 pF budget less 20 fF of outside wire) and ``gmrt_*``;
+       the layout fault against it
+     - 1.10 pF per side met: 995..1031 fF at the five corners (extracted, 1000 MHz band); core
+       alone 1003..1036 fF; the 0.84 pF a 1200 MHz band needs is not reached
+   * - 22
+     - The trim range has no guard: on the tree before the refit the 1000 MHz band's code 7 read
+       -3.21 dB at fast_hot, 0.21 dB from rejection.
+     - medium
+     - The trim bench prints each band's end-code margins from -3 dB at the production
+       condition; the refit holds them at 0.3 dB or more in the model's trim emulation.
+     - rows ``trim_range_lo_B``, ``trim_range_hi_B`` (at least 0.3 dB, every corner)
+     - met: 0.70 dB at worst (the run)
+   * - 23
+     - CI takes 58 minutes and 343 CPU-minutes on 8 cores.
+     - medium
+     - Pin changes by ``alter`` inside one parse, gmin stepped by 100, KLU where no ``.noise``
+       runs, linear trim sweeps holding 50 MHz and f_nom, the model bench's sign-off run at the
+       mid code (all codes in ``make records``), the noise curve out of the sign-off, shorter
+       transients where the figures stay; no corner, sample, code or condition dropped
+       (design notes, part four, with the timing table).
+     - ``.ci/run`` on a clean clone, timed
+     - met: 20 min 11 s and 128 CPU-minutes (the run of daf45a0)
+   * - 24
+     - The README's main command fails on a fresh clone (no drawn core's GDS).
+     - high
+     - ``make response`` builds the layout it simulates; ``.ci/run`` runs it on its clean clone.
+     - ``.ci/run``
+     - met (the run)
+   * - 25
+     - Mode changes are not characterised: settling after a band or trim change, and no
+       power-down.
+     - medium
+     - Later work (architecture section 12, "Later in phase three"): a ``pd`` pin with its
+       supply current and wake-up rows, and band and trim change settling as figures from a
+       bench. Not built in this cut; the datasheet says settling is not characterised.
+     - none yet
+     - open: later work

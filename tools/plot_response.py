@@ -18,6 +18,7 @@ import numpy as np                # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.ladder import band_metrics                                 # noqa: E402
 from model.shape import deviation, ideal_stop_db, read_response, shape   # noqa: E402
+from tools.tree import commit_of_tree                                  # noqa: E402
 
 
 def main(argv):
@@ -53,7 +54,9 @@ def main(argv):
     ax2.set_ylabel("gain - ideal 5th-order Butterworth (dB)")
     ax2.set_title("deviation from Butterworth (same -3 dB)", fontsize=10)
     ax2.legend(fontsize=7)
-    fig.suptitle(f"PUFFIN-LADDER response ({run.parent.name} bench, {run.name})", fontsize=10)
+    commit = commit_of_tree() or "outside git"
+    fig.suptitle(f"PUFFIN-LADDER response ({run.parent.name} bench, {run.name}, commit {commit})",
+                 fontsize=10)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

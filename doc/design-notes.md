@@ -485,7 +485,158 @@ caught by model_700; the run catches it at every corner.
   checked once by hand with the bench (0 failures, 0 unknown outputs), not in CI.
 
 
-# Part four: node A at the root (architecture section 12, design review finding 21)
+# Part four: node A at the root, the ladder fitted as built, CI in 30 minutes
+
+Architecture section 12, design review findings 20 to 24. "The run" here is `.ci/run` on a clean
+clone of commit daf45a0 (empty HOME, 8 cores): `signoff run` of both configurations, gm_core
+extracted in every whole-circuit bench and the other blocks schematic. A first clean-clone run on
+b0267bb (the same circuits and benches; the commit after it lists the shape rows in
+`signoff/pending` and changes a plot script's file reader) gave every figure the same to the
+last digit and failed only on those rows, not yet listed. Part four's earlier sections (node A, the fit) name their
+own runs, made while the parts were built; the last section gives the merged design's figures
+from the run.
+
+## CI within 30 minutes (design review finding 23)
+
+The clean-clone CI run of 6f7aa42 took 58 minutes and 343 CPU-minutes on 8 cores: it is bound
+by total CPU. What set the time, measured on hand runs of the whole-circuit deck (1000 MHz
+band, tt, extracted core): every `alterparam` + `reset` re-parsed the netlist (about 4 s); every
+operating point failed direct Newton (the matrix is singular at the PSP103 internal noise nodes
+of the off transistors, in the decoder's cells and the off switches) and ran dynamic gmin
+stepping, about 1700 Newton iterations (9.5 s on the default solver, 6.6 s on KLU); an AC sweep
+of 370 points added 4.1 s on the default solver and 0.9 s on KLU. So KLU alone barely moved a
+bench whose time is operating points (the response bench took 48.7 s with KLU against 39.9 s
+without, in one comparison with the parse).
+
+What was changed, each figure checked against the bench as it was:
+- One deck per supply and temperature: band, trim code and input common mode change by `alter`
+  of the static pin and source values, so the netlist is parsed once a deck (trim, model,
+  response, nodes, cm, cmloop).
+- `.options gminfactor=100`: gmin stepped down by 100 a step, not 10: 380-600 Newton iterations
+  (about 2.2 s) instead of 1700, to the same solution within 2e-4 dB.
+- KLU wherever no `.noise` runs; the model bench's node-A noise at the mid code is a deck of its
+  own on the default solver.
+- The trim bench's sweeps are linear, 5 MHz apart up to 1.6 times nominal, so that 50 MHz and
+  the nominal frequency are simulated points (the production reading) and the -3 dB
+  interpolation error is below 0.002% (the old 100 points a decade read up to 0.03% low).
+- The model bench in the sign-off takes the core at the mid code alone, which is all its rows
+  compare (`--codes mid`); the model for all 32 codes is the `model_codes` bench of
+  `benches/records.toml` (`make records`). Its planted fault reruns the short form at five
+  corners.
+- The datasheet's noise-density curve (`noise_curve`, no row) left the sign-off for
+  `benches/records.toml` (`make plot-noise`).
+- power: steps of at most 1 ns (the figures are settled DC averages: the same to seven digits as
+  with 200 ps at tt, 60 s against 116 s); main: read after 10 ns, not 20 (the same 42.01 dB at
+  tt, 118 s against 168 s); im3: steps of at most 10 ps (the same -49.17 dBc at tt and -44.85
+  dBc at fast_hot as with 5 ps, in half the time).
+
+Equivalence at tt (signoff sim of the trim and model benches, old tree 19833c0 against the new
+benches on the same circuit): the same codes 4 / 4 / 3 / 4; trimmed bandwidths +0.003..+0.032%
+(the old sweep's interpolation error), gain and peaking within 0.001 dB; the model bench's
+figures identical, err_B_pct within 0.03 points.
+
+Time per run, CPU seconds of `signoff sim` on this machine (old: tree 19833c0; new: the benches
+as changed, same circuit), and CPU-minutes over the runs a whole sign-off makes:
+
+| bench | runs in a sign-off | old s/run | new s/run | old CPU-min | new CPU-min |
+|---|---|---|---|---|---|
+| trim | 5 | 1814 (tt) | 351 (tt), 395 (fast_hot) | 151 | 31 |
+| model (and its fault) | 10 | 309 | 201 with all 32 codes; 80-91 with the mid code (the run) | 52 | 33, then about 14 |
+| cm (16 samples at 5 corners) | 80 | 50 | 26 (tt), 16 a sample (fast_hot) | 67 | 35 |
+| cmloop (5 nominal, 16 samples at tt, its fault at 5) | 26 | 141 | 38 | 61 | 16 |
+| response | 5 | 55 | 24 | 4.6 | 2.0 |
+| nodes | 5 | 48 | 23 | 4.0 | 1.9 |
+| im3 (3 input common modes) | 15 | 192..220 | 101 | 52 | 25 |
+| noise (3 input common modes) | 15 | 29 | 29 | 7.2 | 7.2 |
+| noise_curve | 5 | 81 | (out of the sign-off) | 6.8 | 0 |
+| main / power / startup / bias_loop | 5 each | 169 / 117 / 42 / 12 | 118 / 60 / 42 / 12 | 28 | 19 |
+| logic (and its fault) / flow | 2 / 1 | 3 / 74 | same | 1.3 | 1.3 |
+| gm_core rt (and the layout fault) | 10 | 50 | same | 8.2 | 8.2 |
+
+Failures on the way:
+1. Source stepping alone (gmin stepping off) failed at -20 C (700 MHz band at 0.83 V; 850 MHz
+   band, code 3, at 0.83 V), and ngspice then fell back to a transient operating point that ran
+   for minutes. A gmin factor of 1000 failed as well (gmin, true gmin and source stepping all
+   failed). Kept: dynamic gmin stepping with a factor of 100.
+2. A 1e12 ohm shunt at every node (`rshunt`) let direct Newton converge in 4 of 6 operating
+   points, but gmin stepping then failed every time it was needed. Rejected. A `.nodeset` on
+   the thirteen main nodes made direct Newton converge on the default solver with the plain
+   slices (0.23 s an operating point), but not on KLU (singular at the noise nodes), and not at
+   all once slices 2..4 were cascoded (their off cascodes leave a floating node): the cm bench
+   took 33 s against 21 s. Rejected. `noopiter` (straight to gmin stepping) saved 20% on the
+   core deck of the model bench, nothing on the cm bench (27.5 s against 24.2 s).
+3. The noise-curve deck with `alter` and the gmin factor was slower (98 s against 81 s): on the
+   default solver its op is not what costs. Left as it was, then taken out of the sign-off.
+4. main with 10 ps steps read 0.34 dB optimistic (the step damps the 2.5 GHz tone): kept 5 ps.
+5. im3 read from 15 ns instead of 20 ns moved by +0.11 dB: kept 20 ns.
+6. The cm bench's bands by a DC sweep of the band pin from the last solution: only 13% faster,
+   since the decoder's switching point forces a full operating point mid-sweep. Not taken.
+7. `make response` in CI stopped on the first run once the shape rows were on the response bench:
+   `signoff sim` exits 1 when a row on the bench misses (the pending shape_1000). The target now
+   stops only on another exit code or on missing response files; the row's verdict is the
+   sign-off's.
+
+## The ladder fitted as built (design review finding 20)
+
+`fit_band` minimised the RMS dB error from 0.05 to 2.5 f0 and the termination was built 10%
+above the fit, so the fit gave up the band edge (the table's own ideal ladder +3.84 dB at 1.35 f3
+in the 1000 MHz band). Now (`model/design.py`, `fit_built`; `model/ladder.py`, `fit_minimax`):
+the largest deviation from Butterworth over 0.05-1.5 f3 is minimised (minimax, multi-start) on
+the network as built (`row_network`: each node's measured loading, node A's conductance with the
+slices' output conductance, the input and output poles per band from the nodes bench), with f3
+held at nominal and no termination margin. In its place a peaking bound after the production
+trim, emulated on the model at the five corners (the code nearest -3 dB at f_nom against 50 MHz,
+with the kit's rppd sheet 234 / 260 / 286 ohm/sq and tc, cmim 0.9 / 1.0 / 1.1, and the slices'
+and follower's corner figures from `doc/crossings.md`): at most 0.65 dB at fast_hot and
+fast_rbcs_cwcs (the locked 1 dB less 0.35 dB for what the model does not hold), the end codes at
+least 0.3 dB from -3 dB at every corner, and the DC gain at least -4.0 dB at mid code, tt.
+`python3 -m model.banks` refuses to write banks that miss these bounds. `python3 -m model.design`
+prints the fit's and the built network's shape per band.
+
+The value table computes and the generator writes: `model/design.py` no longer imports
+`model.banks`; `python3 -m model.banks` (`make banks`) writes the three netlists.
+
+Failures on the way (the fit):
+1. With no margin, the free fit gave the 850 MHz band more termination than the 1000 MHz band,
+   and gm_core's pins (sg0, no sgb0 or trb3..5) could build that step only as a 'down' unit:
+   the generator stopped. First fix: the 850 MHz band's bank held 50 uS below the 1000 MHz
+   band's, which cost that band's shape (model 0.26 -> 0.71 dB; circuit 1.02 dB at tt). With the
+   cascoded slices the held fit missed its own rule outright (850 MHz band 0.62 dB against the
+   1000 MHz band's 0.31). Fix: gm_core takes sgb0 and trb3..5, and the termination is a
+   thermometer of 'up' units (each trimmed, on with its segment): the 850 MHz band's model shape
+   is 0.11 dB.
+2. Node A over budget: the low bands' termination, off in the upper bands, loads node A by about
+   60 fF per side per mS through its switches' junctions (gm_core rt bench, extracted); the first
+   free refit put the core's node A at 1208 fF (tt). Fix: the lower bands' banks at most
+   `term_off_max` above the 1000 MHz band's (all up units are off there): 3.0 mS above the
+   850 MHz band's first, then, with up units, 4.5 mS above the 1000 MHz band's, which read
+   1043..1080 fF over the corners (core alone, against the row's 1080), and finally 3.5 mS, at
+   0.1 dB of the 600 MHz band's shape (model 0.12 -> 0.23 dB).
+3. The 1000 MHz band's R_T was ill-determined: its shape is nearly flat in R_T (0.81..0.93 dB
+   over 170..235 ohm on the plain slices), and the fitted R_T wandered 5% between loading
+   iterations, which moved the other bands' units. Fix: its R_T is set by its DC gain, -3.7 dB
+   at mid code, tt (model).
+4. Two joint rules were tried and dropped: the 1000 MHz band pinned to the gain floor (model
+   gain -4.03 dB, below its own floor) and a 0.5 dB shape bound on the 850 MHz band found by
+   bisection (peaking 0.67 dB after trim, above its bound).
+5. The input and output poles in the plan (3.9 and 6.0 GHz) were stale: the nodes bench on the
+   extracted core reads 5.4-5.9 GHz (per band) and 4.9 GHz.
+6. The model and the circuit still disagree on the 1000 MHz band's shape: the model puts the
+   built network 0.37 dB from Butterworth, the circuit reads 0.74 dB at tt, with a deeper
+   in-band dip at 0.36 f3 (-0.46 against -0.28 dB) and a higher bump at 1.25 f3 (+0.75 against
+   +0.40): the loading is taken at 600 MHz as a capacitance and a conductance, and the slices'
+   Gm as flat, while both move over the band. The mid-code f3 is 1.3-3.0% below the model's.
+7. The operating point on the extracted core warns of a singular matrix at the joints between
+   the long rppd segments of the small trim units; gmin stepping converges and the runs
+   complete.
+
+The merged design: the value table on the cascoded slices (two slice kinds: 2 x 2.672 mS plus
+(3 - band) x 2.525 mS, in `model/design.py` and the nodes bench's drive), the loading taken
+again with the nodes bench at tt and the banks regenerated until it settled (three runs: the
+last moved it by at most 1 fF and 4 uS).
+
+
+## Node A at the root (design review finding 21)
 
 Target: node A at most 1.10 pF per side effective in the 1000 MHz band at every corner (the
 nodes bench's figure, which the value fit takes as node A's loading); 0.84 pF per side is what
@@ -500,7 +651,7 @@ deck run as `tools/crossings.py` runs it. Decompositions (Y21 of the core at 600
 the core's node-A pins, ideal test capacitors) were hand runs of scratch copies of those decks
 and are marked "scratch"; they are not committed.
 
-## Where the 207 fF came from
+### Where the 207 fF came from
 
 The nodes bench takes node A's admittance as Y_eff = (N Gm0 v_in - i_L2) / v_A with Gm0 the
 gm_slice block deck's DC Gm. With the core's own admittance Y22 and its transadmittance Y21,
@@ -516,7 +667,7 @@ N Gm0 v_in is read through v_in/v_A, and in the 1000 MHz band at 600 MHz |v_in/v
   With v_in/v_A = 2.45 - 0.79j, a Gm 0.147 mS lower than the constant reads as +124 fF per side
   in the 1000 MHz band (calc). The bench's figures are exact only for slices of that Gm.
 
-## Levers, measured (fF per side)
+### Levers, measured (fF per side)
 
 Effective, nodes bench, extracted core; 600 / 700 / 850 / 1000 MHz bands:
 
@@ -602,7 +753,7 @@ under the R_on rule; a 1200 MHz band's own off segment would add about 80. With 
 neutralisation it would be reached at tt only (837 fF) and missed by 2..40 fF at the other
 corners.
 
-## The cascoded slice (gm_slice_sw)
+### The cascoded slice (gm_slice_sw)
 
 Block deck (schematic), gm_slice / gm_slice_sw: Gm 2.672 / 2.525 mS, r_out 2.63 / 4.37 kohm,
 drain capacitance on 132.5 / 104.3 and off 120.0 / 86.0 fF per side, input noise 5.38 /
@@ -622,7 +773,7 @@ above VDsat (gm_slice: 156), and at slow_cold with 0.77 V the tail keeps 3 mV (g
 because the pair's VGS rises as its VDS falls. The loads do not move (node A's CM is the
 ladder's). These apply only where gm_slice_sw is on: the 600, 700 and 850 MHz bands.
 
-## Checks on the final core (d2)
+### Checks on the core of d2 (before the refit)
 
 - `signoff run signoff/gm_core.toml` (tree of 78304e1): DRC clean, LVS match, SIGNOFF PASS;
   gmrt 1.314..1.442 / 1.379..1.509 / 1.310..1.429 / 0.908..1.024 V/V over the five corners;
@@ -640,7 +791,7 @@ ladder's). These apply only where gm_slice_sw is on: the 600, 700 and 850 MHz ba
   (gmrt 0.991 against 0.992, tt; 0.908 against 0.915 at fast_hot); the other bands' core
   transresistance rose 0.9..1.7% at tt (the cascoded slices' r_out).
 
-## Failures on the way
+### Failures on the way (node A)
 
 1. All five slices cascoded (d1): IM3 -40.46 dBc at fast_hot with 0.83 V, 0.46 dB from the
    limit. Cause: in the 1000 MHz band the two on slices' cascodes run near triode at fast_hot
@@ -658,14 +809,109 @@ ladder's). These apply only where gm_slice_sw is on: the 600, 700 and 850 MHz ba
 4. The block deck edited for d1 read the cascode node x1.dpa, which gm_slice no longer has in d2
    (commit d692660 left it so); fixed in the next commit, where the deck measures both kinds.
 
-## Left open
+## The merged design, from the run
 
-- The nodes bench's drive constant (2.672 mS for every slice) and the value table: the model's
-  LOADING and PLAN gm_slice must be refitted for two slice kinds (2.672 and 2.525 mS) and the
-  new node-A loading; `benches/nodes.sp`, `model/design.py` and the datasheet were not changed
-  here (the datasheet's "the slices are identical" no longer holds).
-- The block decks `cmfb_loop`, `cm`, `bias` still place five gm_slice; `doc/crossings.md` was
-  not regenerated.
-- IM3 in the 600..850 MHz bands, where gm_slice_sw is on with less headroom, has no row and
-  was not run; the stack tables above are its only figures. Offset and mismatch rows were not
-  rerun.
+Node A effective (nodes bench at the five corners, `signoff sim signoff/puffin_ladder.toml nodes`
+on the tree of daf45a0, extracted core; the bench has no row, so the sign-off does not run it; fF per side, 600 / 700 / 850 / 1000 MHz bands; the bench's
+drive takes each slice kind's Gm at tt, so the lower bands at the other corners carry the
+cascoded slices' Gm spread as capacitance):
+
+| corner | 600 | 700 | 850 | 1000 |
+|---|---|---|---|---|
+| tt | 991 | 970 | 1012 | 995 |
+| slow_cold | 1017 | 956 | 1026 | 1031 |
+| fast_hot | 1081 | 1041 | 1046 | 1005 |
+| fast_rbcs_cwcs | 1083 | 1062 | 1049 | 1002 |
+| slow_rwcs_cbcs | 976 | 956 | 1034 | 1020 |
+
+The 1000 MHz band meets 1.10 pF per side at every corner (995..1031 fF), 60..75 fF above d2's
+figures: the termination's s1 step, now an up unit (on in the 850 MHz band and below), is off in
+the 1000 MHz band and loads node A there. 0.84 pF per side is not reached. The drawn core alone
+(row `node_a_1000`, the run): 1015 / 1036 / 1003 / 1003 / 1036 fF at tt / slow_cold / fast_hot /
+fast_rbcs_cwcs / slow_rwcs_cbcs against 1080 (the budget less 20 fF of wire outside the core);
+the planted layout fault reads 1511..1603 fF and is caught at every corner. gm_core: 266.4 x
+102.0 um (the layout script's figure; 27,161 um^2 in the run), DRC clean, LVS match; its DC
+gain Gm x R_T 1.291..1.416 / 1.172..1.286 / 1.185..1.301 / 0.982..1.100 V/V over the five
+corners, in windows of +-12% about the tt schematic values.
+
+Shape (response bench, mid code, the run): largest deviation from the ideal Butterworth of each
+band's own -3 dB frequency over 0.05..1.5 f3 (dB), and the attenuation at 1.5 f3 (ideal 17.66 dB):
+
+| corner | 600 | 700 | 850 | 1000 | at 1.5 f3, 600 / 700 / 850 / 1000 |
+|---|---|---|---|---|---|
+| tt | 0.43 | 0.33 | 0.39 | 0.74 | 17.35 / 17.58 / 17.50 / 17.65 |
+| slow_cold | 0.66 | 0.53 | 0.52 | 0.73 | 17.36 / 17.56 / 17.48 / 17.51 |
+| fast_hot | 0.23 | 0.45 | 0.30 | 0.54 | 17.50 / 17.81 / 17.87 / 18.19 |
+| fast_rbcs_cwcs | 0.66 | 0.34 | 0.38 | 0.49 | 17.00 / 17.32 / 17.41 / 17.81 |
+| slow_rwcs_cbcs | 0.34 | 0.47 | 0.31 | 0.82 | 17.96 / 18.13 / 17.98 / 17.87 |
+
+Before (the response bench on 19833c0, tt): 0.31 / 0.63 / 2.06 / 3.57 dB, and 14.5 dB at 1.5 f3
+in the 1000 MHz band. The 1000 MHz band's attenuation at 1.5 f3 is now the ideal's at every
+corner; what is left of its shape is an in-band dip at 0.36 f3 and a bump at 1.25 f3.
+
+The shape target at tt (0.5 dB) is met in the 600, 700 and 850 MHz bands and missed in the
+1000 MHz band. Attempts on it, each a whole design change with its run:
+1. The minimax fit as built on the plain slices (the value table of ba99a76, response bench,
+   tt): 0.57 / 0.27 / 1.02 / 0.84 dB.
+2. The switched slices cascoded and the termination a thermometer of up units, the loading taken
+   again (the run): 0.43 / 0.33 / 0.39 / 0.74 dB.
+3. The loading taken at each band's own nominal frequency instead of 600 MHz (a scratch copy of
+   the nodes bench, two loading iterations, response bench, tt): 0.30 / 0.32 / 0.35 / 0.91 dB:
+   worse in the 1000 MHz band; not kept.
+The model's own figure for the built 1000 MHz band is 0.37 dB; the gap is the model's (fit
+failure 6 above). The shape rows (`shape_B`, at most 0.5 dB at every corner) are in the
+configuration; `signoff/pending` lists the 1000 MHz band's (best 0.74 dB at tt) and the corner
+misses of the other three: the mid code, untrimmed, at the slow corners and at fast_rbcs_cwcs,
+where cmim and rppd move and the off-core coils do not. No attempt has been aimed at those yet.
+
+The rest, from the run (every row met at every corner but the shape rows above):
+- After trim: bandwidth 589..612 / 686..714 / 837..867 / 1007..1024 MHz (within the 5% stretch
+  at every corner); DC gain -4.58 dB at worst (1000 MHz band, fast_hot); peaking 0.49 dB at
+  worst (700 MHz band, fast_rbcs_cwcs; 1000 MHz band 0.34). Codes chosen 4/4/3/3 (tt), 2/2/2/1
+  (slow_cold), 5/5/5/5 (fast_hot), 2/2/2/2 (fast_rbcs_cwcs), 5/5/5/4 (slow_rwcs_cbcs).
+- Untrimmed mid-code bandwidth at tt: 590.2 / 687.6 / 830.6 / 970.8 MHz (-1.6 to -2.9%).
+- Trim range: each end code at least 0.70 dB from -3 dB (code 0 of the 1000 MHz band at
+  slow_cold); code 7 of that band 0.83 dB at fast_hot (0.21 dB before the refit: the new trim
+  bench on the circuit of 19833c0).
+- IM3 (1000 MHz band): -49.6 / -54.3 / -45.9 / -46.0 / -53.9 dBc at the five corners, -45.75 dBc at
+  worst over 0.77..0.83 V input CM (fast_hot, 0.83 V): the -45 dBc stretch is met everywhere
+  (-44.40 dBc in the run of 6f7aa42).
+- Noise 4.45..5.11 nV/rtHz; common-mode loop 62.9 deg at worst (1000 MHz band, fast_hot);
+  rejection 42.3 dB at worst; power 15.4 mW (600 MHz band, tt); the model within 0.25% of the
+  circuit's mid-code bandwidth (1000 MHz band, fast_hot and fast_rbcs_cwcs).
+- The four planted faults are caught at every corner.
+- `.ci/run`: 20 min 11 s wall, 7583 s user and 92 s system: 128 CPU-minutes on 8 cores (the
+  run; on b0267bb 20 min 36 s and 130 CPU-minutes; before: 58 min and 343 CPU-minutes). Per
+  bench, from the folders of the run on b0267bb (each run's first
+  to last file; the parse before the first file is not in it): trim 31 CPU-minutes, im3 24, cm
+  23, cmloop 11, main 8, model 7, noise 4, startup 2, response 1.4, power 1, flow 1; the faults
+  stage 4 minutes wall.
+
+## The trim range guarded (design review finding 22)
+
+The trim bench prints each band's production reading (gain at f_nom against 50 MHz, 27 C, 1.2 V,
+the corner's process and passives) at codes 0 and 7 as margins from -3 dB on the side the trim
+needs (`trim_margin_lo_B_db`: code 0 above -3 dB; `trim_margin_hi_B_db`: code 7 below), and the
+rows `trim_range_lo_B` and `trim_range_hi_B` hold at least 0.3 dB at every corner. On 19833c0's
+circuit the 1000 MHz band's code 7 read -3.21 dB at fast_hot (0.21 dB, a miss); the refit puts
+it at 0.83 dB (the run, above).
+
+## The README's main job on a fresh clone (design review finding 24)
+
+`make response` stopped on a new clone without the drawn core's GDS. The target now depends on
+`layout`, and `.ci/run` runs it on its clean clone after `make test`. A row missed on the response
+bench (the pending shape rows) makes `signoff sim` exit 1: the target takes that as the sign-off's
+verdict and stops on any other exit or on missing response files (CI failure 7 above).
+
+## Left open (part four)
+
+- The shape rows above (`signoff/pending`).
+- IM3 in the 600, 700 and 850 MHz bands, where the cascoded slices run with less headroom
+  (45 mV above VDsat for the input pair at fast_hot with 0.83 V, block deck), has no row and was
+  not run; the stack table is its only figure.
+- The nodes bench drives node A with each slice kind's Gm at tt: at the other corners the lower
+  bands' figures carry the cascoded slices' Gm spread as capacitance (the 1000 MHz band's slices
+  are the plain ones the constant is right for at tt).
+- The value table's corner figures for the cascoded slice take its r_out to move as the plain
+  slice's does (the block deck was run at tt only for it).
+- The 0.84 pF per side that a 1200 MHz band needs is not reached; that band is not built.
