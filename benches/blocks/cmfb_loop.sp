@@ -1,9 +1,9 @@
 * cmfb_loop block bench: common-mode loop gain (Middlebrook double injection at pgate)
 * Five slices on node A (0 and 1 gm_slice, always on; 2..4 the cascoded gm_slice_sw), N of
-* them enabled, bias from a
-* 10 uA reference, cmfb closing on the stand-in ladder's midpoint.  Stand-in ladder (bench
-* only): per side 1.0 pF at node A, a 110 ohm rppd half to mid, a coil model 46 nH + 34 ohm to
-* node B with 0.6 pF; a copy of the output follower at node B reports the output CM.
+* them enabled, bias from a 10 uA reference, cmfb closing on the stand-in ladder's midpoint.
+* Stand-in ladder (bench only): per side 1.0 pF at node A, a 110 ohm rppd half to mid, a coil
+* model 46 nH + 34 ohm to node B with 0.6 pF; a copy of the output follower at node B reports
+* the output CM.
 * Loop broken between the cmfb output (po, with its 10 pF) and the slices' pgate (pg).
 .include $ROOT/spice/bias.sp
 .include $ROOT/spice/gm_slice.sp
