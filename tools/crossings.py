@@ -27,6 +27,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tools.tree import commit_of_tree   # noqa: E402  (the commit a generated file names)
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -129,8 +131,7 @@ def fmt(x: float) -> str:
 
 
 def write_doc(path: Path, decks, results, errors):
-    tree = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip() or "unknown"
+    tree = commit_of_tree() or "unknown"
     out = [
         "# Crossings of the block decks",
         "",

@@ -99,16 +99,17 @@ What the decoder switches:
   by 2 to 4.5% a step at tt (table below): each node's own, untrimmed loading makes the step
   smaller than the capacitance step, most in the 1000 MHz band. Code 4 is the mid code.
 
-At tt the eight codes span these -3 dB bandwidths (signoff sim of the trim bench on commit
-196e3a8, production condition 27 C and 1.2 V; gm_core extracted, other blocks schematic;
-`doc/trim_steps.png`; the model's trim steps at every corner are in `doc/records/`):
+At tt the eight codes span these -3 dB bandwidths (signoff sim of the trim bench, tt, on the
+circuits of commit 094cd5b, production condition 27 C and 1.2 V; gm_core extracted, other blocks
+schematic; `doc/trim_steps.png`, bandwidths to the nearest MHz; the model's trim steps at every
+corner are in `doc/records/`):
 
 | band | code 0 | code 4 (mid) | code 7 | step per code |
 |---|---|---|---|---|
-| 600 MHz | 704.0 MHz (+17.3%) | 594.1 MHz (-1.0%) | 537.5 MHz (-10.4%) | 3.0 to 4.4% |
-| 700 MHz | 809.3 MHz (+15.6%) | 689.6 MHz (-1.5%) | 627.6 MHz (-10.3%) | 2.8 to 4.2% |
-| 850 MHz | 947.5 MHz (+11.5%) | 829.0 MHz (-2.5%) | 765.9 MHz (-9.9%) | 2.3 to 3.6% |
-| 1000 MHz | 1095.4 MHz (+9.5%) | 986.8 MHz (-1.3%) | 924.5 MHz (-7.5%) | 2.0 to 2.8% |
+| 600 MHz | 700 MHz (+16.7%) | 590 MHz (-1.7%) | 533 MHz (-11.2%) | 3.1 to 4.5% |
+| 700 MHz | 809 MHz (+15.6%) | 688 MHz (-1.7%) | 624 MHz (-10.9%) | 3.0 to 4.1% |
+| 850 MHz | 958 MHz (+12.7%) | 831 MHz (-2.2%) | 763 MHz (-10.2%) | 2.6 to 3.7% |
+| 1000 MHz | 1093 MHz (+9.3%) | 971 MHz (-2.9%) | 902 MHz (-9.8%) | 2.3 to 3.1% |
 
 The range is narrowest in the 1000 MHz band, where node A's own (untrimmed) capacitance is
 the largest share of its loading.
@@ -284,11 +285,12 @@ was and moved the whole circuit to 381 / 489 / 662 / 828 MHz at tt: err +56 / +4
 at every corner.
 
 Long records on the model (`make records`; committed in `doc/records/`, generated from the
-model bench's run folders of the run): IM3 against amplitude and bandwidth for all 32 codes at
-every corner, and the trim steps of every band. Against the
-transistors, the model's IM3 is close at tt and at the fast corners and 5 to 6 dB pessimistic at
-the slow ones, where the core's and the follower's products partly cancel in the circuit and
-the model adds them in magnitude.
+model_codes bench's run folders, the core at all eight codes): IM3 against amplitude and
+bandwidth for all 32 codes at every corner, and the trim steps of every band. Against the
+transistors, the model's IM3 is 1.3 dB optimistic at the fast corners and 5 to 7 dB pessimistic
+at the slow ones, where the core's and the follower's products partly cancel in the circuit and
+the model adds them in magnitude. The records give the only figures for IM3 in the 600..850 MHz
+bands (tones at 0.76 and 0.8 of the band): -46.3 / -46.7 / -47.3 dBc at tt (model).
 
 ## The decoder
 
@@ -338,44 +340,47 @@ figure is the built network's; the circuit's is in the specification table, rows
 
 ## Block figures as the model takes them
 
-Model bench block simulations at tt (`make records`, build/records), fitted by
-`model/blocks.py` at commit 6f7aa42; differential values (a capacitance to ground on each side
+Model bench block simulations at tt (`make records`: the model_codes bench of
+`benches/records.toml`, build/records), fitted by `model/blocks.py` at commit 3597d64 (the
+circuits of the run); differential values (a capacitance to ground on each side
 counts half). The drawn core is one block: its Norton source and its own admittance at node A
 hold the slices on and off and the termination at the code.
 
 | block | figures at tt, mid code |
 |---|---|
-| drawn core, Norton Gm (600 / 700 / 850 / 1000) | 13.36 / 10.69 / 8.02 / 5.35 mS; a zero at 1.6-2.5 GHz (degeneration), a pole at 2.0-3.8 GHz and 7-18 ps of excess delay (the off slices' feed-forward) |
-| drawn core, node A's own admittance | G 9.43 / 7.21 / 5.67 / 5.40 mS (termination and slices' output conductance), C 567 / 590 / 595 / 559 fF with 11-17 ohm in series |
-| drawn core, input | 114-148 fF through 344-835 ohm (gate and Miller) and 202-208 fF directly |
+| drawn core, Norton Gm (600 / 700 / 850 / 1000) | 12.92 / 10.39 / 7.87 / 5.35 mS; a zero at 2.1-2.8 GHz (degeneration), a pole at 2.4-3.4 GHz and 3-10 ps of excess delay |
+| drawn core, node A's own admittance | G 9.13 / 8.10 / 6.09 / 5.00 mS (termination and slices' output conductance), C 439 / 444 / 479 / 489 fF with 14-20 ohm in series |
+| drawn core, input | 75-88 fF through 573-796 ohm (gate and Miller) and 220-222 fF directly |
 | output follower | gain 0.869 with its pole at 3.63 GHz into 0.5 pF and the output wire; input 107 fF (its real part negative, -148 ohm in series: the load bootstraps Cgs); a3/a1 -0.012 /V^2 |
 | capacitor units on (C1 and C2 banks) | C 5-14% below nominal (the rest is the switch's and plates' parasitic, 6-55 fF), R_on 4.7 ohm (1.13 pF, 600 MHz segment) to 192 ohm (30 fF trim unit): series Q about 50 at each unit's band edge |
 | capacitor units off | 7-65 fF left, through the open switch |
 | coils | 28.9 nH with 21.2 ohm, 17.4 nH with 12.8 ohm (Q 6 at 700 MHz) |
 | wire estimates | node A 20 fF, node B 10 fF, node C 15 fF per side (and 15 fF per side inside each bank) |
-| core nonlinearity | a3/a1 -0.46 /V^2 at the gates (node A held), the slices' output conductance g_o3 0.17-0.67 mA/V^3 against node A's swing |
+| core nonlinearity | a3/a1 -0.46..-0.59 /V^2 at the gates (node A held; 1000 .. 600 MHz band), the slices' output conductance g_o3 0.18-0.97 mA/V^3 against node A's swing |
 
 ## Main curves
 
 Response of the four bands at the mid code against the ideal Butterworth of its own -3 dB
-frequency (`make response`: signoff sim, response bench, tt, on the tree of commit b7389b7;
-gm_core extracted):
+frequency (`make response`: signoff sim, response bench, tt; gm_core extracted; the title names
+the commit):
 
 ![Response of the four bands](response.png)
 
 Trim steps: the -3 dB bandwidth and the production reading (gain at f_nom against 50 MHz) at
-every code, tt, 27 C, 1.2 V (`make plot-trim`: signoff sim, trim bench, tt, commit 196e3a8;
+every code, tt, 27 C, 1.2 V (`make plot-trim`: signoff sim, trim bench, tt, commit 094cd5b;
 gm_core extracted):
 
 ![Trim steps](trim_steps.png)
 
 Input-referred noise density at the mid code, the four bands (`make plot-noise`: signoff sim,
-noise_curve bench, tt, commit b4764f3; gm_core extracted):
+noise_curve bench of `benches/records.toml`, tt, on the circuits of commit 094cd5b; gm_core
+extracted):
 
 ![Noise](noise.png)
 
 Two-tone output spectrum of the IM3 row (1000 MHz band, mid code, 760 and 800 MHz, 0.4 Vppd;
-`make plot-im3`: signoff sim, im3 bench, tt, commit 196e3a8; gm_core extracted):
+`make plot-im3`: signoff sim, im3 bench, tt, on the circuits of commit 094cd5b; gm_core
+extracted):
 
 ![IM3 spectrum](im3_spectrum.png)
 

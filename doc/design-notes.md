@@ -903,12 +903,29 @@ it at 0.83 dB (the run, above).
 bench (the pending shape rows) makes `signoff sim` exit 1: the target takes that as the sign-off's
 verdict and stops on any other exit or on missing response files (CI failure 7 above).
 
+## Crossings (part four)
+
+`make crossings` ran every block deck once more at the crossings, on the final circuits
+(`doc/crossings.md`, schematic, generated; the bias servo's and the CM loop's decks now place the
+cascoded slices as gm_core does). No deck failed at any crossing. What moved:
+- gm_slice_sw: its cascode runs in triode at the hot, fast end (VDS 0.11 V against 0.28 V
+  VDsat at fast_hot and ff_rc_wcs, 0.20 V at ff_1v14), where its on drain capacitance rises
+  from 104 to 138 fF per side; its input pair keeps 0.20..0.33 V of VDS against 0.15..0.20 V
+  VDsat, least at ff_1v14, where it sits at VDsat (0.195 V), and at slow_cold with 0.83 V
+  (0.203 against 0.161 V); its Gm spans 2.26 (ff_rc_wcs) to 2.85 mS (ss_rc_bcs), as the plain slice's does
+  (2.39..3.03 mS). These hold in the 600..850 MHz bands only.
+- cmfb_loop: phase margin 64.0..83.6 deg over 2..5 slices at every crossing (69.0 deg at tt with
+  two slices, 64.0 at fast_hot).
+- bias: the servo's phase margin 78.3..103.1 deg, start-up error below 0.1 mV.
+
 ## Left open (part four)
 
 - The shape rows above (`signoff/pending`).
 - IM3 in the 600, 700 and 850 MHz bands, where the cascoded slices run with less headroom
-  (45 mV above VDsat for the input pair at fast_hot with 0.83 V, block deck), has no row and was
-  not run; the stack table is its only figure.
+  (45 mV above VDsat for the input pair at fast_hot with 0.83 V, none at the crossing ff,
+  1.14 V, 85 C; block deck), has no row and was not run on the transistors; the model's records
+  give -46.3 / -46.7 / -47.3 dBc at tt (model). A row there, or a cascode bias that follows the
+  ladder's common mode instead of vdd, is the next step.
 - The nodes bench drives node A with each slice kind's Gm at tt: at the other corners the lower
   bands' figures carry the cascoded slices' Gm spread as capacitance (the 1000 MHz band's slices
   are the plain ones the constant is right for at tt).
