@@ -4,7 +4,7 @@ Design-review table
 One table for every finding held against PUFFIN-LADDER: the plan review (findings 1 to 6), the
 second review of the plan (cases A and B), the review of the first cut (findings 7 to 11), the
 review of the phase-two plan (findings 12 to 16), the review of the model and decoder work
-(findings 17 to 19) and the review of the brief-complete cut and the phase-three plan
+(findings 17 to 19) and the review of the signed-off cut and the phase-three plan
 (findings 20 to 25).  Each row gives the failing case, its severity, the fix (or the reason for
 none), the test or run that covers it, and its status.
 

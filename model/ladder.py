@@ -107,20 +107,6 @@ def butterworth_mag_db(f, f0):
     return -10.0 * np.log10(1.0 + x ** (2 * ORDER))
 
 
-def butterworth_deviation(f, mag_db, span=1.5, n=61):
-    """Shape of a sampled lowpass against the ideal fifth-order Butterworth magnitude of the same
-    -3 dB frequency: returns (f3, fx, dev_db) with fx from 0.05 to span*f3 (n points) and dev_db
-    the measured gain relative to its first point less the ideal at fx (negative: below ideal).
-    The sampled response must reach span*f3."""
-    g0, f3, _ = band_metrics(f, mag_db)
-    f = np.asarray(f, dtype=float)
-    if f[-1] < span * f3:
-        raise ValueError(f"response stops at {f[-1]:.3g} Hz, below {span} x f3 = {span * f3:.3g} Hz")
-    fx = np.linspace(0.05, span, n) * f3
-    g = np.interp(np.log(fx), np.log(f), np.asarray(mag_db, dtype=float)) - g0
-    return f3, fx, g - butterworth_mag_db(fx, f3)
-
-
 def butterworth_poles(w0=1.0):
     k = np.arange(1, ORDER + 1)
     return w0 * np.exp(1j * math.pi * (2 * k + ORDER - 1) / (2 * ORDER))
@@ -216,14 +202,15 @@ F_DC = 1e6            # the DC reference of every shape figure (the benches' fir
 
 def shape_error(net: Network, f_hi=5e9):
     """Shape of a network against the ideal fifth-order Butterworth of its own -3 dB frequency,
-    sampled as the response bench samples the circuit (50 points a decade from 1 MHz): returns
-    (largest |deviation| over 0.05-1.5 f3 in dB, with its sign; gain at 1.5 f3 relative to DC
-    in dB)."""
+    sampled as the response bench samples the circuit (50 points a decade from 1 MHz) and read
+    by the response bench's own measure (model.shape): returns (largest deviation over
+    0.05-1.5 f3 in dB, with its sign; gain at 1.5 f3 relative to DC in dB)."""
+    from model.shape import shape    # model.shape builds on this module: imported here
+
     f = np.geomspace(F_DC, f_hi, int(round(50 * math.log10(f_hi / F_DC))) + 1)
     mag = 20 * np.log10(np.abs(net.response(f)))
-    f3, fx, dev = butterworth_deviation(f, mag, span=SHAPE_SPAN)
-    i = int(np.argmax(np.abs(dev)))
-    return float(dev[i]), float(dev[-1] + butterworth_mag_db(SHAPE_SPAN, 1.0))
+    _, dev, stop = shape(f, mag, span=SHAPE_SPAN)
+    return dev, -stop
 
 
 def fit_minimax(build, starts, f0, n=91, ineq=(), eq=()):

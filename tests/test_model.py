@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.design import BANDS, thermometer
-from model.ladder import (DELTA, Ladder, band_metrics, butterworth_deviation, fit_band,
+from model.ladder import (DELTA, Ladder, band_metrics, fit_band,
                           flat_loss_db, metrics)
 
 # the plan's 600 and 1000 MHz bands (architecture section 3, ideal-element calc)
@@ -70,26 +70,6 @@ def test_band_metrics_refuses_garbled_input():
     bad[7] = float("nan")
     with pytest.raises(ValueError):
         band_metrics(f, bad)
-
-
-def test_butterworth_deviation_known_shapes():
-    f = np.geomspace(1e6, 5e9, 3001)
-    ideal = -1.0 - 10 * np.log10(1 + (f / 700e6) ** 10)
-    f3, fx, dev = butterworth_deviation(f, ideal)
-    assert f3 == pytest.approx(700e6, rel=2e-3)
-    assert np.max(np.abs(dev)) < 0.05      # band_metrics reads -3.00 dB, the ideal -3.01
-    # a fourth-order response of the same -3 dB frequency is less selective: at 1.5 f3 it lies
-    # 10log(1 + 1.5^10) - 10log(1 + 1.5^8) = 3.43 dB above the ideal (positive sign)
-    fourth = -1.0 - 10 * np.log10(1 + (f / 700e6) ** 8)
-    f3, fx, dev = butterworth_deviation(f, fourth)
-    assert fx[-1] == pytest.approx(1.5 * f3)
-    assert dev[-1] == pytest.approx(3.43, abs=0.05)
-
-
-def test_butterworth_deviation_refuses_short_sweep():
-    f = np.geomspace(1e6, 900e6, 500)
-    with pytest.raises(ValueError):
-        butterworth_deviation(f, -10 * np.log10(1 + (f / 700e6) ** 10))
 
 
 def _rows(vals):
