@@ -38,8 +38,8 @@ the other blocks **schematic** (hand-written, with estimated wire loads). Figure
 - **vdd, vss.** One supply, 1.14 to 1.26 V, over -20 to 85 C; vss is the ground of the whole
   macro (signal path, common-mode loop, bias and decoder). There is no enable or power-down pin:
   the macro draws its current whenever vdd and iref are present. Supply power at the mid trim
-  code, tt (power bench, the run: gm_core extracted, other blocks schematic): 15.5 /
-  12.9 / 10.3 / 7.6 mW in the 600 / 700 / 850 / 1000 MHz bands; it falls with the band because
+  code, tt (power bench, the run: gm_core extracted, other blocks schematic): 15.4 /
+  12.8 / 10.2 / 7.6 mW in the 600 / 700 / 850 / 1000 MHz bands; it falls with the band because
   fewer transconductor slices are on.
 - **iref.** 10 uA, sunk by the macro (the source sits between vdd and iref; the benches use a
   current source with 10 Mohm in parallel). Every bias current is a copy of it: the slices'
@@ -121,8 +121,8 @@ mode. A replica of the output follower (1/32 of it, at the same current density)
 midpoint down by one follower VGS, which is the output common mode; a PMOS-input OTA compares
 it with vocm and drives the gates of the enabled slices' PMOS loads (a 10 pF cap_cmim
 compensates the loop). The output common mode is therefore held at vocm by setting the
-slices' load current, in every band: 337 to 357 mV over 16 mismatch samples at five corners
-(limit 310 to 390 mV), phase margin 62.5 to 82.4 deg (least in the 1000 MHz band, fast_hot;
+slices' load current, in every band: 332 to 361 mV over 16 mismatch samples at five corners
+(limit 310 to 390 mV), phase margin 62.9 to 83.0 deg (least in the 1000 MHz band, fast_hot;
 limit 45 deg), both from the run (gm_core extracted, other blocks schematic). At the
 fast, hot end a follower boost adds current to the output followers so that the ladder common
 mode (vocm + VGS) does not fall with the followers' threshold; below that end it adds
