@@ -25,9 +25,9 @@ reruns, take that; `make records` takes all 32), and the whole circuit is simula
 mid code in every band at the corner's supply and temperature (the trim bench's deck).
 Prints err_B_pct, the model's -3 dB bandwidth against the circuit's, for each band, and
 beside it the two bandwidths, the model's step overshoot and noise at the mid code, and the
-worst fit residual of the block figures.  A failed simulation, an unreadable output or a fit that does not
-describe its block (the model on the fitted forms against the model on the sampled block
-figures themselves, more than MAX_FIT_BW_PCT apart in bandwidth) exits non-zero.
+worst fit residual of the block figures.  A failed simulation, an unreadable output or a fit
+that does not describe its block (the model on the fitted forms against the model on the
+sampled block figures themselves, more than MAX_FIT_BW_PCT apart in bandwidth) exits non-zero.
 
 Run time: inside a deck, band, trim and switch states change by `alter` of their source
 values (the netlist is parsed once a deck); every deck without .noise runs on KLU, so the
