@@ -56,7 +56,7 @@ from model.blocks import (BlockError, Shunt, bank_elements, decoder_levels,  # n
 from model.circuit import BlockSet, CoreFigures, Model, pct_error, step_figures  # noqa: E402
 from model.design import BANDS, MID_CODE, PLAN  # noqa: E402
 from model.distortion import cubic_ratio, im3_dbc  # noqa: E402
-from model.ladder import band_metrics  # noqa: E402
+from model.butterworth import band_metrics  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim_bench.py")
 tb = importlib.util.module_from_spec(_spec)

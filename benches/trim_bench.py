@@ -42,7 +42,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.ladder import band_metrics                      # noqa: E402
+from model.butterworth import band_metrics                      # noqa: E402
 from model.trim import (F_REF, TrimError, TrimReject, read_measurements,   # noqa: E402
                         trim_band, trim_margins, worst_case, write_measurements)
 

@@ -33,7 +33,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model.blocks import Series, Shunt, ZeroPole, decoder_levels
-from model.ladder import band_metrics
+from model.butterworth import band_metrics
 
 K_B = 1.380649e-23
 R_SOURCE = 50.0            # the driver's source resistance, a side

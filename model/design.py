@@ -28,8 +28,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.ladder import (DELTA, Ladder, Network, band_metrics, fit_band, fit_minimax,
-                          shape_error)
+from model.butterworth import band_metrics
+from model.ladder import DELTA, Ladder, Network, fit_band, fit_minimax, shape_error
 from model.trim import F_REF, TARGET_DB, TrimReject, choose_code, relative_gain
 
 BANDS = (600, 700, 850, 1000)           # nominal -3 dB bandwidth, MHz; band pin code 0..3

@@ -27,10 +27,12 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from model.butterworth import band_metrics, butterworth_mag_db
+from model.shape import shape
+
 F_Q = 700e6                      # the coils' Q is 6 at 700 MHz (specification)
 Q_COIL = 6.0
 DELTA = 2 * math.pi * F_Q / Q_COIL   # loss ratio r/L = G/C, rad/s (7.33e8)
-ORDER = 5
 
 
 @dataclass(frozen=True)
@@ -101,41 +103,9 @@ def response(lad: Ladder, f):
     return lad.network().response(f)
 
 
-def butterworth_mag_db(f, f0):
-    """|B(j w)| in dB of the n-th order Butterworth lowpass with -3 dB frequency f0."""
-    x = np.asarray(f, dtype=float) / f0
-    return -10.0 * np.log10(1.0 + x ** (2 * ORDER))
-
-
-def butterworth_poles(w0=1.0):
-    k = np.arange(1, ORDER + 1)
-    return w0 * np.exp(1j * math.pi * (2 * k + ORDER - 1) / (2 * ORDER))
-
-
 def metrics(lad: Ladder, f_lo=1e6, f_hi=5e9, n=3001):
     """DC gain (dB), -3 dB bandwidth (Hz) and peaking above DC gain (dB) of a design."""
     return lad.network().metrics(f_lo, f_hi, n)
-
-
-def band_metrics(f, mag_db):
-    """Gain, -3 dB frequency and peaking of a sampled lowpass magnitude (dB).
-
-    The reference is the first point (taken as DC); the -3 dB frequency is interpolated on a
-    log-frequency axis at the first downward crossing of gain - 3 dB."""
-    f = np.asarray(f, dtype=float)
-    mag_db = np.asarray(mag_db, dtype=float)
-    if f.size < 3 or f.size != mag_db.size or not np.all(np.isfinite(mag_db)):
-        raise ValueError("response needs three or more finite points")
-    g0 = mag_db[0]
-    below = np.nonzero(mag_db < g0 - 3.0)[0]
-    if below.size == 0 or below[0] == 0:
-        raise ValueError("response never falls 3 dB below its first point")
-    i = below[0]
-    x0, x1 = math.log(f[i - 1]), math.log(f[i])
-    y0, y1 = mag_db[i - 1] - (g0 - 3.0), mag_db[i] - (g0 - 3.0)
-    f3 = math.exp(x0 + (x1 - x0) * y0 / (y0 - y1))
-    peak = float(np.max(mag_db[: i + 1]) - g0)
-    return float(g0), f3, max(peak, 0.0)
 
 
 def flat_loss_db(lad: Ladder):
@@ -205,8 +175,6 @@ def shape_error(net: Network, f_hi=5e9):
     sampled as the response bench samples the circuit (50 points a decade from 1 MHz) and read
     by the response bench's own measure (model.shape): returns (largest deviation over
     0.05-1.5 f3 in dB, with its sign; gain at 1.5 f3 relative to DC in dB)."""
-    from model.shape import shape    # model.shape builds on this module: imported here
-
     f = np.geomspace(F_DC, f_hi, int(round(50 * math.log10(f_hi / F_DC))) + 1)
     mag = 20 * np.log10(np.abs(net.response(f)))
     _, dev, stop = shape(f, mag, span=SHAPE_SPAN)

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.ladder import ORDER, band_metrics, butterworth_mag_db
+from model.butterworth import ORDER, band_metrics, butterworth_mag_db
 
 BANDS = (600, 700, 850, 1000)
 SPAN = 1.5          # deviation and stopband read up to 1.5 f3

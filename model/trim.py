@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.ladder import band_metrics
+from model.butterworth import band_metrics
 
 F_REF = 50e6          # the reference frequency of the relative gain
 TARGET_DB = -3.0

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from model.design import BANDS, thermometer
-from model.ladder import (DELTA, Ladder, band_metrics, fit_band,
-                          flat_loss_db, metrics)
+from model.butterworth import band_metrics
+from model.ladder import DELTA, Ladder, fit_band, flat_loss_db, metrics
 
 # the plan's 600 and 1000 MHz bands (architecture section 3, ideal-element calc)
 PLAN_600 = Ladder(rt=108.8, c3=1.075e-12, c2=4.356e-12, c1=2.370e-12, l2=17.4e-9, l1=28.9e-9)
@@ -243,3 +243,17 @@ def test_termination_fits_the_drawn_core_and_node_a_budget():
     base, units = thermometer(rows, "gt")
     assert [kind for _, _, kind in units] == ["up", "up", "up"]
     assert band_network(designs, 3).metrics()[0] == pytest.approx(PLAN["gain_1000_db"], abs=0.01)
+
+
+def test_model_imports_have_no_circle():
+    """The Butterworth magnitude and band metrics sit below both the shape measure and the
+    ladder: model.butterworth imports neither, model.shape does not import model.ladder."""
+    import ast
+    from pathlib import Path
+
+    def imports(name):
+        tree = ast.parse((Path(__file__).parents[1] / "model" / f"{name}.py").read_text())
+        return {n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and n.module}
+
+    assert not imports("butterworth") & {"model.shape", "model.ladder"}
+    assert "model.ladder" not in imports("shape")

@@ -12,7 +12,7 @@ from model.blocks import (BlockError, Element, Sampled, Series, Shunt, Switched,
                           bank_elements, decoder_levels, fit_series, fit_shunt, fit_switched,
                           fit_zero_pole, read_wrdata, wire_loads)
 from model.circuit import BlockSet, CoreFigures, Model, pct_error, step_figures
-from model.ladder import butterworth_mag_db
+from model.butterworth import butterworth_mag_db
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

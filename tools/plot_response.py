@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt   # noqa: E402
 import numpy as np                # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.ladder import band_metrics                                 # noqa: E402
+from model.butterworth import band_metrics                                 # noqa: E402
 from model.shape import deviation, ideal_stop_db, read_response, shape   # noqa: E402
 from tools.tree import commit_of_tree                                  # noqa: E402
 

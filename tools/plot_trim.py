@@ -24,7 +24,7 @@ import matplotlib.pyplot as plt   # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tools.tree import commit_of_tree   # noqa: E402
-from model.ladder import band_metrics                                   # noqa: E402
+from model.butterworth import band_metrics                                   # noqa: E402
 from model.trim import (CODES, TARGET_DB, TOLERANCE, TrimError, TrimReject,  # noqa: E402
                         read_measurements, relative_gain, trim_band)
 
