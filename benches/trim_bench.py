@@ -13,6 +13,12 @@ and capacitor corner:
      and the highest peaking are printed as bw_B_mhz, gain_B_db, peak_B_db;
   3. the mid-code (4) bandwidth at the corner's own supply and temperature is printed as
      mid_bw_B_mhz (the untrimmed spread), with code_B the production code.
+  4. the shape at the code production picked, at the corner's own supply and temperature
+     with the input common mode at 0.80 V (the part as its user runs it): the largest
+     deviation from the ideal Butterworth of that sweep's own -3 dB frequency over 0.05 to
+     1.5 f3 (model.shape's measure, the response bench's), as shape_trim_B_db, with the
+     attenuation at 1.5 f3 as stop_trim_B_db; a sweep that stops short of 1.5 f3 is extended
+     in a deck of its own.
 It also prints, per band, the production relative gain of the end codes (prod_rel0_B_db,
 prod_rel7_B_db) and their margins to -3 dB on the side the trim needs (trim_margin_lo_B_db,
 trim_margin_hi_B_db): a higher code adds capacitance, so code 0 must read above -3 dB and
@@ -31,6 +37,7 @@ result or a rejected part exits non-zero.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -43,6 +50,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.butterworth import band_metrics                      # noqa: E402
+from model.shape import SPAN as SHAPE_SPAN, ShapeError, shape    # noqa: E402
 from model.trim import (F_REF, TrimError, TrimReject, read_measurements,   # noqa: E402
                         trim_band, trim_margins, worst_case, write_measurements)
 
@@ -114,16 +122,16 @@ def sweep_name(prefix, band, code, vicm):
     return f"{prefix}_{band}_{code}_{round(vicm * 100)}"
 
 
-def ac_line(band):
-    """One linear AC sweep of a band: STEP_HZ apart from STEP_HZ to SPAN x nominal."""
-    n = int(round(SPAN * band * 1e6 / STEP_HZ))
+def ac_line(band, span=SPAN):
+    """One linear AC sweep of a band: STEP_HZ apart from STEP_HZ to span x nominal."""
+    n = int(round(span * band * 1e6 / STEP_HZ))
     return f"ac lin {n} {STEP_HZ:g} {n * STEP_HZ:g}"
 
 
-def deck(header, vdd, runs, prefix):
+def deck(header, vdd, runs, prefix, span=SPAN):
     """One ngspice deck at one header (temperature, supply): AC responses at each (band index,
-    code, input common mode) of runs, in order, written to sweep_name(prefix, band, code,
-    vicm).txt.  Each run alters only the pin and source values that differ from the run before
+    code, input common mode) of runs, in order, each to span x nominal, written to
+    sweep_name(prefix, band, code, vicm).txt.  Each run alters only the pin and source values that differ from the run before
     (no reset: the netlist is parsed once)."""
     if not runs:
         raise BenchError("a deck with no runs")
@@ -134,7 +142,7 @@ def deck(header, vdd, runs, prefix):
         want = dict(pin_levels(b, c, vdd), vcm=vicm)
         ctl += [f"alter {k} dc={want[k]:.6g}" for k in SOURCES if want[k] != now[k]]
         now = want
-        ctl += [ac_line(BANDS[b]), "let gdb = db(v(outp)-v(outn))",
+        ctl += [ac_line(BANDS[b], span), "let gdb = db(v(outp)-v(outn))",
                 f"wrdata {sweep_name(prefix, BANDS[b], c, vicm)}.txt gdb", "destroy all"]
     return (f"* PUFFIN-LADDER trim bench deck (written by benches/trim_bench.py)\n{header}"
             f".include {env('SIGNOFF_NETLIST')}\n"
@@ -267,17 +275,54 @@ def run(work: Path):
         print(f"bw_{band}_mhz = {worst_bw / 1e6:.2f}")
         print(f"gain_{band}_db = {worst_gain:.3f}")
         print(f"peak_{band}_db = {worst_peak:.3f}")
-    # 3. the untrimmed (mid code) bandwidth at the corner's own supply and temperature
+    # 3. the untrimmed (mid code) bandwidth at the corner's own supply and temperature (a deck
+    # of its own where the corner's header is neither production nor an extreme: it then
+    # holds the trimmed codes' sweeps at 0.80 V for step 4 as well)
+    trim_runs = [(b, codes[band], PROD_VICM) for b, band in enumerate(BANDS) if band in codes]
     if mid_prefix is None:
         mid_prefix = "mid"
-        simulate(work, "mid", deck(header_at(header_text, temp, vdd), vdd, mid_runs, "mid"))
+        simulate(work, "mid", deck(header_at(header_text, temp, vdd), vdd,
+                                   with_mid(mid_runs, trim_runs), "mid"))
     for band in BANDS:
         g0, bw, pk = band_metrics(
             *read_sweep(work / f"{sweep_name(mid_prefix, band, MID_CODE, PROD_VICM)}.txt"))
         print(f"mid_bw_{band}_mhz = {bw / 1e6:.2f}")
         print(f"mid_gain_{band}_db = {g0:.3f}")
         print(f"mid_peak_{band}_db = {pk:.3f}")
+    # 4. the shape at the trimmed code, at the corner's own supply and temperature, 0.80 V
+    trimmed_shapes(work, header_text, temp, vdd, codes, mid_prefix)
     return 0
+
+
+def trimmed_shapes(work, header_text, temp, vdd, codes, prefix):
+    """Print shape_trim_B_db and stop_trim_B_db of every trimmed band from the sweeps at the
+    corner's own header (deck `prefix`); a sweep that stops short of 1.5 f3 (a trimmed f3 more
+    than 6.7% above nominal) is run again to 1.5 f3 and 10% beyond, in a deck of its own."""
+    sweeps, short = {}, []
+    for b, band in enumerate(BANDS):
+        if band not in codes:
+            continue
+        f, g = read_sweep(work / f"{sweep_name(prefix, band, codes[band], PROD_VICM)}.txt")
+        _, f3, _ = band_metrics(f, g)
+        sweeps[band] = (f, g)
+        if f[-1] < SHAPE_SPAN * f3:
+            short.append((b, f3 / (band * 1e6)))
+    if short:
+        span = math.ceil(11 * SHAPE_SPAN * max(r for _, r in short)) / 10
+        runs = [(b, codes[BANDS[b]], PROD_VICM) for b, _ in short]
+        simulate(work, "shape", deck(header_at(header_text, temp, vdd), vdd, runs, "shape",
+                                     span))
+        for b, _ in short:
+            band = BANDS[b]
+            sweeps[band] = read_sweep(
+                work / f"{sweep_name('shape', band, codes[band], PROD_VICM)}.txt")
+    for band, (f, g) in sweeps.items():
+        try:
+            _, dev, stop = shape(f, g)
+        except ShapeError as exc:
+            raise BenchError(f"band {band}, trimmed code {codes[band]}: {exc}") from None
+        print(f"shape_trim_{band}_db = {abs(dev):.3f}")
+        print(f"stop_trim_{band}_db = {stop:.2f}")
 
 
 def main():

@@ -146,3 +146,69 @@ def test_garbled_sweep_fails(tmp_path):
         tb.read_sweep(p)
     with pytest.raises(tb.BenchError):
         tb.read_sweep(tmp_path / "absent.txt")
+
+
+def butterworth_db(f, f3):
+    return -10 * np.log10(1 + (f / f3) ** 10)
+
+
+def write_sweep(path, f, g):
+    np.savetxt(path, np.column_stack([f, g]))
+
+
+def trimmed_sweeps(tmp_path, codes, bumps, f3_rel=1.0):
+    """Sweeps on the bench's own grid at the trimmed codes: a Butterworth of f3_rel x nominal
+    with a Gaussian bump of the given height (dB) at 0.4 f3."""
+    for band, code in codes.items():
+        f = grid_of(tb.ac_line(band))
+        f3 = f3_rel * band * 1e6
+        g = -2.0 + butterworth_db(f, f3) + bumps[band] * np.exp(-((f / f3 - 0.4) / 0.08) ** 2)
+        write_sweep(tmp_path / f"{tb.sweep_name('ext0', band, code, tb.PROD_VICM)}.txt", f, g)
+
+
+def printed(capsys):
+    return {m[0]: float(m[1]) for m in re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out,
+                                                  re.M)}
+
+
+def test_trimmed_shape_reads_a_known_deviation(tmp_path, capsys):
+    codes = {600: 2, 700: 3, 850: 5, 1000: 7}
+    bumps = {600: 0.2, 700: -0.45, 850: 0.8, 1000: 0.0}
+    trimmed_sweeps(tmp_path, codes, bumps)
+    tb.trimmed_shapes(tmp_path, HEADER, -20.0, 1.14, codes, "ext0")
+    out = printed(capsys)
+    for band, bump in bumps.items():
+        # the bump moves f3 a little, so the deviation reads within a few hundredths of it
+        assert out[f"shape_trim_{band}_db"] == pytest.approx(abs(bump), abs=0.04)
+    assert out["stop_trim_1000_db"] == pytest.approx(17.66, abs=0.02)
+
+
+def test_trimmed_shape_extends_a_short_sweep(tmp_path, capsys, monkeypatch):
+    codes = {850: 1}
+    trimmed_sweeps(tmp_path, codes, {850: 0.3}, f3_rel=1.12)    # 1.5 f3 = 1.68 x nominal
+    ran = []
+
+    def fake_simulate(work, name, text):
+        ran.append((name, text))
+        line = next(s for s in text.splitlines() if s.startswith("ac lin"))
+        f = grid_of(line)
+        f3 = 1.12 * 850e6
+        g = -2.0 + butterworth_db(f, f3) + 0.3 * np.exp(-((f / f3 - 0.4) / 0.08) ** 2)
+        write_sweep(work / f"{tb.sweep_name('shape', 850, 1, tb.PROD_VICM)}.txt", f, g)
+
+    monkeypatch.setattr(tb, "simulate", fake_simulate)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    tb.trimmed_shapes(tmp_path, HEADER, -20.0, 1.14, codes, "ext0")
+    assert len(ran) == 1 and ran[0][0] == "shape"
+    line = next(s for s in ran[0][1].splitlines() if s.startswith("ac lin"))
+    assert grid_of(line)[-1] >= 1.5 * 1.12 * 850e6
+    assert printed(capsys)["shape_trim_850_db"] == pytest.approx(0.3, abs=0.04)
+
+
+def test_trimmed_shape_of_a_missing_or_garbled_sweep_fails(tmp_path):
+    with pytest.raises(tb.BenchError):
+        tb.trimmed_shapes(tmp_path, HEADER, -20.0, 1.14, {600: 4}, "ext0")
+    (tmp_path / f"{tb.sweep_name('ext0', 600, 4, tb.PROD_VICM)}.txt").write_text("1 2\nx y\n")
+    with pytest.raises(tb.BenchError):
+        tb.trimmed_shapes(tmp_path, HEADER, -20.0, 1.14, {600: 4}, "ext0")
