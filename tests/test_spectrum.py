@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.spectrum import SpectrumError, amplitudes, im3_dbc, read_record, rejection_db
+from model.spectrum import (SpectrumError, amplitudes, base_period, im3_dbc, read_record,
+                            rejection_db)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -61,3 +62,47 @@ def test_garbled_record_fails():
         amplitudes(t, v, [200e6], t_start=20e-9)
     with pytest.raises(SpectrumError):
         amplitudes(t[::-1], v, [200e6], t_start=20e-9)
+
+
+# The lower bands' IM3 benches (im3_600, im3_700, im3_850): tones at 0.76 and 0.80 of nominal,
+# read over one period of their 0.04 f spacing, a window that is not the 1 GHz bench's 25 ns.
+LOWER_BANDS = [(456e6, 480e6, 41.667e-9), (532e6, 560e6, 35.714e-9), (646e6, 680e6, 29.412e-9)]
+
+
+@pytest.mark.parametrize("f1,f2,window", LOWER_BANDS)
+def test_lower_band_window_is_one_spacing_period(f1, f2, window):
+    assert base_period([f1, f2, 2 * f1 - f2, 2 * f2 - f1]) == pytest.approx(window, rel=1e-4)
+    assert base_period([f1, f2, 2 * f1 - f2, 2 * f2 - f1]) == pytest.approx(1 / (f2 - f1), rel=1e-9)
+
+
+@pytest.mark.parametrize("lo,hi", [(0.002, 5e-4), (5e-4, 0.002)])
+def test_known_im3_850_band_tones(lo, hi):
+    # 646 / 680 MHz, tones 0.1 V and 0.08 V, products at 612 / 714 MHz; the record stops just
+    # past 20 ns + 29.41 ns with the bench's own step (11.8 ps), as the im3_850 deck writes it,
+    # and a 3 GHz tone that leaks into every bin unless the window holds whole periods
+    t, v = record({646e6: (0.1, 0.0), 680e6: (0.08, 0.5), 612e6: (lo, 1.0), 714e6: (hi, 2.0),
+                   3.06e9: (0.01, 0.3)}, t_end=49.5e-9, dt=11.8e-12)
+    val, parts = im3_dbc(t, v, 646e6, 680e6, t_start=20e-9, periods=1)
+    assert parts["a1"] == pytest.approx(0.1, rel=2e-3)
+    assert parts["a2"] == pytest.approx(0.08, rel=2e-3)
+    assert parts["im3_lo"] == pytest.approx(lo, rel=2e-2)
+    assert parts["im3_hi"] == pytest.approx(hi, rel=2e-2)
+    assert val == pytest.approx(20 * math.log10(0.002 / 0.08), abs=0.05)
+
+
+def test_known_im3_600_band_tones():
+    # 456 / 480 MHz over the 41.67 ns window: a product 46 dB below equal tones
+    t, v = record({456e6: (0.1, 0.2), 480e6: (0.1, 0.0), 504e6: (0.1 * 10 ** (-46 / 20), 0.7)},
+                  t_end=61.7e-9, dt=16.7e-12)
+    val, parts = im3_dbc(t, v, 456e6, 480e6, t_start=20e-9)
+    assert val == pytest.approx(-46.0, abs=0.05)
+    assert parts["im3_lo"] < 1e-6
+
+
+def test_lower_band_window_past_record_fails():
+    # the 600 MHz band's window ends at 61.67 ns: a record stopped at the 1 GHz bench's 45 ns
+    # or just short of the end is refused, not read over a shorter window
+    for t_end in (45e-9, 61.5e-9):
+        t, v = record({456e6: (0.1, 0.0), 480e6: (0.1, 0.0)}, t_end=t_end, dt=16.7e-12)
+        with pytest.raises(SpectrumError):
+            im3_dbc(t, v, 456e6, 480e6, t_start=20e-9)
