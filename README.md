@@ -72,7 +72,8 @@ gate-level netlist and its flow is the kit's stock OpenROAD flow (ORFS). Its las
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every row that failed
 is on the pending list. Every row of the specification is built; the project's own shape rows
 (each band within 0.5 dB of the ideal Butterworth of its own -3 dB frequency, at every corner)
-are not all met, and `signoff/pending` lists them with their figures; the four planted faults
+and its IM3 rows of the 600..850 MHz bands (-45 dBc) are not all met, and `signoff/pending`
+lists them with their figures; the four planted faults
 (the common-mode compensation, the banks exchanged in the core, dummies on node A in the layout,
 the decoder's trim bit order) are in.
 
@@ -122,9 +123,11 @@ the five corners (nodes bench, by hand on the same tree).
 
 Open, and written down in `doc/design-notes.md`: the shape rows (the 1000 MHz band at 0.74 dB at
 tt after three attempts; the other bands at the slow and passive-crossing corners, untrimmed);
-IM3 in the 600..850 MHz bands with the cascoded slices' smaller headroom has no row and was not
-run; the tail current still moves -7% / +9% with the input common mode and the supply; the
-0.84 pF per side that a 1200 MHz band would need is not reached.
+IM3 in the 600..850 MHz bands (rows at -45 dBc at every corner with its binding input CM and at
+ff, 1.14 V, 85 C; design notes part five) misses at the fast corners with 0.83 V, -42.5..-43.4
+dBc, and at 1.14 V, -39.2..-41.6 dBc (signoff sim of b810318, extracted gm_core; pending), the
+cascoded slices' smaller headroom; the tail current still moves -7% / +9% with the input common
+mode and the supply; the 0.84 pF per side that a 1200 MHz band would need is not reached.
 
 The plots are from `make response` (tt, extracted gm_core, mid code; right: each band against
 the ideal Butterworth of its own -3 dB frequency) and `make layout-png` (gm_core as drawn).

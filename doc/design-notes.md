@@ -547,6 +547,7 @@ as changed, same circuit), and CPU-minutes over the runs a whole sign-off makes:
 | response | 5 | 55 | 24 | 4.6 | 2.0 |
 | nodes | 5 | 48 | 23 | 4.0 | 1.9 |
 | im3 (3 input common modes) | 15 | 192..220 | 101 | 52 | 25 |
+| im3_600 / im3_700 / im3_850 and the 1.14 V rows (part five: each corner once, at its binding input CM) | 19 | (new) | 72..101 | (new) | 27 |
 | noise (3 input common modes) | 15 | 29 | 29 | 7.2 | 7.2 |
 | noise_curve | 5 | 81 | (out of the sign-off) | 6.8 | 0 |
 | main / power / startup / bias_loop | 5 each | 169 / 117 / 42 / 12 | 118 / 60 / 42 / 12 | 28 | 19 |
@@ -932,3 +933,75 @@ cascoded slices as gm_core does). No deck failed at any crossing. What moved:
 - The value table's corner figures for the cascoded slice take its r_out to move as the plain
   slice's does (the block deck was run at tt only for it).
 - The 0.84 pF per side that a 1200 MHz band needs is not reached; that band is not built.
+
+# Part five: every band as linear as the 1 GHz band
+
+Architecture section 13. Runs here are `signoff sim signoff/puffin_ladder.toml BENCH --corner C
+--at ...` on the tree of b810318 (the benches and rows of this part), gm_core extracted (its
+drawn cell, capacitance extracted) and every other block schematic, mid trim code.
+
+## IM3 in every band (design review findings 26, 31, 34)
+
+**Benches.** `benches/im3_600.sp`, `im3_700.sp` and `im3_850.sp` are the im3 bench with the band
+pin at 0 / 1 / 2 and the tones at 0.76 and 0.80 of nominal: 456 / 480, 532 / 560 and 646 / 680
+MHz, 0.1 V differential peak each (0.4 Vppd combined), same fixture, pins, KLU and one thread.
+`model.spectrum im3` reads one period of the 0.04 f spacing, 41.67 / 35.71 / 29.41 ns, after
+the 1 GHz bench's 20 ns; its base period of the two tones and the two products is that window
+(on it every tone falls on a bin), and the tests now read a synthetic two-tone record with
+known products at 646 / 680 MHz (both orders of the worse side, a 3 GHz tone that leaks unless
+the window holds whole periods) and at 456 / 480 MHz, and refuse a record that stops short of
+the 41.67 ns window. Steps of at most 16.7 / 14.3 / 11.8 ps: 125 a period of the upper tone, as
+the im3 bench's 10 ps at 800 MHz; only outp and outn are saved.
+
+**Step check** (tt, 0.80 V, the signoff sim's deck run again by hand with half the step):
+
+| band | step (ps) | IM3 (dBc) | half step (ps) | IM3 (dBc) | tone 1 (mV) |
+|---|---|---|---|---|---|
+| 600 | 16.7 | -47.62 | 8.35 | -47.62 | 65.29 / 65.32 |
+| 700 | 14.3 | -47.98 | 7.15 | -47.99 | 65.91 / 65.94 |
+| 850 | 11.8 | -47.94 | 5.9 | -47.95 | 70.90 / 70.93 |
+
+The same IM3 within 0.01 dB, the tones 0.04% apart: the steps stand.
+
+**Rows** (`signoff/puffin_ladder.toml`, at most -45 dBc each, the 1 GHz band's stretch level),
+each corner once at the end of the driver's 0.77..0.83 V input CM that binds there:
+`im3_B_tt` at tt with 0.80 V; `im3_B_fast` at fast_hot and fast_rbcs_cwcs with 0.83 V, since the
+input pair keeps vdd - vicm - (VGS_cas - VGS_in), least at the high input CM; `im3_B_slow` at
+slow_cold and slow_rwcs_cbcs with 0.77 V, since the tail keeps vicm - VGS_in less the
+degeneration drop, least at the low input CM (part four's gm_slice_sw table: 45 mV above VDsat
+for the pair at fast_hot, 0.83 V; 3 mV for the tail at slow_cold, 0.77 V); and `im3_B_1v14` in
+all four bands (the 1000 MHz band's on the im3 bench) at fast_hot with vdd 1.14 V and 0.83 V,
+the crossing ff, 1.14 V, 85 C that no corner makes. 19 runs in a sign-off.
+
+IM3, dBc (signoff sim of b810318, extracted gm_core, mid code; each column the row's condition):
+
+| band | tt 0.80 V | slow_cold 0.77 V | fast_hot 0.83 V | fast_rbcs_cwcs 0.83 V | slow_rwcs_cbcs 0.77 V | fast_hot, 1.14 V, 0.83 V |
+|---|---|---|---|---|---|---|
+| 600 | -47.62 | -48.13 | -42.66 | -42.51 | -48.26 | -39.16 |
+| 700 | -47.98 | -49.26 | -42.99 | -42.93 | -49.14 | -40.10 |
+| 850 | -47.94 | -50.07 | -43.36 | -43.36 | -49.77 | -41.60 |
+| 1000 | (im3_1000 rows, the run of daf45a0: -49.6 / -54.3 / -45.9 / -46.0 / -53.9; -45.75 at fast_hot 0.83 V) | | | | | -46.63 |
+
+Met: every tt and slow row and `im3_1000_1v14`. Missed: `im3_B_fast` by 1.6..2.5 dB and
+`im3_B_1v14` by 3.4..5.8 dB in the 600, 700 and 850 MHz bands, listed in `signoff/pending`.
+The same runs also gave, at tt: 0.83 V -45.74 / -46.39 / -46.97, 0.77 V -48.84 / -48.97 /
+-48.46, 1.14 V with 0.83 V -41.72 / -42.87 / -44.69; at fast_rbcs_cwcs with 1.14 V and 0.83 V
+-39.01 / -40.00 / -41.56 dBc (600 / 700 / 850). The high input CM and the low supply bind in
+every band, the slow end does not: the misses are the input pair's VDS under the cascode
+(finding 32), worst in the 600 MHz band, where three of the five on slices are switched
+(700: two of four; 850: one of three). The fix under way is
+the switched slices' headroom (section 13's levers, this part); these rows judge it.
+
+**CPU.** CPU seconds per run (`/usr/bin/time` of each `signoff sim`, divided by its runs; the
+gm_core extraction, about 4 s an invocation, included): 600 MHz band 81..90, 700 72..98,
+850 74..101 (the slow corners the longest), im3 at 1.14 V 84. Over the 19 runs of a
+sign-off: 512 + 504 + 512 + 84 s, about 27 CPU-minutes (calc from these runs).
+
+Failures on the way:
+1. `signoff sim ... --corner tt` ran every `at` of every row on the bench at tt (four runs
+   an invocation), and `--at vicm=0.83` at fast_hot also ran the 1.14 V row's combination
+   (two runs): what `--at` sets replaces only that parameter. The extra runs' figures are the
+   ones above; the CPU per run is the invocation's time over its runs.
+2. The step check's first hand runs stopped on "unknown model type psp103va": the run folder's
+   deck needs the kit's `.spiceinit` (the OSDI models) beside it and PDK=ihp-sg13g2. Fixed by
+   copying it into the scratch folder.
