@@ -20,8 +20,10 @@ A half-slice column, from the axis outwards: R_deg across the axis (its two ends
 half's own sources), tail, input device, the cascode-gate lines, cascode, node-A track, PMOS
 load in the n-well, n-well tap.  Slices 0 and 1 (gm_slice, always on) have no cascode: their
 input drains go straight up to the loads.  In slices 2..4 (gm_slice_sw) node A meets only the
-cascode's one middle drain strip and the loads' drains: the input device's drains (beside
-its source strips) stay behind the cascode, which the slice's enable turns off.  Metal use:
+cascode's drain strips and the loads' drains: the input device's drains (beside its source
+strips) stay behind the cascode, which the slice's enable turns off.  Their bleeds (PMOS from
+vdd into node X, the cascode's source) are the left fingers of the load's row, one PCell with
+the load, and reach node X on Metal3 at the column's sn lane above the input device.  Metal use:
 Metal1 inside devices, Metal2 bars collect fingers, Metal3 runs vertically inside a column,
 Metal4 runs along the row (node A, inputs, gate lines, supplies), Metal5 joins the two
 supply rails at the ends.  Node A (ap/an) is one Metal4 track per side over the row: it is
@@ -200,10 +202,11 @@ class Mos:
         rect("M1", min(gx1, x0 - 0.13), yc - 0.13, max(gx2, x0 + (n - 1) * 0.4 + 0.13), yc + 0.13)
         return yc, min(gx1, x0 - 0.13), max(gx2, x0 + (n - 1) * 0.4 + 0.13)
 
-    def bar(self, parity, y, xl=None, xr=None, h=0.4):
+    def bar(self, parity, y, xl=None, xr=None, h=0.4, pick=None):
         """Metal2 bar at y joining the strips of one parity (0 even, 1 odd) through Via1,
-        from xl to xr (default: the strips of that parity)"""
-        sel = [s for i, s in enumerate(self.strips) if i % 2 == parity]
+        from xl to xr (default: the strips of that parity); pick(i) keeps some of them"""
+        sel = [s for i, s in enumerate(self.strips)
+               if i % 2 == parity and (pick is None or pick(i))]
         for a, b in sel:
             c = (a + b) / 2
             rect("M1", c - 0.145, y - 0.16, c + 0.145, y + 0.16)   # widen the strip for Via1
@@ -289,6 +292,17 @@ def half_column(i, k, half):
             cas = Mos("nmos", W(dcs), Lg(dcs), NG(dcs), cx - wcs / 2, yc0)
             ygc, gc1, gc2 = cas.gate(-s)
         yl = Y_LOAD if s > 0 else -(Y_LOAD + hl)
+        # a cascoded slice's bleed (xm14/xm15, drain on node X) is drawn as the left fingers of
+        # its load's row: one PCell, the bleed's drains on the odd strips left of strip nb
+        # (an even, vdd strip), the load's to the right of it
+        dbl = ((d("xm15") if s > 0 else d("xm14")) if cascoded and "xm14" + half in lib
+               else None)
+        nb = NG(dbl) if dbl else 0
+        if dbl:
+            assert Lg(dbl) == Lg(dld) and abs(W(dbl) / nb - hl) < 1e-6 and nb % 2 == 0, \
+                "the bleed shares the load's row: same L and finger width, an even finger count"
+            dld = ("row", [], "pmos", {"w": fmt(W(dld) + W(dbl)), "l": dld[3]["l"],
+                                       "ng": str(NG(dld) + nb)})
         wld = _width("pmos", dld)
         load = Mos("pmos", W(dld), Lg(dld), NG(dld), cx - wld / 2, yl)
         ygl, _, _ = load.gate(s)
@@ -334,9 +348,9 @@ def half_column(i, k, half):
             inp.bar(0, y)
         for y in y_ap_i:
             inp.bar(1, y, None, x_ap + 0.2)
-        # load: even strips vdd, odd strips node A
+        # load: even strips vdd, odd strips node A (right of the bleed's fingers)
         for y in y_ap_l:
-            load.bar(1, y, None, x_ap + 0.2)
+            load.bar(1, y, None, x_ap + 0.2, pick=lambda i: i > nb)
         for y in y_vdd_l:
             load.bar(0, y, None, x_vdd + 0.2)
         # source node: R_deg end -> tail drains -> input sources (Metal3 at x_sn)
@@ -367,6 +381,13 @@ def half_column(i, k, half):
             for y in y_a_c + y_ap_l:
                 via("M2", "M3", x_ap, y)
             via("M3", "M4", x_ap, s * Y_AP)
+            if dbl:
+                # node X, second branch: cascode sources -> bleed drains (Metal3 at x_sn)
+                for y in y_ap_l:
+                    load.bar(1, y, None, x_sn + 0.2, pick=lambda i: i < nb)
+                vwire("M3", x_sn, y_x_c[0], y_ap_l[1], 0.4)
+                for y in y_x_c + y_ap_l:
+                    via("M2", "M3", x_sn, y)
             # cascode gate: Metal1 stub to x_sn, Metal3 down to this slice's cg line
             x_cg = x_sn
             hwire("M1", x_cg - 0.2, gc2, ygc, 0.26)

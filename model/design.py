@@ -41,11 +41,11 @@ PLAN = {
     "l2": 17.4e-9,
     # Norton transconductance of one slice (S): benches/blocks/gm_slice.sp, tt; slices 0 and 1
     # (always on) are gm_slice, slices 2..4 (switched by band) the cascoded gm_slice_sw, whose
-    # off state leaves node A (lower Gm, higher r_out: 2.525 mS and 4.4 kohm against 2.672 mS
-    # and 2.63 kohm)
+    # off state leaves node A (lower Gm, higher r_out: 2.522 mS and 6.9 kohm with its bleeds,
+    # against 2.672 mS and 2.63 kohm)
     "gm_slice": 2.672e-3,
-    "gm_slice_sw": 2.525e-3,
-    "rout_sw": 4400.0,
+    "gm_slice_sw": 2.522e-3,
+    "rout_sw": 6950.0,
     # output source follower gain: benches/blocks/out_follower.sp, tt
     "a_sf": 0.87,
     # single-pole equivalents of the input (50 ohm into the slices' gates; per band, as the

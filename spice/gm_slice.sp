@@ -10,8 +10,10 @@
 * ap/an with its junction and overlap capacitance only.
 * Two kinds sit on node A (gm_core): gm_slice, always on (slices 0 and 1), and gm_slice_sw
 * (slices 2..4, switched by band), the same slice with NMOS cascodes between the input drains
-* and node A, gated by en.  An off gm_slice_sw leaves on node A only the cascodes' single
-* drain strips and its loads (86 fF per side against 120 for an off gm_slice, block deck, tt),
+* and node A, gated by en, and PMOS bleeds that feed the cascodes' sources so that the
+* cascodes carry 5/9 of the pair's current, with the loads narrowed to match.  An off
+* gm_slice_sw leaves on node A only the cascodes' drain strips and its loads (81 fF per side
+* against 120 for an off gm_slice, block deck, tt, schematic),
 * and none of the input pair's gate-drain overlap, which otherwise feeds the inputs forward
 * into node A; the always-on slices keep the input pair's full headroom, which the 1000 MHz
 * band's IM3 at fast_hot needs (architecture section 12, node A at the root).
@@ -61,16 +63,17 @@ xm1a dna inp spa vss sg13_lv_nmos w=42u l=0.13u ng=6
 xm2a dpa inn sna vss sg13_lv_nmos w=42u l=0.13u ng=6
 xm1b dnb inp spb vss sg13_lv_nmos w=42u l=0.13u ng=6
 xm2b dpb inn snb vss sg13_lv_nmos w=42u l=0.13u ng=6
-* cascodes, per half: gate en (vdd on, vss off).  14 um, one drain strip between two source
-* strips (ng=2): a third of the input device's width keeps node A's drain junction small, and
-* in the on state it runs saturated where the stack has room (slow_cold: VDS 0.49 V) and near
-* triode where it has not (fast_hot: VDS ~0.12 V at 1.26 V gate, taken from the input pair);
-* 21 um costs 28 mV less there and puts ~70 fF per side more on node A (schematic, tt).
-* Gm 2.525 mS against gm_slice's 2.672 (the input pair's VDS is lower), r_out 4.5 kohm.
-xm12a an en dna vss sg13_lv_nmos w=14u l=0.13u ng=2
-xm13a ap en dpa vss sg13_lv_nmos w=14u l=0.13u ng=2
-xm12b an en dnb vss sg13_lv_nmos w=14u l=0.13u ng=2
-xm13b ap en dpb vss sg13_lv_nmos w=14u l=0.13u ng=2
+* cascodes, per half: gate en (vdd on, vss off).  They carry the pair's current less the
+* bleed's (0.30 of 0.55 mA, tt), so the gate at vdd leaves them in triode at the fast, low-supply
+* end with a small drop: 35 um (five 7 um fingers, three drain strips on node A) puts 0.08 V
+* across them at ff, 1.14 V, 85 C against 0.20 V for 14 um at the full current, and the input
+* pair keeps 0.28 V against its 0.19 V VDsat (block deck, schematic).  Off, they and the
+* narrowed loads leave 81 fF per side on node A, 5 fF less than 14 um with the full loads.
+* Gm 2.522 mS against gm_slice's 2.672, r_out 6.9 kohm (block deck, tt, schematic).
+xm12a an en dna vss sg13_lv_nmos w=35u l=0.13u ng=5
+xm13a ap en dpa vss sg13_lv_nmos w=35u l=0.13u ng=5
+xm12b an en dnb vss sg13_lv_nmos w=35u l=0.13u ng=5
+xm13b ap en dpb vss sg13_lv_nmos w=35u l=0.13u ng=5
 * R_deg per half: 436 ohm (218 ohm for the slice): T = gm*R_deg/2 ~ 1.5 as before, so
 * Gm = gm/(2(1+T)) scales with the current; 4 um wide for matching, tracks the rppd termination
 xrdega spa sna vss rppd w=4u l=6.46u
@@ -82,12 +85,23 @@ xm3a spa tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
 xm4a sna tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
 xm3b spb tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
 xm4b snb tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
-* PMOS loads, per half: 0.55 mA each at 8.3 uA/um, moderate inversion; L = 0.2 um for r_out
-* at VSD down to 0.27 V (slow_cold); 7 um fingers
-xm5a an lg vdd vdd sg13_lv_pmos w=63u l=0.2u ng=9
-xm6a ap lg vdd vdd sg13_lv_pmos w=63u l=0.2u ng=9
-xm5b an lg vdd vdd sg13_lv_pmos w=63u l=0.2u ng=9
-xm6b ap lg vdd vdd sg13_lv_pmos w=63u l=0.2u ng=9
+* PMOS loads, per half: 5/9 of gm_slice's 63 um (0.30 mA each at the same 8.3 uA/um), the
+* current the cascode brings to node A; the same density as gm_slice's loads, so the CM loop
+* balances node A at the same pgate; 7 um fingers
+xm5a an lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
+xm6a ap lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
+xm5b an lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
+xm6b ap lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
+* bleeds, per half: the other 4/9 of the 63 um (0.25 mA at tt) from vdd into the cascode's
+* source, so the cascode carries 0.30 mA, not 0.55; gate on lg, so they follow the CM loop and
+* turn off with the slice; their drains sit behind the cascode, never on node A.  Drawn as the
+* four left fingers of the load's row (one PCell of nine 7 um fingers, the boundary strip vdd);
+* their noise replaces the 4/9 of the load's that they take over (block deck: 5.53 against
+* 5.59 nV/rtHz at 100 MHz, tt)
+xm14a dna lg vdd vdd sg13_lv_pmos w=28u l=0.2u ng=4
+xm15a dpa lg vdd vdd sg13_lv_pmos w=28u l=0.2u ng=4
+xm14b dnb lg vdd vdd sg13_lv_pmos w=28u l=0.2u ng=4
+xm15b dpb lg vdd vdd sg13_lv_pmos w=28u l=0.2u ng=4
 * tail-gate switches: pass vbt (~0.45 V) with en = vdd; pull tg to vss with enb = vdd
 xm7 tg en vbt vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm8 tg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,6 +1,6 @@
-* gm_slice block bench: Gm, differential r_out, drain capacitance, stack, input-referred noise
-* of both slice kinds: gm_slice (always on) and gm_slice_sw (cascoded, switched by band; its
-* figures end in _sw).
+* gm_slice block bench: Gm and its excess phase, differential r_out, drain capacitance, stack,
+* input-referred noise of both slice kinds: gm_slice (always on) and gm_slice_sw (cascoded,
+* switched by band; its figures end in _sw).
 * Each kind enabled once, outputs held at the ladder common mode V_L = vocm + VGS(output SF),
 * V_L made here by a copy of the output SF (w=400u l=0.13u ng=64, 0.8 mA, source at 0.35 V).
 * A bench-only integrator on pgate nulls the DC current into the holding sources, as the
@@ -76,7 +76,8 @@ echo "vdsat_in_v = $&vdsat_in"
 echo "vds_tail_v = $&vds_tail"
 echo "vdsat_tail_v = $&vdsat_tail"
 echo "id_tail_ma = $&id_tail"
-* the cascoded kind's stack: load xm6a, cascode xm13a, input xm2a, tail xm4a
+* the cascoded kind's stack: load xm6a, cascode xm13a, input xm2a, tail xm4a; the cascode's
+* current (half a, side p) and the bleed's into its source (xm15a)
 let vds_load_sw = v(vdd) - v(ap3)
 let vds_casc_sw = v(ap3) - v(x3.dpa)
 let vdsat_casc_sw = @n.x3.xm13a.nsg13_lv_nmos[vdss]
@@ -91,6 +92,14 @@ echo "vds_in_sw_v = $&vds_in_sw"
 echo "vdsat_in_sw_v = $&vdsat_in_sw"
 echo "vds_tail_sw_v = $&vds_tail_sw"
 echo "id_tail_sw_ma = $&id_tail_sw"
+let vdsat_load_sw = @n.x3.xm6a.nsg13_lv_pmos[vdss]
+let vdsat_tail_sw = @n.x3.xm4a.nsg13_lv_nmos[vdss]
+let id_casc_sw = 1000*@n.x3.xm13a.nsg13_lv_nmos[ids]
+let id_bleed_sw = 1000*@n.x3.xm15a.nsg13_lv_pmos[ids]
+echo "vdsat_load_sw_v = $&vdsat_load_sw"
+echo "vdsat_tail_sw_v = $&vdsat_tail_sw"
+echo "id_casc_sw_ma = $&id_casc_sw"
+echo "id_bleed_sw_ma = $&id_bleed_sw"
 * Gm: current leaving ap per differential input volt, outputs held (1 MHz and 100 MHz)
 ac lin 1 1meg 1meg
 let gm_ms = 1000*real(i(vhp))
@@ -102,6 +111,13 @@ let gm100_ms = 1000*mag(i(vhp))
 echo "gm_100m_ms = $&gm100_ms"
 let gm100_sw_ms = 1000*mag(i(vh3p))
 echo "gm_100m_sw_ms = $&gm100_sw_ms"
+* excess phase of Gm at 1 GHz (deg; 0 for an ideal transconductor): the input pair's drain
+* pole, and in the cascoded kind the pole at the cascode's source
+ac lin 1 1g 1g
+let gm1g_deg = 180/pi*cph(i(vhp))
+echo "gm_1g_deg = $&gm1g_deg"
+let gm1g_sw_deg = 180/pi*cph(i(vh3p))
+echo "gm_1g_sw_deg = $&gm1g_sw_deg"
 * differential drive +-0.5 V on the holding sources, input quiet: r_out (differential, at
 * 1 MHz) and the drain capacitance per side at 100 MHz.  The load gates are common to both
 * sides, so in this (signal) mode they stay still.
