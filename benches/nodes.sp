@@ -3,7 +3,7 @@
 * whole circuit at 600 MHz.  The coil currents follow from the specification's coil model
 * (I = dV / (2 L (s + delta))); node A's drive is taken as the enabled slices' Gm times v_in,
 * from the gm_slice block bench at tt: two plain slices (2.672 mS each) and 3 - band cascoded
-* ones (gm_slice_sw, 2.525 mS each), so C_A also holds the slices' excess phase.  The
+* ones (gm_slice_sw, 2.522 mS each), so C_A also holds the slices' excess phase.  The
 * figures are what model/design.py takes as each node's loading beyond the explicit banks.
 * Also the single-pole equivalents, from their phase at 600 MHz, of the input (50 ohm source
 * into the slices' gates) and of the output followers into the ADC's 0.5 pF.
@@ -33,7 +33,7 @@ let vb = v(xdut.xcore.bp)-v(xdut.xcore.bn)
 let vc = v(xdut.xcore.cp)-v(xdut.xcore.cn)
 let i1 = (vb-vc)/(2*28.9e-9*sd)
 let i2 = (va-vb)/(2*17.4e-9*sd)
-let ya = (12.919e-3*vin - i2)/va
+let ya = (12.910e-3*vin - i2)/va
 let yb = (i2-i1)/vb
 let yc = i1/vc
 let ca_600_ff = 1e15*imag(ya)/w
@@ -63,7 +63,7 @@ let vb = v(xdut.xcore.bp)-v(xdut.xcore.bn)
 let vc = v(xdut.xcore.cp)-v(xdut.xcore.cn)
 let i1 = (vb-vc)/(2*28.9e-9*sd)
 let i2 = (va-vb)/(2*17.4e-9*sd)
-let ya = (10.394e-3*vin - i2)/va
+let ya = (10.388e-3*vin - i2)/va
 let yb = (i2-i1)/vb
 let yc = i1/vc
 let ca_700_ff = 1e15*imag(ya)/w
@@ -94,7 +94,7 @@ let vb = v(xdut.xcore.bp)-v(xdut.xcore.bn)
 let vc = v(xdut.xcore.cp)-v(xdut.xcore.cn)
 let i1 = (vb-vc)/(2*28.9e-9*sd)
 let i2 = (va-vb)/(2*17.4e-9*sd)
-let ya = (7.869e-3*vin - i2)/va
+let ya = (7.866e-3*vin - i2)/va
 let yb = (i2-i1)/vb
 let yc = i1/vc
 let ca_850_ff = 1e15*imag(ya)/w

@@ -121,8 +121,9 @@ def rppd_size(r):
 
 def pmos_switch(g):
     """Width (um) and odd finger count (<= 10 um a finger) of a branch switch of conductance g:
-    R_on <= 10% of the branch at the worst corner; fingers on the 10 nm grid."""
-    wp = max(0.5, PMOS_RON_W_WORST * g / SWITCH_SHARE)
+    R_on <= 10% of the branch at the worst corner, at least 1 um (a drawn finger holds its
+    vias, layout/gm_core.py); fingers on the 10 nm grid."""
+    wp = max(1.0, PMOS_RON_W_WORST * g / SWITCH_SHARE)
     ng = 2 * int(int(wp / 10 + 0.999) / 2) + 1
     wf = _snap(wp / ng)
     return wf * ng, ng

@@ -131,10 +131,10 @@ def passive_scale(corner):
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
 # of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
-    600: {"ca": 496e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1506e-6, "gb": 220e-6, "gc": 82e-6},
-    700: {"ca": 485e-15, "cb": 193e-15, "cc": 232e-15, "ga": 1258e-6, "gb": 122e-6, "gc": 53e-6},
-    850: {"ca": 506e-15, "cb": 257e-15, "cc": 268e-15, "ga": 1082e-6, "gb": 67e-6, "gc": 23e-6},
-    1000: {"ca": 497e-15, "cb": 298e-15, "cc": 297e-15, "ga": 853e-6, "gb": 44e-6, "gc": 7e-6},
+    600: {"ca": 563e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1324e-6, "gb": 220e-6, "gc": 82e-6},
+    700: {"ca": 530e-15, "cb": 193e-15, "cc": 232e-15, "ga": 1118e-6, "gb": 122e-6, "gc": 53e-6},
+    850: {"ca": 529e-15, "cb": 257e-15, "cc": 268e-15, "ga": 1030e-6, "gb": 67e-6, "gc": 23e-6},
+    1000: {"ca": 497e-15, "cb": 298e-15, "cc": 297e-15, "ga": 852e-6, "gb": 44e-6, "gc": 7e-6},
 }
 
 
