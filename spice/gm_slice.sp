@@ -64,7 +64,7 @@ xm2a dpa inn sna vss sg13_lv_nmos w=42u l=0.13u ng=6
 xm1b dnb inp spb vss sg13_lv_nmos w=42u l=0.13u ng=6
 xm2b dpb inn snb vss sg13_lv_nmos w=42u l=0.13u ng=6
 * cascodes, per half: gate en (vdd on, vss off).  They carry the pair's current less the
-* bleed's (0.30 of 0.55 mA, tt), so the gate at vdd leaves them in triode at the fast, low-supply
+* bleed's (0.28 of 0.54 mA, tt), so the gate at vdd leaves them in triode at the fast, low-supply
 * end with a small drop: 35 um (five 7 um fingers, three drain strips on node A) puts 0.08 V
 * across them at ff, 1.14 V, 85 C against 0.20 V for 14 um at the full current, and the input
 * pair keeps 0.28 V against its 0.19 V VDsat (block deck, schematic).  Off, they and the
@@ -85,14 +85,14 @@ xm3a spa tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
 xm4a sna tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
 xm3b spb tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
 xm4b snb tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
-* PMOS loads, per half: 5/9 of gm_slice's 63 um (0.30 mA each at the same 8.3 uA/um), the
+* PMOS loads, per half: 5/9 of gm_slice's 63 um (0.28 mA each at about the same density), the
 * current the cascode brings to node A; the same density as gm_slice's loads, so the CM loop
 * balances node A at the same pgate; 7 um fingers
 xm5a an lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
 xm6a ap lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
 xm5b an lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
 xm6b ap lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
-* bleeds, per half: the other 4/9 of the 63 um (0.25 mA at tt) from vdd into the cascode's
+* bleeds, per half: the other 4/9 of the 63 um (0.26 mA at tt) from vdd into the cascode's
 * source, so the cascode carries 0.30 mA, not 0.55; gate on lg, so they follow the CM loop and
 * turn off with the slice; their drains sit behind the cascode, never on node A.  Drawn as the
 * four left fingers of the load's row (one PCell of nine 7 um fingers, the boundary strip vdd);

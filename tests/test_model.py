@@ -257,3 +257,15 @@ def test_model_imports_have_no_circle():
 
     assert not imports("butterworth") & {"model.shape", "model.ladder"}
     assert "model.ladder" not in imports("shape")
+
+
+def test_branch_switch_floor_and_share():
+    # a tiny branch gets the 1 um floor (a drawn finger holds its vias), one finger; a large
+    # one keeps R_on at 10% of the branch (8000 ohm*um at the worst corner), odd finger count
+    from model.banks import pmos_switch
+    w, ng = pmos_switch(1e-6)
+    assert w == pytest.approx(1.0) and ng == 1
+    g = 10e-3                                  # 100 ohm branch: 8 kohm*um / 10 ohm = 800 um
+    w, ng = pmos_switch(g)
+    assert w == pytest.approx(800.0, rel=0.01) and ng % 2 == 1 and w / ng <= 10.0
+    assert 8000.0 / w <= 0.1 / g * 1.01

@@ -932,3 +932,177 @@ cascoded slices as gm_core does). No deck failed at any crossing. What moved:
 - The value table's corner figures for the cascoded slice take its r_out to move as the plain
   slice's does (the block deck was run at tt only for it).
 - The 0.84 pF per side that a 1200 MHz band needs is not reached; that band is not built.
+
+
+# Part five: every band as linear as the 1 GHz band
+
+## The switched slices' headroom (design review finding 32)
+
+Slices 2..4 (`gm_slice_sw`, on in the 600..850 MHz bands) put an NMOS cascode with its gate at
+en (vdd when on) between the input pair and node A. At the fast end node A's common mode (0.68 V
+at fast_hot, 0.69 V at ff, 1.14 V, 85 C) lies below vdd less the cascode's threshold, so the
+cascode runs in triode whatever its current: its drop is its current times its on-resistance,
+and the input pair loses it (pair VDS 171 mV against 198 mV VDsat at ff, 1.14 V, 85 C, 0.83 V).
+The levers were measured in one table, at the four conditions where the stack binds: the stack
+from the block deck `benches/blocks/gm_slice.sp` (schematic, a copy per attempt run with
+`tools/crossings.py`'s runner at tt with 0.80 V, slow_cold with 0.77 V, fast_hot with 0.83 V and
+ff, 1.14 V, 85 C with 0.83 V); the off slice's capacitance on node A from the same deck (three
+switched slices are off in the 1000 MHz band, so the change per side there is three times the
+slice's); IM3 in the 600 / 700 / 850 MHz bands from scratch copies of `benches/im3.sp` (tones
+at 0.76 and 0.80 of nominal, 456/480, 532/560, 646/680 MHz, 0.4 Vppd combined, mid code, read
+over one period of the 0.04 f spacing after 20 ns, steps of 1/(125 x upper tone)) through
+`signoff sim --schematic` at fast_hot with 0.83 V and at fast_hot with vdd 1.14 V and 0.83 V
+(= ff, 1.14 V, 85 C). Stack cells are VDS / VDsat in mV (the load's VSD); IM3 in brackets is
+the extracted core (the as-built row from design review finding 26; the built row from
+`signoff sim` with the core drawn, after the refit below).
+
+| lever (attempt) | corner, input CM (V) | load VSD/VDsat | cascode VDS/VDsat | pair VDS/VDsat | tail VDS/VDsat | Gm (mS) | off, node A (fF/side/slice) | node A, 1000 band (fF/side, change) | noise 100 MHz (nV/rtHz) / Gm phase 1 GHz (deg) | IM3 600/700/850 (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| as built: 14 um cascode, full loads | tt 0.80 | 418/219 | 291/231 | 266/173 | 225/144 | 2.525 | 86.0 | +0 | 5.59 / -4.0 |  |
+|  | slow_cold 0.77 | 266/205 | 487/207 | 256/155 | 131/128 | 2.631 | 89.1 | +0 | 5.17 / -3.4 |  |
+|  | fast_hot 0.83 | 579/238 | 117/281 | 237/192 | 328/162 | 2.483 | 83.0 | +0 | 5.94 / -4.1 | -42.7 / -43.0 / -43.5 [-44.1 / -44.2 / -44.2] |
+|  | ff 1.14 V 85 C 0.83 | 453/244 | 201/261 | 171/198 | 315/163 | 2.353 | 85.3 | +0 | 6.36 / -4.9 | -39.2 / -40.1 / -41.7 [-39.2 / n/r / -41.6] |
+| bleed 2/9 (14 um), loads 49 um | tt 0.80 | 418/219 | 264/214 | 291/172 | 227/144 | 2.502 | 71.6 | -43 | 5.59 / -5.1 |  |
+|  | slow_cold 0.77 | 266/205 | 457/188 | 285/155 | 132/128 | 2.604 | 74.0 | -45 | 5.21 / -4.6 |  |
+|  | fast_hot 0.83 | 579/238 | 95/268 | 256/191 | 329/162 | 2.479 | 69.3 | -41 | 5.90 / -4.8 | -43.2 / -43.5 / -43.7 |
+|  | ff 1.14 V 85 C 0.83 | 453/244 | 174/245 | 195/196 | 318/163 | 2.393 | 71.0 | -43 | 6.18 / -5.7 | -40.0 / -40.8 / -42.2 |
+| bleed 3/9 (21 um), loads 42 um | tt 0.80 | 418/219 | 249/205 | 305/172 | 228/144 | 2.483 | 62.3 | -71 | 5.60 / -5.9 |  |
+|  | slow_cold 0.77 | 266/205 | 440/177 | 301/154 | 133/128 | 2.581 | 64.2 | -75 | 5.23 / -5.5 |  |
+|  | fast_hot 0.83 | 579/238 | 84/260 | 266/191 | 330/162 | 2.474 | 60.5 | -67 | 5.88 / -5.2 | -43.4 / -43.6 / -43.8 |
+|  | ff 1.14 V 85 C 0.83 | 453/244 | 159/236 | 208/196 | 319/163 | 2.400 | 62.0 | -70 | 6.11 / -6.3 | -40.4 / -41.2 / -42.4 |
+| bleed 4/9 (28 um), loads 35 um | tt 0.80 | 418/219 | 231/195 | 321/171 | 229/144 | 2.456 | 57.1 | -87 | 5.60 / -6.8 |  |
+|  | slow_cold 0.77 | 266/205 | 420/165 | 320/153 | 134/128 | 2.547 | 58.9 | -91 | 5.25 / -6.6 |  |
+|  | fast_hot 0.83 | 579/238 | 72/253 | 277/190 | 331/162 | 2.466 | 55.5 | -83 | 5.86 / -5.6 | -43.2 / -43.5 / -43.6 |
+|  | ff 1.14 V 85 C 0.83 | 453/244 | 142/226 | 223/195 | 321/163 | 2.396 | 56.7 | -86 | 6.05 / -7.0 | -40.5 / -41.2 / -42.4 |
+| cascode 21 um | tt 0.80 | 418/219 | 253/207 | 301/172 | 228/144 | 2.558 | 95.4 | +28 | 5.54 / -3.8 |  |
+|  | slow_cold 0.77 | 266/205 | 450/184 | 292/154 | 133/128 | 2.659 | 98.4 | +28 | 5.14 / -3.2 |  |
+|  | fast_hot 0.83 | 579/238 | 85/261 | 265/191 | 330/162 | 2.536 | 92.4 | +28 | 5.85 / -3.7 | -44.4 / -44.4 / -44.4 |
+|  | ff 1.14 V 85 C 0.83 | 453/244 | 161/237 | 206/196 | 319/163 | 2.489 | 94.7 | +28 | 6.07 / -4.4 | -41.8 / -42.4 / -43.3 |
+| cascode 28 um | tt 0.80 | 418/219 | 229/193 | 324/171 | 229/144 | 2.574 | 100.8 | +44 | 5.51 / -3.8 |  |
+|  | slow_cold 0.77 | 266/205 | 426/169 | 314/154 | 134/128 | 2.672 | 103.7 | +44 | 5.12 / -3.3 |  |
+|  | fast_hot 0.83 | 579/238 | 67/250 | 282/190 | 332/162 | 2.562 | 98.0 | +45 | 5.81 / -3.5 | -45.0 / -45.0 / -44.7 |
+|  | ff 1.14 V 85 C 0.83 | 453/244 | 137/223 | 228/195 | 321/163 | 2.542 | 100.3 | +45 | 5.96 / -4.3 | -43.4 / -43.8 / -44.2 |
+| bleed 4/9 + cascode 28 um | tt 0.80 | 418/219 | 183/169 | 367/170 | 232/144 | 2.509 | 71.9 | -42 | 5.54 / -6.4 |  |
+|  | slow_cold 0.77 | 266/205 | 375/140 | 363/152 | 136/128 | 2.594 | 73.5 | -47 | 5.21 / -6.2 |  |
+|  | fast_hot 0.83 | 579/238 | 40/234 | 307/189 | 334/162 | 2.545 | 70.4 | -38 | 5.77 / -4.4 | -44.9 / -44.8 / -44.5 |
+|  | ff 1.14 V 85 C 0.83 | 453/244 | 95/200 | 267/193 | 325/163 | 2.511 | 71.7 | -41 | 5.89 / -6.2 | -43.4 / -43.7 / -44.0 |
+| bleed 4/9 + cascode 35 um (built) | tt 0.80 | 418/219 | 170/162 | 379/169 | 233/144 | 2.522 | 81.2 | -14 | 5.53 / -6.3 |  |
+|  | slow_cold 0.77 | 266/205 | 362/133 | 375/152 | 137/128 | 2.606 | 82.8 | -19 | 5.20 / -6.1 |  |
+|  | fast_hot 0.83 | 579/238 | 33/230 | 313/189 | 334/162 | 2.563 | 79.8 | -10 | 5.75 / -4.0 | -45.2 / -45.1 / -44.7 [-45.2 / -45.0 / -44.5] |
+|  | ff 1.14 V 85 C 0.83 | 453/244 | 82/194 | 278/193 | 326/163 | 2.536 | 81.1 | -13 | 5.86 / -6.0 | -43.8 / -44.0 / -44.2 [-43.8 / -44.0 / -44.1] |
+| bleed 4/9 + cascode 42 um | tt 0.80 | 418/219 | 160/158 | 389/169 | 234/144 | 2.531 | 86.6 | +2 | 5.52 / -6.4 |  |
+|  | slow_cold 0.77 | 266/205 | 353/128 | 384/152 | 137/128 | 2.614 | 88.1 | -3 | 5.19 / -6.2 |  |
+|  | fast_hot 0.83 | 579/238 | 28/227 | 318/189 | 335/162 | 2.576 | 85.4 | +7 | 5.74 / -3.9 | -45.4 / -45.2 / -44.8 |
+|  | ff 1.14 V 85 C 0.83 | 453/244 | 73/190 | 287/192 | 327/163 | 2.555 | 86.7 | +4 | 5.83 / -6.0 | -44.0 / -44.2 / -44.3 |
+| tail 144 um, replica 48 um | tt 0.80 | 418/209 | 276/221 | 269/167 | 237/135 | 2.406 | 86.0 | +0 | 5.57 / -3.7 |  |
+|  | slow_cold 0.77 | 266/193 | 470/197 | 261/149 | 143/118 | 2.448 | 89.1 | +0 | 5.24 / -3.1 |  |
+|  | fast_hot 0.83 | 579/229 | 106/274 | 237/187 | 338/154 | 2.387 | 83.0 | +0 | 5.91 / -3.8 | n/r / n/r / n/r |
+|  | ff 1.14 V 85 C 0.83 | 453/235 | 188/253 | 174/193 | 325/155 | 2.290 | 85.3 | +0 | 6.26 / -4.6 | n/r / n/r / n/r |
+
+What the table says:
+- The bleed alone (PMOS from vdd into the cascode's source, gate on the slice's lg, loads
+  narrowed by the same fraction) lowers the cascode's current but barely its drop: in triode
+  the drop is I x R_on and R_on rises as the cascode's VGS falls (VDS 201 -> 142 mV at ff,
+  1.14 V, 85 C for 4/9). It buys 0.1..1.3 dB of IM3 and frees node A: the narrowed loads take
+  29 fF per slice off node A in the 1000 MHz band (block deck).
+- A wider cascode alone cuts R_on directly: 28 um gives 1.2..4.2 dB, and costs 44 fF per side
+  on node A in the 1000 MHz band (block deck), two thirds of the 69 fF left at slow_cold.
+- Both together: the bleed's freed capacitance pays for the wider cascode. With 4/9 bleed and
+  35 um the cascode drops 33 mV at fast_hot and 82 mV at ff, 1.14 V, 85 C; the pair keeps
+  124 / 85 mV above VDsat there (45 / -27 as built), and node A loses 14 fF per side in the
+  1000 MHz band (block deck); 42 um gains another 0.1..0.2 dB for 16 fF more. Built: 4/9 and 35 um.
+- The tail at the slow end (slow_cold, 0.77 V: 3 mV above VDsat as built, 9 mV with the built
+  lever, as the pair's VGS falls slightly) is not moved by any cascode lever. The one tail
+  attempt failed (below); IM3 there has margin (600 MHz band -46.6 dBc at slow_cold, extracted,
+  finding 26).
+- Noise: the bleed's drain noise replaces the part of the load's that it takes over (block
+  deck, 100 MHz: 5.59 -> 5.53 nV/rtHz at tt). A scratch copy of `benches/noise.sp` in the 600
+  MHz band (`.param band=0`, tt, extracted core) reads 3.44 nV/rtHz before and 3.40 after; the
+  1000 MHz band's noise bench, where the switched slices are off, 4.82 nV/rtHz (tt).
+- Excess phase: the cascode's lower current and the bleed's drain on node X move the pole at the
+  cascode's source down; the switched slice's Gm lags 6.3 deg at 1 GHz against 4.0 (block deck,
+  tt). The nodes bench reads it as node A capacitance: 563 / 530 / 529 fF (differential, tt,
+  extracted) in the 600 / 700 / 850 MHz bands against 496 / 485 / 506 on the as-built core; the
+  1000 MHz band is unchanged (497 against 497). The loading table was refitted on it (below).
+
+### The built lever
+
+`spice/gm_slice.sp` (`gm_slice_sw`): bleeds xm14a/b, xm15a/b (28 um, four 7 um fingers, L 0.2
+um, gate lg) into dna..dpb; loads 35 um (five fingers); cascodes 35 um (five fingers). Block deck
+(tt, schematic): Gm 2.522 mS (2.525 as built), r_out 6.9 kohm (4.4), off capacitance 81.2 fF per
+side (86.0), cascode 0.28 mA and bleed 0.26 mA per half side. `model/design.py` takes the new Gm
+and r_out; `python3 -m model.banks` regenerated gm_core (the banks did not move), and, after the
+nodes bench on that core, the loading table (`python3 -m model.design --nodes LOG`, nodes bench at
+tt, extracted) and with it the banks and the termination. `layout/gm_core.py` draws each bleed as
+the four left fingers of its load's row (one PCell of nine fingers, the boundary strip on vdd),
+its drains joined on Metal2 and taken to node X on Metal3 in the column's sn lane.
+
+Checks (extracted core unless said):
+- `signoff run signoff/gm_core.toml`: SIGNOFF PASS (DRC clean, LVS match, the planted layout
+  fault caught). gmrt 1.292..1.497 / 1.156..1.335 / 1.178..1.337 / 0.982..1.100 V/V over the five
+  corners, tt 1.456 / 1.293 / 1.304 / 1.072 against the windows' centres 1.416 / 1.285 / 1.296 /
+  1.072: the 600 MHz band's tt figure moved +2.8% (the switched slices' higher r_out), inside its
+  +-12% window; the windows were not moved. node_a_1000 1004..1032 fF per side (1003..1036 as
+  built), core 273.6 x 102.0 um (266.4: the refitted termination's longer rppd).
+- Whole circuit, `signoff sim signoff/puffin_ladder.toml BENCH`: node A effective in the 1000 MHz
+  band 995 fF per side at tt, 1007 at fast_hot (nodes, ca_1000_ff x 2); noise 4.82 nV/rtHz at
+  tt (4.81..4.83 over 0.77..0.83 V); CM loop phase margin 72.7 / 71.2 / 69.6 / 68.5 deg at tt and
+  71.9 / 69.7 / 66.9 / 62.9 at fast_hot (600..1000, `--samples 0`); IM3 in the 1000 MHz band
+  -45.75 dBc at fast_hot with 0.83 V (-45.68 before the refit; -45.75 in the run of daf45a0); shape at tt
+  0.493 / 0.343 / 0.364 / 0.735 dB and at fast_hot 0.243 / 0.497 / 0.346 / 0.541 dB (the run of
+  daf45a0: 0.429 / 0.332 / 0.386 / 0.744 and 0.231 / 0.446 / 0.300 / 0.541).
+- IM3 in the lower bands, extracted, on the refitted core (scratch copies of `benches/im3.sp`
+  as above, `signoff sim` with the core drawn): 600 / 700 / 850 MHz bands -45.21 / -45.09 /
+  -44.58 dBc at fast_hot with 0.83 V (as built -44.1 / -44.2 / -44.2, finding 26) and
+  -43.83 / -44.03 / -44.10 dBc at ff, 1.14 V, 85 C with 0.83 V (as built -39.2 / - / -41.6).
+  The 600 and 700 MHz bands meet -45 dBc at fast_hot; the 850 MHz band and the crossing do not.
+- Shape at the other corners (response bench, mid code): slow_cold 0.828 / 0.611 / 0.634 /
+  0.714 dB (the run of daf45a0: 0.655 / 0.526 / 0.523 / 0.727), fast_rbcs_cwcs 0.637 / 0.275 /
+  0.379 / 0.482, slow_rwcs_cbcs 0.298 / 0.346 / 0.263 / 0.795. The rows missed are the ones
+  missed before, on `signoff/pending` with these figures; slow_cold moved 0.09..0.17 dB the
+  wrong way in the 600..850 MHz bands, where the switched slice's excess phase grows most
+  (6.1 deg at 1 GHz against 3.4 as built, block deck) and the loading table, taken at tt,
+  does not follow it.
+
+### Failures on the way (headroom)
+
+1. The bleed alone (three attempts, 2/9, 3/9, 4/9) gave at most 1.3 dB at ff, 1.14 V, 85 C.
+   Cause: the cascode is in triode there for any current (node A below vdd less its threshold),
+   and its on-resistance rises as less current lowers its VGS. Fix: spend the capacitance the
+   narrowed loads free on a wider cascode (built: 4/9 and 35 um).
+2. The tail lever (tails 144 um, the bias block's replica 48 um, so the same 1/3 ratio at
+   3.75 uA/um): tail VDsat fell 10 mV at slow_cold, but the tails' current fell 14% (0.92
+   against 1.07 mA, tt) and Gm with it. Cause: only the replica's sink was scaled; the servo's
+   replica input device (one slice side in small) was not, so the replica no longer sits where
+   the tails do. Not pursued: the slow end's IM3 has margin.
+3. The first drawn bleed failed LVS (node A with the cascodes' sources on it). Cause: the
+   layout picked the bleed's drain strips as those left of strip 2 nb instead of nb, so its
+   Metal2 bar also took two of the load's drains. Fix: the boundary strip is nb (an even, vdd
+   strip, so nb must be even; asserted).
+4. The excess phase moved the lower bands' shape: shape_600 at tt 0.429 -> 0.493 dB and
+   shape_700 at fast_hot 0.446 -> 0.461 on the core before the refit. Fix attempted: the loading
+   table refitted on the new core; shape_850 came back (0.438 -> 0.364 dB at tt), the 600 MHz
+   band did not (0.493 dB; the model reads 0.25 dB there, design review finding 28), and
+   shape_700 at fast_hot rose to 0.497 dB.
+5. The refit's termination asked for a 0.98 um branch switch (s3's smallest trim unit), and the
+   layout stops below a 1 um finger. Fix: the generator's floor is 1 um
+   (`model/banks.py` pmos_switch; test in tests/test_model.py).
+
+### Left open (headroom)
+
+- IM3 at ff, 1.14 V, 85 C with 0.83 V (-43.8..-44.1 dBc) and in the 850 MHz band at fast_hot
+  (-44.6 dBc) against -45 dBc. With the gate at vdd the cascode stays in triode there for any
+  size, since node A's common mode (0.69 V) lies below vdd less its threshold, so the pair still
+  sees node A's swing; and in the 850 MHz band two of the three slices on are the plain ones,
+  whose own figure at the larger node-A swing of that band is the floor (the 1000 MHz band
+  reads -45.7 dBc with them alone, at a lower Gm x R_T). The next lever is on node A's side:
+  its common mode through the output follower's VGS (architecture section 13); a cascode gate
+  bias below vdd only deepens the triode. Not tried here.
+- The slow_cold shape (above): the loading table per corner, or the core's Y21 over frequency in
+  the model (design review findings 28 and 35), so that the fit sees the excess phase where it
+  is largest.
+- The gmrt windows of `signoff/gm_core.toml` are centred on the tt figures of the core before
+  the bleeds; the 600 MHz band's tt figure moved +2.8% (1.456 against 1.416), still inside.
+- The tail's 9 mV at slow_cold with 0.77 V: a tail lever needs the bias servo's replica input
+  device scaled with the replica (failure 2).
+- `doc/crossings.md` and the datasheet were not regenerated on this core.
