@@ -988,7 +988,7 @@ the extracted core (the as-built row from design review finding 26; the built ro
 |  | ff 1.14 V 85 C 0.83 | 453/244 | 95/200 | 267/193 | 325/163 | 2.511 | 71.7 | -41 | 5.89 / -6.2 | -43.4 / -43.7 / -44.0 |
 | bleed 4/9 + cascode 35 um (built) | tt 0.80 | 418/219 | 170/162 | 379/169 | 233/144 | 2.522 | 81.2 | -14 | 5.53 / -6.3 |  |
 |  | slow_cold 0.77 | 266/205 | 362/133 | 375/152 | 137/128 | 2.606 | 82.8 | -19 | 5.20 / -6.1 |  |
-|  | fast_hot 0.83 | 579/238 | 33/230 | 313/189 | 334/162 | 2.563 | 79.8 | -10 | 5.75 / -4.0 | -45.2 / -45.1 / -44.7 [-45.2 / -45.0 / -44.5] |
+|  | fast_hot 0.83 | 579/238 | 33/230 | 313/189 | 334/162 | 2.563 | 79.8 | -10 | 5.75 / -4.0 | -45.2 / -45.1 / -44.7 [-45.2 / -45.1 / -44.6] |
 |  | ff 1.14 V 85 C 0.83 | 453/244 | 82/194 | 278/193 | 326/163 | 2.536 | 81.1 | -13 | 5.86 / -6.0 | -43.8 / -44.0 / -44.2 [-43.8 / -44.0 / -44.1] |
 | bleed 4/9 + cascode 42 um | tt 0.80 | 418/219 | 160/158 | 389/169 | 234/144 | 2.531 | 86.6 | +2 | 5.52 / -6.4 |  |
 |  | slow_cold 0.77 | 266/205 | 353/128 | 384/152 | 137/128 | 2.614 | 88.1 | -3 | 5.19 / -6.2 |  |
@@ -1044,13 +1044,16 @@ Checks (extracted core unless said):
   1.072: the 600 MHz band's tt figure moved +2.8% (the switched slices' higher r_out), inside its
   +-12% window; the windows were not moved. node_a_1000 1004..1032 fF per side (1003..1036 as
   built), core 273.6 x 102.0 um (266.4: the refitted termination's longer rppd).
-- Whole circuit, `signoff sim signoff/puffin_ladder.toml BENCH`: node A effective in the 1000 MHz
-  band 995 fF per side at tt, 1007 at fast_hot (nodes, ca_1000_ff x 2); noise 4.82 nV/rtHz at
-  tt (4.81..4.83 over 0.77..0.83 V); CM loop phase margin 72.7 / 71.2 / 69.6 / 68.5 deg at tt and
-  71.9 / 69.7 / 66.9 / 62.9 at fast_hot (600..1000, `--samples 0`); IM3 in the 1000 MHz band
-  -45.75 dBc at fast_hot with 0.83 V (-45.68 before the refit; -45.75 in the run of daf45a0); shape at tt
-  0.493 / 0.343 / 0.364 / 0.735 dB and at fast_hot 0.243 / 0.497 / 0.346 / 0.541 dB (the run of
-  daf45a0: 0.429 / 0.332 / 0.386 / 0.744 and 0.231 / 0.446 / 0.300 / 0.541).
+- Whole circuit, `signoff sim signoff/puffin_ladder.toml BENCH` on the refitted core (tree of
+  2f0f9d2; the core before the refit read the same to 0.1 except the shape, failure 4, and where both
+  are given): node A
+  effective in the 1000 MHz band 995 fF per side at tt, 1007 at fast_hot (nodes, ca_1000_ff x
+  2); noise 4.82 nV/rtHz at tt (4.81..4.83 over 0.77..0.83 V); CM loop phase margin 72.7 / 71.2
+  / 69.6 / 68.5 deg at tt and 71.9 / 69.7 / 66.9 / 62.9 at fast_hot (600..1000, `--samples 0`);
+  IM3 in the 1000 MHz band -45.75 dBc at fast_hot with 0.83 V (-45.68 before the refit; -45.75
+  in the run of daf45a0); shape at tt 0.493 / 0.343 / 0.364 / 0.735 dB and at fast_hot 0.243 /
+  0.497 / 0.346 / 0.541 dB (the run of daf45a0: 0.429 / 0.332 / 0.386 / 0.744 and 0.231 / 0.446
+  / 0.300 / 0.541).
 - IM3 in the lower bands, extracted, on the refitted core (scratch copies of `benches/im3.sp`
   as above, `signoff sim` with the core drawn): 600 / 700 / 850 MHz bands -45.21 / -45.09 /
   -44.58 dBc at fast_hot with 0.83 V (as built -44.1 / -44.2 / -44.2, finding 26) and
@@ -1072,9 +1075,10 @@ Checks (extracted core unless said):
    narrowed loads free on a wider cascode (built: 4/9 and 35 um).
 2. The tail lever (tails 144 um, the bias block's replica 48 um, so the same 1/3 ratio at
    3.75 uA/um): tail VDsat fell 10 mV at slow_cold, but the tails' current fell 14% (0.92
-   against 1.07 mA, tt) and Gm with it. Cause: only the replica's sink was scaled; the servo's
-   replica input device (one slice side in small) was not, so the replica no longer sits where
-   the tails do. Not pursued: the slow end's IM3 has margin.
+   against 1.07 mA, tt) and Gm with it. Cause, likely and not checked further: the servo's slice
+   side in small (xmi/xms in `spice/bias.sp`) was not scaled with it (xms stays 18 um, 1/8 of
+   the new tail instead of 1/6), so the level the replica is held at moved. Not pursued: the
+   slow end's IM3 has margin.
 3. The first drawn bleed failed LVS (node A with the cascodes' sources on it). Cause: the
    layout picked the bleed's drain strips as those left of strip 2 nb instead of nb, so its
    Metal2 bar also took two of the load's drains. Fix: the boundary strip is nb (an even, vdd
@@ -1101,8 +1105,9 @@ Checks (extracted core unless said):
 - The slow_cold shape (above): the loading table per corner, or the core's Y21 over frequency in
   the model (design review findings 28 and 35), so that the fit sees the excess phase where it
   is largest.
-- The gmrt windows of `signoff/gm_core.toml` are centred on the tt figures of the core before
-  the bleeds; the 600 MHz band's tt figure moved +2.8% (1.456 against 1.416), still inside.
-- The tail's 9 mV at slow_cold with 0.77 V: a tail lever needs the bias servo's replica input
-  device scaled with the replica (failure 2).
+- The gmrt windows of `signoff/gm_core.toml` are centred on tt figures taken before the bleeds
+  (schematic, 1.416 / 1.285 / 1.296 / 1.072); the drawn core's 600 MHz band reads 1.456 at tt
+  (+2.8%), still inside; the windows were left as they are.
+- The tail's 9 mV at slow_cold with 0.77 V: a tail lever needs the bias servo's small slice
+  side scaled with the replica (failure 2).
 - `doc/crossings.md` and the datasheet were not regenerated on this core.
