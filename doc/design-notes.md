@@ -1045,15 +1045,14 @@ Checks (extracted core unless said):
   +-12% window; the windows were not moved. node_a_1000 1004..1032 fF per side (1003..1036 as
   built), core 273.6 x 102.0 um (266.4: the refitted termination's longer rppd).
 - Whole circuit, `signoff sim signoff/puffin_ladder.toml BENCH` on the refitted core (tree of
-  2f0f9d2; the core before the refit read the same to 0.1 except the shape, failure 4, and where both
-  are given): node A
-  effective in the 1000 MHz band 995 fF per side at tt, 1007 at fast_hot (nodes, ca_1000_ff x
-  2); noise 4.82 nV/rtHz at tt (4.81..4.83 over 0.77..0.83 V); CM loop phase margin 72.7 / 71.2
-  / 69.6 / 68.5 deg at tt and 71.9 / 69.7 / 66.9 / 62.9 at fast_hot (600..1000, `--samples 0`);
-  IM3 in the 1000 MHz band -45.75 dBc at fast_hot with 0.83 V (-45.68 before the refit; -45.75
-  in the run of daf45a0); shape at tt 0.493 / 0.343 / 0.364 / 0.735 dB and at fast_hot 0.243 /
-  0.497 / 0.346 / 0.541 dB (the run of daf45a0: 0.429 / 0.332 / 0.386 / 0.744 and 0.231 / 0.446
-  / 0.300 / 0.541).
+  2f0f9d2; the core before the refit read the same to 0.1 except the shape, failure 4, and where
+  both are given): node A effective in the 1000 MHz band 995 fF per side at tt, 1007 at fast_hot
+  (nodes, ca_1000_ff x 2); noise 4.82 nV/rtHz at tt (4.81..4.83 over 0.77..0.83 V); CM loop
+  phase margin 72.7 / 71.2 / 69.6 / 68.5 deg at tt and 71.9 / 69.7 / 66.9 / 62.9 at fast_hot
+  (600..1000, `--samples 0`); IM3 in the 1000 MHz band -45.75 dBc at fast_hot with 0.83 V
+  (-45.68 before the refit; -45.75 in the run of daf45a0); shape at tt 0.493 / 0.343 / 0.364 /
+  0.735 dB and at fast_hot 0.243 / 0.497 / 0.346 / 0.541 dB (the run of daf45a0: 0.429 / 0.332 /
+  0.386 / 0.744 and 0.231 / 0.446 / 0.300 / 0.541).
 - IM3 in the lower bands, extracted, on the refitted core (scratch copies of `benches/im3.sp`
   as above, `signoff sim` with the core drawn): 600 / 700 / 850 MHz bands -45.21 / -45.09 /
   -44.58 dBc at fast_hot with 0.83 V (as built -44.1 / -44.2 / -44.2, finding 26) and
