@@ -1024,6 +1024,15 @@ What the table says:
   tt). The nodes bench reads it as node A capacitance: 563 / 530 / 529 fF (differential, tt,
   extracted) in the 600 / 700 / 850 MHz bands against 496 / 485 / 506 on the as-built core; the
   1000 MHz band is unchanged (497 against 497). The loading table was refitted on it (below).
+- On-state drain capacitance: with the cascode in deep triode at the fast end node A sees node X
+  through its channel: 225 fF per side per switched slice at fast_hot against 138 as built (block
+  deck; tt 108 against 104). It loads node A only in the bands where the slice is on (nodes
+  bench at fast_hot, 600 MHz band: 675 fF differential).
+- Common-mode loop: the bleeds' gates are on lg, so the pole at the cascodes' source enters the
+  CM path: the block deck's margin with five slices on falls from 78.4 to 74.4 deg at tt (73.8
+  at fast_hot); in the circuit 72.7 / 71.2 / 69.6 deg in the 600 / 700 / 850 MHz bands at tt
+  against 76.4 / 74.8 / 72.3 in the datasheet's run (part four), the 1000 MHz band unchanged and
+  still the least (62.9 deg at fast_hot).
 
 ### The built lever
 
@@ -1109,4 +1118,4 @@ Checks (extracted core unless said):
   (+2.8%), still inside; the windows were left as they are.
 - The tail's 9 mV at slow_cold with 0.77 V: a tail lever needs the bias servo's small slice
   side scaled with the replica (failure 2).
-- `doc/crossings.md` and the datasheet were not regenerated on this core.
+- The datasheet was not regenerated on this core (`doc/crossings.md` was, `make crossings`).
