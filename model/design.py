@@ -41,11 +41,11 @@ PLAN = {
     "l2": 17.4e-9,
     # Norton transconductance of one slice (S): benches/blocks/gm_slice.sp, tt; slices 0 and 1
     # (always on) are gm_slice, slices 2..4 (switched by band) the cascoded gm_slice_sw, whose
-    # off state leaves node A (lower Gm, higher r_out: 2.525 mS and 4.4 kohm against 2.672 mS
-    # and 2.63 kohm)
+    # off state leaves node A (lower Gm, higher r_out: 2.522 mS and 6.9 kohm with its bleeds,
+    # against 2.672 mS and 2.63 kohm)
     "gm_slice": 2.672e-3,
-    "gm_slice_sw": 2.525e-3,
-    "rout_sw": 4400.0,
+    "gm_slice_sw": 2.522e-3,
+    "rout_sw": 6950.0,
     # output source follower gain: benches/blocks/out_follower.sp, tt
     "a_sf": 0.87,
     # single-pole equivalents of the input (50 ohm into the slices' gates; per band, as the
@@ -131,10 +131,10 @@ def passive_scale(corner):
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
 # of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
-    600: {"ca": 496e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1506e-6, "gb": 220e-6, "gc": 82e-6},
-    700: {"ca": 485e-15, "cb": 193e-15, "cc": 232e-15, "ga": 1258e-6, "gb": 122e-6, "gc": 53e-6},
-    850: {"ca": 506e-15, "cb": 257e-15, "cc": 268e-15, "ga": 1082e-6, "gb": 67e-6, "gc": 23e-6},
-    1000: {"ca": 497e-15, "cb": 298e-15, "cc": 297e-15, "ga": 853e-6, "gb": 44e-6, "gc": 7e-6},
+    600: {"ca": 563e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1324e-6, "gb": 220e-6, "gc": 82e-6},
+    700: {"ca": 530e-15, "cb": 193e-15, "cc": 232e-15, "ga": 1118e-6, "gb": 122e-6, "gc": 53e-6},
+    850: {"ca": 529e-15, "cb": 257e-15, "cc": 268e-15, "ga": 1030e-6, "gb": 67e-6, "gc": 23e-6},
+    1000: {"ca": 497e-15, "cb": 298e-15, "cc": 297e-15, "ga": 852e-6, "gb": 44e-6, "gc": 7e-6},
 }
 
 
