@@ -14,10 +14,11 @@ Block simulations (AC from 20 MHz to 3 GHz, .noise where a density is taken):
          wire loads at nodes A, B, C and at the input (read from spice/puffin_core.sp; design
          review finding 13: node C is where the bandwidth is most sensitive to capacitance),
          and the two coils, each driven on its own at the ladder's common mode;
-  core   the drawn core with its bias and common-mode loop, at every band and trim code: the
-         Norton Gm (node A's voltage over the gate voltage, times node A's admittance), node
-         A's own admittance (the slices on and off, the termination at the code, the core's
-         wire) and the input admittance; node A's noise current density at the mid code.
+  core   the drawn core with its bias and common-mode loop, at every band and trim code, as a
+         two-port driven through its 50 ohm source (design review findings 28, 35): node A's
+         own admittance Y22 with the inputs quiet (the slices on and off, the termination at
+         the code), the Norton transconductance Y21 and the input admittance with node A held
+         (an AC short); node A's noise current density at the mid code.
 The model (model/circuit.py) then predicts response, step response and noise for all 32
 band and trim codes (written to model_codes.csv; `--codes mid` simulates the core at the mid
 code alone, which is all the rows compare: the sign-off's bench, and its planted fault's five
@@ -25,7 +26,11 @@ reruns, take that; `make records` takes all 32), and the whole circuit is simula
 mid code in every band at the corner's supply and temperature (the trim bench's deck).
 Prints err_B_pct, the model's -3 dB bandwidth against the circuit's, for each band, and
 beside it the two bandwidths, the model's step overshoot and noise at the mid code, and the
-worst fit residual of the block figures.  A failed simulation, an unreadable output or a fit
+worst fit residual of the block figures; and each band's shape at mid code by the response
+bench's measure (model.shape) on the circuit's own sweep and on the model's: model_shape_B_db,
+circuit_shape_B_db, shape_err_B_db (|model's| - |circuit's|) and shape_curve_B_db (the largest
+difference between the two deviation curves).  `--forms RUN_DIR` prints, from a finished run
+at tt, the frequency forms the value table takes (model/design.py, BLOCK_FORMS).  A failed simulation, an unreadable output or a fit
 that does not describe its block (the model on the fitted forms against the model on the
 sampled block figures themselves, more than MAX_FIT_BW_PCT apart in bandwidth) exits non-zero.
 
@@ -57,6 +62,7 @@ from model.circuit import BlockSet, CoreFigures, Model, pct_error, step_figures 
 from model.design import BANDS, MID_CODE, PLAN  # noqa: E402
 from model.distortion import cubic_ratio, im3_dbc  # noqa: E402
 from model.butterworth import band_metrics  # noqa: E402
+from model.shape import compare  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim_bench.py")
 tb = importlib.util.module_from_spec(_spec)
@@ -70,6 +76,7 @@ NOISE_SPAN = "dec 10 10meg 3g"
 DC_CORE = 0.3                  # differential DC sweeps (V) for the third-order coefficients:
 DC_FOL = 0.5                   # the core's gates, the follower's gates
 R_HOLD = 20                    # ohm across node A for the core's held sweep
+R_SHORT = 1e-3                 # ohm across node A for Y21 (node A held: an AC short)
 IM3_TONES = (760e6, 800e6)     # the im3 bench's tones and amplitude (0.05 V a side a tone)
 IM3_AMP = 0.1
 MAX_FIT_BW_PCT = 1.0           # the fitted forms against the sampled block figures: the model's
@@ -304,8 +311,10 @@ rsn inns inn 50 noisy=0
 * node-A probe: a floating AC current into ap and out of an
 iinj an ap dc 0 ac 0
 * node A held for the second DC sweep (R_HOLD across it; open otherwise): its swing then stays
-* small, so that the sweep gives the slices' input nonlinearity alone
-rhold ap an 1e9
+* small, so that the sweep gives the slices' input nonlinearity alone; and held by R_SHORT for
+* the AC run of Y21, the current through the 0 V ammeter vhold per volt at the gates
+rhold ap ah 1e9
+vhold ah an 0
 {pins}
 xdut inp inn ap an mid pgate vbt {' '.join(CORE_PINS)} vdd vss gm_core
 .nodeset v(mid)=0.8 v(ap)=0.8 v(an)=0.8 v(pgate)=0.6
@@ -313,7 +322,8 @@ xdut inp inn ap an mid pgate vbt {' '.join(CORE_PINS)} vdd vss gm_core
 
 
 def core_deck(header, vdd, codes=ALL_CODES):
-    """AC (Norton Gm, node A, input) in every band at the given trim codes, and the DC sweeps at
+    """AC (node A's Y22, Y21 and the input admittance, read_core_ac) in every band at the given
+    trim codes, and the DC sweeps at
     mid code: the pins change by `alter` of their sources (one parse); KLU, since no .noise runs
     here."""
     now = dict(decoder_levels(0, MID_CODE))
@@ -321,12 +331,16 @@ def core_deck(header, vdd, codes=ALL_CODES):
     for b in range(4):
         for c in codes:
             ctl += core_alters(vdd, b, c, now)
-            ctl += ["alter @vid[acmag]=1", "alter @iinj[acmag]=0", AC,
-                    "let va = v(ap)-v(an)", "let vg = v(inp)-v(inn)",
-                    "let iin = (v(inps)-v(inp))/50",
-                    f"wrdata core_d_{b}_{c}.txt va vg iin",
-                    "alter @vid[acmag]=0", "alter @iinj[acmag]=1", AC,
-                    "let za = v(ap)-v(an)", f"wrdata core_i_{b}_{c}.txt za"]
+            # Y22: node A driven, the inputs quiet through their 50 ohm; Y21 and the input:
+            # node A held (R_SHORT), the inputs driven
+            ctl += ["alter @vid[acmag]=0", "alter @iinj[acmag]=1", AC,
+                    "let za = v(ap)-v(an)", "let vgi = v(inp)-v(inn)",
+                    f"wrdata core_i_{b}_{c}.txt za vgi",
+                    f"alter rhold resistance={R_SHORT:g}", "alter @vid[acmag]=1",
+                    "alter @iinj[acmag]=0", AC,
+                    "let y21 = i(vhold)/(v(inp)-v(inn))", "let vgh = v(inp)-v(inn)",
+                    "let iinh = (v(inps)-v(inp))/50",
+                    f"wrdata core_h_{b}_{c}.txt y21 vgh iinh", "alter rhold resistance=1e9"]
             if c == MID_CODE:
                 ctl += [f"dc vid {-DC_CORE} {DC_CORE} {DC_CORE / 40}",
                         "let va = v(ap)-v(an)", f"wrdata core_dc_{b}.txt va",
@@ -355,17 +369,32 @@ def core_noise_deck(header, vdd):
             + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
 
 
+def read_core_ac(work, b, c, feedback=False):
+    """(f, Y22, Y21, Y_in) of the core at band b, code c: node A's own admittance with the
+    inputs quiet through the 50 ohm source, Y22 = 1/z_A; the Norton transconductance with node A
+    held (AC short), Y21 = i_A / v_g; the input admittance with node A held, i_in / v_g
+    (differential values).  With these the core is exact as a two-port driven through its
+    source: i_A = Y21 H_in v_src - Y22 v_A, H_in = 1 / (1 + 2 R_s Y_in).  With feedback, also
+    k12 = v_g / v_A with the inputs quiet (node A's swing fed back to the gates through the
+    slices' gate-drain capacitance), which the nodes bench's effective figure holds."""
+    f, i = read_wrdata(work / f"core_i_{b}_{c}.txt", ["za"] + (["vgi"] if feedback else []))
+    fh, h = read_wrdata(work / f"core_h_{b}_{c}.txt", ["y21", "vgh", "iinh"])
+    if f.size != fh.size or np.any(np.abs(f / fh - 1) > 1e-9):
+        raise BlockError(f"core band {b} code {c}: the node-A and held sweeps differ in frequency")
+    out = (f, 1.0 / i["za"], h["y21"], h["iinh"] / h["vgh"])
+    return out + (i["vgi"] / i["za"],) if feedback else out
+
+
 def read_core(work, codes=ALL_CODES):
     """{(band, code): CoreFigures} fitted and sampled, and node A's noise current density
     {band: (f, A^2/Hz)} at the mid code."""
     fit, smp, noise = {}, {}, {}
     for b in range(4):
         for c in codes:
-            f, d = read_wrdata(work / f"core_d_{b}_{c}.txt", ["va", "vg", "iin"])
+            f, y22, y21, yin = read_core_ac(work, b, c)
             _, i = read_wrdata(work / f"core_i_{b}_{c}.txt", ["za"])
             k = (f >= F_FIT[0]) & (f <= F_FIT[1])
-            y_a, gm, y_in = 1.0 / i["za"][k], (d["va"] / i["za"] / d["vg"])[k], \
-                (d["iin"] / d["vg"])[k]
+            y_a, gm, y_in = y22[k], y21[k], yin[k]
             fit[(b, c)] = CoreFigures(gm=fit_zero_pole(f[k], gm, f"core Gm {b}/{c}"),
                                       y_a=fit_shunt(f[k], y_a, f"core node A {b}/{c}"),
                                       y_in=fit_shunt(f[k], y_in, f"core input {b}/{c}", direct=True))
@@ -389,12 +418,22 @@ def worst_fit(fit):
 
 # --- the whole circuit at mid code ---------------------------------------------------------------
 
-def circuit_bandwidths(work, header, vdd):
+def circuit_sweeps(work, header, vdd):
     """The whole circuit at mid code in every band: one deck (the trim bench's), the bands
-    changed by `alter` of the band pins."""
+    changed by `alter` of the band pins.  {band: (f, gain dB)}."""
     run_deck(work, "ckt", tb.deck(header, vdd, [(b, MID_CODE, 0.80) for b in range(4)], "ckt"))
-    return {band: band_metrics(*tb.read_sweep(
-        work / f"{tb.sweep_name('ckt', band, MID_CODE, 0.80)}.txt")) for band in BANDS}
+    return {band: tb.read_sweep(work / f"{tb.sweep_name('ckt', band, MID_CODE, 0.80)}.txt")
+            for band in BANDS}
+
+
+def shape_figures(model, band_code, f, g_circuit_db):
+    """The model's shape against the circuit's in one band at mid code, each read by the
+    response bench's measure (model.shape) on the circuit's own frequency points:
+    (model's largest deviation, circuit's, both signed; shape_err = |model's| - |circuit's|;
+    the largest difference between the two deviation curves), dB."""
+    g_model = 20 * np.log10(np.abs(model.response(band_code, MID_CODE, f)))
+    dev_m, dev_c, curve = compare(f, g_model, g_circuit_db)
+    return dev_m, dev_c, abs(dev_m) - abs(dev_c), curve
 
 
 def write_codes(path, model):
@@ -470,7 +509,8 @@ def run(work: Path, codes=ALL_CODES):
         write_codes(work / "model_codes.csv", model)
     (work / "model_run.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd": vdd}) + "\n")
-    ckt = circuit_bandwidths(work, header, vdd)
+    sweeps = circuit_sweeps(work, header, vdd)
+    ckt = {band: band_metrics(*sweeps[band]) for band in BANDS}
     print(f"ladder_cm_v = {vl:.4f}")
     print(f"fit_worst_pct = {100 * worst_fit(sets['fit']):.2f}")
     for b, band in enumerate(BANDS):
@@ -482,6 +522,11 @@ def run(work: Path, codes=ALL_CODES):
         print(f"model_peak_{band}_db = {pk_m:.3f}")
         print(f"circuit_peak_{band}_db = {pk_c:.3f}")
         print(f"err_{band}_pct = {pct_error(bw_m, bw_c):.2f}")
+        dev_m, dev_c, err, curve = shape_figures(model, b, *sweeps[band])
+        print(f"model_shape_{band}_db = {dev_m:+.3f}")
+        print(f"circuit_shape_{band}_db = {dev_c:+.3f}")
+        print(f"shape_err_{band}_db = {err:+.3f}")
+        print(f"shape_curve_{band}_db = {curve:+.3f}")
     # the im3 row's condition: 1000 MHz band, mid code, 760 and 800 MHz, 0.1 V a tone
     im3, _, _ = im3_dbc(model, 3, MID_CODE, IM3_AMP, *IM3_TONES, k3c[3], g3o[3], k3f)
     print(f"model_im3_1000_dbc = {im3:.2f}")
@@ -493,12 +538,91 @@ def run(work: Path, codes=ALL_CODES):
     return 0
 
 
+# --- the value table's frequency forms, from a finished run at tt -------------------------------
+
+F_TABLE_LO = 50e6              # the forms for the value table are fitted from here to
+TABLE_SPAN = 1.5               # 1.5 x the band's nominal frequency (the shape's span)
+
+
+def value_table_forms(work, gt_built):
+    """The frequency forms that model/design.py takes (BLOCK_FORMS), from a finished run folder
+    of this bench (mid code), each fitted from F_TABLE_LO to TABLE_SPAN x nominal:
+      node A  the core's Y22 with the inputs quiet plus the wire to the coil pads, as
+              g + s c / (1 + s c r), less the termination bank built at mid code (gt_built,
+              {band: S}, from the tree's spice/gm_core.sp): node A's own g, c, r;
+      Gm      the core's Y21 with node A held, a ZeroPole: a0, fz, fp, tau;
+      input   the core's input admittance with node A held, plus the input wire (Shunt with
+              its direct part: g, c, r_s, c_d);
+      k12     v_g / v_A with the inputs quiet, as s tau12 (for the effective figure's check);
+      B, C    each node's admittance in the model (banks at mid code, wires, the follower's
+              input at C) as g + s c / (1 + s c r): the series time constant tau = r c;
+    and the follower's gain, a ZeroPole, once.  Returns ({band: {...}}, {a0, fz, fp, tau})."""
+    run = json.loads((work / "model_run.json").read_text())
+    sets, _, _ = load(work, float(run["temp_c"]), (MID_CODE,))
+    model = Model(sets["fit"])
+    wire = sets["fit"].wire
+    forms = {}
+    for b, band in enumerate(BANDS):
+        f, y22, y21, yin, k12 = read_core_ac(work, b, MID_CODE, feedback=True)
+        k = (f >= F_TABLE_LO * (1 - 1e-9)) & (f <= TABLE_SPAN * band * 1e6)
+        f = f[k]
+        om = 2 * np.pi * f
+        tau12 = float(np.sum(om * k12[k].imag) / np.sum(om ** 2))
+        a = fit_shunt(f, y22[k] + wire["a"].y(f), f"node A {band}")
+        gm = fit_zero_pole(f, y21[k], f"Y21 {band}")
+        yi = fit_shunt(f, yin[k] + wire["in"].y(f), f"input {band}", direct=True)
+        _, y_b, y_c, _, _ = model.nodes(b, MID_CODE, f)
+        fb, fc = fit_shunt(f, y_b, f"node B {band}"), fit_shunt(f, y_c, f"node C {band}")
+        forms[band] = {"ga": a.g - gt_built[band], "ca": a.c, "ra": a.r_s,
+                       "gm0": gm.a0, "gm_fz": gm.fz, "gm_fp": gm.fp, "gm_tau": gm.tau,
+                       "in_g": yi.g, "in_c": yi.c, "in_rs": yi.r_s, "in_cd": yi.c_d,
+                       "tau_b": fb.c * fb.r_s, "tau_c": fc.c * fc.r_s, "tau12": tau12,
+                       "err": max(a.err, gm.err, yi.err, fb.err, fc.err)}
+    fol = sets["sampled"].follower
+    k = (fol.f >= F_TABLE_LO * (1 - 1e-9)) & (fol.f <= TABLE_SPAN * BANDS[-1] * 1e6)
+    a = fit_zero_pole(fol.f[k], fol.v[k], "follower")
+    return forms, {"a0": a.a0, "fz": a.fz, "fp": a.fp, "tau": a.tau, "err": a.err}
+
+
+def print_value_table_forms(work):
+    from model.banks import built_termination
+    # the termination as built: the tree's gm_core netlist, which the run simulated extracted
+    gt = built_termination((ROOT / "spice" / "gm_core.sp").read_text())
+    forms, fol = value_table_forms(work, gt)
+    print(f"# from the model bench's run folder {work} (mid code)")
+    print("BLOCK_FORMS = {")
+    for band, v in forms.items():
+        ind = " " * (len(str(band)) + 7)
+        print(f'    {band}: {{"ga": {v["ga"] * 1e6:.1f}e-6, "ca": {v["ca"] * 1e15:.1f}e-15, '
+              f'"ra": {v["ra"]:.2f},\n'
+              f'{ind}"gm0": {v["gm0"] * 1e3:.4f}e-3, "gm_fz": {v["gm_fz"] / 1e9:.3f}e9, '
+              f'"gm_fp": {v["gm_fp"] / 1e9:.3f}e9, "gm_tau": {v["gm_tau"] * 1e12:.2f}e-12,\n'
+              f'{ind}"in_g": {v["in_g"]:.3e}, "in_c": {v["in_c"] * 1e15:.1f}e-15, '
+              f'"in_rs": {v["in_rs"]:.1f}, "in_cd": {v["in_cd"] * 1e15:.1f}e-15,\n'
+              f'{ind}"tau_b": {v["tau_b"] * 1e12:.3f}e-12, "tau_c": {v["tau_c"] * 1e12:.3f}e-12, '
+              f'"tau12": {v["tau12"] * 1e12:.3f}e-12}},'
+              f'  # fit residual {100 * v["err"]:.2f}%')
+    print("}")
+    print(f'FOLLOWER_FORM = {{"a0": {fol["a0"]:.4f}, "fz": {fol["fz"] / 1e9:.3f}e9, '
+          f'"fp": {fol["fp"] / 1e9:.3f}e9, "tau": {fol["tau"] * 1e12:.2f}e-12}}'
+          f'  # fit residual {100 * fol["err"]:.2f}%')
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--forms", metavar="RUN_DIR", help="print the value table's frequency "
+                    "forms (model/design.py, BLOCK_FORMS) from a finished run folder at tt")
     ap.add_argument("--codes", choices=("all", "mid"), default="all",
                     help="the core's trim codes simulated: all eight (the model for every code, "
                     "model_codes.csv) or the mid code alone (what the rows compare)")
     args = ap.parse_args(argv)
+    if args.forms:
+        try:
+            return print_value_table_forms(Path(args.forms))
+        except (BenchError, BlockError, ValueError, OSError) as exc:
+            print(f"model bench: {exc}", file=sys.stderr)
+            return 1
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         return run(work, ALL_CODES if args.codes == "all" else (MID_CODE,))

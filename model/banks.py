@@ -15,11 +15,12 @@ which it is on (base 1000, s1 850, s2 700, s3 600 MHz): a wider switch only adds
 """
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
-from model.design import (PLAN, check_bounds, design_bands, explicit_values, segments, table,
-                          thermometer)
+from model.design import (BANDS, PLAN, check_bounds, design_bands, explicit_values, segments,
+                          segments_on, table, thermometer)
 
 MIN_C = 4e-15        # a capacitor sub-unit below this is left out (listed in the file)
 MIN_G = 2e-6         # likewise a termination sub-unit below this conductance
@@ -136,6 +137,30 @@ def term_branch(tag, g, gate):
     return [f"xr{tag}p ap {tag}a vss rppd w={w:g}u l={l:g}u",
             f"xm{tag} {tag}a {gate} {tag}b vdd sg13_lv_pmos w={wp:.2f}u l=0.13u ng={ng}",
             f"xr{tag}n {tag}b an vss rppd w={w:g}u l={l:g}u"]
+
+
+def built_termination(text):
+    """{band MHz: termination conductance (S) at mid code} of a gm_core netlist written by
+    gm_core() below, read from its header line (base plus the 'up' units on with their
+    segments; 'down' units are on while their segment is off).  A netlist without that line
+    is an error."""
+    m = re.search(r"The termination is a base\s*\*?\s*\(([0-9.]+) mS\) plus band units(.*?): an",
+                  text, re.S)
+    if not m:
+        raise ValueError("gm_core netlist: no termination line in its header")
+    units = {int(k): (kind, float(g) * 1e-3) for k, kind, g in
+             re.findall(r"s(\d) (up|down) ([0-9.]+) mS", m.group(2))}
+    if sorted(units) != [1, 2, 3]:
+        raise ValueError(f"gm_core netlist: band units {sorted(units)}, not s1..s3")
+    out = {}
+    for band_code, band in enumerate(BANDS):
+        on = segments_on(band_code)
+        g = float(m.group(1)) * 1e-3
+        for k, (kind, gk) in units.items():
+            if (kind == "up") == on[k]:
+                g += gk
+        out[band] = g
+    return out
 
 
 def gm_core(rows, slice_text, plan=PLAN, sw_text=None):

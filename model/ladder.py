@@ -35,10 +35,25 @@ Q_COIL = 6.0
 DELTA = 2 * math.pi * F_Q / Q_COIL   # loss ratio r/L = G/C, rad/s (7.33e8)
 
 
+R_SOURCE = 50.0         # the driver's source resistance, a side (specification)
+
+
 @dataclass(frozen=True)
 class Network:
     """The ladder as built: a conductance and a capacitance at each node, a series coil
-    (L and r per side) between nodes, a Norton drive gm and an output follower a_sf."""
+    (L and r per side) between nodes, a Norton drive gm and an output follower a_sf.
+
+    Over frequency (design review findings 28, 35), each node's capacitance may reach it
+    through a series resistance (the bank switches, the core's drains):
+
+        Y_X = G_X + s C_X / (1 + s C_X r_X),          X = A, B, C
+
+    the core's transconductance Gm(s) = gm * gm_form(s) / gm_form(0) (its Y21 with node A
+    held, a ZeroPole: the degeneration's zero, a pole and an excess delay), the input either a
+    single pole f_in or the core's own input admittance through the 50 ohm source a side,
+    H_in = 1 / (1 + 2 R_s Y_in(s)), and the follower a_sf * a_form(s) / a_form(0) in place of
+    its single pole f_out.  Node A's admittance is the core's Y22 with the inputs quiet, so
+    that i_A = Gm(s) H_in(s) v_src - Y_A v_A is the core's two-port driven through its source."""
     g_a: float
     c3: float
     l2: float
@@ -53,18 +68,61 @@ class Network:
     a_sf: float = 1.0
     f_in: float = math.inf    # input pole (source resistance into the slices' gates), Hz
     f_out: float = math.inf   # output follower pole into the ADC's load, Hz
+    r_a: float = 0.0          # series resistance of each node's capacitance, ohm
+    r_b: float = 0.0
+    r_c: float = 0.0
+    gm_form: object = None    # Gm's frequency form (.a(f), .a0), or None: flat
+    y_in: object = None       # the core's input admittance (.y(f)), or None: the pole f_in
+    a_form: object = None     # the follower's frequency form (.a(f), .a0), or None: f_out
+
+    def admittances(self, f):
+        """(Y_A, Y_B, Y_C) at frequencies f (Hz)."""
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        return tuple(g + s * c / (1 + s * c * r) for g, c, r in
+                     ((self.g_a, self.c3, self.r_a), (self.g_b, self.c2, self.r_b),
+                      (self.g_c, self.c1, self.r_c)))
+
+    def drive(self, f):
+        """Gm(s) H_in(s): node A's Norton current per volt of differential source."""
+        f = np.asarray(f, dtype=float)
+        s = 2j * math.pi * f
+        gm = self.gm * (self.gm_form.a(f) / self.gm_form.a0 if self.gm_form is not None else 1.0)
+        if self.y_in is not None:
+            return gm / (1 + 2 * R_SOURCE * self.y_in.y(f))
+        return gm / (1 + s / (2 * math.pi * self.f_in))
+
+    def follower(self, f):
+        """The output follower's gain into its load."""
+        f = np.asarray(f, dtype=float)
+        if self.a_form is not None:
+            return self.a_sf * self.a_form.a(f) / self.a_form.a0
+        return self.a_sf / (1 + 2j * math.pi * f / (2 * math.pi * self.f_out))
 
     def response(self, f):
         """Complex v_out / v_in at frequencies f (Hz)."""
         s = 2j * math.pi * np.asarray(f, dtype=float)
+        y_a, y_b, y_c = self.admittances(f)
         z_l1 = 2 * (s * self.l1 + self.r1)
         z_l2 = 2 * (s * self.l2 + self.r2)
-        z_c = 1.0 / (self.g_c + s * self.c1)                       # node C (open end)
-        z_b = 1.0 / (self.g_b + s * self.c2 + 1.0 / (z_l1 + z_c))  # looking into node B
-        z_a = 1.0 / (self.g_a + s * self.c3 + 1.0 / (z_l2 + z_b))  # looking into node A
-        v_a = self.gm * z_a / (1 + s / (2 * math.pi * self.f_in))
+        z_c = 1.0 / y_c                                            # node C (open end)
+        z_b = 1.0 / (y_b + 1.0 / (z_l1 + z_c))                     # looking into node B
+        z_a = 1.0 / (y_a + 1.0 / (z_l2 + z_b))                     # looking into node A
+        v_a = self.drive(f) * z_a
         v_b = v_a * z_b / (z_l2 + z_b)
-        return v_b * z_c / (z_l1 + z_c) * self.a_sf / (1 + s / (2 * math.pi * self.f_out))
+        return v_b * z_c / (z_l1 + z_c) * self.follower(f)
+
+    def node_a_ratio(self, f):
+        """v_A / (H_in v_src): node A's voltage per volt that the source sets at the core's
+        gates (without node A's own feedback to them), for the effective figure."""
+        f = np.asarray(f, dtype=float)
+        s = 2j * math.pi * f
+        y_a, y_b, y_c = self.admittances(f)
+        z_l1 = 2 * (s * self.l1 + self.r1)
+        z_l2 = 2 * (s * self.l2 + self.r2)
+        z_b = 1.0 / (y_b + 1.0 / (z_l1 + 1.0 / y_c))
+        z_a = 1.0 / (y_a + 1.0 / (z_l2 + z_b))
+        gm = self.gm * (self.gm_form.a(f) / self.gm_form.a0 if self.gm_form is not None else 1.0)
+        return gm * z_a
 
     def metrics(self, f_lo=1e6, f_hi=5e9, n=3001):
         """DC gain (dB), -3 dB bandwidth (Hz), peaking above DC gain (dB)."""
@@ -181,26 +239,48 @@ def shape_error(net: Network, f_hi=5e9):
     return dev, -stop
 
 
+def own_f3(net: Network, f_guess):
+    """The frequency where a network's gain has fallen 3.0103 dB below DC (F_DC), searched
+    from 0.6 to 1.6 times f_guess."""
+    from scipy.optimize import brentq
+
+    h0 = abs(net.response([F_DC])[0])
+
+    def drop(f):
+        return 20 * math.log10(abs(net.response([f])[0]) / h0) + 10 * math.log10(2.0)
+
+    return brentq(drop, 0.6 * f_guess, 1.6 * f_guess, xtol=1e-3 * f_guess)
+
+
 def fit_minimax(build, starts, f0, n=91, ineq=(), eq=()):
     """Minimax fit of a network's shape to Butterworth with its -3 dB point held at f0.
 
     build(x) gives the Network of a parameter vector x (any smooth parametrisation, e.g. log
-    element values); starts is a list of start vectors (multi-start: the best end wins).
-    Minimises the largest |20 log|H(f)/H(DC)| - B(f, f0)| on n points from 0.05 to 1.5 f0,
-    subject to |H(f0)/H(DC)| = -3.01 dB (so the deviation is taken against the Butterworth of
-    the network's own -3 dB frequency).  Epigraph form: minimise t with -t <= err_i <= t, by
-    SLSQP.  ineq and eq are further constraints, functions of x (>= 0, == 0).  Returns (x, t):
-    the parameters and the largest deviation on the grid, dB."""
+    element values), or a list of Networks: the first is held at f0, every further one (the
+    same design at another trim code and corner) is judged against the Butterworth of its own
+    -3 dB frequency, and the worst of all is minimised.  starts is a list of start vectors
+    (multi-start: the best end wins).  Minimises the largest |20 log|H(f)/H(DC)| - B(f, f3)|
+    on n points from 0.05 to 1.5 f3, subject to |H(f0)/H(DC)| = -3.01 dB for the first
+    network.  Epigraph form: minimise t with -t <= err_i <= t, by SLSQP.  ineq and eq are
+    further constraints, functions of x (>= 0, == 0).  Returns (x, t): the parameters and the
+    largest deviation on the grid, dB."""
     from scipy.optimize import minimize
 
-    fx = np.linspace(0.05, SHAPE_SPAN, n) * f0
-    ideal = butterworth_mag_db(fx, f0)
-    f_all = np.concatenate(([F_DC, f0], fx))
+    u = np.linspace(0.05, SHAPE_SPAN, n)
+    ideal = butterworth_mag_db(u, 1.0)
+    f_all = np.concatenate(([F_DC, f0], u * f0))
 
     def err(x):
-        h = np.abs(build(x).response(f_all))
+        nets = build(x)
+        nets = nets if isinstance(nets, (list, tuple)) else [nets]
+        h = np.abs(nets[0].response(f_all))
         g = 20 * np.log10(h / h[0])
-        return g[2:] - ideal, g[1] - butterworth_mag_db(f0, f0)
+        errs = [g[2:] - ideal]
+        for net in nets[1:]:
+            f3 = own_f3(net, f0)
+            hk = np.abs(net.response(np.concatenate(([F_DC], u * f3))))
+            errs.append(20 * np.log10(hk[1:] / hk[0]) - ideal)
+        return np.concatenate(errs), g[1] - butterworth_mag_db(f0, f0)
 
     def within(z):
         e, _ = err(z[:-1])
@@ -209,16 +289,22 @@ def fit_minimax(build, starts, f0, n=91, ineq=(), eq=()):
     best = None
     for x0 in starts:
         x0 = np.asarray(x0, dtype=float)
-        e0, _ = err(x0)
+        try:
+            e0, _ = err(x0)
+        except ValueError:
+            continue          # a start whose trimmed networks do not cross -3 dB near f0
         z0 = np.append(x0, np.max(np.abs(e0)))
         cons = [{"type": "ineq", "fun": within},
                 {"type": "eq", "fun": lambda z: err(z[:-1])[1]}]
         cons += [{"type": "ineq", "fun": (lambda z, c=c: c(z[:-1]))} for c in ineq]
         cons += [{"type": "eq", "fun": (lambda z, c=c: c(z[:-1]))} for c in eq]
-        sol = minimize(lambda z: z[-1], z0, method="SLSQP", constraints=cons,
-                       options={"maxiter": 400, "ftol": 1e-10})
-        x = sol.x[:-1]
-        e, edge = err(x)
+        try:
+            sol = minimize(lambda z: z[-1], z0, method="SLSQP", constraints=cons,
+                           options={"maxiter": 400, "ftol": 1e-10})
+            x = sol.x[:-1]
+            e, edge = err(x)
+        except ValueError:
+            continue
         if not (np.all(np.isfinite(e)) and abs(edge) < 1e-3
                 and all(np.all(np.asarray(c(x)) >= -1e-6) for c in ineq)
                 and all(np.all(np.abs(c(x)) < 1e-3) for c in eq)):

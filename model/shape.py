@@ -90,6 +90,20 @@ def shape(f, g_db, span=SPAN):
     return f3, float(dev[i]), ideal_stop_db(span) - float(dev[-1])
 
 
+def compare(f, g_model_db, g_circuit_db, span=SPAN):
+    """A model's shape against a circuit's, both sampled at f and read by the same measure:
+    (model's largest deviation, circuit's largest deviation, both signed, in dB; and the
+    largest difference between the two deviation curves, model minus circuit, with its sign,
+    each curve taken against the Butterworth of its own f3 on the same 0.05..span grid)."""
+    _, dev_m, _ = shape(f, g_model_db, span)
+    _, dev_c, _ = shape(f, g_circuit_db, span)
+    _, _, _, curve_m = deviation(f, g_model_db, span)
+    _, _, _, curve_c = deviation(f, g_circuit_db, span)
+    diff = curve_m - curve_c
+    i = int(np.argmax(np.abs(diff)))
+    return dev_m, dev_c, float(diff[i])
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:

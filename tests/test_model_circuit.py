@@ -249,7 +249,7 @@ def test_core_decks_keep_klu_off_the_noise_runs(monkeypatch):
         assert not re.search(r"^(reset|alterparam)", ctl, re.M)
     assert re.search(r"^\.options .*\bklu\b", ac, re.M) and not re.search(r"^noise ", ac, re.M)
     assert not re.search(r"\bklu\b", nz) and nz.count("noise v(ap,an)") == 4
-    assert ac.count("wrdata core_d_") == 32 and ac.count("wrdata core_dch_") == 4
+    assert ac.count("wrdata core_h_") == 32 and ac.count("wrdata core_i_") == 32 and ac.count("wrdata core_dch_") == 4
 
 
 # --- distortion --------------------------------------------------------------------------------
