@@ -107,6 +107,8 @@ RPPD_DW = 0.012           # um, width bias
 PMOS_RON_W_WORST = 8000.0  # ohm*um, gate at 0 V, source at the ladder CM, fast_hot
 PMOS_RON_W_TYP = 4870.0    # ohm*um, typical at 0.81 V
 SWITCH_SHARE = 0.1         # R_on at most 10% of its branch
+SWITCH_MIN_W = 1.0         # um: the drawn switch's two via stacks need a 1.0 um finger
+                           # (layout/gm_core.py); a 7 uS trim unit asked for 0.57 um
 
 
 def _snap(x, grid=0.01):
@@ -122,8 +124,9 @@ def rppd_size(r):
 
 def pmos_switch(g):
     """Width (um) and odd finger count (<= 10 um a finger) of a branch switch of conductance g:
-    R_on <= 10% of the branch at the worst corner; fingers on the 10 nm grid."""
-    wp = max(0.5, PMOS_RON_W_WORST * g / SWITCH_SHARE)
+    R_on <= 10% of the branch at the worst corner, at least SWITCH_MIN_W; fingers on the 10 nm
+    grid."""
+    wp = max(SWITCH_MIN_W, PMOS_RON_W_WORST * g / SWITCH_SHARE)
     ng = 2 * int(int(wp / 10 + 0.999) / 2) + 1
     wf = _snap(wp / ng)
     return wf * ng, ng

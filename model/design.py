@@ -81,13 +81,22 @@ PLAN = {
     # (gm_core rt bench, extracted), at the row's 1080; 3.5 mS takes about 45 fF off and costs
     # the 600 MHz band's shape 0.1 dB (model: 0.12 -> 0.23 dB)
     "term_off_max": 3.5e-3,
+    # the termination bank at mid code at most this (S) per band: gm_core's rows gmrt_B hold its
+    # DC gain Gm x R_T within +-12% of the tt values of the table of 33c28b5 (G_T 7.728 /
+    # 6.909 / 5.099 / 4.228 mS), and their low ends kept 3.5-4.0% at fast_hot (the run of
+    # daf45a0); a refit that raised G_T by 3.7% (700 MHz band) and 5.4% (1000 MHz band) took
+    # them out (0.3% below, signoff run of gm_core.toml on that refit): 2.5% above at most
+    "gt_window": {600: 7.921e-3, 700: 7.082e-3, 850: 5.226e-3, 1000: 4.334e-3},
     # the model's DC gain at mid code, tt, at least this in every band: the fast corners lie
     # about 1 dB lower in the model's trim emulation and the circuit a little lower again (the
     # 1000 MHz band read -4.65 dB at the fast corners with -4.00 here), against the -6 dB row
     "gain_floor_db": -4.0,
     # the 1000 MHz band's DC gain, which sets its R_T (design_bands): its shape hardly depends
-    # on R_T, its gain and its peaking after trim at the fast corners do
-    "gain_1000_db": -3.7,
+    # on R_T, its gain and its peaking after trim at the fast corners do.  -3.5 dB: the gain
+    # of the built band of 33c28b5 (R_T 212 ohm) in the model with the core's forms, which put
+    # it 0.2 dB above the old model's -3.7 dB; holding -3.7 here lowered R_T by 3% and took
+    # gm_core's Gm x R_T at fast_hot out of its window (gm_core row gmrt_1000, 0.936 V/V)
+    "gain_1000_db": -3.5,
 }
 
 # The configuration's five corners as the ladder sees them.  Passives from the kit's corner
@@ -130,12 +139,16 @@ def passive_scale(corner):
 # conductance (node A), the follower's gate (node C), the switched-off units' residual
 # capacitance, the switches' series loss and the wire estimates.  Taken from the nodes bench
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
-# of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
+# of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading);
+# this run: on the banks of the first value table with block forms (4f5eaa5's table;
+# extracted gm_core, tt).  Nodes B and C take their capacitance and their conductance at
+# 600 MHz from here; node A's figures are the nodes bench's effective ones, Y22 + (N Gm0 -
+# Y21) v_in/v_A, which the model no longer takes (BLOCK_FORMS) but prints as a check.
 LOADING = {
-    600: {"ca": 496e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1506e-6, "gb": 220e-6, "gc": 82e-6},
-    700: {"ca": 485e-15, "cb": 193e-15, "cc": 232e-15, "ga": 1258e-6, "gb": 122e-6, "gc": 53e-6},
-    850: {"ca": 506e-15, "cb": 257e-15, "cc": 268e-15, "ga": 1082e-6, "gb": 67e-6, "gc": 23e-6},
-    1000: {"ca": 497e-15, "cb": 298e-15, "cc": 297e-15, "ga": 853e-6, "gb": 44e-6, "gc": 7e-6},
+    600: {"ca": 502e-15, "cb": 112e-15, "cc": 204e-15, "ga": 1519e-6, "gb": 227e-6, "gc": 81e-6},
+    700: {"ca": 489e-15, "cb": 202e-15, "cc": 228e-15, "ga": 1270e-6, "gb": 119e-6, "gc": 55e-6},
+    850: {"ca": 525e-15, "cb": 262e-15, "cc": 266e-15, "ga": 1110e-6, "gb": 67e-6, "gc": 23e-6},
+    1000: {"ca": 500e-15, "cb": 303e-15, "cc": 293e-15, "ga": 870e-6, "gb": 44e-6, "gc": 7e-6},
 }
 
 
@@ -159,26 +172,28 @@ LOADING = {
 #   k12     v_g / v_A with the inputs quiet, s tau12 (the slices' gate-drain feedback), for
 #           the effective figure's check only;
 # and the follower's gain into the ADC's load, FOLLOWER_FORM (fitted to 1.5 GHz).  Run: `signoff
-# sim signoff/puffin_ladder.toml model --corner tt` on the banks of 33c28b5 with the model
-# bench's two-port core deck (extracted gm_core, every other block schematic, tt); fit
-# residuals 0.02 / 0.10 / 0.22 / 0.53% (600 / 700 / 850 / 1000 MHz), follower 0.00%.
+# sim signoff/puffin_ladder.toml model --corner tt` on the banks of the first value table with
+# the forms of 33c28b5's banks (the banks of 4f5eaa5; extracted gm_core, every other block
+# schematic, tt); fit residuals 0.05 / 0.15 / 0.30 / 0.59% (600 / 700 / 850 / 1000 MHz),
+# follower 0.00%.  The first forms, read on the banks of 33c28b5, differed by at most 19 fF
+# (node A, 850 MHz band) and 4 ohm.
 BLOCK_FORMS = {
-    600: {"ga": 1394.2e-6, "ca": 458.6e-15, "ra": 15.12,
-          "gm0": 12.9171e-3, "gm_fz": 11.173e9, "gm_fp": 16.336e9, "gm_tau": 10.45e-12,
-          "in_g": 9.210e-10, "in_c": 211.0e-15, "in_rs": -2.7, "in_cd": 24.9e-15,
-          "tau_b": 3.879e-12, "tau_c": 2.920e-12, "tau12": -4.886e-12},
-    700: {"ga": 1183.1e-6, "ca": 467.3e-15, "ra": 20.19,
-          "gm0": 10.3925e-3, "gm_fz": 10.716e9, "gm_fp": 15.979e9, "gm_tau": 9.83e-12,
-          "in_g": 1.554e-09, "in_c": 15.4e-15, "in_rs": 2978.7, "in_cd": 233.2e-15,
-          "tau_b": 3.232e-12, "tau_c": 2.414e-12, "tau12": -4.674e-12},
-    850: {"ga": 978.3e-6, "ca": 503.7e-15, "ra": 22.07,
-          "gm0": 7.8680e-3, "gm_fz": 10.145e9, "gm_fp": 16.023e9, "gm_tau": 9.04e-12,
-          "in_g": 1.537e-09, "in_c": 34.1e-15, "in_rs": 1313.1, "in_cd": 227.2e-15,
-          "tau_b": 2.659e-12, "tau_c": 1.650e-12, "tau12": -4.440e-12},
-    1000: {"ga": 770.1e-6, "ca": 512.4e-15, "ra": 23.46,
-           "gm0": 5.3434e-3, "gm_fz": 9.150e9, "gm_fp": 16.851e9, "gm_tau": 8.02e-12,
-           "in_g": 1.288e-10, "in_c": 52.7e-15, "in_rs": 843.9, "in_cd": 221.2e-15,
-           "tau_b": 2.317e-12, "tau_c": 0.915e-12, "tau12": -4.185e-12},
+    600: {"ga": 1394.6e-6, "ca": 465.6e-15, "ra": 18.82,
+          "gm0": 12.9171e-3, "gm_fz": 11.174e9, "gm_fp": 16.341e9, "gm_tau": 10.45e-12,
+          "in_g": 9.225e-10, "in_c": 212.6e-15, "in_rs": -2.6, "in_cd": 23.4e-15,
+          "tau_b": 3.971e-12, "tau_c": 2.945e-12, "tau12": -4.886e-12},
+    700: {"ga": 1183.9e-6, "ca": 471.3e-15, "ra": 23.17,
+          "gm0": 10.3925e-3, "gm_fz": 10.716e9, "gm_fp": 15.981e9, "gm_tau": 9.83e-12,
+          "in_g": 1.591e-09, "in_c": 15.4e-15, "in_rs": 2977.9, "in_cd": 233.2e-15,
+          "tau_b": 3.294e-12, "tau_c": 2.486e-12, "tau12": -4.674e-12},
+    850: {"ga": 984.7e-6, "ca": 522.6e-15, "ra": 23.85,
+          "gm0": 7.8680e-3, "gm_fz": 10.146e9, "gm_fp": 16.025e9, "gm_tau": 9.04e-12,
+          "in_g": 1.561e-09, "in_c": 34.1e-15, "in_rs": 1312.9, "in_cd": 227.2e-15,
+          "tau_b": 2.757e-12, "tau_c": 1.646e-12, "tau12": -4.440e-12},
+    1000: {"ga": 780.5e-6, "ca": 514.6e-15, "ra": 23.61,
+           "gm0": 5.3434e-3, "gm_fz": 9.151e9, "gm_fp": 16.851e9, "gm_tau": 8.02e-12,
+           "in_g": 1.654e-10, "in_c": 52.8e-15, "in_rs": 843.9, "in_cd": 221.2e-15,
+           "tau_b": 2.433e-12, "tau_c": 0.912e-12, "tau12": -4.185e-12},
 }
 FOLLOWER_FORM = {"a0": 0.8686, "fz": 14.040e9, "fp": 3.632e9, "tau": 0.08e-12}
 F_NODES = 600e6          # the nodes bench's frequency (LOADING)
@@ -354,17 +369,22 @@ def design_mid(plan=PLAN, loading=LOADING, trimmed=None):
     loading of the plain slices), its DC gain and peaking do: its R_T is set by its DC gain,
     plan['gain_1000_db'] (a free minimax leaves R_T ill-determined, and it wandered by 5%
     between loading iterations).  Then the lower bands' banks are held within
-    plan['term_off_max'] of the 1000 MHz band's (their units are off, and load node A, there)."""
+    plan['term_off_max'] of the 1000 MHz band's (their units are off, and load node A, there)
+    and every band's within plan['gt_window'] (gm_core's Gm x R_T rows)."""
     tr = trimmed or {}
     d = [fit_built(i, plan=plan, loading=loading, trimmed=tr.get(i, ())) for i in range(3)]
     d.append(fit_built(3, gain_db=plan["gain_1000_db"], plan=plan, loading=loading,
                        trimmed=tr.get(3, ())))
+    if explicit_row(d[3].fit, 3, plan, loading)["gt"] > plan["gt_window"][BANDS[3]]:
+        raise ValueError("the 1000 MHz band's gain rule asks for a termination above its "
+                         "window (plan['gt_window'])")
     # node A's budget: the lower bands' termination at most term_off_max above the 1000 MHz
-    # band's (their units are off, and load node A, in that band)
+    # band's (their units are off, and load node A, in that band); and each within its window
     cap = explicit_row(d[3].fit, 3, plan, loading)["gt"] + plan["term_off_max"]
     for k in (0, 1, 2):
-        if explicit_row(d[k].fit, k, plan, loading)["gt"] > cap:
-            d[k] = fit_built(k, gt_max=cap, plan=plan, loading=loading, trimmed=tr.get(k, ()))
+        lim = min(cap, plan["gt_window"][BANDS[k]])
+        if explicit_row(d[k].fit, k, plan, loading)["gt"] > lim:
+            d[k] = fit_built(k, gt_max=lim, plan=plan, loading=loading, trimmed=tr.get(k, ()))
     return d
 
 
