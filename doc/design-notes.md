@@ -932,3 +932,151 @@ cascoded slices as gm_core does). No deck failed at any crossing. What moved:
 - The value table's corner figures for the cascoded slice take its r_out to move as the plain
   slice's does (the block deck was run at tt only for it).
 - The 0.84 pF per side that a 1200 MHz band needs is not reached; that band is not built.
+
+# Part five: every band as linear as the 1 GHz band
+
+Figures are from `signoff sim` at one corner at a time (gm_core extracted, every other block
+schematic) on the trees named; "model" is the value table (`python3 -m model.design`) or the
+model bench's block model, as said.
+
+## The model's loading over frequency (design review findings 28, 35)
+
+The value table took each node's loading at 600 MHz as one capacitance and one conductance (node
+A's the nodes bench's effective figure), the slices' Gm flat, and the input and the follower as
+single poles from their phase at 600 MHz. On the banks of 33c28b5 the circuit read 0.429 / 0.332
+/ 0.386 / 0.744 dB (response bench, tt; the run of daf45a0 read the same) where the table's model
+put the built network at 0.226 / 0.143 / 0.106 / 0.372 dB, and its mid-code f3 1.6-2.9% above the
+circuit's (590.2 / 687.6 / 830.7 / 970.8 MHz).
+
+Where the gap was (the model bench's block model on the same banks, the value table's figures
+replaced one at a time by the block model's, 1000 MHz band, shape in dB): the table as it was
++0.37; the switches' series resistance at nodes B and C +0.55 (node B's conductance rises from
+900 to 1163 uS between 100 MHz and 1.5 GHz: the bank capacitors reach the node through their
+switches); node A, the core's Gm and its input together +0.46 (Gm rises 3% to 1.5 GHz, the
+degeneration's zero, with 8 ps of excess delay); the follower's gain +0.42 (0.26 dB more droop at
+1.5 GHz than its single pole); all of them +0.70 (circuit +0.74). Node A alone does not close it:
+every node's loading moves over the band.
+
+What changed:
+- The model bench's core deck reads gm_core as a two-port driven through its 50 ohm source
+  (`benches/model_bench.py`, `read_core_ac`): Y22 of node A with the inputs quiet, Y21 and the
+  input admittance with node A held by 1 mohm through a 0 V ammeter, and v_g/v_A with the inputs
+  quiet (the gates' feedback, for the check). The open-node Gm run went (it carried node A's own
+  Miller swing into the input). The block model takes Gm = Y21 and H_in with node A held.
+- The model bench prints each band's shape by the response bench's measure on its own
+  whole-circuit sweep and on its model (`model_shape_B_db`, `circuit_shape_B_db`,
+  `shape_err_B_db` = |model's| - |circuit's|, `shape_curve_B_db`), and the rows
+  `model_shape_B` hold |shape_err| <= 0.15 dB at tt.
+- The value table's network (`model/ladder.py`, `Network`) takes Y = G + sC/(1 + sCr) at every
+  node, Gm(s) = gm (1 + s/wz)/(1 + s/wp) exp(-s tau), H_in = 1/(1 + 100 Y_in(s)) and the
+  follower's zero-pole-delay form. `model/design.py` holds them as BLOCK_FORMS and
+  FOLLOWER_FORM, fitted 50 MHz..1.5 f_nom by `python3 benches/model_bench.py --forms RUN_DIR`
+  from a model-bench run at tt (node A less the termination built, read from spice/gm_core.sp);
+  nodes B and C keep the nodes bench's C and their conductance at 600 MHz, with each node's series
+  time constant. The nodes bench's effective figure is printed as a check:
+  Y_eff = Y_A + (N Gm0 - Gm) H_in v_src/v_A + N Gm0 k12.
+
+Model against circuit, shape in dB (600 / 700 / 850 / 1000 MHz, mid code, tt):
+
+| banks | circuit (response bench) | value table, before | value table, forms | model bench |
+|---|---|---|---|---|
+| 33c28b5 | 0.429 / 0.332 / 0.386 / 0.744 | 0.226 / 0.143 / 0.106 / 0.372 | 0.424 / 0.325 / 0.375 / 0.726 | 0.428 / 0.327 / 0.350 / 0.675 |
+| first refit (not kept) | 0.339 / 0.309 / 0.380 / 0.698 | | 0.332 / 0.298 / 0.366 / 0.673 | 0.335 / 0.296 / 0.331 / 0.611 |
+| e1450ae | 0.373 / 0.311 / 0.375 / 0.750 | | 0.37 / 0.30 / 0.37 / 0.73 | 0.370 / 0.300 / 0.347 / 0.667 |
+
+The value table's model is now within 0.03 dB of the circuit in every band (before: up to 0.37),
+its f3 within 0.2% (circuit 599.2 / 698.7 / 849.1 / 999.0 MHz at mid code on e1450ae, from
+-1.6..-2.9% before). The model bench's shape_err on e1450ae: -0.003 / -0.011 / -0.028 / -0.084 dB
+(rows met at tt); its bandwidth rows +0.00 / +0.09 / +0.17 / +0.36%. Node A's effective figure
+on e1450ae, model against the nodes bench at 600 MHz: 502 / 489 / 522 / 494 fF against 499 / 486
+/ 519 / 498 fF, 9350 / 8360 / 5946 / 5166 uS against 9328 / 8346 / 5940 / 5178 uS. The forms and
+the loading read again on e1450ae's banks moved by at most 6 fF (node A, 850 MHz band), 2 ohm and
+8 uS: not typed in, so that the table writes the banks it is committed with.
+
+## The fit over trimmed codes (design review finding 33)
+
+`fit_built` takes (corner, code) pairs; `design_bands` fits at the mid code, emulates the trim
+at the five corners, refits over the mid code at tt and every code the trim picked (each against
+the Butterworth of its own -3 dB frequency, `own_f3`), and repeats until the codes stop moving
+(two refits here; codes 4 / 3 / 6 / 3 / 6 at tt / slow_cold / fast_hot / fast_rbcs_cwcs /
+slow_rwcs_cbcs in every band, the 1000 MHz band's moving to 4 at fast_rbcs_cwcs after the first).
+`python3 -m model.design` prints the mid-code shape and the worst over the trimmed codes;
+`--mid` the mid-code fit for comparison. Model, on the committed table (dB, 600 / 700 / 850 /
+1000 MHz):
+
+| fit | mid code, tt | worst over the trimmed codes |
+|---|---|---|
+| mid code alone (`--mid`) | 0.36 / 0.25 / 0.24 / 0.58 | 0.71 / 0.64 / 0.67 / 1.29 |
+| over the trimmed codes | 0.37 / 0.30 / 0.37 / 0.73 | 0.56 / 0.43 / 0.43 / 0.78 |
+
+The bounds hold (peaking after trim 0.37 dB at worst, the 700 MHz band at fast_rbcs_cwcs; end
+codes at least 0.32 dB from -3 dB, the 1000 MHz band's code 7 at fast_hot; DC gain -3.50 dB at
+worst at mid code, tt). The table now takes about 25 s (was 1 s).
+
+## The attempt on the shape, with the fit aimed at the circuit (attempt 4)
+
+Banks regenerated (`python3 -m model.banks`, `make layout`), runs at tt unless said: response
+bench 0.373 / 0.311 / 0.375 / 0.750 dB (before 0.43 / 0.33 / 0.39 / 0.74; no band worse by more
+than 0.006 dB), attenuation at 1.5 f3 17.72 / 17.67 / 17.58 / 17.90 dB; trim bench: every row met
+(codes 4 / 4 / 4 / 4; bandwidth after trim 602.1 / 703.1 / 855.1 / 1004.7 MHz; DC gain -3.95 dB at
+worst; peaking 0.27 dB at worst; trim range 2.51 / 2.44, 2.15 / 2.25, 1.93 / 1.91, 1.55 / 1.54 dB);
+`signoff run signoff/gm_core.toml`: SIGNOFF PASS (Gm x R_T 1.279 / 1.147 / 1.354 / 0.966 V/V at
+the worst corner against 1.246 / 1.131 / 1.140 / 0.943; node A 1038 fF per side at worst against
+1080; 277.1 x 102.0 um by the layout script, 28,257 um^2). Kept.
+
+The mid-code shape at the other corners (response bench, each corner by hand; before: the run of
+daf45a0):
+
+| corner | 600 | 700 | 850 | 1000 | before |
+|---|---|---|---|---|---|
+| tt | 0.373 | 0.311 | 0.375 | 0.750 | 0.43 / 0.33 / 0.39 / 0.74 |
+| slow_cold | 0.605 | 0.477 | 0.577 | 0.730 | 0.66 / 0.53 / 0.52 / 0.73 |
+| fast_hot | 0.261 | 0.565 | 0.313 | 0.835 | 0.23 / 0.45 / 0.30 / 0.54 |
+| fast_rbcs_cwcs | 0.342 | 0.315 | 0.350 | 0.465 | 0.66 / 0.34 / 0.38 / 0.49 |
+| slow_rwcs_cbcs | 0.671 | 0.557 | 0.429 | 0.833 | 0.34 / 0.47 / 0.31 / 0.82 |
+
+The fit no longer aims at the mid code away from tt: nine corner misses of the mid-code rows
+against eight before (the 700 MHz band now misses at fast_hot and slow_rwcs_cbcs and meets at
+slow_cold; the 600 MHz band meets at fast_rbcs_cwcs and misses at slow_rwcs_cbcs);
+`signoff/pending` has the figures. The rows of finding 27 (the shape at the trimmed code, every
+corner) are the ones this fit is for.
+
+Failures on the way:
+1. The first refit held the 1000 MHz band's gain at -3.7 dB in the new model, which reads the
+   built band 0.2 dB higher than the old one: R_T fell 3% and the 700 MHz band's termination rose
+   3.7%; response bench 0.339 / 0.309 / 0.380 / 0.698 dB at tt, trim bench met, but gm_core's
+   gmrt_700 and gmrt_1000 fell 0.3% out of their windows at fast_hot (1.127 and 0.936 V/V). Fix:
+   the gain rule at -3.5 dB (R_T 212 ohm, as built before) and every band's termination at most
+   2.5% above the table the windows are centred on (`gt_window`). Its corners were also mixed
+   (fast_hot 0.300 / 0.607 / 0.334 / 0.996 dB).
+2. A second loading round on the first refit's banks moved the elements by less than 0.9% and the
+   circuit's 1000 MHz band from 0.698 to 0.769 dB at tt (the value table predicted 0.67 -> 0.74):
+   the minimax over the trimmed codes leaves the mid code's largest deviation free to move
+   between the dip and the bump. Not kept.
+3. The fit also over the mid code at every corner (ten networks a band) put the 1000 MHz band at
+   0.92 dB at mid code, tt (model) and missed the end-code bound at fast_hot (0.30 dB): dropped.
+4. The drawn termination: a 7 uS trim sub-unit asked for a 0.57 um switch, shorter than the
+   1.0 um finger its two via stacks need (`make layout` stopped). Fix: branch switches at least
+   1.0 um (`model/banks.py`, SWITCH_MIN_W).
+5. The effective figure's first check read 17-63 fF above the nodes bench: the gates follow node
+   A through the slices' gate-drain capacitance (v_g/v_A = s tau12, tau12 -4.2..-4.9 ps), which
+   the nodes bench's v_in holds. Fix: the term N Gm0 k12.
+6. `--forms` first took the termination built from the value table: after a refit the table no
+   longer describes the banks simulated. Fix: it reads the termination from spice/gm_core.sp.
+
+## The pipeline, after a change to the core
+
+    signoff sim signoff/puffin_ladder.toml model --corner tt
+    signoff sim signoff/puffin_ladder.toml nodes --corner tt
+    python3 benches/model_bench.py --forms build/signoff/puffin_ladder.sim.model/spec/model/tt
+    python3 -m model.design --nodes build/signoff/puffin_ladder.sim.nodes/spec/nodes/tt/run.log
+    # type BLOCK_FORMS, FOLLOWER_FORM and LOADING into model/design.py with the run's name
+    python3 -m model.design          # the table, the trimmed and mid-code shapes, the bounds
+    make banks layout
+    signoff sim signoff/puffin_ladder.toml response --corner tt
+    signoff sim signoff/puffin_ladder.toml model --corner tt
+    signoff sim signoff/puffin_ladder.toml trim --corner tt
+    signoff run signoff/gm_core.toml
+
+Both readings must be taken on the banks the table being edited wrote (`--nodes` subtracts that
+table's banks). Repeat once if the forms or the loading move by more than a few fF.
