@@ -2,10 +2,12 @@
 
 The signal path (differential values; model/ladder.py has the ideal ladder it is designed as):
 
-    v_src --(50 ohm a side into the core's input admittance Y_in)--> v_g
-    node A: Norton current Gm(s) v_g into Y_A = the core's own output admittance (slices on
-            and off with their output resistance and drain capacitance, the termination at the
-            code, the core's wire) + the wire to the coil pads
+    v_src --(50 ohm a side into the core's input admittance Y_in, node A held)--> v_g
+    node A: Norton current Gm(s) v_g (the core's Y21, node A held) into Y_A = the core's own
+            output admittance with its inputs quiet through the source (Y22: slices on and off
+            with their output resistance and drain capacitance, the termination at the code,
+            the core's wire) + the wire to the coil pads; so driven, the core's two-port is
+            exact (design review finding 35)
     series 2 Z_L2  (two coils, one a side; Z = r + s L, r = delta L)
     node B: Y_B = the C2 bank's units at the code (each on: C through its switch R_on, with its
             shunt G = delta C; each off: what its open switch leaves) + wire
@@ -41,7 +43,8 @@ R_SOURCE = 50.0            # the driver's source resistance, a side
 
 @dataclass
 class CoreFigures:
-    """The drawn core at one band and code: Norton Gm, output and input admittances."""
+    """The drawn core at one band and code: Norton Gm (Y21, node A held), node A's admittance
+    (Y22, inputs quiet through the source) and the input admittance (node A held)."""
     gm: ZeroPole
     y_a: Shunt
     y_in: Shunt
