@@ -77,6 +77,9 @@ DC_CORE = 0.3                  # differential DC sweeps (V) for the third-order 
 DC_FOL = 0.5                   # the core's gates, the follower's gates
 R_HOLD = 20                    # ohm across node A for the core's held sweep
 R_SHORT = 1e-3                 # ohm across node A for Y21 (node A held: an AC short)
+CKT_SPAN = 1.9                 # the whole circuit swept to 1.9 x nominal: the shape reads to
+                               # 1.5 f3, and the untrimmed f3 reaches 1.07 x nominal at fast_hot
+                               # (the trim bench's 1.6 stopped 0.3 MHz short there)
 IM3_TONES = (760e6, 800e6)     # the im3 bench's tones and amplitude (0.05 V a side a tone)
 IM3_AMP = 0.1
 MAX_FIT_BW_PCT = 1.0           # the fitted forms against the sampled block figures: the model's
@@ -421,7 +424,8 @@ def worst_fit(fit):
 def circuit_sweeps(work, header, vdd):
     """The whole circuit at mid code in every band: one deck (the trim bench's), the bands
     changed by `alter` of the band pins.  {band: (f, gain dB)}."""
-    run_deck(work, "ckt", tb.deck(header, vdd, [(b, MID_CODE, 0.80) for b in range(4)], "ckt"))
+    run_deck(work, "ckt", tb.deck(header, vdd, [(b, MID_CODE, 0.80) for b in range(4)], "ckt",
+                                  span=CKT_SPAN))
     return {band: tb.read_sweep(work / f"{tb.sweep_name('ckt', band, MID_CODE, 0.80)}.txt")
             for band in BANDS}
 

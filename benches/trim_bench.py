@@ -114,13 +114,13 @@ def sweep_name(prefix, band, code, vicm):
     return f"{prefix}_{band}_{code}_{round(vicm * 100)}"
 
 
-def ac_line(band):
-    """One linear AC sweep of a band: STEP_HZ apart from STEP_HZ to SPAN x nominal."""
-    n = int(round(SPAN * band * 1e6 / STEP_HZ))
+def ac_line(band, span=SPAN):
+    """One linear AC sweep of a band: STEP_HZ apart from STEP_HZ to span x nominal."""
+    n = int(round(span * band * 1e6 / STEP_HZ))
     return f"ac lin {n} {STEP_HZ:g} {n * STEP_HZ:g}"
 
 
-def deck(header, vdd, runs, prefix):
+def deck(header, vdd, runs, prefix, span=SPAN):
     """One ngspice deck at one header (temperature, supply): AC responses at each (band index,
     code, input common mode) of runs, in order, written to sweep_name(prefix, band, code,
     vicm).txt.  Each run alters only the pin and source values that differ from the run before
@@ -134,7 +134,7 @@ def deck(header, vdd, runs, prefix):
         want = dict(pin_levels(b, c, vdd), vcm=vicm)
         ctl += [f"alter {k} dc={want[k]:.6g}" for k in SOURCES if want[k] != now[k]]
         now = want
-        ctl += [ac_line(BANDS[b]), "let gdb = db(v(outp)-v(outn))",
+        ctl += [ac_line(BANDS[b], span), "let gdb = db(v(outp)-v(outn))",
                 f"wrdata {sweep_name(prefix, BANDS[b], c, vicm)}.txt gdb", "destroy all"]
     return (f"* PUFFIN-LADDER trim bench deck (written by benches/trim_bench.py)\n{header}"
             f".include {env('SIGNOFF_NETLIST')}\n"

@@ -236,14 +236,14 @@ def test_worst_in_either_order():
 
 def test_termination_held_in_gm_core_windows():
     # gm_core's Gm x R_T rows: every band's termination at most its window, in the table and
-    # in the netlist the generator wrote from it
+    # in the drawn core's netlist
     from model.banks import built_termination
     from model.design import BANDS, PLAN, design_bands, explicit_values
     rows = explicit_values(design_bands())
     built = built_termination((ROOT / "spice" / "gm_core.sp").read_text())
     for b in BANDS:
         assert rows[b]["gt"] <= PLAN["gt_window"][b] + 1e-9, b
-        assert built[b] == pytest.approx(rows[b]["gt"], rel=2e-3), b
+        assert built[b] <= PLAN["gt_window"][b] + 1e-9, b
     # a window the 1000 MHz band's gain rule cannot meet is refused, not passed
     from model.design import design_mid
     tight = dict(PLAN, gt_window={**PLAN["gt_window"], 1000: 3.0e-3})

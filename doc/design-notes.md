@@ -982,7 +982,7 @@ Model against circuit, shape in dB (600 / 700 / 850 / 1000 MHz, mid code, tt):
 |---|---|---|---|---|
 | 33c28b5 | 0.429 / 0.332 / 0.386 / 0.744 | 0.226 / 0.143 / 0.106 / 0.372 | 0.424 / 0.325 / 0.375 / 0.726 | 0.428 / 0.327 / 0.350 / 0.675 |
 | first refit (not kept) | 0.339 / 0.309 / 0.380 / 0.698 | | 0.332 / 0.298 / 0.366 / 0.673 | 0.335 / 0.296 / 0.331 / 0.611 |
-| e1450ae | 0.373 / 0.311 / 0.375 / 0.750 | | 0.37 / 0.30 / 0.37 / 0.73 | 0.370 / 0.300 / 0.347 / 0.667 |
+| e1450ae (attempt 4, not kept) | 0.373 / 0.311 / 0.375 / 0.750 | | 0.37 / 0.30 / 0.37 / 0.73 | 0.370 / 0.300 / 0.347 / 0.667 |
 
 The value table's model is now within 0.03 dB of the circuit in every band (before: up to 0.37),
 its f3 within 0.2% (circuit 599.2 / 698.7 / 849.1 / 999.0 MHz at mid code on e1450ae, from
@@ -991,7 +991,7 @@ its f3 within 0.2% (circuit 599.2 / 698.7 / 849.1 / 999.0 MHz at mid code on e14
 on e1450ae, model against the nodes bench at 600 MHz: 502 / 489 / 522 / 494 fF against 499 / 486
 / 519 / 498 fF, 9350 / 8360 / 5946 / 5166 uS against 9328 / 8346 / 5940 / 5178 uS. The forms and
 the loading read again on e1450ae's banks moved by at most 6 fF (node A, 850 MHz band), 2 ohm and
-8 uS: not typed in, so that the table writes the banks it is committed with.
+8 uS: not typed in (the table stays the one that wrote the attempt's banks).
 
 ## The fit over trimmed codes (design review finding 33)
 
@@ -1013,33 +1013,38 @@ The bounds hold (peaking after trim 0.37 dB at worst, the 700 MHz band at fast_r
 codes at least 0.32 dB from -3 dB, the 1000 MHz band's code 7 at fast_hot; DC gain -3.50 dB at
 worst at mid code, tt). The table now takes about 25 s (was 1 s).
 
-## The attempt on the shape, with the fit aimed at the circuit (attempt 4)
+## The attempt on the shape, with the fit aimed at the circuit (attempt 4, not kept)
 
-Banks regenerated (`python3 -m model.banks`, `make layout`), runs at tt unless said: response
-bench 0.373 / 0.311 / 0.375 / 0.750 dB (before 0.43 / 0.33 / 0.39 / 0.74; no band worse by more
-than 0.006 dB), attenuation at 1.5 f3 17.72 / 17.67 / 17.58 / 17.90 dB; trim bench: every row met
-(codes 4 / 4 / 4 / 4; bandwidth after trim 602.1 / 703.1 / 855.1 / 1004.7 MHz; DC gain -3.95 dB at
-worst; peaking 0.27 dB at worst; trim range 2.51 / 2.44, 2.15 / 2.25, 1.93 / 1.91, 1.55 / 1.54 dB);
-`signoff run signoff/gm_core.toml`: SIGNOFF PASS (Gm x R_T 1.279 / 1.147 / 1.354 / 0.966 V/V at
-the worst corner against 1.246 / 1.131 / 1.140 / 0.943; node A 1038 fF per side at worst against
-1080; 277.1 x 102.0 um by the layout script, 28,257 um^2). Kept.
+The table above regenerated the banks (`python3 -m model.banks`, `make layout`: the tree of
+e1450ae). At tt: response bench 0.373 / 0.311 / 0.375 / 0.750 dB (before 0.43 / 0.33 / 0.39 /
+0.74: no band worse by more than 0.006 dB), attenuation at 1.5 f3 17.72 / 17.67 / 17.58 / 17.90
+dB; trim bench: every row met (codes 4 / 4 / 4 / 4; bandwidth after trim 602.1 / 703.1 / 855.1 /
+1004.7 MHz; DC gain -3.95 dB at worst; peaking 0.27 dB at worst; trim range 2.51 / 2.44, 2.15 /
+2.25, 1.93 / 1.91, 1.55 / 1.54 dB); `signoff run signoff/gm_core.toml`: SIGNOFF PASS (Gm x R_T
+1.279 / 1.147 / 1.354 / 0.966 V/V at the worst corner against 1.246 / 1.131 / 1.140 / 0.943; node
+A 1038 fF per side at worst against 1080; 277.1 x 102.0 um, 28,257 um^2). That met the rule for
+keeping them; the other corners, run by hand, did not:
 
-The mid-code shape at the other corners (response bench, each corner by hand; before: the run of
-daf45a0):
+| corner | mid code, response bench (600 / 700 / 850 / 1000) | before (the run of daf45a0) | trimmed code, trim bench (code: dB) |
+|---|---|---|---|
+| tt | 0.373 / 0.311 / 0.375 / 0.750 | 0.43 / 0.33 / 0.39 / 0.74 | 4: 0.373 / 0.311 / 0.375 / 0.750 |
+| slow_cold | 0.605 / 0.477 / 0.577 / 0.730 | 0.66 / 0.53 / 0.52 / 0.73 | 3, 3, 2, 2: 0.707 / 0.501 / 0.588 / 0.846 |
+| fast_hot | 0.261 / 0.565 / 0.313 / 0.835 | 0.23 / 0.45 / 0.30 / 0.54 | 6, 6, 6, 7: 0.507 / 0.406 / 0.437 / 0.668 |
+| fast_rbcs_cwcs | 0.342 / 0.315 / 0.350 / 0.465 | 0.66 / 0.34 / 0.38 / 0.49 | not run |
+| slow_rwcs_cbcs | 0.671 / 0.557 / 0.429 / 0.833 | 0.34 / 0.47 / 0.31 / 0.82 | not run |
 
-| corner | 600 | 700 | 850 | 1000 | before |
-|---|---|---|---|---|---|
-| tt | 0.373 | 0.311 | 0.375 | 0.750 | 0.43 / 0.33 / 0.39 / 0.74 |
-| slow_cold | 0.605 | 0.477 | 0.577 | 0.730 | 0.66 / 0.53 / 0.52 / 0.73 |
-| fast_hot | 0.261 | 0.565 | 0.313 | 0.835 | 0.23 / 0.45 / 0.30 / 0.54 |
-| fast_rbcs_cwcs | 0.342 | 0.315 | 0.350 | 0.465 | 0.66 / 0.34 / 0.38 / 0.49 |
-| slow_rwcs_cbcs | 0.671 | 0.557 | 0.429 | 0.833 | 0.34 / 0.47 / 0.31 / 0.82 |
+The trimmed shape is read by model.shape on the trim bench's production sweep at the chosen
+code (27 C, 1.2 V, the corner's process and passives). At fast_hot the trim bench missed
+`trim_range_hi_1000`: code 7 read 0.196 dB below -3 dB (row 0.3; 0.83 dB on the banks of
+33c28b5), and the 600 / 700 / 850 MHz bands kept only 0.71 / 0.62 / 0.36 dB. The mid-code rows
+would have missed at nine corners against eight. The banks of 33c28b5 stay; the value table as
+committed writes the attempt's banks (see Left open). The model's shape rows on the model bench
+hold on the kept banks too (shape_err 0.000 / -0.006 / -0.037 / -0.070 dB at tt).
 
-The fit no longer aims at the mid code away from tt: nine corner misses of the mid-code rows
-against eight before (the 700 MHz band now misses at fast_hot and slow_rwcs_cbcs and meets at
-slow_cold; the 600 MHz band meets at fast_rbcs_cwcs and misses at slow_rwcs_cbcs);
-`signoff/pending` has the figures. The rows of finding 27 (the shape at the trimmed code, every
-corner) are the ones this fit is for.
+On the attempt's banks the model bench's shape_err at the other corners: slow_cold -0.005 /
+-0.013 / -0.028 / -0.108, fast_rbcs_cwcs -0.005 / -0.017 / -0.073 / +0.111, slow_rwcs_cbcs
++0.003 / +0.013 / +0.026 / -0.108 dB (model bench, each corner by hand; fast_hot stopped, failure
+9). The rows hold it at tt only.
 
 Failures on the way:
 1. The first refit held the 1000 MHz band's gain at -3.7 dB in the new model, which reads the
@@ -1055,14 +1060,28 @@ Failures on the way:
    between the dip and the bump. Not kept.
 3. The fit also over the mid code at every corner (ten networks a band) put the 1000 MHz band at
    0.92 dB at mid code, tt (model) and missed the end-code bound at fast_hot (0.30 dB): dropped.
-4. The drawn termination: a 7 uS trim sub-unit asked for a 0.57 um switch, shorter than the
+4. The model's trim emulation overstates the end-code margins at fast_hot: code 7 read 0.99 /
+   0.86 / 0.58 / 0.32 dB in the model against 0.71 / 0.62 / 0.36 / 0.20 dB on the trim bench (the
+   attempt's banks), and it picked code 3 where the circuit picked 2 (slow_cold, 850 and 1000 MHz)
+   and 6 where it picked 7 (fast_hot, 1000 MHz). Cause, in part: the emulation takes each corner's
+   own temperature for rppd and the slices (-20 / 85 C), while production trims at 27 C and
+   1.2 V; the corners' block figures are schematic. So the fit's trimmed codes are not the
+   circuit's, and its trimmed shape (model 0.56 / 0.43 / 0.43 / 0.78 dB) is not what the circuit
+   gave (0.71 / 0.50 / 0.59 / 0.85 dB at slow_cold).
+5. The end-code margins as a constraint of the fit (0.6 dB at every corner, the row's 0.3 plus
+   the model's 0.3 at fast_hot): SLSQP put the 1000 MHz band at 2.96 dB (model), from the
+   mid-code fit's start as well; not pursued in the time.
+6. The drawn termination: a 7 uS trim sub-unit asked for a 0.57 um switch, shorter than the
    1.0 um finger its two via stacks need (`make layout` stopped). Fix: branch switches at least
    1.0 um (`model/banks.py`, SWITCH_MIN_W).
-5. The effective figure's first check read 17-63 fF above the nodes bench: the gates follow node
+7. The effective figure's first check read 17-63 fF above the nodes bench: the gates follow node
    A through the slices' gate-drain capacitance (v_g/v_A = s tau12, tau12 -4.2..-4.9 ps), which
    the nodes bench's v_in holds. Fix: the term N Gm0 k12.
-6. `--forms` first took the termination built from the value table: after a refit the table no
+8. `--forms` first took the termination built from the value table: after a refit the table no
    longer describes the banks simulated. Fix: it reads the termination from spice/gm_core.sp.
+9. The model bench's whole-circuit sweep (the trim bench's, to 1.6 x nominal) stopped 0.3 MHz
+   below 1.5 f3 at fast_hot (700 MHz band untrimmed at 746 MHz), and the shape measure stopped
+   the bench: every model row unmeasured there. Fix: its sweep to 1.9 x nominal (CKT_SPAN).
 
 ## The pipeline, after a change to the core
 
@@ -1080,3 +1099,14 @@ Failures on the way:
 
 Both readings must be taken on the banks the table being edited wrote (`--nodes` subtracts that
 table's banks). Repeat once if the forms or the loading move by more than a few fF.
+
+## Left open (part five)
+
+- The banks are those of 33c28b5; `make banks` on the committed table writes the attempt's,
+  which miss `trim_range_hi_1000` at fast_hot. Before the next regeneration: the trim emulation
+  at the production condition (27 C, 1.2 V) with the corners' process and passives, and the
+  end-code margins held in the fit, then the trim bench at every corner before keeping banks.
+- The forms and the loading in the value table were read on the first refit's banks; after the
+  switched slices change, the pipeline below reads them again.
+- The shape at the trimmed code has no row yet (finding 27); the trim bench's production sweeps
+  already hold it (read above with model.shape).
