@@ -3,8 +3,8 @@
 *   vbt  gate line of the slice tails: the gate voltage at which a replica tail (1/3 of one
 *        tail, w=36u l=0.2u) sinks 180 uA with its drain at the tails' drain level, so each
 *        tail (w=108u l=0.2u) sinks 0.54 mA
-*   vbs  gate voltage at which one sg13_lv_nmos w=2u l=0.5u ng=1 sinks 25 uA (output-follower
-*        sinks, replica follower sink): two such units, diode connected, carry 50 uA; the
+*   vbs  gate voltage at which one sg13_lv_nmos w=2u l=0.5u ng=1 sinks 8.3 uA (output-follower
+*        sinks, replica follower sink): six such units, diode connected, carry 50 uA; the
 *        common-mode block adds current into this node at the fast, hot end (follower_boost
 *        in cmfb.sp)
 *   vbp  PMOS gate line: 20 uA per w=4u l=0.5u (the common-mode OTA's tail mirrors it)
@@ -48,9 +48,15 @@ xmn2b xr2 iref vss vss sg13_lv_nmos w=4u l=4u ng=2
 xmp1 vpl vpl vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 * 2.5x: 50 uA into the vbs diodes
 xmp2 vbs vpl vdd vdd sg13_lv_pmos w=20u l=2u ng=5
-* vbs diodes: two vbs units in parallel (50 uA), the unit the followers' sinks copy
+* vbs diodes: six vbs units in parallel (50 uA, 8.3 uA each), the unit the followers' sinks
+* copy; six, not two, so the sinks are 96 units wide at the same 0.8 mA floor and keep their
+* VDsat near the output's low peaks when the boost raises their current at the fast, hot end
 xmn3 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmn4 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmn5 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmn6 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmn7 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmn8 vbs vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * --- tail reference ---
 * 9x: 180 uA into the replica's drain vx
 xmp3 vx vpl vdd vdd sg13_lv_pmos w=72u l=2u ng=18

@@ -12,8 +12,9 @@
 .subckt cmfb mid vocm pgate vbs vdd vss vbp
 * replica follower: 1/32 of the output follower (w=400u l=0.13u ng=64 at 0.8 mA), drain at vdd
 xmr vdd mid vr vss sg13_lv_nmos w=12.5u l=0.13u ng=2
-* replica sink: one vbs unit, 25 uA plus the boost's share (the output sinks are 32 such units)
-xms vr vbs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* replica sink: three vbs units, 25 uA plus the boost's share (the output sinks are 96 such
+* units: 1/32, as the replica follower)
+xms vr vbs vss vss sg13_lv_nmos w=6u l=0.5u ng=3
 * OTA tail: 2x the vbp reference (4u/0.5u at 20 uA), 40 uA
 xmt ts vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
 * input pair at 20 uA each; 32 um^2 each: offset (8 um^2 gave 8.2 mV sigma at the output)
@@ -62,9 +63,11 @@ xboost vocm vbs vdd vss vbp follower_boost
 xmx nb vocm vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 * knee: 10 uA, half the vbp reference (4u/0.5u at 20 uA)
 xmk nb vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-* the excess over the knee flows in this diode and is copied 3.4x into vbs (each 25 uA of
-* boost adds 0.4 mA per output follower)
+* the excess over the knee flows in this diode and is copied 10.2x into vbs (each 25 uA
+* of boost adds 0.4 mA per output follower): at fast_hot 4.4 mA per side, V_L 0.793 V against
+* 0.731 with 3.4x (block deck), 62 mV more headroom for the switched slices' cascodes, which
+* are in triode there; below the knee (tt, slow_cold) nothing is copied, whatever the ratio
 xmd nb nb vdd vdd sg13_lv_pmos w=5u l=1u ng=1
-xmo vbs nb vdd vdd sg13_lv_pmos w=17u l=1u ng=3
+xmo vbs nb vdd vdd sg13_lv_pmos w=51u l=1u ng=9
 xwnb nb vss cparasitic c=3f      $ knee node between four devices, ~20 um
 .ends follower_boost

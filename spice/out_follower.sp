@@ -2,25 +2,27 @@
 * inp/inn: ladder node C (gate, common mode V_L = vocm + VGS, about 0.73..0.87 V)
 * outp/outn: to the ADC, 0.5 pF per side, common mode 0.35 V (held by the CM loop
 *            through a one-unit replica of this follower)
-* vbs: sink gate bias; one sg13_lv_nmos w=2u l=0.5u sinks 25 uA at vbs (bias.sp), more at the
+* vbs: sink gate bias; one sg13_lv_nmos w=2u l=0.5u sinks 8.3 uA at vbs (bias.sp), more at the
 *      fast, hot end where follower_boost (cmfb.sp) adds current into the vbs diodes
 * Body of both NMOS at vss (the lv NMOS has no separate well): gain is set by the
 * body effect, gm/(gm+gmb+gds), 0.85..0.88 into 0.5 pF at 10 MHz.
-* Block deck benches/blocks/out_follower.sp (with the real vbs): 0.73 / 0.76 / 1.95 mA per
-* side, VGS 0.52 / 0.43 / 0.38 V, pole 4.2 / 4.0 / 7.3 GHz into 0.5 pF at slow_cold / tt /
-* fast_hot (without the boost, VGS at fast_hot is 0.33 V).
+* Block deck benches/blocks/out_follower.sp (with the real vbs, schematic): 0.73 / 0.78 / 3.18
+* mA per side, VGS 0.52 / 0.43 / 0.42 V, pole 4.0 / 3.9 / 9.3 GHz into 0.5 pF, HD3 at 800 MHz
+* -60.3 / -60.5 / -61.4 dBc at slow_cold / tt / fast_hot (without the boost, VGS at fast_hot is
+* 0.33 V; with the 3.4x boost and 32-unit sinks 1.95 mA and 0.38 V).
 .subckt out_follower inp inn outp outn vbs vdd vss
 * follower: 0.8 mA floor in 400 um = 2 uA/um (low VGS keeps the ladder CM down for the
 * slices' PMOS loads at slow_cold); 64 fingers of 6.25 um; L minimum for the least gate
 * capacitance at node C. The CM replica (w=12.5u ng=2) has the same density and L.
 xmfp vdd inp outp vss sg13_lv_nmos w=400u l=0.13u ng=64
 xmfn vdd inn outn vss sg13_lv_nmos w=400u l=0.13u ng=64
-* sink: 32 bias units (2 um / 0.5 um at 25 uA each) = 0.8 mA floor; L = 0.5 um for output
-* resistance and mirror accuracy; its drain stays >= 0.26 V at full swing, above VDsat
-* (0.17-0.20 V) on the floor; with the boost at fast_hot VDsat is 0.32 V, so the sinks touch
-* triode at the low peaks (HD3 -61 dBc there against -62 at tt, block deck)
-xmsp outp vbs vss vss sg13_lv_nmos w=64u l=0.5u ng=32
-xmsn outn vbs vss vss sg13_lv_nmos w=64u l=0.5u ng=32
+* sink: 96 bias units (2 um / 0.5 um at 8.3 uA each) = 0.8 mA floor; L = 0.5 um for output
+* resistance and mirror accuracy.  96 units, not 32: the boost runs 4.4 mA per side at
+* fast_hot, where 32 units' VDsat lies above the output's low peaks (0.27 V) and the gain falls
+* (at 3.0 mA: VDsat 0.39 V, IM3 -44.1 dBc in the 850 MHz band against -44.6 without the larger
+* boost); 96 units hold VDsat at 0.29 V there, 0.15 V on the floor at tt (block deck)
+xmsp outp vbs vss vss sg13_lv_nmos w=192u l=0.5u ng=96
+xmsn outn vbs vss vss sg13_lv_nmos w=192u l=0.5u ng=96
 * estimated wire loads (kit parasitic capacitor, about 0.15 fF/um of metal); the pins' routing
 * to the ADC and from node C is the core's
 xwsp outp vss cparasitic c=10f $ follower sources to the sink drains, ~60 um strap

@@ -41,11 +41,11 @@ lcn an ln 46n
 rcn ln bn 34
 xcbp bp vss cap_cmim w=20u l=20u
 xcbn bn vss cap_cmim w=20u l=20u
-* output follower copy (bench only): 400u/0.13u at 32 vbs units per side
+* output follower copy (bench only): 400u/0.13u at 96 vbs units per side
 xsfp vdd bp outp vss sg13_lv_nmos w=400u l=0.13u ng=64
-xskp outp vbs vss vss sg13_lv_nmos w=64u l=0.5u ng=32
+xskp outp vbs vss vss sg13_lv_nmos w=192u l=0.5u ng=96
 xsfn vdd bn outn vss sg13_lv_nmos w=400u l=0.13u ng=64
-xskn outn vbs vss vss sg13_lv_nmos w=64u l=0.5u ng=32
+xskn outn vbs vss vss sg13_lv_nmos w=192u l=0.5u ng=96
 * common-mode feedback
 vocm vocm 0 0.35
 xcm mid vocm po vbs vdd vss vbp cmfb

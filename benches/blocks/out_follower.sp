@@ -17,7 +17,7 @@ xbo vocm vbs vdd 0 vbp follower_boost
 cvbt vbt 0 1.4p
 * gate common mode: a copy of one follower side pulled to 0.35 V at its source
 xsf vdd vl vo 0 sg13_lv_nmos w=400u l=0.13u ng=64
-xsk vo vbs 0 0 sg13_lv_nmos w=64u l=0.5u ng=32
+xsk vo vbs 0 0 sg13_lv_nmos w=192u l=0.5u ng=96
 bvl vl 0 v = 0.8 - 0.4*tanh(2500*(v(vo)-0.35))
 * differential drive about the gate common mode; AC 0.5 V per side (1 V differential)
 vip inp vl dc 0 ac 0.5 sin(0 {va} {fsig})

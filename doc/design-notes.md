@@ -1355,6 +1355,72 @@ Failures on the way:
 Both readings must be taken on the banks the table being edited wrote (`--nodes` subtracts that
 table's banks). Repeat once if the forms or the loading move by more than a few fF.
 
+## Node A's common mode at the fast end (the follower boost)
+
+Node A's common mode is the ladder's, V_L = vocm + VGS(output follower). The switched slices'
+cascodes (gate at vdd) are in triode at the fast, hot end, so V_L there is the pair's headroom.
+The lever is one-sided: follower_boost (`spice/cmfb.sp`) copies into vbs only what xmx draws
+above its 10 uA knee, nothing at tt or slow_cold. Three attempts: A1 the copy ratio xmo 3.4x ->
+6.8x; A2 6.8x with sinks 64 units (vbs unit 12.5 uA, four vbs diodes); A3 10.2x with sinks 96
+units (8.3 uA unit, six vbs diodes, replica sink three units). Follower current, V_L, sink
+VDsat, the output's low peak less VDsat ("sink head") and HD3 (800 MHz) from scratch copies of
+`benches/blocks/out_follower.sp` (schematic); cascode and pair VDS from scratch copies of
+`benches/blocks/gm_slice.sp` with its follower copy at the attempt's current (schematic,
+0.83 V); IM3 from `signoff sim signoff/puffin_ladder.toml im3_B --corner C --at vicm=0.83`
+(extracted gm_core, mid code; the row's vdd 1.14 V condition runs in the same invocation).
+ff 1.14 V 85 C is fast_hot with vdd 1.14 V.
+
+| attempt | condition | follower mA/side | V_L (V) | cascode VDS (mV) | pair VDS/VDsat (mV) | sink VDsat (mV), head (mV) | HD3 (dBc) | IM3 600/700/850/1000 (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| as built (3.4x, 32 units) | tt | 0.759 | 0.780 | | | 200 | -62.2 | |
+|  | slow_cold | 0.728 | 0.870 | | | 175 | -61.9 | |
+|  | fast_hot 0.83 | 1.945 | 0.731 | 47 | 347/188 | 320, ~-52 | -61.3 | -45.21 / -45.09 / -44.60 / -45.75 |
+|  | ff 1.14 V 85 C 0.83 | 1.789 | 0.732 | 114 | 291/192 | 310 | -62.1 | -43.83 / -44.03 / -44.12 / - |
+| A1 6.8x, 32 units | tt, slow_cold | unchanged | unchanged | | | | | |
+|  | fast_hot 0.83 | 3.005 | 0.761 | | | 385, -117 | -59.8 | - / - / -44.09 / - |
+|  | ff 1.14 V 85 C 0.83 | 2.724 | 0.761 | | | 369, -100 | -59.6 | - / - / -44.04 / - |
+| A2 6.8x, 64 units | tt | 0.775 | 0.781 | | | 165 | -60.5 | |
+|  | slow_cold | 0.735 | 0.870 | | | 143 | -60.3 | |
+|  | fast_hot 0.83 | 3.18 | 0.766 | | | 296, -30 | -61.4 | -45.32 / -45.29 / -45.01 / -46.46 |
+|  | ff 1.14 V 85 C 0.83 | 2.87 | 0.765 | | | 285, -18 | -62.6 | -44.75 / -44.96 / -45.05 / -47.56 |
+|  | fast_rbcs_cwcs 0.83 | | | | | | | - / - / -45.04 / - |
+| A3 10.2x, 96 units (built) | tt | 0.787 | 0.782 | | | 150 | -59.4 | |
+|  | fast_hot 0.83 | 4.41 | 0.793 | 77 | 377/187 | 288, -21 | -61.3 | -45.22 / -45.23 / -45.08 / -46.81 |
+|  | ff 1.14 V 85 C 0.83 | 3.95 | 0.790 | 160 | 302/192 | 276, -9 | -62.7 | -45.42 / -45.60 / -45.62 / -48.11 |
+|  | fast_rbcs_cwcs 0.83 | | | | | | | -45.10 / -45.23 / -45.12 / - |
+
+The as-built IM3 in the 600/700 MHz bands is the run quoted under "The built lever" above;
+its 850 MHz figures are a rerun on this tree. "-" is not run.
+
+Costs of A3 (`signoff sim ... --samples 0`, extracted gm_core): CM loop phase margin at
+fast_hot 72.3 / 70.4 / 68.1 / 65.4 deg (600..1000; 71.9 / 69.7 / 66.9 / 62.9 before), at
+fast_rbcs_cwcs 73.2 / 71.6 / 69.7 / 67.7 deg: the
+larger follower current speeds the replica, so the margin rises. Output CM at fast_hot
+347.0..348.0 mV, V_L 789 mV, the loads' VSD 471 mV (cm bench). Startup at fast_hot settles to
+347.0 mV. Rejection (main) at fast_hot 41.95 dB. Noise at fast_hot 5.04 nV/rtHz input-referred
+at 100 MHz. Power at tt 15.51 / 12.91 / 10.31 / 7.71 mW: at tt the followers run 0.787 mA
+against 0.759 (block deck: the six vbs diodes sit at a lower VGS than two, so the mirror's
+VDS error moves), about +0.07 mW; tt is not free of it. Trim at fast_hot: shape_trim_600
+0.531 dB and shape_trim_1000 0.592 dB, both above 0.5 dB; no as-built trim run was made on
+this tree, so whether the change or the tree's refit state moved them is not known.
+Fast_hot power rises by the boost: 2 x (4.41 - 1.95) mA at 1.26 V, about 6.2 mW.
+
+Failures:
+1. A1 (copy ratio alone) made IM3 worse: -44.09 dBc in the 850 MHz band at fast_hot against
+   -44.60. Cause: the 32-unit sinks' VDsat (385 mV at 3.0 mA) lies above the output's low peak
+   (268 mV): the sinks enter triode, the follower's gain falls (tones 65.0 against 66.7 mV)
+   and its HD3 rises to -59.8 dBc. Fix: wider sinks at the same floor (A2, A3).
+2. A2 met the 850 MHz band and the 1000 MHz band but missed the 600 and 700 MHz bands at 1.14 V
+   (-44.75 / -44.96 dBc). Cause: V_L rose 35 mV, too little for the pair at the low supply.
+   Fix: A3, 10.2x, 62 mV.
+3. The wider sinks move tt: follower current +2% (A2) and +3.7% (A3), HD3 at tt -60.5 and
+   -59.4 dBc against -62.2 (block deck), the larger sink drain junction on the output. Not fixed.
+
+Left open: the trim rows at fast_hot above (an as-built trim run on this tree decides); the
+follower form in the value table (the output's sink capacitance grew, 96 units); the out_follower
+and cmfb_loop block decks and `tools/crossings.py` were not rerun over all crossings;
+IM3 in the 1000 MHz band at fast_rbcs_cwcs was not run; the datasheet was not regenerated.
+
 ## Left open (part five)
 
 - The banks are those of 33c28b5; `make banks` on the committed table writes the attempt's,
