@@ -30,7 +30,9 @@ worst fit residual of the block figures; and each band's shape at mid code by th
 bench's measure (model.shape) on the circuit's own sweep and on the model's: model_shape_B_db,
 circuit_shape_B_db, shape_err_B_db (|model's| - |circuit's|) and shape_curve_B_db (the largest
 difference between the two deviation curves).  `--forms RUN_DIR` prints, from a finished run
-at tt, the frequency forms the value table takes (model/design.py, BLOCK_FORMS).  A failed simulation, an unreadable output or a fit
+at tt, the core's, the banks' and the follower's frequency forms for a value fit over frequency
+(the value table that took them was tried and not kept: doc/design-notes.md part five; the
+built banks come from the flat loading of model/design.py, LOADING).  A failed simulation, an unreadable output or a fit
 that does not describe its block (the model on the fitted forms against the model on the
 sampled block figures themselves, more than MAX_FIT_BW_PCT apart in bandwidth) exits non-zero.
 
@@ -549,7 +551,8 @@ TABLE_SPAN = 1.5               # 1.5 x the band's nominal frequency (the shape's
 
 
 def value_table_forms(work, gt_built):
-    """The frequency forms that model/design.py takes (BLOCK_FORMS), from a finished run folder
+    """The frequency forms for a value fit over frequency (not kept; see the module's text),
+    from a finished run folder
     of this bench (mid code), each fitted from F_TABLE_LO to TABLE_SPAN x nominal:
       node A  the core's Y22 with the inputs quiet plus the wire to the coil pads, as
               g + s c / (1 + s c r), less the termination bank built at mid code (gt_built,
@@ -615,8 +618,8 @@ def print_value_table_forms(work):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--forms", metavar="RUN_DIR", help="print the value table's frequency "
-                    "forms (model/design.py, BLOCK_FORMS) from a finished run folder at tt")
+    ap.add_argument("--forms", metavar="RUN_DIR", help="print the frequency forms for a value "
+                    "fit over frequency from a finished run folder at tt")
     ap.add_argument("--codes", choices=("all", "mid"), default="all",
                     help="the core's trim codes simulated: all eight (the model for every code, "
                     "model_codes.csv) or the mid code alone (what the rows compare)")

@@ -4,8 +4,9 @@ Design-review table
 One table for every finding held against PUFFIN-LADDER: the plan review (findings 1 to 6), the
 second review of the plan (cases A and B), the review of the first cut (findings 7 to 11), the
 review of the phase-two plan (findings 12 to 16), the review of the model and decoder work
-(findings 17 to 19) and the review of the signed-off cut and the phase-three plan
-(findings 20 to 25).  Each row gives the failing case, its severity, the fix (or the reason for
+(findings 17 to 19), the review of the signed-off cut and the phase-three plan
+(findings 20 to 25) and the review of the phase-three cut and the phase-four plan (findings 26
+to 35).  Each row gives the failing case, its severity, the fix (or the reason for
 none), the test or run that covers it, and its status.
 
 "Run" is ``signoff run signoff/puffin_ladder.toml`` and ``signoff run signoff/gm_core.toml``
@@ -270,3 +271,98 @@ lost), low (bookkeeping).
        bench. Not built in this cut; the datasheet says settling is not characterised.
      - none yet
      - open: later work
+   * - 26
+     - The cascoded slices cost the lower bands 4..10 dB of IM3: the 600 MHz band -44.1 dBc at
+       fast_hot and -39.2 dBc at ff, 1.14 V, 85 C with 0.83 V (tones at 0.76 and 0.80 of
+       nominal, 0.4 Vppd, mid code, extracted core), with no row on those bands.
+     - high
+     - IM3 benches for the 600, 700 and 850 MHz bands and rows at -45 dBc in every band (26's
+       rows: see 31 and 34); the switched slices' headroom (32): PMOS bleeds into the cascodes'
+       sources, loads narrowed, cascodes 35 um (``spice/gm_slice.sp``); the follower boost at
+       the fast end (design notes part five).
+     - rows ``im3_B_tt``, ``im3_B_fast``, ``im3_B_slow``, ``im3_B_1v14`` (benches
+       ``im3_600``, ``im3_700``, ``im3_850``, ``im3``)
+     - STATUS26
+   * - 27
+     - The shape rows judge a code no user runs: the mid code at slow_cold and fast_rbcs_cwcs
+       (0.52..0.66 dB in the 600..850 MHz bands) is cmim and rppd moved against fixed coils.
+     - medium
+     - The trim bench reads each band's shape at the code production picks, at the corner's own
+       supply and temperature, 0.80 V, from its own sweep (extended to 1.5 f3 where it stops
+       short), with the response bench's measure (``model/shape.py``); the mid-code rows stay.
+     - rows ``shape_trim_B`` (at most 0.5 dB, every corner); ``tests/test_trim_bench.py``
+     - STATUS27
+   * - 28
+     - The model misses the 1000 MHz band's shape by half (model 0.37 dB, circuit 0.74 dB at
+       tt): node loadings at 600 MHz as one C and one G, the slices' Gm flat.
+     - medium
+     - The model bench reads gm_core as a two-port (Y22 with the inputs quiet, Y21 and the input
+       admittance with node A held) and the model and the value table take Gm(jw), Y22(jw), the
+       banks' switch time constants and the follower's droop as frequency forms (see 35).
+     - rows ``model_shape_B`` (model bench, model against circuit within 0.15 dB at tt);
+       ``tests/test_model_freq.py``
+     - STATUS28
+   * - 29
+     - Band steps move the output common mode 103..176 mV, back within 5 mV in 43..91 ns.
+     - low
+     - Covered by the band- and trim-change settling rows of the power-down and settling work
+       (finding 25); not built in this cut.
+     - none yet
+     - open: later work (with 25)
+   * - 30
+     - A new import circle: ``model/ladder.py`` takes the shape measure from ``model/shape.py``,
+       which takes the Butterworth magnitude and band metrics back.
+     - low
+     - The Butterworth magnitude and the band metrics in ``model/butterworth.py``, which imports
+       neither; ``model.shape`` reads it, ``model.ladder`` reads both.
+     - ``tests/test_model.py::test_model_imports_have_no_circle``
+     - met
+   * - 31
+     - The new IM3 rows would break the CI budget: 45 runs at three input CMs and 10 ps steps,
+       about 220 CPU-minutes in all.
+     - high
+     - Each corner once at its binding input CM (0.83 V at the fast corners, 0.77 V at the slow,
+       0.80 V at tt) plus one 1.14 V crossing row per band: 19 runs; steps of 125 a period of
+       the upper tone (the same IM3 within 0.01 dB at half the step, tt); the CPU table in the
+       design notes.
+     - ``.ci/run`` on a clean clone, timed (at most 30 minutes, 180 CPU-minutes)
+     - STATUS31
+   * - 32
+     - No listed lever closes the switched slices' headroom within node A's budget: the input
+       pair at VDsat at ff, 1.14 V, 85 C, 0.83 V under a cascode in triode.
+     - high
+     - One lever table at tt, slow_cold 0.77 V, fast_hot 0.83 V and ff 1.14 V 85 C 0.83 V
+       (stack, node A, IM3 by band, noise, excess phase): the bleed alone and the wider cascode
+       alone each fall short; built, bleeds of 4/9 of the load with 35 um cascodes (pair
+       278 mV against 193 VDsat at the crossing, node A -13 fF per side in the 1000 MHz band);
+       the tail lever failed (its servo copy not scaled); node A's common mode at the fast end
+       by the follower boost (design notes part five).
+     - the im3 rows of 26; gm_core's ``node_a_1000``; the nodes bench at tt and fast_hot
+     - STATUS32
+   * - 33
+     - The trimmed-code shape is held to a fit made at the mid code: node A has no trim, so a
+       code moves its weight against C1 and C2.
+     - medium
+     - The value fit minimises the worst shape over the mid code and the codes the model's
+       trim emulation picks at the five corners, codes and fit iterated until the codes stop
+       moving; ``python3 -m model.design`` prints both.
+     - rows ``shape_trim_B``; ``tests/test_model_freq.py``
+     - STATUS33
+   * - 34
+     - The IM3 rows' tones were left open: a wider spacing moves the upper product nearer the
+       band edge, another figure.
+     - medium
+     - Tones at 0.76 and 0.80 of nominal, read over one period of the 0.04 f spacing after the
+       1 GHz bench's 20 ns; another pair would be another row.
+     - the decks ``benches/im3_600.sp``, ``im3_700.sp``, ``im3_850.sp``; ``tests/test_spectrum.py``
+       (the windows, known products at 646/680 and 456/480 MHz, a short record refused)
+     - met
+   * - 35
+     - A loading read over frequency from the nodes bench chases the fit: the effective figure
+       carries the ladder's own v_in/v_A.
+     - medium
+     - The core's own Y22(jw) and Y21(jw) over frequency in the model (the model bench's
+       two-port decks), Gm(jw) and Y22(jw) apart; the nodes bench's effective figure printed
+       as a check.
+     - rows ``model_shape_B``; ``tests/test_model_freq.py``
+     - STATUS35

@@ -28,7 +28,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.blocks import Shunt, ZeroPole
 from model.butterworth import band_metrics
 from model.ladder import DELTA, Ladder, Network, fit_band, fit_minimax, shape_error
 from model.trim import F_REF, TARGET_DB, TrimReject, choose_code, relative_gain
@@ -81,22 +80,13 @@ PLAN = {
     # (gm_core rt bench, extracted), at the row's 1080; 3.5 mS takes about 45 fF off and costs
     # the 600 MHz band's shape 0.1 dB (model: 0.12 -> 0.23 dB)
     "term_off_max": 3.5e-3,
-    # the termination bank at mid code at most this (S) per band: gm_core's rows gmrt_B hold its
-    # DC gain Gm x R_T within +-12% of the tt values of the table of 33c28b5 (G_T 7.728 /
-    # 6.909 / 5.099 / 4.228 mS), and their low ends kept 3.5-4.0% at fast_hot (the run of
-    # daf45a0); a refit that raised G_T by 3.7% (700 MHz band) and 5.4% (1000 MHz band) took
-    # them out (0.3% below, signoff run of gm_core.toml on that refit): 2.5% above at most
-    "gt_window": {600: 7.921e-3, 700: 7.082e-3, 850: 5.226e-3, 1000: 4.334e-3},
     # the model's DC gain at mid code, tt, at least this in every band: the fast corners lie
     # about 1 dB lower in the model's trim emulation and the circuit a little lower again (the
     # 1000 MHz band read -4.65 dB at the fast corners with -4.00 here), against the -6 dB row
     "gain_floor_db": -4.0,
     # the 1000 MHz band's DC gain, which sets its R_T (design_bands): its shape hardly depends
-    # on R_T, its gain and its peaking after trim at the fast corners do.  -3.5 dB: the gain
-    # of the built band of 33c28b5 (R_T 212 ohm) in the model with the core's forms, which put
-    # it 0.2 dB above the old model's -3.7 dB; holding -3.7 here lowered R_T by 3% and took
-    # gm_core's Gm x R_T at fast_hot out of its window (gm_core row gmrt_1000, 0.936 V/V)
-    "gain_1000_db": -3.5,
+    # on R_T, its gain and its peaking after trim at the fast corners do
+    "gain_1000_db": -3.7,
 }
 
 # The configuration's five corners as the ladder sees them.  Passives from the kit's corner
@@ -139,78 +129,13 @@ def passive_scale(corner):
 # conductance (node A), the follower's gate (node C), the switched-off units' residual
 # capacitance, the switches' series loss and the wire estimates.  Taken from the nodes bench
 # (`signoff sim signoff/puffin_ladder.toml nodes --corner tt`, benches/nodes.sp) on the banks
-# of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading);
-# this run: on the banks of the first value table with block forms (4f5eaa5's table;
-# extracted gm_core, tt).  Nodes B and C take their capacitance and their conductance at
-# 600 MHz from here; node A's figures are the nodes bench's effective ones, Y22 + (N Gm0 -
-# Y21) v_in/v_A, which the model no longer takes (BLOCK_FORMS) but prints as a check.
+# of the previous value table, by `python3 -m model.design --nodes LOG` (see update_loading).
 LOADING = {
     600: {"ca": 563e-15, "cb": 112e-15, "cc": 205e-15, "ga": 1324e-6, "gb": 220e-6, "gc": 82e-6},
     700: {"ca": 530e-15, "cb": 193e-15, "cc": 232e-15, "ga": 1118e-6, "gb": 122e-6, "gc": 53e-6},
     850: {"ca": 529e-15, "cb": 257e-15, "cc": 268e-15, "ga": 1030e-6, "gb": 67e-6, "gc": 23e-6},
     1000: {"ca": 497e-15, "cb": 298e-15, "cc": 297e-15, "ga": 852e-6, "gb": 44e-6, "gc": 7e-6},
 }
-
-
-# The loading over frequency (design review findings 28, 35).  The nodes bench's node-A figure is
-# effective: Y22 + (N Gm0 - Y21) v_in/v_A carries the ladder's own v_in/v_A, so it moves with
-# every refit; it stays in LOADING as a check (effective_node_a).  The model takes instead the
-# core's own two-port, from the model bench's core deck (benches/model_bench.py, read by
-# `python3 benches/model_bench.py --forms RUN_DIR`), each form fitted from 50 MHz to 1.5 x
-# nominal at mid code:
-#   node A  Y_A = G_A + s C_A / (1 + s C_A r_A): the core's Y22 with the inputs quiet through
-#           the 50 ohm source, with the wire to the coil pads, less the termination bank built
-#           (ga, ca, ra: the slices' drains and output conductance, the termination's parasitics);
-#   Gm      the core's Y21 with node A held: gm0 (1 + s/wz) / (1 + s/wp) exp(-s tau)
-#           (the degeneration's zero, the cascodes' and drains' pole, the excess delay);
-#   input   the core's input admittance with node A held, with the input wire (in_*: a
-#           Shunt with its direct part), through 50 ohm a side: H_in = 1 / (1 + 100 Y_in);
-#   B, C    the bank capacitors reach their node through their switches: a series time
-#           constant tau = r C of each node's whole admittance (banks at mid code, wires, the
-#           follower's input at C); r = tau / C follows a refit's C, and the conductance is
-#           anchored at 600 MHz, where the nodes bench read it (LOADING);
-#   k12     v_g / v_A with the inputs quiet, s tau12 (the slices' gate-drain feedback), for
-#           the effective figure's check only;
-# and the follower's gain into the ADC's load, FOLLOWER_FORM (fitted to 1.5 GHz).  Run: `signoff
-# sim signoff/puffin_ladder.toml model --corner tt` on the banks of the first value table with
-# the forms of 33c28b5's banks (the banks of 4f5eaa5; extracted gm_core, every other block
-# schematic, tt); fit residuals 0.05 / 0.15 / 0.30 / 0.59% (600 / 700 / 850 / 1000 MHz),
-# follower 0.00%.  The first forms, read on the banks of 33c28b5, differed by at most 19 fF
-# (node A, 850 MHz band) and 4 ohm.
-BLOCK_FORMS = {
-    600: {"ga": 1394.6e-6, "ca": 465.6e-15, "ra": 18.82,
-          "gm0": 12.9171e-3, "gm_fz": 11.174e9, "gm_fp": 16.341e9, "gm_tau": 10.45e-12,
-          "in_g": 9.225e-10, "in_c": 212.6e-15, "in_rs": -2.6, "in_cd": 23.4e-15,
-          "tau_b": 3.971e-12, "tau_c": 2.945e-12, "tau12": -4.886e-12},
-    700: {"ga": 1183.9e-6, "ca": 471.3e-15, "ra": 23.17,
-          "gm0": 10.3925e-3, "gm_fz": 10.716e9, "gm_fp": 15.981e9, "gm_tau": 9.83e-12,
-          "in_g": 1.591e-09, "in_c": 15.4e-15, "in_rs": 2977.9, "in_cd": 233.2e-15,
-          "tau_b": 3.294e-12, "tau_c": 2.486e-12, "tau12": -4.674e-12},
-    850: {"ga": 984.7e-6, "ca": 522.6e-15, "ra": 23.85,
-          "gm0": 7.8680e-3, "gm_fz": 10.146e9, "gm_fp": 16.025e9, "gm_tau": 9.04e-12,
-          "in_g": 1.561e-09, "in_c": 34.1e-15, "in_rs": 1312.9, "in_cd": 227.2e-15,
-          "tau_b": 2.757e-12, "tau_c": 1.646e-12, "tau12": -4.440e-12},
-    1000: {"ga": 780.5e-6, "ca": 514.6e-15, "ra": 23.61,
-           "gm0": 5.3434e-3, "gm_fz": 9.151e9, "gm_fp": 16.851e9, "gm_tau": 8.02e-12,
-           "in_g": 1.654e-10, "in_c": 52.8e-15, "in_rs": 843.9, "in_cd": 221.2e-15,
-           "tau_b": 2.433e-12, "tau_c": 0.912e-12, "tau12": -4.185e-12},
-}
-FOLLOWER_FORM = {"a0": 0.8686, "fz": 14.040e9, "fp": 3.632e9, "tau": 0.08e-12}
-F_NODES = 600e6          # the nodes bench's frequency (LOADING)
-
-
-def node_a_own(band, forms=None):
-    """(G, C, r) of node A's own admittance (the core without its termination bank, and the
-    wire), from the block forms."""
-    v = (forms or BLOCK_FORMS)[band]
-    return v["ga"], v["ca"], v["ra"]
-
-
-def anchored_g(g_nodes, c, r, f=F_NODES):
-    """The conductance at DC of a node G + s C / (1 + s C r) whose whole conductance at f (the
-    nodes bench's) is g_nodes."""
-    wcr = 2 * math.pi * f * c
-    return g_nodes - wcr ** 2 * r / (1 + (wcr * r) ** 2)
 
 
 def slices_on(band_code):
@@ -241,14 +166,12 @@ def explicit_row(fit: Ladder, band_code, plan=PLAN, loading=LOADING):
 
     C_explicit = C_total - loading.  Every explicit capacitor carries its shunt G = delta*C;
     the node's own loading needs delta*C_loading too, less the conductance it already has:
-      node A: termination bank G_T = 1/R_T + delta*C3_load - G_A_load, node A's own G and C
-              those of the core's Y22 at DC (BLOCK_FORMS; the slices' output conductance is
-              counted inside the termination);
+      node A: termination bank G_T = 1/R_T + delta*C3_load - G_A_load (the slices' output
+              conductance is counted inside the termination);
       nodes B, C: a shunt g_par = delta*C_load - G_load, at least zero."""
     ld = loading[BANDS[band_code]]
-    g_own, c_own, _ = node_a_own(BANDS[band_code])
-    return {"c3": max(fit.c3 - c_own, 0.0), "c2": fit.c2 - ld["cb"], "c1": fit.c1 - ld["cc"],
-            "gt": 1.0 / fit.rt + DELTA * c_own - g_own,
+    return {"c3": max(fit.c3 - ld["ca"], 0.0), "c2": fit.c2 - ld["cb"], "c1": fit.c1 - ld["cc"],
+            "gt": 1.0 / fit.rt + DELTA * ld["ca"] - ld["ga"],
             "gpar_b": max(DELTA * ld["cb"] - ld["gb"], 0.0),
             "gpar_c": max(DELTA * ld["cc"] - ld["gc"], 0.0),
             "n_on": slices_on(band_code)}
@@ -271,80 +194,55 @@ def row_network(r, band_code, code=MID_CODE, corner="tt", g_dn=0.0, plan=PLAN, l
     and the follower's gain and pole (scaled with its block bandwidth)."""
     band = BANDS[band_code]
     ld = loading[band]
-    v = BLOCK_FORMS[band]
-    g_own, c_own, r_own = node_a_own(band)
     c = CORNERS[corner]
     t = CORNERS["tt"]
     res, cap = passive_scale(corner)
     kc = plan["c_fixed"] + plan["c_step"] * code
     kg = 1.0 - plan["g_step"] * (code - MID_CODE)
-    kc_mid = plan["c_fixed"] + plan["c_step"] * MID_CODE
     # the corner's change of the slices' output conductance; the cascoded slices' r_out is
     # taken to move over the corners as the plain slice's does (block deck at tt only)
     n_sw = r["n_on"] - 2
     g_sl = (2 / t["rout"] + n_sw / plan["rout_sw"]) * (t["rout"] / c["rout"] - 1.0)
-    # nodes B and C: the capacitance behind the switches' series time constant; the
-    # conductance at DC from the nodes bench's figure at 600 MHz (mid code, tt)
-    c2 = r["c2"] * kc * cap + ld["cb"]
-    c1 = r["c1"] * kc * cap + ld["cc"]
-    c2_mid, c1_mid = r["c2"] * kc_mid + ld["cb"], r["c1"] * kc_mid + ld["cc"]
-    gb0 = anchored_g(ld["gb"], c2_mid, v["tau_b"] / c2_mid)
-    gc0 = anchored_g(ld["gc"], c1_mid, v["tau_c"] / c1_mid)
-    # the follower's form with its frequencies scaled by its block bandwidth at the corner
-    k_sf = c["bw_sf"] / t["bw_sf"]
-    fol = ZeroPole(FOLLOWER_FORM["a0"], FOLLOWER_FORM["fz"] * k_sf, FOLLOWER_FORM["fp"] * k_sf,
-                   FOLLOWER_FORM["tau"] / k_sf)
     return Network(
-        g_a=((r["gt"] - g_dn) * kg + g_dn + DELTA * r["c3"] * kc) / res + g_own + g_sl,
-        c3=r["c3"] * kc * cap + c_own, r_a=r_own,
+        g_a=((r["gt"] - g_dn) * kg + g_dn + DELTA * r["c3"] * kc) / res + ld["ga"] + g_sl,
+        c3=r["c3"] * kc * cap + ld["ca"],
         l2=plan["l2"], r2=DELTA * plan["l2"],
-        g_b=(DELTA * r["c2"] * kc + r["gpar_b"]) / res + gb0, c2=c2, r_b=v["tau_b"] / c2,
+        g_b=(DELTA * r["c2"] * kc + r["gpar_b"]) / res + ld["gb"], c2=r["c2"] * kc * cap + ld["cb"],
         l1=plan["l1"], r1=DELTA * plan["l1"],
-        g_c=(DELTA * r["c1"] * kc + r["gpar_c"]) / res + gc0, c1=c1, r_c=v["tau_c"] / c1,
+        g_c=(DELTA * r["c1"] * kc + r["gpar_c"]) / res + ld["gc"], c1=r["c1"] * kc * cap + ld["cc"],
         gm=slice_gm(band_code, plan) * c["gm"] / t["gm"],
-        gm_form=ZeroPole(1.0, v["gm_fz"], v["gm_fp"], v["gm_tau"]),
-        y_in=Shunt(v["in_g"], v["in_c"], v["in_rs"], v["in_cd"]),
-        a_sf=plan["a_sf"] * c["a_sf"] / t["a_sf"], a_form=fol,
-        f_in=plan["f_in"][band], f_out=plan["f_out"] * k_sf)
+        a_sf=plan["a_sf"] * c["a_sf"] / t["a_sf"],
+        f_in=plan["f_in"][band], f_out=plan["f_out"] * c["bw_sf"] / t["bw_sf"])
 
 
-def fit_built(band_code, gt_max=None, gain_db=None, plan=PLAN, loading=LOADING, trimmed=()):
+def fit_built(band_code, gt_max=None, gain_db=None, plan=PLAN, loading=LOADING):
     """Minimax fit of one band on its network as built (mid code, tt), -3 dB held at nominal.
 
     Parameters: log R_T, C2, C1 (totals); C3 is node A's own loading.  gt_max, if given, holds
     the termination bank's conductance at most this (S); gain_db the DC gain at this value (dB,
-    mid code, tt).  trimmed: (corner, code) pairs, the codes the production trim picks at the
-    corners; the worst shape over the mid code at tt and these (each against the Butterworth of
-    its own -3 dB frequency) is minimised (design review finding 33).  Starts: the RMS fit of
-    model.ladder.fit_band (the previous procedure, without its margin) and four spreads about
-    it.  Returns a BandDesign."""
+    mid code, tt).  Starts: the RMS fit of model.ladder.fit_band (the
+    previous procedure, without its margin) and four spreads about it.  Returns a BandDesign."""
     band = BANDS[band_code]
     f0 = band * 1e6
-    _, c_own, _ = node_a_own(band)
+    ld = loading[band]
 
     def ladder(x):
         rt, c2, c1 = np.exp(x)
-        return Ladder(rt=rt, c3=c_own, c2=c2, c1=c1, l2=plan["l2"], l1=plan["l1"],
+        return Ladder(rt=rt, c3=ld["ca"], c2=c2, c1=c1, l2=plan["l2"], l1=plan["l1"],
                       f_in=plan["f_in"][band], f_out=plan["f_out"])
 
     def row(x):
         return explicit_row(ladder(x), band_code, plan, loading)
 
-    def mid(x):
-        return row_network(row(x), band_code, plan=plan, loading=loading)
-
     def build(x):
-        r = row(x)
-        return [row_network(r, band_code, plan=plan, loading=loading)] + [
-            row_network(r, band_code, code, corner, plan=plan, loading=loading)
-            for corner, code in trimmed]
+        return row_network(row(x), band_code, plan=plan, loading=loading)
 
     ineq, eq = [], []
     if gt_max is not None:
         ineq.append(lambda x: 1e3 * (gt_max - row(x)["gt"]))
     if gain_db is not None:
-        eq.append(lambda x: 20 * math.log10(abs(mid(x).response([1e6])[0])) - gain_db)
-    rms, _ = fit_band(f0, plan["l1"], plan["l2"], c3_floor=c_own, f_in=plan["f_in"][band],
+        eq.append(lambda x: 20 * math.log10(abs(build(x).response([1e6])[0])) - gain_db)
+    rms, _ = fit_band(f0, plan["l1"], plan["l2"], c3_floor=ld["ca"], f_in=plan["f_in"][band],
                       f_out=plan["f_out"], c3_fixed=True)
     x0 = np.log([rms.rt, rms.c2, rms.c1])
     starts = [x0] + [x0 + np.log(k) for k in
@@ -358,9 +256,8 @@ def fit_built(band_code, gt_max=None, gain_db=None, plan=PLAN, loading=LOADING, 
     return BandDesign(band=band, fit=lad, dev_db=dev)
 
 
-def design_mid(plan=PLAN, loading=LOADING, trimmed=None):
-    """The four bands' fits (fit_built), 600 MHz first, each over the mid code at tt and the
-    trimmed codes trimmed[band_code] ((corner, code) pairs; none: the mid code alone).
+def design_bands(plan=PLAN, loading=LOADING):
+    """The four bands' fits (fit_built), 600 MHz first.
 
     The termination is a thermometer of 'up' units (gm_core's pins carry every segment's sgb
     and trim bits, so each band's step, either way, is a trimmed unit on with its segment; a
@@ -369,73 +266,16 @@ def design_mid(plan=PLAN, loading=LOADING, trimmed=None):
     loading of the plain slices), its DC gain and peaking do: its R_T is set by its DC gain,
     plan['gain_1000_db'] (a free minimax leaves R_T ill-determined, and it wandered by 5%
     between loading iterations).  Then the lower bands' banks are held within
-    plan['term_off_max'] of the 1000 MHz band's (their units are off, and load node A, there)
-    and every band's within plan['gt_window'] (gm_core's Gm x R_T rows)."""
-    tr = trimmed or {}
-    d = [fit_built(i, plan=plan, loading=loading, trimmed=tr.get(i, ())) for i in range(3)]
-    d.append(fit_built(3, gain_db=plan["gain_1000_db"], plan=plan, loading=loading,
-                       trimmed=tr.get(3, ())))
-    if explicit_row(d[3].fit, 3, plan, loading)["gt"] > plan["gt_window"][BANDS[3]]:
-        raise ValueError("the 1000 MHz band's gain rule asks for a termination above its "
-                         "window (plan['gt_window'])")
+    plan['term_off_max'] of the 1000 MHz band's (their units are off, and load node A, there)."""
+    d = [fit_built(i, plan=plan, loading=loading) for i in range(3)]
+    d.append(fit_built(3, gain_db=plan["gain_1000_db"], plan=plan, loading=loading))
     # node A's budget: the lower bands' termination at most term_off_max above the 1000 MHz
-    # band's (their units are off, and load node A, in that band); and each within its window
+    # band's (their units are off, and load node A, in that band)
     cap = explicit_row(d[3].fit, 3, plan, loading)["gt"] + plan["term_off_max"]
     for k in (0, 1, 2):
-        lim = min(cap, plan["gt_window"][BANDS[k]])
-        if explicit_row(d[k].fit, k, plan, loading)["gt"] > lim:
-            d[k] = fit_built(k, gt_max=lim, plan=plan, loading=loading, trimmed=tr.get(k, ()))
+        if explicit_row(d[k].fit, k, plan, loading)["gt"] > cap:
+            d[k] = fit_built(k, gt_max=cap, plan=plan, loading=loading)
     return d
-
-
-def trimmed_codes(designs, plan=PLAN, loading=LOADING):
-    """{band_code: ((corner, code), ...)}: the codes the model's production trim picks at the
-    five corners (a corner where the part would be rejected is left out; check_bounds says so)."""
-    out = {}
-    for i in range(len(BANDS)):
-        picks = []
-        for corner in CORNERS:
-            e = emulate_trim(designs, i, corner, plan, loading)
-            if e.code is not None:
-                picks.append((corner, e.code))
-        out[i] = tuple(picks)
-    return out
-
-
-MAX_TRIM_ROUNDS = 6
-
-
-_TABLE = {}       # the module's own table (PLAN, LOADING), computed once a process
-
-
-def design_bands(plan=PLAN, loading=LOADING, trimmed=True, log=None):
-    """The four bands' fits over the codes the production trim picks (design review finding 33):
-    the mid-code fit first (design_mid), then codes <-> fit until the codes stop moving (at
-    most MAX_TRIM_ROUNDS refits; more is an error).  trimmed=False: the mid-code fit alone.
-    log, if given, is a list that receives each round's codes."""
-    own = plan is PLAN and loading is LOADING and log is None
-    if own and trimmed in _TABLE:
-        return list(_TABLE[trimmed])
-    designs = _design_bands(plan, loading, trimmed, log)
-    if own:
-        _TABLE[trimmed] = tuple(designs)
-    return designs
-
-
-def _design_bands(plan, loading, trimmed, log):
-    designs = design_mid(plan, loading)
-    if not trimmed:
-        return designs
-    codes = trimmed_codes(designs, plan, loading)
-    for _ in range(MAX_TRIM_ROUNDS):
-        if log is not None:
-            log.append(codes)
-        designs = design_mid(plan, loading, codes)
-        new = trimmed_codes(designs, plan, loading)
-        if new == codes:
-            return designs
-        codes = new
-    raise ValueError(f"the trimmed codes still move after {MAX_TRIM_ROUNDS} refits: {codes}")
 
 
 def update_loading(log_text, designs, plan=PLAN, loading=LOADING):
@@ -571,60 +411,23 @@ def check_bounds(designs, plan=PLAN, loading=LOADING):
     return bad
 
 
-def trimmed_shapes(designs, band_code, plan=PLAN, loading=LOADING):
-    """[(corner, code, shape dB)] at the codes the model's production trim picks, each against
-    the Butterworth of its own -3 dB frequency (model.shape's measure)."""
-    return [(corner, code, shape_error(band_network(designs, band_code, code, corner, plan,
-                                                    loading))[0])
-            for corner, code in trimmed_codes(designs, plan, loading)[band_code]]
-
-
-def worst(items, key):
-    """The item of largest |key(item)| (the first of equals)."""
-    return max(items, key=lambda it: abs(key(it)))
-
-
 def table(designs, plan=PLAN):
     rows = explicit_values(designs, plan)
     lines = ["band | R_T | C3 tot | C2 tot | C1 tot | C2 expl | C1 expl | G_T bank | g_par B | "
-             "g_par C | slices | gain | f3 | peak | fit dev | mid-code dev | trimmed worst | "
-             "at | mid at 1.5 f3",
-             "MHz | ohm | pF | pF | pF | pF | pF | mS | uS | uS | on | dB | MHz | dB | dB | dB | "
-             "dB | corner:code | dB"]
+             "g_par C | slices | gain | f3 | peak | fit dev | built dev | built at 1.5 f3",
+             "MHz | ohm | pF | pF | pF | pF | pF | mS | uS | uS | on | dB | MHz | dB | dB | dB | dB"]
     for i, d in enumerate(designs):
         r = rows[d.band]
         net = band_network(designs, i, plan=plan)
         g, f3, pk = net.metrics()
         dev, att = shape_error(net)
-        corner, code, w = worst(trimmed_shapes(designs, i, plan), key=lambda t: t[2])
         lines.append(
             f"{d.band} | {d.fit.rt:.1f} | {d.fit.c3 * 1e12:.3f} | {d.fit.c2 * 1e12:.3f} | "
             f"{d.fit.c1 * 1e12:.3f} | {r['c2'] * 1e12:.3f} | {r['c1'] * 1e12:.3f} | "
             f"{r['gt'] * 1e3:.3f} | {r['gpar_b'] * 1e6:.0f} | {r['gpar_c'] * 1e6:.0f} | "
             f"{r['n_on']} | {g:.2f} | {f3 / 1e6:.1f} | {pk:.2f} | {d.dev_db:.2f} | {dev:+.2f} | "
-            f"{w:+.2f} | {corner}:{code} | {att:.2f}")
+            f"{att:.2f}")
     return "\n".join(lines)
-
-
-def effective_node_a(designs, band_code, plan=PLAN, loading=LOADING, f=F_NODES):
-    """Node A's effective admittance as the nodes bench reads it, (N Gm0 v_g - i_ladder) / v_A,
-    from the model at mid code, tt (the check on the core's forms), and the nodes bench's own
-    figure (LOADING plus the banks built): ((C F, G S) model, (C F, G S) nodes bench).
-
-    In the model v_g = H_in v_src + k12 v_A (node A's swing fed back to the gates, k12 = s
-    tau12) and i_ladder = Gm H_in v_src - Y_A v_A, so with u = H_in v_src / v_A
-        Y_eff = Y_A + (N Gm0 - Gm) u + N Gm0 k12."""
-    band = BANDS[band_code]
-    net = band_network(designs, band_code, plan=plan, loading=loading)
-    y_a = net.admittances([f])[0][0]
-    gm = net.gm * net.gm_form.a([f])[0] / net.gm_form.a0
-    k12 = 2j * math.pi * f * BLOCK_FORMS[band]["tau12"]
-    y = y_a + (net.gm - gm) / net.node_a_ratio([f])[0] + net.gm * k12
-    r = explicit_values(designs, plan, loading)[band]
-    w = 2 * math.pi * f
-    ld = loading[band]
-    return ((y.imag / w, y.real),
-            (ld["ca"] + r["c3"], ld["ga"] + r["gt"] + DELTA * r["c3"]))
 
 
 def trim_table(designs, plan=PLAN):
@@ -657,10 +460,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--nodes", metavar="LOG", help="a nodes-bench log measured on the banks of "
                     "the current table: print the loading table it gives")
-    ap.add_argument("--mid", action="store_true", help="the fit at the mid code alone (without "
-                    "the trimmed codes), for comparison")
     args = ap.parse_args(argv)
-    designs = design_bands(trimmed=not args.mid)
+    designs = design_bands()
     if args.nodes:
         with open(args.nodes) as fh:
             print_loading(update_loading(fh.read(), designs))
@@ -670,15 +471,6 @@ def main(argv=None):
           f"delta = {DELTA:.4g} rad/s; shape: largest deviation from Butterworth of the same "
           "f3 over 0.05-1.5 f3 (fit: on the fit's grid; built: sampled as the response bench)")
     print(table(designs))
-    print("(fit dev: the fit's worst over the mid code at tt and the trimmed codes, on its grid; "
-          "mid-code and trimmed: sampled as the response bench)")
-    print()
-    print("Node A's effective figure at 600 MHz, Y_A + (N Gm0 - Gm) v_g/v_A (the check on the "
-          "core's forms): model | nodes bench (LOADING, on the banks the forms were read on)")
-    for i, b in enumerate(BANDS):
-        (cm, gm_), (cn, gn) = effective_node_a(designs, i)
-        print(f"{b} MHz: {cm * 1e15:.0f} fF, {gm_ * 1e6:.0f} uS | {cn * 1e15:.0f} fF, "
-              f"{gn * 1e6:.0f} uS")
     print()
     print("Production trim emulated on the model (code nearest -3 dB at f_nom against 50 MHz)")
     print(trim_table(designs))

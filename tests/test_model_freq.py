@@ -164,27 +164,8 @@ def test_model_bench_shape_figures_of_a_known_network():
     assert curve == pytest.approx(0.2, abs=0.03)
 
 
-def test_anchored_conductance():
-    from model.design import anchored_g
-    c, r, f = 1.2e-12, 2.0, 600e6
-    wcr = 2 * math.pi * f * c
-    g_at_f = 1e-3 + wcr ** 2 * r / (1 + (wcr * r) ** 2)
-    assert anchored_g(g_at_f, c, r, f) == pytest.approx(1e-3, rel=1e-12)
-    assert anchored_g(1e-3, c, 0.0, f) == 1e-3
 
 
-def test_effective_figure_of_a_flat_core_is_its_own_admittance(monkeypatch):
-    # with Gm flat and no feedback to the gates, Y_eff = Y_A exactly
-    from model import design as D
-    forms = {b: dict(v, gm_fz=1e30, gm_fp=1e30, gm_tau=0.0, tau12=0.0)
-             for b, v in D.BLOCK_FORMS.items()}
-    monkeypatch.setattr(D, "BLOCK_FORMS", forms)
-    designs = D.design_mid()
-    (c_m, g_m), _ = D.effective_node_a(designs, 3)
-    y_a = D.band_network(designs, 3).admittances([D.F_NODES])[0][0]
-    w = 2 * math.pi * D.F_NODES
-    assert c_m == pytest.approx(y_a.imag / w, rel=1e-9)
-    assert g_m == pytest.approx(y_a.real, rel=1e-9)
 
 
 HEADER = """* gm_core: the five transconductor slices (common-centroid row) and the termination
@@ -210,42 +191,3 @@ def test_termination_read_back_from_gm_core():
         built_termination("* gm_core with no termination line\n")
     # the tree's own netlist is readable
     built_termination((ROOT / "spice" / "gm_core.sp").read_text())
-
-
-def test_fit_over_trimmed_codes_lowers_the_trimmed_worst():
-    from model import design as D
-    mid = D.design_bands(trimmed=False)
-    trim = D.design_bands()
-    codes = D.trimmed_codes(trim)
-    for i, band in enumerate(D.BANDS):
-        assert len(codes[i]) == 5                     # every corner picks a code
-        w_mid = max(abs(d) for _, _, d in D.trimmed_shapes(mid, i))
-        w_trim = max(abs(d) for _, _, d in D.trimmed_shapes(trim, i))
-        assert w_trim <= w_mid + 0.01, band
-    # the codes have stopped moving: a refit on them gives the same codes
-    again = D.design_mid(trimmed=codes)
-    assert D.trimmed_codes(again) == codes
-
-
-def test_worst_in_either_order():
-    from model.design import worst
-    items = [("a", 0.3), ("b", -0.5)]
-    assert worst(items, key=lambda t: t[1]) == ("b", -0.5)
-    assert worst(items[::-1], key=lambda t: t[1]) == ("b", -0.5)
-
-
-def test_termination_held_in_gm_core_windows():
-    # gm_core's Gm x R_T rows: every band's termination at most its window, in the table and
-    # in the drawn core's netlist
-    from model.banks import built_termination
-    from model.design import BANDS, PLAN, design_bands, explicit_values
-    rows = explicit_values(design_bands())
-    built = built_termination((ROOT / "spice" / "gm_core.sp").read_text())
-    for b in BANDS:
-        assert rows[b]["gt"] <= PLAN["gt_window"][b] + 1e-9, b
-        assert built[b] <= PLAN["gt_window"][b] + 1e-9, b
-    # a window the 1000 MHz band's gain rule cannot meet is refused, not passed
-    from model.design import design_mid
-    tight = dict(PLAN, gt_window={**PLAN["gt_window"], 1000: 3.0e-3})
-    with pytest.raises(ValueError):
-        design_mid(plan=tight)

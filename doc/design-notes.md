@@ -1421,6 +1421,91 @@ follower form in the value table (the output's sink capacitance grew, 96 units);
 and cmfb_loop block decks and `tools/crossings.py` were not rerun over all crossings;
 IM3 in the 1000 MHz band at fast_rbcs_cwcs was not run; the datasheet was not regenerated.
 
+## The fit re-read on the core with bleeds (not kept)
+
+What changed in the value table (`model/design.py`):
+- The trim emulation trims as the trim bench does: every code at the production condition
+  (27 C, 1.2 V, the corner's process, rppd and cmim; `condition`, PRODUCTION_BLOCKS from the
+  gm_slice and out_follower block decks at crossings ss_prod / ff_prod, schematic, added to
+  `tools/crossings.py`: ff at 27 C 2.800 mS per slice against 2.636 at 85 C), the code nearest
+  -3 dB frozen, then its peaking, f3, gain and shape at the corner's own temperature and supply.
+- The end-code margins at the production condition are inequality constraints of the fit
+  (`fit_built`, every corner): at least the row's 0.3 dB plus `trim_margin_allowance_db`, 0.1
+  dB; `check_bounds` holds the same bound.
+- BLOCK_FORMS and LOADING re-read on the tree of a766357 (extracted gm_core with the bleeds,
+  banks of 828931e, tt): node A's G 252 / 170 / 90 / 10 uS lower, Gm's excess delay 1.4-1.7 ps
+  shorter. LOADING is read by the table that wrote the banks simulated (828931e's): the merged
+  table's `--nodes` subtracts banks it would write, not the ones built, and read node B 50-130 fF
+  off; the re-read moved LOADING by at most 2 fF and 3 uS.
+
+The banks it wrote (commit 9084a19; `signoff run signoff/gm_core.toml` SIGNOFF PASS: gmrt
+1.282 / 1.148 / 1.431 / 0.969 V/V at the worst corner, gmrt_850 at slow_cold 1.4% under its top;
+node A 1034 fF at worst; 28,988 um^2). Circuit: `signoff sim` at each corner on 9084a19, gm_core
+extracted; before: the banks of 828931e (signoff/pending's figures, tree of 2f0f9d2).
+
+| corner | mid code, response bench (600 / 700 / 850 / 1000 dB) | before | trim bench: codes; shape at the trimmed code (dB) |
+|---|---|---|---|
+| tt | 0.439 / 0.310 / 0.515 / 0.666 | 0.493 / ... / ... / 0.735 | 4 4 4 4; 0.439 / 0.310 / 0.515 / 0.667 |
+| slow_cold | 0.781 / 0.554 / 0.799 / 0.606 | 0.828 / 0.611 / 0.634 / 0.714 | 3 3 2 2; 0.614 / 0.417 / 0.446 / 1.198 |
+| fast_hot | 0.284 / 0.575 / 0.363 / 1.217 | 0.243 / 0.497 / ... / 0.541 | 6 6 6 7; 0.476 / 0.334 / 0.595 / 0.426 |
+| fast_rbcs_cwcs | 0.283 / 0.255 / 0.462 / 0.780 | 0.637 / ... / ... / 0.482 | 3 3 3 3; 0.297 / 0.395 / 0.258 / 1.236 |
+| slow_rwcs_cbcs | 0.493 / 0.488 / 0.355 / 0.935 | 0.298 / ... / ... / 0.795 | 6 6 6 5; 0.486 / 0.337 / 0.598 / 0.724 |
+
+Mean of the mid-code shape over the five corners: 0.456 / 0.436 / 0.499 / 0.841 dB against
+0.500 / - / - / 0.653 before (700 and 850 MHz before: 0.611 and 0.634 at slow_cold, 0.275..0.497
+and 0.263..0.379 at the other four). Trim margins, code 0 / code 7 (dB): tt 2.48 /
+2.42, 2.17 / 2.26, 1.90 / 1.90, 1.66 / 1.59; fast_hot 3.00 / 0.67, 2.68 / 0.59, 2.43 / 0.34,
+2.19 / 0.19; slow_cold and fast_rbcs_cwcs at least 1.16 either side. The model's codes match the
+trim bench's at tt, slow_cold (3 3 2 2) and fast_rbcs_cwcs; at fast_hot the 1000 MHz band picked
+7 where the model said 6, at slow_rwcs_cbcs 6 6 6 5 where it said 5 (both: the model's step too
+large, failure 1). slow_rwcs_cbcs margins 2.80 / 0.92, 2.50 / 0.91, 2.19 / 0.79, 1.87 / 0.73 dB.
+Every bw_trimmed, dc_gain and peaking row met at the five corners, main_bw_tt at tt (599.5 /
+699.6 / 849.1 / 1001.6 MHz). Value table's model at mid code, tt: 0.43 / 0.30 / 0.48 / 0.71 dB against the
+circuit's 0.439 / 0.310 / 0.515 / 0.666. Model bench at tt (9084a19): shape_err -0.005 / -0.013 / -0.032 /
++0.063 dB, bandwidth +0.01 / +0.11 / +0.20 / +0.33%: rows met.
+
+Not kept: `trim_range_hi_1000` missed at fast_hot (0.188 dB against 0.3; 0.83 dB on the banks of
+828931e), `shape_700` at fast_hot (0.575) and `shape_850` at tt (0.515) missed where the banks
+of 828931e met them, and the mean shape is worse in the 850 and 1000 MHz bands. The value
+table of this attempt is commit 9084a19 (not merged into the built tree).
+
+Failures:
+1. The end-code margin at fast_hot is still overstated (1000 MHz band, code 7: model 0.40 dB,
+   trim bench 0.188). Cause: not the temperature (at the production condition the model moved
+   by 0.02-0.04 dB only): the model's trim step is too large in every band and corner. At tt
+   the model read code 7 0.32 / 0.31 / 0.29 / 0.25 dB below the circuit and code 0 0.13 / 0.11
+   / 0.10 / 0.01 dB above it: the range from code 0 to 7 is 5.35 dB in the model against 4.90
+   in the circuit (600 MHz band), about 8% more. The model scales each explicit capacitor by
+   (0.72 + 0.07 code) and holds the off units' residual capacitance at its mid-code value; in
+   the circuit a sub-unit switched on replaces its off-state capacitance, so each step adds
+   less. Fix (next): the step as built, (1 - k_off) of the sub-unit, k_off from the nodes
+   bench at codes 0 and 7, before the allowance is set again.
+2. The 1000 MHz band has no freedom left: R_T is set by its gain rule, the -3 dB point is held,
+   and the margin constraint binds at fast_hot, so three constraints fix its three parameters;
+   its shape is what the margin leaves (model 0.71 dB at mid code, 1.40 trimmed at
+   fast_rbcs_cwcs; circuit 1.217 at fast_hot mid code, 1.236 trimmed at fast_rbcs_cwcs).
+3. Second attempt, in the model only: the allowance at 0.25 dB (what failure 1 measured, 0.21)
+   put the 1000 MHz band at 1.92 dB at mid code and 2.63 dB trimmed (model): not simulated.
+   With no allowance the fit stopped: the gain rule asked for a termination above its window.
+   The trim range, not the fit, holds the 1000 MHz band's end code at fast_hot.
+
+## The value table as built
+
+Neither table that took the core's forms and the trimmed codes (attempt 4 of the shape, on the
+core before the bleeds; the re-read above, on the core with them) wrote banks that hold every
+row the built banks meet. The value table (`model/design.py`) is therefore the one that wrote
+the built banks (commit 828931e: the mid-code minimax fit on the flat loading LOADING, read by
+the nodes bench at tt on the core with bleeds), so that `python3 -m model.banks` writes exactly
+the committed `spice/c1_bank.sp`, `c2_bank.sp` and `gm_core.sp`. What stays of the frequency
+work is the model bench's: the core read as a two-port over frequency, the model on Gm(jw) and
+Y22(jw) apart, and its shape against the circuit's (rows `model_shape_B`, within 0.15 dB at
+tt); `benches/model_bench.py --forms` still prints the forms for the next fit over frequency.
+The fit over the trimmed codes (design review finding 33) is open: it waits on the model's trim
+step as built (failure 1 above) and, in the 1000 MHz band, on a wider trim step. The follower
+boost (the section above) came after LOADING was read: at tt it moves the followers' current by
++3.7% and their sinks' drain capacitance, not node C's own loading, which LOADING holds (the
+value table's figure of the follower's input was not read again).
+
 ## Left open (part five)
 
 - The banks are those of 33c28b5; `make banks` on the committed table writes the attempt's,
