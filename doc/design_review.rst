@@ -219,7 +219,7 @@ lost), low (bookkeeping).
        (gm_core takes sgb0 and trb3..5); ``python3 -m model.design`` prints each band's shape.
      - rows ``shape_B`` (response bench, at most 0.5 dB at every corner; ``model/shape.py`` with
        its tests); ``peaking_B`` and ``trim_range_*`` in the run
-     - 0.43 / 0.33 / 0.39 / 0.74 dB at tt, 17.4..17.7 dB at 1.5 f3 (the run); the 1000 MHz band
+     - 0.43 / 0.33 / 0.39 / 0.74 dB at tt, 17.4..17.7 dB at 1.5 f3 (the run of daf45a0; 0.50 / 0.35 / 0.37 / 0.75 in the run of b1ff7ef); the 1000 MHz band
        misses 0.5 dB after three attempts, and the other bands at the slow and passive-crossing
        corners (0.52..0.66 dB): in ``signoff/pending``
    * - 21
@@ -245,7 +245,7 @@ lost), low (bookkeeping).
      - The trim bench prints each band's end-code margins from -3 dB at the production
        condition; the refit holds them at 0.3 dB or more in the model's trim emulation.
      - rows ``trim_range_lo_B``, ``trim_range_hi_B`` (at least 0.3 dB, every corner)
-     - met: 0.70 dB at worst (the run)
+     - met: 0.70 dB at worst (the run of daf45a0), 0.67 dB (the run of b1ff7ef)
    * - 23
      - CI takes 58 minutes and 343 CPU-minutes on 8 cores.
      - medium
@@ -261,7 +261,7 @@ lost), low (bookkeeping).
      - high
      - ``make response`` builds the layout it simulates; ``.ci/run`` runs it on its clean clone.
      - ``.ci/run``
-     - met (the run)
+     - met (the runs of daf45a0 and b1ff7ef)
    * - 25
      - Mode changes are not characterised: settling after a band or trim change, and no
        power-down.
@@ -282,7 +282,7 @@ lost), low (bookkeeping).
        the fast end (design notes part five).
      - rows ``im3_B_tt``, ``im3_B_fast``, ``im3_B_slow``, ``im3_B_1v14`` (benches
        ``im3_600``, ``im3_700``, ``im3_850``, ``im3``)
-     - STATUS26
+     - met: every IM3 row at -45 dBc or below at every corner and at the 1.14 V crossing; worst -45.08 dBc (850 MHz band, fast_hot, 0.83 V) (the run of b1ff7ef)
    * - 27
      - The shape rows judge a code no user runs: the mid code at slow_cold and fast_rbcs_cwcs
        (0.52..0.66 dB in the 600..850 MHz bands) is cmim and rppd moved against fixed coils.
@@ -291,7 +291,7 @@ lost), low (bookkeeping).
        supply and temperature, 0.80 V, from its own sweep (extended to 1.5 f3 where it stops
        short), with the response bench's measure (``model/shape.py``); the mid-code rows stay.
      - rows ``shape_trim_B`` (at most 0.5 dB, every corner); ``tests/test_trim_bench.py``
-     - STATUS27
+     - unmet, pending: the trimmed-code shape reads 0.233..0.881 dB; missed in every band at one or more corners (1000 MHz band at all five) (the run of b1ff7ef); two fits aimed at it not kept (33)
    * - 28
      - The model misses the 1000 MHz band's shape by half (model 0.37 dB, circuit 0.74 dB at
        tt): node loadings at 600 MHz as one C and one G, the slices' Gm flat.
@@ -301,7 +301,7 @@ lost), low (bookkeeping).
        banks' switch time constants and the follower's droop as frequency forms (see 35).
      - rows ``model_shape_B`` (model bench, model against circuit within 0.15 dB at tt);
        ``tests/test_model_freq.py``
-     - STATUS28
+     - met at tt: model minus circuit 0.000 / -0.006 / -0.031 / -0.060 dB (the run of b1ff7ef) (0.37 against 0.74 dB in the 1000 MHz band before)
    * - 29
      - Band steps move the output common mode 103..176 mV, back within 5 mV in 43..91 ns.
      - low
@@ -326,7 +326,7 @@ lost), low (bookkeeping).
        the upper tone (the same IM3 within 0.01 dB at half the step, tt); the CPU table in the
        design notes.
      - ``.ci/run`` on a clean clone, timed (at most 30 minutes, 180 CPU-minutes)
-     - STATUS31
+     - met: 24 min 40 s and 161 CPU-minutes on 8 cores (the run of b1ff7ef; its 19 IM3 runs about 27 CPU-minutes)
    * - 32
      - No listed lever closes the switched slices' headroom within node A's budget: the input
        pair at VDsat at ff, 1.14 V, 85 C, 0.83 V under a cascode in triode.
@@ -338,7 +338,7 @@ lost), low (bookkeeping).
        the tail lever failed (its servo copy not scaled); node A's common mode at the fast end
        by the follower boost (design notes part five).
      - the im3 rows of 26; gm_core's ``node_a_1000``; the nodes bench at tt and fast_hot
-     - STATUS32
+     - met by the IM3 rows: bleeds and 35 um cascodes bring the fast_hot rows to -45.1..-45.2 dBc, the follower boost at 10.2x with 96-unit sinks the 1.14 V crossing to -45.42 / -45.60 / -45.62 dBc (the run of b1ff7ef); node A 1004..1032 fF per side (core alone, gm_core.toml)
    * - 33
      - The trimmed-code shape is held to a fit made at the mid code: node A has no trim, so a
        code moves its weight against C1 and C2.
@@ -347,7 +347,7 @@ lost), low (bookkeeping).
        trim emulation picks at the five corners, codes and fit iterated until the codes stop
        moving; ``python3 -m model.design`` prints both.
      - rows ``shape_trim_B``; ``tests/test_model_freq.py``
-     - STATUS33
+     - open: the fit over trimmed codes was built twice and its banks not kept (trim_range_hi_1000 0.196 and 0.188 dB at fast_hot; the model's trim step about 8% too large); the value table is the mid-code fit that wrote the built banks (design notes part five)
    * - 34
      - The IM3 rows' tones were left open: a wider spacing moves the upper product nearer the
        band edge, another figure.
@@ -365,4 +365,4 @@ lost), low (bookkeeping).
        two-port decks), Gm(jw) and Y22(jw) apart; the nodes bench's effective figure printed
        as a check.
      - rows ``model_shape_B``; ``tests/test_model_freq.py``
-     - STATUS35
+     - met in the model bench (28); the value table does not take the forms (33)
