@@ -71,9 +71,10 @@ simulates gm_core's extracted netlist; the decoder's bench and reset test run in
 gate-level netlist and its flow is the kit's stock OpenROAD flow (ORFS). Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every row that failed
 is on the pending list. Every row of the specification is built; the project's own shape rows
-(each band within 0.5 dB of the ideal Butterworth of its own -3 dB frequency, at every corner)
-and its IM3 rows of the 600..850 MHz bands (-45 dBc) are not all met, and `signoff/pending`
-lists them with their figures; the four planted faults
+(each band within 0.5 dB of the ideal Butterworth of its own -3 dB frequency, at every corner,
+at the mid code and at the code production trim picks) are not all met, and `signoff/pending`
+lists them with their figures; the project's IM3 rows in every band (-45 dBc at every corner and
+at ff, 1.14 V, 85 C) are met; the four planted faults
 (the common-mode compensation, the banks exchanged in the core, dummies on node A in the layout,
 the decoder's trim bit order) are in.
 
@@ -81,53 +82,58 @@ the decoder's trim bit order) are in.
 
 The specification table with every row at every corner is in `doc/datasheet.md` (generated
 from the run's `spec/values.csv` by `tools/spec_table.py`). The run: `.ci/run` on a clean clone
-of commit daf45a0 with an empty HOME, on 8 cores: exit 0 in 20 min 11 s, 7583 s user and 92 s
-system (128 CPU-minutes); `signoff/gm_core.toml` SIGNOFF PASS, `signoff/puffin_ladder.toml`
-SIGNOFF OPEN (spec: 67 of 71 items met, the four failed ones the pending shape rows below;
-faults: 3 of 3 caught). Whole-circuit figures are from the circuit with **gm_core extracted** (the drawn slices
-and termination, capacitance extracted) and every other block **schematic** (hand-written, with
-estimated wire loads); the model rows compare the **model** with that circuit. Worst figure over
-the five corners (bands 600 / 700 / 850 / 1000 MHz):
+of commit b1ff7ef with an empty HOME, on 8 cores: 24 min 40 s, 9552 s user and 101 s system
+(161 CPU-minutes); `signoff/gm_core.toml` SIGNOFF PASS; `signoff/puffin_ladder.toml` 84 of 92
+spec items met, faults 3 of 3 caught, the eight failed items the shape rows, six of them then on
+`signoff/pending` and `shape_trim_700` and `shape_trim_850` not yet (SIGNOFF FAIL); with those two
+listed, the run on CI2COMMIT: CI2TIME. Whole-circuit figures are from the circuit with
+**gm_core extracted** (the drawn slices and termination, capacitance extracted) and every other
+block **schematic** (hand-written, with estimated wire loads); the model rows compare the
+**model** with that circuit. Worst figure over the five corners (bands 600 / 700 / 850 / 1000
+MHz; the run of b1ff7ef):
 
 | row | limit | worst of five corners |
 |---|---|---|
-| bandwidth after trim (MHz) | +-10% (stretch +-5%) | 589..612 / 686..714 / 837..867 / 1007..1024 |
-| DC gain at the trimmed code (dB) | >= -6 | -4.58 (1000 MHz band, fast_hot) |
-| peaking at the trimmed code (dB) | <= 1 | 0.49 (700 MHz band, fast_rbcs_cwcs) |
-| mid-code bandwidth, untrimmed, tt (MHz) | +-5% | 590 / 688 / 831 / 971 |
-| IM3, 760 + 800 MHz, 0.4 Vppd, 1 GHz band, input CM 0.77..0.83 V (dBc) | <= -40 (stretch -45) | -45.75 (fast_hot, 0.83 V) |
-| input-referred noise, 100 MHz, 1 GHz band (nV/rtHz) | <= 8 | 5.11 (fast_rbcs_cwcs) |
-| output CM, 16 mismatch samples (mV) | 310..390 | 331.6..360.7 |
-| differential output offset, 16 samples (mV) | +-12 | -2.7..5.0 |
-| CM loop phase margin (deg) | >= 45 | 62.9 (1000 MHz band, fast_hot) |
-| output CM after power-up from 0 V (mV) | 310..390 | 344.6..347.1 |
-| bias servo phase margin (deg) / start-up error (mV) | >= 45 / +-5 | 78.3 / 0.00 |
-| power, mid code, tt (mW) | <= 40 | 15.4 (600 MHz band) |
-| 2.5 GHz tone below a 200 MHz tone (dB) | >= 30 | 42.3 (fast_hot) |
-| model against transistors, mid-code bandwidth (%) | +-5 | +0.25 (1000 MHz band, fast corners) |
-| trim range: each end code from -3 dB at production (dB) | >= 0.3 | 0.70 (1000 MHz band, code 0, slow_cold) |
-| shape: largest deviation from Butterworth, 0.05..1.5 f3, mid code (dB) | <= 0.5 | 0.66 / 0.53 / 0.52 / 0.82 (pending; at tt 0.43 / 0.33 / 0.39 / 0.74) |
+| bandwidth after trim (MHz) | +-10% (stretch +-5%) | 588..611 / 704..718 / 835..864 / 1007..1022 |
+| DC gain at the trimmed code (dB) | >= -6 | -4.74 (1000 MHz band, fast_hot) |
+| peaking at the trimmed code (dB) | <= 1 | 0.48 (700 MHz band, fast_rbcs_cwcs) |
+| mid-code bandwidth, untrimmed, tt (MHz) | +-5% | 588 / 686 / 829 / 969 |
+| IM3, 760 + 800 MHz, 0.4 Vppd, 1 GHz band, input CM 0.77..0.83 V (dBc) | <= -40 (stretch -45) | -46.66 (fast_hot, 0.77 V) |
+| IM3, tones at 0.76 and 0.80 of nominal, 600..850 MHz bands, binding input CM; and every band at ff, 1.14 V, 85 C, 0.83 V (dBc) | <= -45 | -45.10 / -45.23 / -45.08 (fast corners); -45.42 / -45.60 / -45.62 / -48.11 (1.14 V) |
+| input-referred noise, 100 MHz, 1 GHz band (nV/rtHz) | <= 8 | 5.04 (fast_rbcs_cwcs, 0.83 V) |
+| output CM, 16 mismatch samples (mV) | 310..390 | 333.0..360.8 |
+| differential output offset, 16 samples (mV) | +-12 | -3.5..4.9 |
+| CM loop phase margin (deg) | >= 45 | 65.4 (1000 MHz band, fast_hot) |
+| output CM after power-up from 0 V (mV) | 310..390 | 344.6..347.0 |
+| bias servo phase margin (deg) / start-up error (mV) | >= 45 / +-5 | 78.2 / 0.00 |
+| power, mid code, tt (mW) | <= 40 | 15.5 (600 MHz band) |
+| 2.5 GHz tone below a 200 MHz tone (dB) | >= 30 | 41.95 (fast_hot) |
+| model against transistors, mid-code bandwidth (%) | +-5 | +0.38 (1000 MHz band, fast corners) |
+| model's shape less the circuit's, mid code, tt (dB) | +-0.15 | 0.000 / -0.006 / -0.031 / -0.060 |
+| trim range: each end code from -3 dB at production (dB) | >= 0.3 | 0.67 (1000 MHz band, code 0, slow_cold) |
+| shape: largest deviation from Butterworth, 0.05..1.5 f3, mid code (dB) | <= 0.5 | 0.83 / 0.62 / 0.64 / 0.81 (pending; at tt 0.50 / 0.35 / 0.37 / 0.75) |
+| shape at the code production picks (dB) | <= 0.5 | 0.53 / 0.63 / 0.56 / 0.88 (pending; at tt 0.50 / 0.44 / 0.34 / 0.66) |
 | decoder: failures / unknown outputs | 0 / 0 | 0 / 0 |
 | decoder flow: DRC violations; setup slack slow / fast; hold slack slow / fast (ns) | 0; >= 0 | 0; 3.83 / 5.08; 0.56 / 0.24 |
 
-The 1000 MHz band's attenuation at 1.5 f3 is 17.5..18.2 dB over the five corners against the
-ideal 17.66 (14.5 dB before the value fit took the network as built).
+Each band's attenuation at 1.5 f3 is 16.95..18.13 dB over the five corners against the ideal
+17.66 (the 1000 MHz band 17.52..18.13).
 
 The drawn core alone (`signoff run signoff/gm_core.toml`, same clean clone: SIGNOFF PASS): DRC
-clean, LVS "154 devices and 30 ports match", 27,161 um^2 (266.4 x 102.0 um); its DC gain Gm x R_T
-1.291..1.416 / 1.172..1.286 / 1.185..1.301 / 0.982..1.100 V/V over the five corners (windows
-+-12% about tt); node A 1003..1036 fF per side in the 1000 MHz band (limit 1080, the 1.10 pF
-budget less 20 fF of wire outside the core); the planted layout fault is caught at every corner.
-In the whole circuit node A's effective loading in the 1000 MHz band is 995..1031 fF per side over
-the five corners (nodes bench, by hand on the same tree).
+clean, LVS "166 devices and 30 ports match", 27,895 um^2 (273.6 x 102.0 um); its DC gain Gm x R_T
+1.300..1.496 / 1.160..1.334 / 1.180..1.336 / 0.981..1.099 V/V over the five corners (windows
++-12% about the tt values of the core before the bleeds); node A 1007..1032 fF per side in the
+1000 MHz band (limit 1080, the 1.10 pF budget less 20 fF of wire outside the core); the planted
+layout fault is caught at every corner.
 
-Open, and written down in `doc/design-notes.md`: the shape rows (the 1000 MHz band at 0.74 dB at
-tt after three attempts; the other bands at the slow and passive-crossing corners, untrimmed);
-IM3 in the 600..850 MHz bands (rows at -45 dBc at every corner with its binding input CM and at
-ff, 1.14 V, 85 C; design notes part five) misses at the fast corners with 0.83 V, -42.5..-43.4
-dBc, and at 1.14 V, -39.2..-41.6 dBc (signoff sim of b810318, extracted gm_core; pending), the
-cascoded slices' smaller headroom; the tail current still moves -7% / +9% with the input common
-mode and the supply; the 0.84 pF per side that a 1200 MHz band would need is not reached.
+Open, and written down in `doc/design-notes.md` (part five): the shape rows (the 1000 MHz band at
+every corner after five recorded attempts; the other bands at the slow and passive-crossing
+corners, at the mid code and at the trimmed code); the fit over the trimmed codes, built twice
+and not kept (its banks cost the 1000 MHz band's trim range at fast_hot: the model's trim step
+reads about 8% large); the IM3 rows of the 600..850 MHz bands hold with 0.08..0.6 dB at the fast
+end; the tail current still moves -7% / +9% with the input common mode and the supply; the 0.84 pF
+per side that a 1200 MHz band would need is not reached; power-down and band-change settling are
+not built.
 
 The plots are from `make response` (tt, extracted gm_core, mid code; right: each band against
 the ideal Butterworth of its own -3 dB frequency) and `make layout-png` (gm_core as drawn).

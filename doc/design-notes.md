@@ -1506,13 +1506,54 @@ boost (the section above) came after LOADING was read: at tt it moves the follow
 +3.7% and their sinks' drain capacitance, not node C's own loading, which LOADING holds (the
 value table's figure of the follower's input was not read again).
 
+## The merged design, from the run (part five)
+
+"The run" here is `.ci/run` on a clean clone of b1ff7ef (empty HOME, 8 cores, shared/ beside
+it): the switched slices with bleeds and 35 um cascodes, the follower boost at 10.2x with
+96-unit sinks, the banks of 828931e, gm_core extracted and every other block schematic. 24 min
+40 s wall, 9552 s user and 101 s system: 161 CPU-minutes (128 in the run of daf45a0; the 19 IM3
+runs of this part about 27, the model bench's two-port decks about 1 s more a run). gm_core:
+SIGNOFF PASS. puffin_ladder: 84 of 92 spec items met, faults 3 of 3 caught; the eight failed
+items the shape rows, of which shape_trim_700 and shape_trim_850 were not yet on
+`signoff/pending` (a verdict of FAIL; they are listed since).
+
+- IM3, every row met (dBc; the datasheet's table "Linearity in every band"): fast corners with
+  0.83 V -45.22 / -45.10, -45.23 / -45.23, -45.08 / -45.12 (600 / 700 / 850 MHz bands, fast_hot /
+  fast_rbcs_cwcs); ff, 1.14 V, 85 C with 0.83 V -45.42 / -45.60 / -45.62 / -48.11; tt -48.33 /
+  -47.88 / -46.92 / -48.91; the slow corners with 0.77 V -47.48 or lower. The 1000 MHz band's
+  row over both input CM ends: -46.66 dBc at worst (its stretch met).
+- Shape (dB): mid code 0.496 / 0.349 / 0.369 / 0.746 at tt, worst 0.830 / 0.616 / 0.637 / 0.811;
+  at the trimmed code 0.496 / 0.442 / 0.341 / 0.663 at tt, worst 0.531 / 0.634 / 0.561 / 0.881
+  (per corner in the datasheet); listed in `signoff/pending`.
+- Held: trimmed bandwidth 588..611 / 704..718 / 835..864 / 1007..1022 MHz; DC gain -4.74 dB at
+  worst; peaking 0.48 dB at worst; trim range 0.67 dB at worst; noise 4.43..5.04 nV/rtHz;
+  output CM 333.0..360.8 mV and offset -3.5..4.9 mV over mismatch; CM loop 65.4 deg at worst (62.9
+  before: the boost's larger follower current at fast_hot); rejection 41.95 dB at worst; power
+  15.5 / 12.9 / 10.3 / 7.7 mW at tt (15.4 / - / - / - before); the model within 0.38% on
+  bandwidth and, at tt, 0.000 / -0.006 / -0.031 / -0.060 dB on shape.
+- Notes of the run: the operating points of some im3_600, im3_700 and cm runs converged only by
+  ngspice's transient fallback (signoff's note "a node may float or be unsettled"); their figures
+  are met, and the cause (the off bank switches' floating joints, part four, fit failure 7) was
+  not looked into further.
+- Crossings (`make crossings` on b1ff7ef, doc/crossings.md, schematic): no deck failed. The
+  switched slice's input pair keeps 0.30 V against 0.19 V VDsat at ff_1v14 and its cascode
+  0.03 V VDS at fast_hot (in triode, on drain capacitance 225 fF per side against 108 at tt, on
+  node A only in the 600..850 MHz bands); the followers run 4.41 mA per side at fast_hot and
+  ff_rc_wcs, 0.74..0.79 mA elsewhere, HD3 -59.0..-62.7 dBc; the CM loop's phase margin 66.3..80.6
+  deg over 2..5 slices; the bias servo's 78.3..103 deg, its start-up error below 0.1 mV.
+
 ## Left open (part five)
 
-- The banks are those of 33c28b5; `make banks` on the committed table writes the attempt's,
-  which miss `trim_range_hi_1000` at fast_hot. Before the next regeneration: the trim emulation
-  at the production condition (27 C, 1.2 V) with the corners' process and passives, and the
-  end-code margins held in the fit, then the trim bench at every corner before keeping banks.
-- The forms and the loading in the value table were read on the first refit's banks; after the
-  switched slices change, the pipeline below reads them again.
-- The shape at the trimmed code has no row yet (finding 27); the trim bench's production sweeps
-  already hold it (read above with model.shape).
+- The shape rows at the mid code and at the trimmed code (`signoff/pending`): the 1000 MHz band
+  at every corner, the others at the slow and passive-crossing corners.
+- The fit over the trimmed codes (finding 33): its banks were not kept twice; next, the model's
+  trim step as built (an off sub-unit's residual capacitance), then the end-code allowance, then
+  the trim bench at every corner; in the 1000 MHz band a wider trim step.
+- The value table's LOADING was read before the follower boost; the boost moves the followers'
+  tt current by +3.7% (their input capacitance with it, not read again).
+- IM3 in the 600..850 MHz bands holds -45 dBc with 0.08..0.23 dB at the fast corners and
+  0.4..0.6 dB at the 1.14 V crossing: little margin for a later change.
+- The gmrt windows of gm_core.toml stay centred on the tt values of the core before the bleeds
+  (the 600 MHz band's tt figure moved +2.8%, inside its +-12%).
+- Power-down, band- and trim-change settling (findings 25, 29), the bank units, follower, loop
+  and bias drawn: not built here.
