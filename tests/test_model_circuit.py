@@ -1,6 +1,5 @@
 """Tests of the model from block figures (model/blocks.py, model/circuit.py) and of the model
 bench's own steps (benches/model_bench.py)."""
-import importlib.util
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -203,17 +202,10 @@ def test_wire_loads_of_the_core():
 
 # --- the bench's worst fit, in both orders ----------------------------------------------------
 
-def _bench():
-    spec = importlib.util.spec_from_file_location("model_bench",
-                                                  ROOT / "benches" / "model_bench.py")
-    mb = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mb)
-    return mb
-
 
 @pytest.mark.parametrize("errs", [(0.01, 0.2), (0.2, 0.01)])
-def test_worst_fit_is_the_largest_in_either_order(errs):
-    mb = _bench()
+def test_worst_fit_is_the_largest_in_either_order(errs, model_bench):
+    mb = model_bench
     bs = prototype()
     bank = [(ALWAYS, Shunt(0, 1e-12, err=errs[0]), Shunt(0, 1e-12)),
             (ALWAYS, Shunt(0, 1e-12, err=errs[1]), Shunt(0, 1e-12))]
@@ -222,9 +214,9 @@ def test_worst_fit_is_the_largest_in_either_order(errs):
 
 # --- the bench's decks: pins by alter, KLU only where no .noise runs ---------------------------
 
-def test_core_pins_alter_only_what_changes():
+def test_core_pins_alter_only_what_changes(model_bench):
     from model.blocks import decoder_levels
-    mb = _bench()
+    mb = model_bench
     now = dict(decoder_levels(0, 4))
     # band 0 -> band 3 at the mid code: the three extra slices and the bank segments switch
     lines = mb.core_alters(1.2, 3, 4, now)
@@ -238,10 +230,10 @@ def test_core_pins_alter_only_what_changes():
         mb.core_alters(1.2, 4, 0, now)
 
 
-def test_core_decks_keep_klu_off_the_noise_runs(monkeypatch):
+def test_core_decks_keep_klu_off_the_noise_runs(monkeypatch, model_bench):
     import re
     monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
-    mb = _bench()
+    mb = model_bench
     ac = mb.core_deck("* tt\n.temp 27\n.param vdd=1.2\n", 1.2)
     nz = mb.core_noise_deck("* tt\n.temp 27\n.param vdd=1.2\n", 1.2)
     for text in (ac, nz):

@@ -1,7 +1,6 @@
 """Tests of the model's loading over frequency and the fit over trimmed codes: the core's
 two-port read from the model bench's files, the network's frequency forms, the shape of a
 model against a circuit's, the termination read back from gm_core, the trimmed-code fit."""
-import importlib.util
 import math
 from pathlib import Path
 
@@ -15,13 +14,6 @@ from model.shape import compare
 
 ROOT = Path(__file__).resolve().parents[1]
 
-
-def _bench():
-    spec = importlib.util.spec_from_file_location("model_bench",
-                                                  ROOT / "benches" / "model_bench.py")
-    mb = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mb)
-    return mb
 
 
 def _wrdata(path, f, vecs):
@@ -51,8 +43,8 @@ def _core_files(tmp_path, y22=Y22, y21=Y21, yin=YIN, k12_tau=-4e-12):
     _wrdata(tmp_path / "core_h_3_4.txt", F, {"y21": y21.a(F), "vgh": vg, "iinh": yin.y(F) * vg})
 
 
-def test_rc_admittance_read_back(tmp_path):
-    mb = _bench()
+def test_rc_admittance_read_back(tmp_path, model_bench):
+    mb = model_bench
     _core_files(tmp_path)
     f, y22, y21, yin, k12 = mb.read_core_ac(tmp_path, 3, 4, feedback=True)
     np.testing.assert_allclose(y22, Y22.y(F), rtol=1e-9)
@@ -70,8 +62,8 @@ def test_rc_admittance_read_back(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing_h", "missing_i", "garbled", "no_vector", "freqs"])
-def test_missing_or_garbled_y_file_fails(tmp_path, damage):
-    mb = _bench()
+def test_missing_or_garbled_y_file_fails(tmp_path, damage, model_bench):
+    mb = model_bench
     _core_files(tmp_path)
     h, i = tmp_path / "core_h_3_4.txt", tmp_path / "core_i_3_4.txt"
     if damage == "missing_h":
@@ -146,8 +138,8 @@ def test_model_shape_against_a_known_circuit(order):
         assert curve == pytest.approx(+0.3, abs=0.02)
 
 
-def test_model_bench_shape_figures_of_a_known_network():
-    mb = _bench()
+def test_model_bench_shape_figures_of_a_known_network(model_bench):
+    mb = model_bench
     net = _ladder(f_in=5e9, f_out=4e9)
 
     class Stub:
