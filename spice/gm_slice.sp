@@ -93,7 +93,7 @@ xm6a ap lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
 xm5b an lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
 xm6b ap lg vdd vdd sg13_lv_pmos w=35u l=0.2u ng=5
 * bleeds, per half: the other 4/9 of the 63 um (0.26 mA at tt) from vdd into the cascode's
-* source, so the cascode carries 0.30 mA, not 0.55; gate on lg, so they follow the CM loop and
+* source, so the cascode carries 0.28 mA, not 0.54; gate on lg, so they follow the CM loop and
 * turn off with the slice; their drains sit behind the cascode, never on node A.  Drawn as the
 * four left fingers of the load's row (one PCell of nine 7 um fingers, the boundary strip vdd);
 * their noise replaces the 4/9 of the load's that they take over (block deck: 5.53 against

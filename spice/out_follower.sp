@@ -6,10 +6,10 @@
 *      fast, hot end where follower_boost (cmfb.sp) adds current into the vbs diodes
 * Body of both NMOS at vss (the lv NMOS has no separate well): gain is set by the
 * body effect, gm/(gm+gmb+gds), 0.85..0.88 into 0.5 pF at 10 MHz.
-* Block deck benches/blocks/out_follower.sp (with the real vbs, schematic): 0.79 / 4.41 mA per
-* side, VGS 0.43 / 0.44 V, pole 3.8 / 10.8 GHz into 0.5 pF, HD3 at 800 MHz -59.4 / -61.3 dBc at
-* tt / fast_hot (slow_cold not rerun on 96-unit sinks: 0.73 mA, VGS 0.52 V with 32 units and the
-* boost off there; at fast_hot without the boost VGS is 0.33 V, with the 3.4x boost 0.38 V).
+* Block deck benches/blocks/out_follower.sp (with the real vbs, schematic, make crossings):
+* 0.74 / 0.79 / 4.41 mA per side, VGS 0.52 / 0.43 / 0.44 V, pole 3.9 / 3.8 / 10.8 GHz into
+* 0.5 pF, HD3 at 800 MHz -59.1 / -59.4 / -61.3 dBc at slow_cold / tt / fast_hot (at fast_hot
+* without the boost VGS is 0.33 V, with the earlier 3.4x boost 0.38 V).
 .subckt out_follower inp inn outp outn vbs vdd vss
 * follower: 0.8 mA floor in 400 um = 2 uA/um (low VGS keeps the ladder CM down for the
 * slices' PMOS loads at slow_cold); 64 fingers of 6.25 um; L minimum for the least gate
