@@ -86,7 +86,7 @@ of commit b1ff7ef with an empty HOME, on 8 cores: 24 min 40 s, 9552 s user and 1
 (161 CPU-minutes); `signoff/gm_core.toml` SIGNOFF PASS; `signoff/puffin_ladder.toml` 84 of 92
 spec items met, faults 3 of 3 caught, the eight failed items the shape rows, six of them then on
 `signoff/pending` and `shape_trim_700` and `shape_trim_850` not yet (SIGNOFF FAIL); with those two
-listed, the run on CI2COMMIT: CI2TIME. Whole-circuit figures are from the circuit with
+listed, the run on 990bcbd (the same circuits): exit 0 in 24 min 4 s, 9224 s user and 97 s system (155 CPU-minutes), gm_core SIGNOFF PASS, puffin_ladder SIGNOFF OPEN (84 of 92 items, the eight failed ones all on `signoff/pending`; faults 3 of 3). Whole-circuit figures are from the circuit with
 **gm_core extracted** (the drawn slices and termination, capacitance extracted) and every other
 block **schematic** (hand-written, with estimated wire loads); the model rows compare the
 **model** with that circuit. Worst figure over the five corners (bands 600 / 700 / 850 / 1000

@@ -1515,7 +1515,10 @@ it): the switched slices with bleeds and 35 um cascodes, the follower boost at 1
 runs of this part about 27, the model bench's two-port decks about 1 s more a run). gm_core:
 SIGNOFF PASS. puffin_ladder: 84 of 92 spec items met, faults 3 of 3 caught; the eight failed
 items the shape rows, of which shape_trim_700 and shape_trim_850 were not yet on
-`signoff/pending` (a verdict of FAIL; they are listed since).
+`signoff/pending` (a verdict of FAIL; they are listed since). `.ci/run` on a clean clone of 990bcbd (the same
+circuits, those two rows listed): exit 0 in 24 min 4 s, 9224 s user and 97 s system (155
+CPU-minutes), gm_core SIGNOFF PASS, puffin_ladder SIGNOFF OPEN, every figure as in the run of
+b1ff7ef.
 
 - IM3, every row met (dBc; the datasheet's table "Linearity in every band"): fast corners with
   0.83 V -45.22 / -45.10, -45.23 / -45.23, -45.08 / -45.12 (600 / 700 / 850 MHz bands, fast_hot /
