@@ -45,7 +45,7 @@ response: install decoder layout
 	    if [ $$rc -gt 1 ]; then echo "response: signoff sim exited $$rc" >&2; exit $$rc; fi
 	$(PYTHON) tools/plot_response.py build/signoff/puffin_ladder.sim.response/spec/response/tt build/response.png
 
-signoff: install decoder
+signoff: install decoder layout
 	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
 
 clean:

@@ -6,7 +6,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/pins.sp
 vdd vdd 0 {vdd}
-xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 0 vdd 0 puffin_ladder
 vsp sp 0 {vicm}
 vsn sn 0 {vicm}
 * KLU (no .noise runs here); the operating point by dynamic gmin stepping in steps of 100

@@ -8,7 +8,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/pins.sp
 vdd vdd 0 {vdd}
-xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 pgo pgate vdd 0 puffin_core
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 0 pgo pgate vdd 0 puffin_core
 vsp sp 0 {vicm}
 vsn sn 0 {vicm}
 vinj pgate pgo dc 0 ac {vac}

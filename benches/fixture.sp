@@ -5,7 +5,8 @@
 * resistors noiseless).
 * Reference: 10 uA sunk by the macro, from a current source with 10 Mohm in parallel.
 * vocm: the ADC's 0.35 V reference through 1 kohm.  Input: 50 ohm per side from the driver.
-* Output: the ADC's 0.5 pF per side.
+* Output: the ADC's 0.5 pF per side.  The power-down pin pd is tied to 0 V on every deck's
+* instance (benches/powerdown.sp drives it).
 iiref vdd iref 10u
 riref vdd iref 10meg
 vvocm vocmx 0 0.35

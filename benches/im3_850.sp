@@ -7,7 +7,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/pins.sp
 vdd vdd 0 {vdd}
-xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 0 vdd 0 puffin_ladder
 vcm cm 0 {vicm}
 v1p sp x1p dc 0 sin(0 0.05 646meg)
 v2p x1p cm dc 0 sin(0 0.05 680meg)

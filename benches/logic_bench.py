@@ -9,7 +9,8 @@
   --check                        exit 1 when a figure is not zero
 
 Two testbenches (benches/logic/), both against the reference model decoder_ref.sv:
-  tb_logic.sv   every code and every single-pin change, every output bit  -> failures
+  tb_logic.sv   every code {pd, band, trim} and every single-pin change, every output bit
+                                                                           -> failures
   tb_reset.sv   power-up at every code, every pin released from X          -> unknown_outputs
 Prints each failing or unknown output bit, then
   failures = N          output bits that differ from the reference (X and Z included)
@@ -33,9 +34,10 @@ TB_DIR = ROOT / "benches/logic"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 CELL_FILES = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 
-N_CODES, N_PINS = 32, 5
+N_CODES, N_PINS = 64, 6
 LOGIC_CHECKS = N_CODES * (1 + 2 * N_PINS)     # each code, then each pin toggled and restored
 RESET_CHECKS = N_CODES + N_CODES * N_PINS     # power-up at each code, each pin released per code
+N_OUT = 38                                    # sl, slb, sg, sgb (3 each), tc, tcb (12 each), pdo, pdb
 
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\S+\)$")
 
@@ -120,8 +122,8 @@ def bench(source: Path | None, work: Path) -> tuple[int, int]:
                                    RESET_CHECKS)
     for line in fail_lines + unknown_lines:
         print(line)
-    print(f"checked: {LOGIC_CHECKS} code changes (all 32 codes, each pin toggled both ways), "
-          f"{RESET_CHECKS} power-up and X-release starts, 48 output bits each")
+    print(f"checked: {LOGIC_CHECKS} code changes (all {N_CODES} codes, each pin toggled both "
+          f"ways), {RESET_CHECKS} power-up and X-release starts, {N_OUT} output bits each")
     return failures, unknown
 
 

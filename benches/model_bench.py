@@ -9,11 +9,13 @@ Block simulations (AC from 20 MHz to 3 GHz, .noise where a density is taken):
          the output wire: gain and pole, input admittance, input-referred noise density; its
          gate level (the ladder's common mode, which holds the output at vocm) is kept for
          the unit decks;
-  units  every element of the C1 and C2 banks (each cap_unit on and off: C, switch R_on,
-         shunt G, what the open switch leaves; each fixed unit and loss unit), the core's
-         wire loads at nodes A, B, C and at the input (read from spice/puffin_core.sp; design
-         review finding 13: node C is where the bandwidth is most sensitive to capacitance),
-         and the two coils, each driven on its own at the ladder's common mode;
+  banks  the drawn C2 and C1 banks (their extracted netlists), each read whole at every band
+         and trim code at the ladder's common mode: the units on and off, their switches'
+         R_on, shunt and loss units and the drawn wire, as one admittance per code;
+  units  the core's wire loads at nodes A, B, C and at the input (read from
+         spice/puffin_core.sp; design review finding 13: node C is where the bandwidth is most
+         sensitive to capacitance) and the two coils, each driven on its own at the ladder's
+         common mode;
   core   the drawn core with its bias and common-mode loop, at every band and trim code, as a
          two-port driven through its 50 ohm source (design review findings 28, 35): node A's
          own admittance Y22 with the inputs quiet (the slices on and off, the termination at
@@ -57,7 +59,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import (BlockError, Shunt, bank_elements, decoder_levels,  # noqa: E402
+from model.blocks import (BlockError, Shunt, decoder_levels,  # noqa: E402
                           Sampled, fit_series, fit_zero_pole, fit_shunt, fit_switched, read_wrdata,
                           wire_loads)
 from model.circuit import BlockSet, CoreFigures, Model, pct_error, step_figures  # noqa: E402
@@ -87,7 +89,10 @@ IM3_AMP = 0.1
 MAX_FIT_BW_PCT = 1.0           # the fitted forms against the sampled block figures: the model's
                                # bandwidth may move this much, no more
 CORE_PINS = ["sl0", "sl1", "sl2", "slb0", "slb1", "slb2", "sgb0", "sgb1", "sgb2"] + \
-    [f"trb{k}" for k in range(12)]
+    [f"tcb{k}" for k in range(12)]
+BANK_PINS = ["sg0", "sg1", "sg2", "sgb0", "sgb1", "sgb2"] + [f"tc{k}" for k in range(12)] + \
+    [f"tcb{k}" for k in range(12)]
+BANKS = (("c2_bank", "b"), ("c1_bank", "c"))   # the drawn banks at nodes B and C
 WIRE_NETS = {"a": "ap", "b": "bp", "c": "cp", "in": "inp", "out": "outp"}
 
 
@@ -107,14 +112,14 @@ def follower_deck(header, out_wire):
 vdd vdd 0 {{vdd}}
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd 0 vbp bias
+xb irefn vbt vbs vdd 0 vbp 0 vdd bias
 cvbt vbt 0 1.4p
 vvocm vocmx 0 0.35
 rvocm vocmx vocm 1k
-xbo vocm vbs vdd 0 vbp follower_boost
+xbo vocm vbs vdd 0 vbp 0 vdd follower_boost
 * gate level: a copy of the follower with both gates at vl, pulled to 0.35 V at its sources
 * (the common-mode loop's job in the core) through a high-gain map
-xcopy vl vl vo vo2 vbs vdd 0 out_follower
+xcopy vl vl vo vo2 vbs vdd 0 vocm 0 out_follower
 bvl vl 0 v = 0.8 - 0.4*tanh(2500*(v(vo)-0.35))
 * differential drive about the gate level (DC sweep and AC, 1 V differential), each side
 * through a 0 V ammeter for the input current
@@ -123,7 +128,7 @@ eip inpx vl dm 0 0.5
 ein innx vl dm 0 -0.5
 vamp inpx inp 0
 vamn innx inn 0
-xdut inp inn outp outn vbs vdd 0 out_follower
+xdut inp inn outp outn vbs vdd 0 vocm 0 out_follower
 clp outp 0 0.5p
 cln outn 0 0.5p
 xwop outp 0 cparasitic c={out_wire}
@@ -178,57 +183,75 @@ def read_figure(log, name):
     return float(m[-1])
 
 
-# --- the bank units, wires and coils --------------------------------------------------------
+# --- the drawn banks ----------------------------------------------------------------------------
 
-def unit_elements():
-    """[(tag, Element, one_sided)] of both banks, and the core's wires and the coils."""
+def banks_deck(header, vdd, vl, codes=ALL_CODES):
+    """Both drawn banks at every band and the given trim codes: p and n at the ladder's common
+    mode vl, driven +-0.5 V AC (Y = i/v(p,n), differential); the decoder's outputs change by
+    `alter` of their sources (one parse); KLU, as no .noise runs here."""
+    now = dict(decoder_levels(0, codes[0]))
+    lines = [preamble(header, "the drawn banks"), "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += [f"v{p} {p} 0 {vdd * now[p]:g}" for p in BANK_PINS]
+    for bank, node in BANKS:
+        lines += [f"v{node}p {node}p 0 dc {vl:.6g} ac 0.5",
+                  f"v{node}n {node}n 0 dc {vl:.6g} ac 0.5 180",
+                  f"x{bank} {node}p {node}n {' '.join(BANK_PINS)} vdd vss {bank}"]
+    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for b in range(4):
+        for c in codes:
+            ctl += pin_alters(vdd, b, c, now, BANK_PINS)
+            ctl += [AC, "let yb = -i(vbp)", "let yc = -i(vcp)", f"wrdata banks_{b}_{c}.txt yb yc",
+                    "destroy all"]
+    return ("\n".join(lines) + "\n.options klu\n.control\n" + "\n".join(ctl)
+            + "\n.endc\n.end\n")
+
+
+def read_banks(work, codes=ALL_CODES):
+    """{"bank_b": {(band, code): form}, "bank_c": ...} fitted (model.blocks.Switched) and
+    sampled"""
+    fit = {"bank_b": {}, "bank_c": {}}
+    smp = {"bank_b": {}, "bank_c": {}}
+    for b in range(4):
+        for c in codes:
+            f, d = read_wrdata(work / f"banks_{b}_{c}.txt", ["yb", "yc"])
+            k = (f >= F_FIT[0]) & (f <= F_FIT[1])
+            for node in "bc":
+                y, what = d[f"y{node}"][k], f"bank {node.upper()} {b}/{c}"
+                # a Switched form: its units' capacitance through their switches (one series
+                # R for all), its shunt loss and what stays beside them (started from a tenth)
+                sh = fit_shunt(f[k], y, what)
+                fit[f"bank_{node}"][(b, c)] = fit_switched(f[k], y, Shunt(0.0, 0.1 * sh.c), what)
+                smp[f"bank_{node}"][(b, c)] = Sampled(f[k], y)
+    return fit, smp
+
+
+# --- wires and coils ------------------------------------------------------------------------------
+
+def wire_elements():
+    """[(tag, Element)] of the core's wires, and the wire loads {net: value}."""
     from model.blocks import Element
-    out = []
-    for bank, tag in (("c2_bank", "b"), ("c1_bank", "c")):
-        text = (ROOT / "spice" / f"{bank}.sp").read_text()
-        for el in bank_elements(text, bank):
-            out.append((f"{tag}_{el.name}", el, el.cell == "cparasitic"))
     wires = wire_loads((ROOT / "spice/puffin_core.sp").read_text(), list(WIRE_NETS.values()))
-    for node, net in WIRE_NETS.items():
-        out.append((f"w_{node}", Element(f"w_{node}", "cparasitic", (net,), {"c": wires[net]}),
-                    False))
+    out = [(f"w_{node}", Element(f"w_{node}", "cparasitic", (net,), {"c": wires[net]}))
+           for node, net in WIRE_NETS.items()]
     return out, wires
 
 
 def unit_names(elements):
-    return [f"y_{tag}" for tag, _, _ in elements]
+    return [f"y_{tag}" for tag, _ in elements]
 
 
 def units_deck(header, vdd, vl, elements):
-    lines = [preamble(header, "bank units, wires and coils"), "vdd vdd 0 {vdd}",
-             f".param vl={vl:.6g} on=1"]
-    off_levels = {}            # the switch-gate sources' levels with the units off
+    lines = [preamble(header, "wires and coils"), "vdd vdd 0 {vdd}", f".param vl={vl:.6g}"]
     names = []
-    for k, (tag, el, one_sided) in enumerate(elements):
+    for k, (tag, el) in enumerate(elements):
         p, n = f"p{k}", f"n{k}"
         lines.append(f"vp{k} {p} 0 dc {{vl}} ac 0.5")
         lines.append(f"vn{k} {n} 0 dc {{vl}} ac 0.5 180")
         par = " ".join(f"{a}={b}" for a, b in el.params.items())
-        if el.cell == "cap_unit":
-            lines.append(f"ve{k} e{k} 0 {{vdd*on}}")
-            lines.append(f"veb{k} eb{k} 0 {{vdd*(1-on)}}")
-            off_levels.update({f"ve{k}": 0.0, f"veb{k}": vdd})
-            lines.append(f"x{tag} {p} {n} e{k} eb{k} vdd 0 cap_unit {par}")
-        elif el.cell == "term_unit":
-            lines.append(f"veb{k} eb{k} 0 {{vdd*(1-on)}}")
-            lines.append(f"x{tag} {p} {n} eb{k} vdd 0 term_unit {par}")
-            off_levels[f"veb{k}"] = vdd
-        elif el.cell == "cap_fixed":
-            lines.append(f"x{tag} {p} {n} 0 cap_fixed {par}")
-        elif el.cell == "term_fixed":
-            lines.append(f"x{tag} {p} {n} m{k} 0 term_fixed {par}")
-        elif el.cell == "cparasitic" and one_sided:
-            lines.append(f"x{tag} {p} 0 cparasitic {par}")
-        elif el.cell == "cparasitic":
-            lines.append(f"x{tag}p {p} 0 cparasitic {par}")
-            lines.append(f"x{tag}n {n} 0 cparasitic {par}")
-        else:
+        if el.cell != "cparasitic":
             raise BenchError(f"no unit deck for {el.cell}")
+        lines.append(f"x{tag}p {p} 0 cparasitic {par}")
+        lines.append(f"x{tag}n {n} 0 cparasitic {par}")
         lines.append(f"let y_{tag} = -i(vp{k})")
         names.append(f"y_{tag}")
     # coils, one a side, from the design's values (the model's ladder, not the core's wiring)
@@ -237,45 +260,24 @@ def units_deck(header, vdd, vl, elements):
         lines.append(f"x{tag} {tag} 0 coil l={l:g}")
     lets = [ln for ln in lines if ln.startswith("let ")]
     body = [ln for ln in lines if not ln.startswith("let ")]
-    # the switches change state by `alter` of their gate sources (no reset, one parse); KLU, as
-    # no .noise runs here (the units' operating points converge directly: no other setting)
     body.append(".options klu")
-    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for state in (1, 0):
-        if state == 0:
-            ctl += [f"alter {src} dc={lvl:g}" for src, lvl in off_levels.items()]
-        ctl += [AC] + lets
-        ctl += ["let z_l1 = -1/i(vl1)", "let z_l2 = -1/i(vl2)"]
-        ctl.append(f"wrdata units_{'on' if state else 'off'}.txt {' '.join(names)} z_l1 z_l2")
+    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", AC] + lets
+    ctl += ["let z_l1 = -1/i(vl1)", "let z_l2 = -1/i(vl2)"]
+    ctl.append(f"wrdata units.txt {' '.join(names)} z_l1 z_l2")
     return "\n".join(body) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
 
 
 def read_units(work, elements, names):
-    """Banks B and C as [(Element, on, off)], the wires {node: admittance} and the coils
-    (l1, l2), fitted and sampled: two dicts with those keys."""
-    f, on = read_wrdata(work / "units_on.txt", names + ["z_l1", "z_l2"])
-    _, off = read_wrdata(work / "units_off.txt", names)
+    """The wires {node: admittance} and the coils (l1, l2), fitted and sampled: two dicts with
+    those keys."""
+    f, on = read_wrdata(work / "units.txt", names + ["z_l1", "z_l2"])
     k = (f >= F_FIT[0]) & (f <= F_FIT[1])
     f = f[k]
-    fit = {"bank_b": [], "bank_c": [], "wire": {}}
-    smp = {"bank_b": [], "bank_c": [], "wire": {}}
-    for (tag, el, one_sided), name in zip(elements, names):
-        scale = 0.5 if one_sided else 1.0       # one side of a pair: half the differential
-        y_on, y_off = on[name][k] * scale, off[name][k] * scale
-        if el.cell in ("cap_unit", "term_unit"):
-            f_off = fit_shunt(f, y_off, f"{tag} off")
-            f_on = (fit_switched(f, y_on, f_off, f"{tag} on") if el.cell == "cap_unit"
-                    else fit_shunt(f, y_on, f"{tag} on"))
-            s_on, s_off = Sampled(f, y_on), Sampled(f, y_off)
-        else:
-            f_on = f_off = fit_shunt(f, y_on, tag)
-            s_on = s_off = Sampled(f, y_on)
-        if tag[0] in "bc":
-            fit[f"bank_{tag[0]}"].append((el, f_on, f_off))
-            smp[f"bank_{tag[0]}"].append((el, s_on, s_off))
-        else:
-            fit["wire"][tag[2:]] = f_on
-            smp["wire"][tag[2:]] = s_on
+    fit, smp = {"wire": {}}, {"wire": {}}
+    for (tag, el), name in zip(elements, names):
+        y = on[name][k]
+        fit["wire"][tag[2:]] = fit_shunt(f, y, tag)
+        smp["wire"][tag[2:]] = Sampled(f, y)
     for coil in ("l1", "l2"):
         fit[coil] = fit_series(f, on[f"z_{coil}"][k], f"coil {coil}")
         smp[coil] = Sampled(f, on[f"z_{coil}"][k])
@@ -284,13 +286,18 @@ def read_units(work, elements, names):
 
 # --- the drawn core -----------------------------------------------------------------------------
 
-def core_alters(vdd, band_code, trim, now):
-    """`alter` lines that take the core's pin sources from levels `now` ({pin: 0 or 1}) to
+def pin_alters(vdd, band_code, trim, now, pins):
+    """`alter` lines that take the pin sources of `pins` from levels `now` ({pin: 0 or 1}) to
     the decoder's levels at (band_code, trim); `now` is updated."""
     lv = decoder_levels(band_code, trim)
-    out = [f"alter v{p} dc={vdd * lv[p]:g}" for p in CORE_PINS if lv[p] != now[p]]
-    now.update({p: lv[p] for p in CORE_PINS})
+    out = [f"alter v{p} dc={vdd * lv[p]:g}" for p in pins if lv[p] != now[p]]
+    now.update({p: lv[p] for p in pins})
     return out
+
+
+def core_alters(vdd, band_code, trim, now):
+    """pin_alters of the core's pins"""
+    return pin_alters(vdd, band_code, trim, now, CORE_PINS)
 
 
 def core_netlist(header, title, vdd):
@@ -302,10 +309,10 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd vss vbp bias
+xb irefn vbt vbs vdd vss vbp 0 vdd bias
 vvocm vocmx 0 0.35
 rvocm vocmx vocm 1k
-xcm mid vocm pgate vbs vdd vss vbp cmfb
+xcm mid vocm pgate vbs vdd vss vbp 0 vdd cmfb
 * input at 0.8 V common mode through 50 ohm a side (noiseless: the filter's own noise)
 vcm cm 0 0.8
 vid di 0 dc 0 ac 1
@@ -416,7 +423,7 @@ def worst_fit(fit):
     """The largest rms relative residual among the fitted forms of a block set."""
     errs = [fit.follower.err, fit.follower_y_in.err, fit.l1.err, fit.l2.err]
     errs += [w.err for w in fit.wire.values()]
-    errs += [u.err for bank in (fit.bank_b, fit.bank_c) for _, on, off in bank for u in (on, off)]
+    errs += [u.err for bank in (fit.bank_b, fit.bank_c) for u in bank.values()]
     errs += [x.err for cf in fit.core.values() for x in (cf.gm, cf.y_a, cf.y_in)]
     return max(errs)
 
@@ -478,15 +485,16 @@ def read_cubic(work, core):
 def load(work, temp, codes=ALL_CODES):
     """The block figures of a finished run folder: the fitted and the sampled block sets, the
     ladder's common mode, and the cubic ratios (core per band, follower)."""
-    elements, _ = unit_elements()
+    elements, _ = wire_elements()
     fol_fit, fol_smp, fol_noise, vl = read_follower(work)
     u_fit, u_smp = read_units(work, elements, unit_names(elements))
+    k_fit, k_smp = read_banks(work, codes)
     core_fit, core_smp, core_noise = read_core(work, codes)
     sets = {}
-    for key, fol, u, core in (("fit", fol_fit, u_fit, core_fit),
-                              ("sampled", fol_smp, u_smp, core_smp)):
+    for key, fol, u, bk, core in (("fit", fol_fit, u_fit, k_fit, core_fit),
+                                  ("sampled", fol_smp, u_smp, k_smp, core_smp)):
         sets[key] = BlockSet(temp_c=temp, core=core, core_noise=core_noise,
-                             bank_b=u["bank_b"], bank_c=u["bank_c"], wire=u["wire"],
+                             bank_b=bk["bank_b"], bank_c=bk["bank_c"], wire=u["wire"],
                              l1=u["l1"], l2=u["l2"], follower=fol[0], follower_y_in=fol[1],
                              follower_noise=fol_noise)
     return sets, vl, read_cubic(work, core_fit)
@@ -497,10 +505,11 @@ def run(work: Path, codes=ALL_CODES):
     temp, vdd = float(tb.env("SIGNOFF_TEMP")), float(tb.env("SIGNOFF_VDD"))
     header = tb.header_at(header_text, temp, vdd)
     tb.write_spiceinit(work)
-    elements, wires = unit_elements()
+    elements, wires = wire_elements()
     run_deck(work, "fol", follower_deck(header, wires["outp"]))
     vl = read_figure(work / "fol.log", "fol_vl_v")
     run_deck(work, "units", units_deck(header, vdd, vl, elements))
+    run_deck(work, "banks", banks_deck(header, vdd, vl, codes))
     run_deck(work, "core", core_deck(header, vdd, codes))
     run_deck(work, "core_noise", core_noise_deck(header, vdd))
     sets, vl, (k3c, g3o, k3f) = load(work, temp, codes)

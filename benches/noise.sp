@@ -6,7 +6,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/pins.sp
 vdd vdd 0 {vdd}
-xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 0 vdd 0 puffin_ladder
 vcm cm 0 {vicm}
 vsp sp cm dc 0 ac 0.5
 vsn sn cm dc 0 ac 0.5 180

@@ -19,7 +19,7 @@ rt1 0 trim1 1k
 rt2 vdd trim2 1k
 vsp sp 0 {vicm}
 vsn sn 0 {vicm}
-xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 0 vdd 0 puffin_ladder
 * KLU: with the extracted core's coupling capacitors the default solver's factorisation takes
 * ten times as long (an im3 run: 132 s against 12 s for 2 ns); KLU breaks only .noise
 .options method=gear reltol=1e-4 klu

@@ -18,7 +18,7 @@ rt2 vdd trim2 1k
 vcm cm 0 pwl(0 0 1u {vicm})
 rsp cm inp 50
 rsn cm inn 50
-xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder
+xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 0 vdd 0 puffin_ladder
 clp outp 0 0.5p
 cln outn 0 0.5p
 * KLU: with the extracted core's coupling capacitors the default solver's factorisation takes

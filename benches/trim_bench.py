@@ -151,7 +151,7 @@ def deck(header, vdd, runs, prefix, span=SPAN):
             f"{expand(ROOT / 'benches/fixture.sp')}"
             f"{expand(ROOT / 'benches/pins.sp')}"
             "vdd vdd 0 {vdd}\n"
-            "xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 vdd 0 puffin_ladder\n"
+            "xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 0 vdd 0 puffin_ladder\n"
             "vcm cm 0 {vicm}\nvsp sp cm dc 0 ac 0.5\nvsn sn cm dc 0 ac 0.5 180\n"
             f"{SOLVER_NOTE}.options method=gear reltol=1e-4 {SOLVER}\n"
             ".control\nset num_threads=1\n" + "\n".join(ctl) + "\n.endc\n.end\n")

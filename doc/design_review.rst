@@ -5,8 +5,9 @@ One table for every finding held against PUFFIN-LADDER: the plan review (finding
 second review of the plan (cases A and B), the review of the first cut (findings 7 to 11), the
 review of the phase-two plan (findings 12 to 16), the review of the model and decoder work
 (findings 17 to 19), the review of the signed-off cut and the phase-three plan
-(findings 20 to 25) and the review of the phase-three cut and the phase-four plan (findings 26
-to 35).  Each row gives the failing case, its severity, the fix (or the reason for
+(findings 20 to 25), the review of the phase-three cut and the phase-four plan (findings 26
+to 35), and the project's own review of the power-down, settling and drawn-bank work (findings
+R1 to R4).  Each row gives the failing case, its severity, the fix (or the reason for
 none), the test or run that covers it, and its status.
 
 "Run" is ``signoff run signoff/puffin_ladder.toml`` and ``signoff run signoff/gm_core.toml``
@@ -59,7 +60,9 @@ lost), low (bookkeeping).
      - Peaking at the fast corner under-estimated (R_T against C with ideal coils).
      - high
      - R_T centred 10% above the fit; termination conductance trimmed -1.75% per code; the
-       model varies rppd and cmim independently.
+       model varies rppd and cmim independently. Since part five the termination is built at
+       the fit and its conductance rises 1.75% per code (finding 27): peaking after trim
+       0.426 dB at worst (fast_hot, 700 MHz band).
      - rows ``peaking_*`` at fast_hot and at the two passive corners (finding 16)
      - met (worst figure in the README)
    * - 5
@@ -266,11 +269,24 @@ lost), low (bookkeeping).
      - Mode changes are not characterised: settling after a band or trim change, and no
        power-down.
      - medium
-     - Later work (architecture section 12, "Later in phase three"): a ``pd`` pin with its
-       supply current and wake-up rows, and band and trim change settling as figures from a
-       bench. Not built in this cut; the datasheet says settling is not characterised.
-     - none yet
-     - open: later work
+     - Band and trim change settling as datasheet figures from a bench: ``benches/settling.sp``
+       steps the band pins 600 -> 700 -> 850 -> 1000 -> 600 MHz and the trim pins 4 -> 0 -> 7
+       -> 0 through the decoder, ``model/settling.py`` reads each step's excursion and time to
+       within 5 mV; six rows at every corner, each bound from the loop's crossover and the
+       step's mechanism.
+       Power-down: a ``pd`` pin (decoder, bias, cmfb, out_follower) that turns every
+       branch off, opens iref and holds the outputs at vocm; ``benches/powerdown.sp`` with rows
+       pd_idd_tt / pd_idd_slow / pd_idd_fast, pd_wake, pd_gain and the planted fault
+       pd_boost_on_vocm.
+     - rows ``settling_band_off_exc``, ``settling_band_off_time``, ``settling_band_exc``,
+       ``settling_band_time``, ``settling_trim_exc``, ``settling_trim_time`` (signoff sim of the
+       settling bench at the five corners on 0a2a120); ``tests/test_settling.py``; power-down: ``signoff sim signoff/puffin_ladder.toml powerdown`` at the
+       five corners on 9abced1, the fault on a patched copy misses at every corner
+     - partly met: band steps to a wider band 112 mV / 90 ns at worst and trim steps 128 mV /
+       15 ns, met at every corner; the step to a narrower band (1000 -> 600 MHz) reaches the
+       output's clamps, 357 mV / 259 ns at worst against 150 mV / 135 ns: unmet, pending (levers
+       in the design notes, none built); power-down: rows met (signoff sim at the five
+       corners on 9abced1)
    * - 26
      - The cascoded slices cost the lower bands 4..10 dB of IM3: the 600 MHz band -44.1 dBc at
        fast_hot and -39.2 dBc at ff, 1.14 V, 85 C with 0.83 V (tones at 0.76 and 0.80 of
@@ -291,7 +307,11 @@ lost), low (bookkeeping).
        supply and temperature, 0.80 V, from its own sweep (extended to 1.5 f3 where it stops
        short), with the response bench's measure (``model/shape.py``); the mid-code rows stay.
      - rows ``shape_trim_B`` (at most 0.5 dB, every corner); ``tests/test_trim_bench.py``
-     - unmet, pending: the trimmed-code shape reads 0.233..0.881 dB; missed in every band at one or more corners (1000 MHz band at all five) (the run of b1ff7ef); two fits aimed at it not kept (33)
+     - partly met: with the termination trimmed with the capacitors (+1.75% per code, the third
+       attempt, design notes part five) shape_trim_700 and shape_trim_850 are met at every
+       corner (0.465 and 0.406 dB at worst); shape_trim_600 (0.670 dB, slow_cold) and
+       shape_trim_1000 (0.448..0.934 dB, four corners) stay pending after three recorded
+       attempts (two fits not kept, 33; the slope kept)
    * - 28
      - The model misses the 1000 MHz band's shape by half (model 0.37 dB, circuit 0.74 dB at
        tt): node loadings at 600 MHz as one C and one G, the slices' Gm flat.
@@ -305,10 +325,14 @@ lost), low (bookkeeping).
    * - 29
      - Band steps move the output common mode 103..176 mV, back within 5 mV in 43..91 ns.
      - low
-     - Covered by the band- and trim-change settling rows of the power-down and settling work
-       (finding 25); not built in this cut.
-     - none yet
-     - open: later work (with 25)
+     - Covered by the band- and trim-change settling rows (finding 25): the steps to a wider
+       band that this finding read are bound at 150 mV (the switched slice's load charge on node
+       A's common-mode capacitance) and 135 ns (the decoder, then the loop's time constant at
+       its slowest crossover from 150 mV to 5 mV).
+     - rows ``settling_band_off_exc``, ``settling_band_off_time`` (signoff sim of the settling
+       bench at the five corners on 0a2a120)
+     - met: 67..112 mV, 44..90 ns over the five corners; the step back to 600 MHz, which the
+       finding did not read, reaches the output's clamps (25)
    * - 30
      - A new import circle: ``model/ladder.py`` takes the shape measure from ``model/shape.py``,
        which takes the Butterworth magnitude and band metrics back.
@@ -347,7 +371,7 @@ lost), low (bookkeeping).
        trim emulation picks at the five corners, codes and fit iterated until the codes stop
        moving; ``python3 -m model.design`` prints both.
      - rows ``shape_trim_B``; ``tests/test_model_freq.py``
-     - open: the fit over trimmed codes was built twice and its banks not kept (trim_range_hi_1000 0.196 and 0.188 dB at fast_hot; the model's trim step about 8% too large); the value table is the mid-code fit that wrote the built banks (design notes part five)
+     - open: the fit over trimmed codes was built twice and its banks not kept (trim_range_hi_1000 0.196 and 0.188 dB at fast_hot; the model's trim step about 8% too large); the value table is the mid-code fit that wrote the built banks (design notes part five). The code's weight against the fixed coils is now met in part by the termination's trim slope (27)
    * - 34
      - The IM3 rows' tones were left open: a wider spacing moves the upper product nearer the
        band edge, another figure.
@@ -366,3 +390,46 @@ lost), low (bookkeeping).
        as a check.
      - rows ``model_shape_B``; ``tests/test_model_freq.py``
      - met in the model bench (28); the value table does not take the forms (33)
+   * - R1
+     - A band step to a narrower band (1000 -> 600 MHz, three slices switched on at once) drives
+       the output common mode to its clamps (0.70 V, then vss for about 70 ns at tt) and takes
+       160..259 ns to settle: the off slices' gate lines, at the rails, share charge with vbt
+       and pgate.
+     - medium
+     - None built yet; levers in the design notes ("Band- and trim-change settling"): off-state
+       gate lines held near vbt and pgate, a larger vbt reservoir with a faster servo and a
+       class-AB OTA output, or the slices switched on one at a time. The datasheet asks the
+       user to wait 300 ns after such a change.
+     - rows ``settling_band_exc``, ``settling_band_time`` (150 mV, 135 ns, as for the steps to
+       a wider band)
+     - unmet, pending
+   * - R2
+     - The drawn banks load nodes B and C 108..199 and 81..122 fF per side beyond the value
+       table (open switches' strips, bottom plates, rails); with them extracted the 1000 MHz
+       band is rejected by production trim at tt.
+     - high
+     - None built yet: the whole-circuit sign-off keeps the banks schematic; the refit on the
+       extracted loading is blocked by the trim-range bound at fast_hot (design notes part six).
+       Next: smaller switch strips (they scale with the Q >= 50 widths) or a trim that reaches
+       further, then the refit.
+     - ``signoff run signoff/banks.toml`` (rows ``c2_bank_c_B``, ``c1_bank_c_B``, +-5% of the
+       value table); whole circuit at tt with the banks extracted, design notes part six
+     - unmet, pending (banks rows); the whole circuit not yet on the drawn banks
+   * - R3
+     - Since the termination trims with the capacitors, the 1000 MHz band's code 0 at
+       slow_cold reads only 0.317 dB above -3 dB (row 0.3): the trim range is nearly used up
+       at the slow end.
+     - medium
+     - None: the row is met; a wider trim step in the 1000 MHz band would restore it (and is
+       what R2's refit needs as well).
+     - row ``trim_range_lo_1000``
+     - met with 0.017 dB of margin
+   * - R4
+     - CI takes 31 minutes and 205 CPU-minutes on this machine (the run of 8ea1457), over the 30
+       minutes and 180 CPU-minutes aimed at; the AC benches' operating points (about 640 Newton
+       iterations each by gmin stepping) are most of it.
+     - medium
+     - Solver options tried on the trim bench's deck, none cutting the iterations (design notes,
+       "CI time on this machine"); the runs' per-bench table is in the design notes.
+     - ``.ci/run``
+     - open

@@ -2,7 +2,7 @@
 # Run through flow/run.sh (`make flow`), which sets FLOW_HOME, WORK_HOME (build/flow) and
 # NUM_CORES and then reads the figures with flow/report.tcl.
 #
-# The decoder is combinational logic with 5 input and 48 output pins, some 90 cells once the
+# The decoder is combinational logic with 6 input and 38 output pins, some 90 cells once the
 # flow has buffered its ports and sized the output drivers for the switch loads; the die is as
 # small as the kit's power ring allows (a core of about 100 um, 20 um inside the die).
 

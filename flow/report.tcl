@@ -36,7 +36,7 @@ foreach port [all_outputs] {
   }
   incr outputs
 }
-if {$outputs != 48} { error "$outputs outputs timed, 48 expected" }
+if {$outputs != 38} { error "$outputs outputs timed, 38 expected" }
 
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3

@@ -12,9 +12,10 @@ YOSYS             ?= yosys
 PYTHON            ?= python3
 DECODER_BUILD     := build/decoder
 DECODER_CELLS     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-DECODER_PORTS     := band0 band1 trim0 trim1 trim2 sl0 sl1 sl2 slb0 slb1 slb2 \
+DECODER_PORTS     := band0 band1 trim0 trim1 trim2 pd sl0 sl1 sl2 slb0 slb1 slb2 \
                      sg0 sg1 sg2 sgb0 sgb1 sgb2 \
-                     $(foreach p,tc tcb trb,$(foreach i,0 1 2 3 4 5 6 7 8 9 10 11,$(p)$(i)))
+                     $(foreach p,tc tcb,$(foreach i,0 1 2 3 4 5 6 7 8 9 10 11,$(p)$(i))) \
+                     pdo pdb
 
 FLOW_HOME         ?= /opt/orfs/flow
 

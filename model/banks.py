@@ -8,8 +8,9 @@ Each bank is a base segment (the 1000 MHz band's value, no band switch) plus thr
 segments added as a thermometer (s1 for 850 MHz and below, s2 for 700 and below, s3 for 600).
 A capacitor segment is 72% fixed plus binary trim sub-units of 7%, 14%, 28% of its own value,
 each switched by tc[3*s + k] = segment on AND trim bit k; the termination segments are 94.75%
-fixed plus sub-units of 1.75%, 3.5%, 7% switched by the inverted trim bits (trb, active low),
-so that the termination conductance falls by 1.75% per code (architecture section 4).
+fixed plus sub-units of 1.75%, 3.5%, 7% switched by the trim bits (tcb, active low, on with
+the segment and the bit), so that the termination conductance rises by 1.75% per code with the
+capacitors (model.design, PLAN["g_step"]; the architecture's section 4 had it falling).
 A capacitor unit's series switch is sized for Q >= 50 at the band edge of the highest band in
 which it is on (base 1000, s1 850, s2 700, s3 600 MHz): a wider switch only adds off loading.
 """
@@ -25,7 +26,9 @@ from model.design import (BANDS, PLAN, check_bounds, design_bands, explicit_valu
 MIN_C = 4e-15        # a capacitor sub-unit below this is left out (listed in the file)
 MIN_G = 2e-6         # likewise a termination sub-unit below this conductance
 SEG_EDGE = (1000e6, 850e6, 700e6, 600e6)   # highest band (Hz) in which segment base, s1..s3 is on
-WIRE_C = {"c1": 15e-15, "c2": 15e-15, "c3": 10e-15}   # per side, estimate
+# wire estimate per side, for a bank not drawn: C1 and C2 are drawn (layout/cap_bank.py) and
+# simulated extracted, so their wire is in the extraction and they carry none
+WIRE_C = {"c3": 10e-15}
 
 CTRL_C = ("sg0 sg1 sg2 sgb0 sgb1 sgb2 " + " ".join(f"tc{i}" for i in range(12)) + " "
           + " ".join(f"tcb{i}" for i in range(12)))
@@ -84,9 +87,10 @@ def cap_bank(name, key, rows, plan=PLAN):
             gate = f"sgb{k - 1}" if kind == "up" else f"sg{k - 1}"
             lines.append(f"xgpar{k} p n {gate} vdd vss term_unit g={_fmt(g, 'S')}   "
                          f"$ loading loss, on while s{k} is {'on' if kind == 'up' else 'off'}")
-    w = WIRE_C[key]
-    lines.append(f"xwp p vss cparasitic c={_fmt(w, 'F')}   $ wire estimate, {w * 1e15:.0f} fF per side")
-    lines.append(f"xwn n vss cparasitic c={_fmt(w, 'F')}")
+    w = WIRE_C.get(key)
+    if w:
+        lines.append(f"xwp p vss cparasitic c={_fmt(w, 'F')}   $ wire estimate, {w * 1e15:.0f} fF per side")
+        lines.append(f"xwn n vss cparasitic c={_fmt(w, 'F')}")
     if left:
         lines.insert(2, "* left out as below " + f"{MIN_C * 1e15:.0f} fF: " + "; ".join(left))
     lines.append(f".ends {name}")
@@ -98,7 +102,7 @@ def cap_bank(name, key, rows, plan=PLAN):
 # the generator stops when the value table asks for a termination control not in this list,
 # or leaves one of them unused.
 GM_CORE_PORTS = ("inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sgb0 sgb1 sgb2 "
-                 "trb0 trb1 trb2 trb3 trb4 trb5 trb6 trb7 trb8 trb9 trb10 trb11 vdd vss")
+                 "tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 tcb6 tcb7 tcb8 tcb9 tcb10 tcb11 vdd vss")
 
 # rppd and the PMOS switch, as the termination units size them (spice/term_unit.sp):
 RPPD_SHEET = 260.0        # ohm/sq
@@ -180,7 +184,11 @@ def gm_core(rows, slice_text, plan=PLAN, sw_text=None):
         sw_text = src[i:j + len(".ends gm_slice_sw")]
     base, units = thermometer(rows, "gt")
     gs = plan["g_step"]
-    fixed = 1.0 - 3 * gs          # the sub-units of 1 and 2 are on at the mid code (inverted 011)
+    if gs > 0:
+        raise ValueError("g_step > 0 (conductance falling with code) needs the inverted trim "
+                         "bits, which gm_core's pins no longer carry")
+    fixed = 1.0 + 4 * gs          # the sub-unit of bit 2 is on at the mid code (100)
+    step = -gs
     body = []
     trimmed = [(0, base)] + [(k, g) for k, g, kind in units if kind == "up"]
     left = []
@@ -197,13 +205,12 @@ def gm_core(rows, slice_text, plan=PLAN, sw_text=None):
                         f"{fixed * g * 1e3:.4f} mS")
             body += term_branch(tag, fixed * g, f"sgb{s - 1}")
         for k in range(3):
-            gu = gs * (1 << k) * g
+            gu = step * (1 << k) * g
             if gu < MIN_G:
                 left.append(f"{tag} trim bit {k}: {gu * 1e6:.2f} uS")
                 continue
-            body.append(f"* {tag} trim bit {k} (inverted), {gs * (1 << k) * 100:.2f}%, "
-                        f"{gu * 1e6:.2f} uS")
-            body += term_branch(f"{tag}t{k}", gu, f"trb{3 * s + k}")
+            body.append(f"* {tag} trim bit {k}, {step * (1 << k) * 100:.2f}%, {gu * 1e6:.2f} uS")
+            body += term_branch(f"{tag}t{k}", gu, f"tcb{3 * s + k}")
     for k, g, kind in units:
         if kind == "down" and g >= MIN_G:
             body.append(f"* down unit: on while s{k} is off, untrimmed, {g * 1e3:.4f} mS")
@@ -211,9 +218,9 @@ def gm_core(rows, slice_text, plan=PLAN, sw_text=None):
     used = set()
     for line in body:
         if not line.startswith("*"):
-            used.update(t for t in line.split()[1:4] if t.startswith(("sg", "trb")))
+            used.update(t for t in line.split()[1:4] if t.startswith(("sg", "tcb")))
     ports = GM_CORE_PORTS.split()
-    ctrl = {p for p in ports if p.startswith(("sg", "trb"))}
+    ctrl = {p for p in ports if p.startswith(("sg", "tcb"))}
     if used != ctrl:
         raise ValueError(f"gm_core's termination uses {sorted(used)}, its pins are {sorted(ctrl)}:"
                          " change GM_CORE_PORTS and spice/puffin_core.sp together")
@@ -223,8 +230,9 @@ def gm_core(rows, slice_text, plan=PLAN, sw_text=None):
              "* bank at node A, drawn together by layout/gm_core.py.  The termination is a base\n"
              f"* ({base * 1e3:.3f} mS) plus band units " + ", ".join(
                  f"s{k} {kind} {g * 1e3:.3f} mS" for k, g, kind in units) + ": an 'up' unit is on\n"
-             "* with its segment and trims with the code (sub-units of 1.75, 3.5, 7% on the inverted\n"
-             "* trim bits); a 'down' unit is on while its segment is off.  Each switched branch is\n"
+             "* with its segment and trims with the code (sub-units of 1.75, 3.5, 7% on the trim bits,\n"
+             "* switched by tcb: the conductance rises with the capacitors); a 'down' unit is on while\n"
+             "* its segment is off.  Each switched branch is\n"
              "* p - rppd half - PMOS switch - rppd half - n, the switch at the differential null.",
              f".subckt gm_core {GM_CORE_PORTS}",
              "* five slices; 0 and 1 always on (gm_slice), 2..4 by band (5 - band on), cascoded so",

@@ -290,19 +290,21 @@ def fit_switched(f, y, off: Shunt, what="switched unit"):
 
 # --- the decoder's function, from the architecture's band and trim rules ----------------
 
-def decoder_levels(band_code, trim):
+def decoder_levels(band_code, trim, pd=0):
     """Logic level (0 or 1) of every decoder output at a band code (0..3: 600..1000 MHz) and
     trim code (0..7): sl, slb (slices 2..4), sg, sgb (bank segments s1..s3), tc, tcb
-    (capacitor trim sub-units, index 3*segment + bit), trb (termination trim, active low)."""
-    if band_code not in range(4) or trim not in range(8):
-        raise ValueError(f"band {band_code} / trim {trim} out of range")
+    (trim sub-units, index 3*segment + bit; tcb also gates the termination's trim sub-units),
+    and the power-down lines pdo (= pd) and pdb; pd = 1 holds sl at 0 (the banks keep band and
+    trim)."""
+    if band_code not in range(4) or trim not in range(8) or pd not in (0, 1):
+        raise ValueError(f"band {band_code} / trim {trim} / pd {pd} out of range")
     from model.design import segments_on, slices_on
 
     seg_on = [int(x) for x in segments_on(band_code)]
     bit = [trim >> k & 1 for k in range(3)]
     lv = {}
     for i in range(3):
-        lv[f"sl{i}"] = int(i + 2 < slices_on(band_code))     # slices 0 and 1 always on
+        lv[f"sl{i}"] = int(i + 2 < slices_on(band_code) and not pd)  # slices 0, 1: no enable
         lv[f"slb{i}"] = 1 - lv[f"sl{i}"]
         lv[f"sg{i}"] = seg_on[i + 1]
         lv[f"sgb{i}"] = 1 - seg_on[i + 1]
@@ -310,7 +312,7 @@ def decoder_levels(band_code, trim):
         s, k = divmod(i, 3)
         lv[f"tc{i}"] = seg_on[s] & bit[k]
         lv[f"tcb{i}"] = 1 - lv[f"tc{i}"]
-        lv[f"trb{i}"] = 1 - (seg_on[s] & (1 - bit[k]))
+    lv["pdo"], lv["pdb"] = pd, 1 - pd
     return lv
 
 

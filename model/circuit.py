@@ -9,10 +9,12 @@ The signal path (differential values; model/ladder.py has the ideal ladder it is
             the core's wire) + the wire to the coil pads; so driven, the core's two-port is
             exact (design review finding 35)
     series 2 Z_L2  (two coils, one a side; Z = r + s L, r = delta L)
-    node B: Y_B = the C2 bank's units at the code (each on: C through its switch R_on, with its
-            shunt G = delta C; each off: what its open switch leaves) + wire
+    node B: Y_B = the C2 bank at the band and code, read whole from its drawn (extracted)
+            netlist: its units on (C through the switch R_on, with the shunt G = delta C) and
+            off (what the open switch leaves), its loss units and its wire + the wire to it
     series 2 Z_L1
-    node C: Y_C = the C1 bank's units + wire + the output follower's input admittance
+    node C: Y_C = the C1 bank at the band and code, likewise + wire + the output follower's
+            input admittance
     v_out = A_sf(s) v_C into the ADC's 0.5 pF
 
 The three node voltages come from the nodal equations  Y(s) v = i  with
@@ -34,7 +36,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.blocks import Series, Shunt, ZeroPole, decoder_levels
+from model.blocks import Series, Shunt, ZeroPole
 from model.butterworth import band_metrics
 
 K_B = 1.380649e-23
@@ -56,8 +58,8 @@ class BlockSet:
     temp_c: float
     core: dict                   # (band_code, trim) -> CoreFigures
     core_noise: dict             # band_code -> (f, current density A^2/Hz at node A)
-    bank_b: list                 # [(Element, on form, off form)] of the C2 bank
-    bank_c: list                 # [(Element, on form, off form)] of the C1 bank
+    bank_b: dict                 # (band_code, trim) -> the C2 bank's admittance (a form with y(f))
+    bank_c: dict                 # (band_code, trim) -> the C1 bank's admittance
     wire: dict                   # node -> Shunt ("a", "b", "c", "in")
     l1: Series                   # per side, node B to C
     l2: Series                   # per side, node A to B
@@ -78,21 +80,14 @@ class Model:
         self.b = blocks
 
     # --- node admittances at a code -------------------------------------------------------
-    def _bank_y(self, bank, levels, f):
-        y = np.zeros(len(f), dtype=complex)
-        for el, on, off in bank:
-            y += (on if el.on(levels) else off).y(f)
-        return y
-
     def nodes(self, band_code, trim, f):
         """(Y_A, Y_B, Y_C, Gm, H_in) at the frequencies f."""
         f = np.asarray(f, dtype=float)
-        lv = decoder_levels(band_code, trim)
         core = self.b.core[(band_code, trim)]
         w = self.b.wire
         y_a = core.y_a.y(f) + w["a"].y(f)
-        y_b = self._bank_y(self.b.bank_b, lv, f) + w["b"].y(f)
-        y_c = self._bank_y(self.b.bank_c, lv, f) + w["c"].y(f) + self.b.follower_y_in.y(f)
+        y_b = self.b.bank_b[(band_code, trim)].y(f) + w["b"].y(f)
+        y_c = self.b.bank_c[(band_code, trim)].y(f) + w["c"].y(f) + self.b.follower_y_in.y(f)
         h_in = 1.0 / (1.0 + 2 * R_SOURCE * (core.y_in.y(f) + w["in"].y(f)))
         return y_a, y_b, y_c, core.gm.a(f), h_in
 

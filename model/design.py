@@ -61,8 +61,14 @@ PLAN = {
     # capacitor trim: every segment is 72% fixed plus binary sub-units of 7%, 14%, 28%
     "c_fixed": 0.72,
     "c_step": 0.07,
-    # termination trim: conductance -1.75% per code about the mid code
-    "g_step": 0.0175,
+    # termination trim: conductance (1 - g_step (code - 4)), here +1.75% per code, rising with
+    # the capacitors.  With the coils fixed, a ladder scaled in frequency keeps its shape when
+    # C goes as k and G_T as sqrt(k) (about +3.5% per code); the architecture's -1.75% per
+    # code held peaking at the fast corner when rppd and cmim fall together.  Model, at the
+    # codes the trim bench picked on the banks of 828931e: the worst trimmed shape 0.64 / 0.88
+    # / 0.98 / 1.49 dB at -1.75%, 0.46 / 0.60 / 0.60 / 0.93 at +1.75%, 0.47 / 0.51 / 0.48 /
+    # 1.03 at +3.5% (which misses the end-code bound at fast_hot, 1000 MHz band: 0.25 dB)
+    "g_step": -0.0175,
     # peaking bound of the model after the emulated production trim at the fast and the
     # passive-crossing corners: the locked row's 1 dB less 0.35 dB for what the model does not
     # hold (switch R_on and the off units' loading over corners, the slices' excess phase beyond

@@ -1,4 +1,4 @@
-"""Tone amplitudes from a transient record: IM3 and out-of-band rejection.
+"""Tone amplitudes from a transient record: IM3, out-of-band rejection, gain change.
 
 The record is resampled onto a uniform grid over a window that holds a whole number of
 periods of every tone of interest, so a rectangular DFT evaluated at each tone's frequency
@@ -7,6 +7,10 @@ as their post-processing:
 
     python3 -m model.spectrum im3 FILE --f1 760e6 --f2 800e6 --t-start 20e-9 --periods 2
     python3 -m model.spectrum reject FILE --f-pass 200e6 --f-stop 2.5e9 --t-start 20e-9
+    python3 -m model.spectrum change FILE --f 100e6 --t-before 10e-9 --t-after 5.01e-6 --amplitude 0.05
+
+`change` reads one tone in two windows of the same record (the power-down bench: before
+power-down and after wake-up) and gives the gain after against the gain before, in dB.
 
 FILE has two columns, time (s) and differential output (V), as ngspice's wrdata writes them
 (wrdata repeats the time column for every vector after the first; extra columns are refused).
@@ -101,6 +105,15 @@ def rejection_db(t, v, f_pass, f_stop, t_start, periods=1):
     return 20 * math.log10(a_pass / max(a_stop, 1e-30)), {"a_pass": a_pass, "a_stop": a_stop}
 
 
+def gain_change_db(t, v, f, t_before, t_after, periods=1):
+    """The tone at f in the window from t_after against the window from t_before, dB."""
+    (a_before,) = amplitudes(t, v, [f], t_before, periods)
+    (a_after,) = amplitudes(t, v, [f], t_after, periods)
+    if min(a_before, a_after) < 1e-9:       # below a nanovolt: no tone, only rounding
+        raise SpectrumError("the tone is absent from a window")
+    return 20 * math.log10(a_after / a_before), {"before": a_before, "after": a_after}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="tone measurements of a transient record")
     sub = ap.add_subparsers(dest="what", required=True)
@@ -116,6 +129,13 @@ def main(argv=None):
     r.add_argument("--f-stop", type=float, required=True)
     r.add_argument("--t-start", type=float, required=True)
     r.add_argument("--periods", type=int, default=1)
+    c = sub.add_parser("change")
+    c.add_argument("file")
+    c.add_argument("--f", type=float, required=True)
+    c.add_argument("--t-before", type=float, required=True)
+    c.add_argument("--t-after", type=float, required=True)
+    c.add_argument("--periods", type=int, default=1)
+    c.add_argument("--amplitude", type=float, help="the tone's input peak (V): gains in dB too")
     args = ap.parse_args(argv)
     try:
         t, v = read_record(args.file)
@@ -124,6 +144,16 @@ def main(argv=None):
             print(f"tone1_mv = {parts['a1'] * 1e3:.4f}")
             print(f"tone2_mv = {parts['a2'] * 1e3:.4f}")
             print(f"im3_dbc = {val:.2f}")
+        elif args.what == "change":
+            if args.amplitude is not None and not args.amplitude > 0:
+                raise SpectrumError("the input amplitude must be positive")
+            val, parts = gain_change_db(t, v, args.f, args.t_before, args.t_after, args.periods)
+            print(f"tone_before_mv = {parts['before'] * 1e3:.4f}")
+            print(f"tone_after_mv = {parts['after'] * 1e3:.4f}")
+            if args.amplitude:
+                print(f"gain_before_db = {20 * math.log10(parts['before'] / args.amplitude):.4f}")
+                print(f"gain_after_db = {20 * math.log10(parts['after'] / args.amplitude):.4f}")
+            print(f"gain_change_db = {val:.4f}")
         else:
             val, parts = rejection_db(t, v, args.f_pass, args.f_stop, args.t_start, args.periods)
             print(f"pass_mv = {parts['a_pass'] * 1e3:.4f}")

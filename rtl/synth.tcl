@@ -11,13 +11,13 @@
 #   - sl/slb (the gates of one Gm slice's enable switches, a few pF each) get
 #     a dedicated sg13g2_buf_4 each, inserted before mapping;
 #   - outputs that are logically equal to another output or to an input pin
-#     (tc[2:0] = trb[2:0] = trim, sgb[1] = band[1]) get a dedicated buffer,
+#     (tc[2:0] = trim, sgb[1] = band[1]) get a dedicated buffer,
 #     so that every output is a net of its own (sl = sg is covered by the
 #     sl buffers);
 #   - the cells driving sg and tc (NMOS switch gates of up to three banks,
 #     about 1 pF) are the _2 variants of what ABC chose.
 # ABC may use an output net inside the logic as well (e.g. tcb[0] = ~trim[0]
-# also feeds the trb gates); every output still has a driver of its own.
+# may feed other gates); every output still has a driver of its own.
 yosys -import
 
 set lib  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib

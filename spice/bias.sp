@@ -19,30 +19,60 @@
 * Start-up: every branch is a mirror of the external reference; with iref at zero all branches
 * are off and they follow iref up with the supply ramp.  The servo has one stable state: with
 * vbt low the replica's drain rises and the OTA drives vbt up, with vbt high the reverse.
+* Power-down (pd = vdd, pdb = vss; both from the decoder): the iref pin is opened, the
+* reference gate line, vbt and vbs go to vss and vpl and vbp to vdd, so every mirror, the servo
+* and the vcn divider are off; the pin then sinks only its switch's leakage.
 * Bench benches/blocks/bias.sp: servo loop gain and phase margin with 2..5 slices on, start-up.
-.subckt bias iref vbt vbs vdd vss vbp
-xcore iref vbt vbt vbs vdd vss vbp bias_core
+.subckt bias iref vbt vbs vdd vss vbp pd pdb
+xcore iref vbt vbt vbs vdd vss vbp pd pdb bias_core
 .ends bias
 * bias_core: the bias with the servo loop's one break point brought out: vbo is the servo OTA's
 * output, vbt the tail gate line (replica gates, 2 pF); bias joins them, the block deck injects
 * between them.
-.subckt bias_core iref vbo vbt vbs vdd vss vbp
+.subckt bias_core iref vbo vbt vbs vdd vss vbp pd pdb
+* --- power-down switches (off while pd = vss; none on a signal node) ---
+* the pin to the reference diode ird through a PMOS (gate pd): on, it passes 10 uA at VSG = the
+* diode's 0.8-1.0 V, 4u/0.13u in triode drops about 10 mV, which only lifts the pin (the mirror
+* sees ird); off (gate at vdd, VSG <= 0), the pin is open and rises to its source's compliance
+xmpd0 ird pd iref vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* ird to vss: every NMOS copy of the reference off; L = 0.5 um for little leakage beside the
+* 10 uA diode in operation
+xmpd1 ird pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* vpl and vbp to vdd: every PMOS copy off (the 180 uA replica feed, the 50 uA vbs feed, the
+* servo OTA's tail, the cmfb OTA's tail and the boost's knee); 1u/0.5u, leakage into the
+* 20 uA diodes in operation well below 0.01%
+xmpd2 vpl pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xmpd3 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+* vbt to vss (the slices' tails, the replica tail and its sink off) and vbs to vss (the output
+* followers' sinks and the replica follower's sink off); 1u/0.13u discharges the 2 pF line and
+* the tails' gates in tens of ns; in operation their leakage is an input error the servo takes out
+xmpd4 vbt pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmpd5 vbs pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* the vcn divider's top (gate pd): 10 uA across the supply otherwise.  At the top, so that vcn
+* falls to vss in power-down and the replica input device xmi is off; with the switch at the foot
+* vcn sat at vdd, vxr floated up to 0.92 V behind the off xmi and xms, and the servo OTA's tail
+* had no headroom at wake-up: the tail line took 0.9 us to come up (design notes).  20u/0.13u,
+* on at VSG = vdd; its on-resistance is taken out of xrvt (below)
+xmpd6 vct pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* vxr to vss (xmi and xms are off then): the servo starts from vxr low, the OTA's tail with its
+* headroom and its output driving vbt up at the full 10 uA
+xmpd7 vxr pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * --- reference and mirrors ---
 * reference: a self-cascode diode, 10 uA: the lower device (W/L = 1/2, L = 4 um, strong
 * inversion) sets the current, the upper one (8x its W/L) holds the lower one's drain near
 * 0.2 V; the copies below are built the same way, so their lower devices see the same drain
 * voltage wherever their outputs sit (the first cut's 4u/1u diode sat in weak inversion and
 * its 2x copy gave 27 uA instead of 20)
-xmn0 iref iref xr0 vss sg13_lv_nmos w=8u l=2u ng=2
-xmn0b xr0 iref vss vss sg13_lv_nmos w=2u l=4u ng=1
+xmn0 ird ird xr0 vss sg13_lv_nmos w=8u l=2u ng=2
+xmn0b xr0 ird vss vss sg13_lv_nmos w=2u l=4u ng=1
 * 2x: 20 uA into the vbp diode
-xmn1 vbp iref xr1 vss sg13_lv_nmos w=16u l=2u ng=4
-xmn1b xr1 iref vss vss sg13_lv_nmos w=4u l=4u ng=2
+xmn1 vbp ird xr1 vss sg13_lv_nmos w=16u l=2u ng=4
+xmn1b xr1 ird vss vss sg13_lv_nmos w=4u l=4u ng=2
 * vbp diode: 20 uA at 5 uA/um, L = 0.5 um (the common-mode OTA's tail copies it)
 xmp0 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 * 2x: 20 uA into vpl, the long PMOS diode that feeds the branches below
-xmn2 vpl iref xr2 vss sg13_lv_nmos w=16u l=2u ng=4
-xmn2b xr2 iref vss vss sg13_lv_nmos w=4u l=4u ng=2
+xmn2 vpl ird xr2 vss sg13_lv_nmos w=16u l=2u ng=4
+xmn2b xr2 ird vss vss sg13_lv_nmos w=4u l=4u ng=2
 * vpl diode: L = 2 um so that its copies hold their ratio while their drains sit 0.6-0.9 V
 * below vdd; 4 um fingers in every copy
 xmp1 vpl vpl vdd vdd sg13_lv_pmos w=8u l=2u ng=2
@@ -65,7 +95,7 @@ xmt vx vbt vss vss sg13_lv_nmos w=36u l=0.2u ng=4
 * vcn: the input common mode's nominal 0.80 V as 2/3 of vdd (40k over 80k of rppd, 10 uA):
 * a ratio, so it holds over the resistor corners (10 uA into 80k moved the tails up to +19%
 * with ss MOS and bcs rppd); it follows the supply: the tails move -0.7% per +10 mV of vdd
-xrvt vdd vcn vss rppd w=0.5u l=77u
+xrvt vct vcn vss rppd w=0.5u l=76.8u
 xrv vcn vss vss rppd w=0.5u l=154u
 * vxr = vcn - VGS(input pair): replica input device at the pair's density (90 uA in 7 um,
 * as 0.54 mA in 42 um), L and finger; its drain on a PMOS diode, so that its VDS (0.41-0.44 V)
@@ -86,7 +116,7 @@ xmnb vbo oda vss vss sg13_lv_nmos w=2u l=1u ng=1
 * alone (2..5 slices by band): PM 78..104 deg, crossover 25..31 MHz (block deck, 7 corners)
 xcbt vbt vss cap_cmim w=36.5u l=36.5u
 * --- estimated wire loads (kit parasitic capacitor, about 0.15 fF/um of metal) ---
-xwir iref vss cparasitic c=5f  $ reference gate line to three self-cascode pairs, ~30 um
+xwir ird vss cparasitic c=5f  $ reference gate line to three self-cascode pairs, ~30 um
 xwpl vpl vss cparasitic c=12f  $ vpl gate line along four PMOS (104 um of gates), ~80 um
 xwbp vbp vss cparasitic c=3f   $ vbp diode to its NMOS feed, ~20 um
 xwbs vbs vss cparasitic c=3f   $ vbs diodes to their PMOS feed, ~20 um

@@ -7,8 +7,8 @@
 * Kit figures the sizes use (benches/blocks/unit_kit.sp):
 *   cap_cmim: 1.5 fF/um^2 + 0.04 fF/um of perimeter (typical). Side s of a square
 *     plate for C (fF): 1.5 s^2 + 0.16 s = C, s = (sqrt(0.0256 + 6 C) - 0.16)/3 um,
-*     not below 2 um. In cap_unit the top plate (plus, Metal3) faces p or n and the
-*     bottom plate the inner node, which is at the differential null when on.
+*     not below 2 um. In cap_unit the top plate (plus, TopMetal1) faces p or n and the
+*     bottom plate (Metal5) the inner node, which is at the differential null when on.
 *   rppd: R = 260 ohm/sq * l/(w + 0.012 um) + 2 * 35 ohm*um / w (body + two ends).
 *     l = (R - 70/w) * (w + 0.012)/260 (um, ohm), with w = max(1 um, 800 ohm*um / R)
 *     so a low value gets a wide, short body (l = 2.8 um) instead of a sub-micron one.

@@ -9,7 +9,19 @@
 * Bench benches/blocks/cmfb_loop.sp, N = 2..5 slices at tt, slow_cold, fast_hot and the
 * crossings (ss 1.26 V, ff 1.14 V, ff with res/cap wcs, ss with bcs): PM 65.6..83.2 deg (least
 * at N = 2, fast_hot), loop gain 45.6..53.8 dB, crossover 4.6..8.6 MHz at N = 2.
-.subckt cmfb mid vocm pgate vbs vdd vss vbp
+* Power-down (pd = vdd, pdb = vss, from the decoder): the OTA is off with its tail (vbp at vdd in
+* the bias block); pgate goes to vdd, so every slice's PMOS loads are off, and mid to vss, which
+* holds node A (through the termination halves) and nodes B and C (through the coils) at vss:
+* the output followers' gates are at vss and they are off.
+.subckt cmfb mid vocm pgate vbs vdd vss vbp pd pdb
+* power-down switches (off while pd = vss).  pgate to vdd: 2u/0.13u; off, its leakage into the
+* OTA's output is a few nA against the 7.5 uA output branches; about 1.2 fF on pgate's 10 pF
+xmpd1 pgate pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* mid to vss: it sinks the off loads' leakage, which lifts node A by that leakage times
+* R_T/2 (about 100 ohm) only; on mid, the termination's common-mode null, it adds about 1.2 fF
+* (0.64 fF of drain junction at the tt operating point, and its gate overlap; mid's wire is 5 fF)
+* and nothing to node A's differential loading
+xmpd2 mid pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * replica follower: 1/32 of the output follower (w=400u l=0.13u ng=64 at 0.8 mA), drain at vdd
 xmr vdd mid vr vss sg13_lv_nmos w=12.5u l=0.13u ng=2
 * replica sink: three vbs units, 25 uA plus the boost's share (the output sinks are 96 such
@@ -48,7 +60,7 @@ xc2 pgate vdd cap_cmim w=40u l=41.5u
 xc3 pgate vdd cap_cmim w=40u l=41.5u
 xc4 pgate vdd cap_cmim w=40u l=41.5u
 * follower current boost at the fast, hot end, into the vbs line (below)
-xboost vocm vbs vdd vss vbp follower_boost
+xboost vocm vbs vdd vss vbp pd pdb follower_boost
 .ends cmfb
 * follower_boost: adds current into the vbs diodes (bias.sp) only where the output followers'
 * VGS falls (fast process, hot), so the ladder common mode vocm + VGS does not fall as far.
@@ -57,10 +69,20 @@ xboost vocm vbs vdd vss vbp follower_boost
 * own VT.  What it draws above the knee (10 uA from vbp) is copied into vbs; below the knee
 * nothing is, so the followers keep the 0.8 mA floor of bias.sp (pole >= 3.5 GHz at
 * slow_cold).  Open loop: vocm is an external reference and nothing here depends on vbs.
-.subckt follower_boost vocm vbs vdd vss vbp
+* Power-down: vocm (the ADC's reference) stays up, so the sense gate is taken off it and to vss;
+* the knee (vbp at vdd) is off with the bias block.
+.subckt follower_boost vocm vbs vdd vss vbp pd pdb
+* sense gate vx: from vocm through an NMOS pass (gate pdb, 0.8 V of drive at vocm = 0.35 V; a
+* gate, so no DC current and no error), to vss in power-down (gate pd); 1u/0.13u each
+xmpd1 vocm pdb vx vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmpd2 vx pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* nb to vdd (gate pdb): without it the diode xmd carries xmx's leakage and xmo copies it 10.2x
+* into the grounded vbs line, 0.25 uA of the 2.06 uA at fast_hot (powerdown bench, design notes);
+* 1u/0.5u, on the knee node only
+xmpd3 nb pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 * vocm sense: L = 0.13 um as the followers (same VT roll-off), 8 um: 5 uA at tt, 36 uA at
 * fast_hot
-xmx nb vocm vss vss sg13_lv_nmos w=8u l=0.13u ng=1
+xmx nb vx vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 * knee: 10 uA, half the vbp reference (4u/0.5u at 20 uA)
 xmk nb vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 * the excess over the knee flows in this diode and is copied 10.2x into vbs (each 25 uA

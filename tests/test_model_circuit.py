@@ -29,7 +29,7 @@ ALWAYS = Element("x", "cap_fixed", ("p", "n", "vss"), {})
 
 def prototype(gm=1e-2, swap_coils=False, c2_factor=1.0):
     """The prototype at 1 GHz and 100 ohm as a block set: node A the termination and the first
-    capacitor, nodes B and C one always-on element each, coils per side (half the
+    capacitor, nodes B and C a bank of one capacitance at every code, coils per side (half the
     differential series value)."""
     w0 = 2 * math.pi * F0
     c3, l2, c2, l1, c1 = (G_PROTO[0] / (w0 * R0), G_PROTO[1] * R0 / w0,
@@ -41,8 +41,8 @@ def prototype(gm=1e-2, swap_coils=False, c2_factor=1.0):
             for b in range(4) for c in range(8)}
     return BlockSet(temp_c=27.0, core=core,
                     core_noise={b: (np.array([1e6, 1e10]), np.full(2, 1e-24)) for b in range(4)},
-                    bank_b=[(ALWAYS, Shunt(0.0, c2), Shunt(0.0, c2))],
-                    bank_c=[(ALWAYS, Shunt(0.0, c1), Shunt(0.0, c1))],
+                    bank_b={(b, c): Shunt(0.0, c2) for b in range(4) for c in range(8)},
+                    bank_c={(b, c): Shunt(0.0, c1) for b in range(4) for c in range(8)},
                     wire={k: NONE for k in ("a", "b", "c", "in", "out")},
                     l1=Series(l1 / 2, 0.0), l2=Series(l2 / 2, 0.0), follower=FLAT,
                     follower_y_in=NONE)
@@ -182,7 +182,8 @@ def test_bank_elements_of_the_generated_banks():
     for bank in ("c1_bank", "c2_bank"):
         els = bank_elements((ROOT / "spice" / f"{bank}.sp").read_text(), bank)
         cells = {e.cell for e in els}
-        assert {"cap_fixed", "cap_unit", "term_unit", "cparasitic"} <= cells
+        # the drawn banks carry no wire estimate: their wire is in their extraction
+        assert {"cap_fixed", "cap_unit", "term_unit"} <= cells and "cparasitic" not in cells
         # a PMOS-switched loss unit on while its segment is off
         unit = next(e for e in els if e.name == "xgpar1")
         assert unit.on(decoder_levels(3, 4)) and not unit.on(decoder_levels(0, 4))
@@ -207,8 +208,7 @@ def test_wire_loads_of_the_core():
 def test_worst_fit_is_the_largest_in_either_order(errs, model_bench):
     mb = model_bench
     bs = prototype()
-    bank = [(ALWAYS, Shunt(0, 1e-12, err=errs[0]), Shunt(0, 1e-12)),
-            (ALWAYS, Shunt(0, 1e-12, err=errs[1]), Shunt(0, 1e-12))]
+    bank = {(0, 4): Shunt(0, 1e-12, err=errs[0]), (1, 4): Shunt(0, 1e-12, err=errs[1])}
     assert mb.worst_fit(replace(bs, bank_b=bank)) == pytest.approx(0.2)
 
 
@@ -242,6 +242,25 @@ def test_core_decks_keep_klu_off_the_noise_runs(monkeypatch, model_bench):
     assert re.search(r"^\.options .*\bklu\b", ac, re.M) and not re.search(r"^noise ", ac, re.M)
     assert not re.search(r"\bklu\b", nz) and nz.count("noise v(ap,an)") == 4
     assert ac.count("wrdata core_h_") == 32 and ac.count("wrdata core_i_") == 32 and ac.count("wrdata core_dch_") == 4
+
+
+def test_banks_deck_reads_both_banks_at_every_code(monkeypatch, model_bench):
+    import re
+    from model.blocks import decoder_levels
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    mb = model_bench
+    deck = mb.banks_deck("* tt\n.temp 27\n.param vdd=1.2\n", 1.2, 0.81)
+    assert deck.count("wrdata banks_") == 32 and re.search(r"^\.options klu", deck, re.M)
+    assert re.search(r"^xc2_bank bp bn .* c2_bank$", deck, re.M)
+    assert re.search(r"^xc1_bank cp cn .* c1_bank$", deck, re.M)
+    ctl = deck[deck.index(".control"):]
+    assert not re.search(r"^(reset|alterparam)", ctl, re.M)
+    # the pins' sources follow the decoder: at band 3 (1000 MHz), code 7 the segments are off
+    now = dict(decoder_levels(0, 0))
+    lines = mb.pin_alters(1.2, 3, 7, now, mb.BANK_PINS)
+    assert "alter vtc0 dc=1.2" in lines and "alter vsg0 dc=0" in lines
+    assert not any(ln.startswith("alter vtcb3 ") for ln in lines)      # off before and after
+    assert now["sg0"] == 0 and now["tcb3"] == 1
 
 
 # --- distortion --------------------------------------------------------------------------------

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.spectrum import (SpectrumError, amplitudes, base_period, im3_dbc, read_record,
-                            rejection_db)
+from model.spectrum import (SpectrumError, amplitudes, base_period, gain_change_db, im3_dbc,
+                            main, read_record, rejection_db)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -106,3 +106,39 @@ def test_lower_band_window_past_record_fails():
         t, v = record({456e6: (0.1, 0.0), 480e6: (0.1, 0.0)}, t_end=t_end, dt=16.7e-12)
         with pytest.raises(SpectrumError):
             im3_dbc(t, v, 456e6, 480e6, t_start=20e-9)
+
+
+# The power-down bench's gain change: one tone read in two windows of one record.
+def two_window_record(a_before, a_after, f=100e6, dt=20e-12):
+    t1 = np.arange(0, 30e-9 + dt / 2, dt)
+    t2 = 5e-6 + np.arange(0, 30e-9 + dt / 2, dt)
+    t = np.concatenate([t1, [1e-6, 3e-6], t2])
+    v = np.concatenate([a_before * np.sin(2 * math.pi * f * t1) + 0.002, [0.0, 0.0],
+                        a_after * np.sin(2 * math.pi * f * t2) + 0.002])
+    return t, v
+
+
+def test_gain_change_of_known_tones():
+    t, v = two_window_record(0.030, 0.030 * 10 ** (-0.05 / 20))
+    val, parts = gain_change_db(t, v, 100e6, 10e-9, 5.01e-6, periods=2)
+    assert val == pytest.approx(-0.05, abs=1e-3)
+    assert parts["before"] == pytest.approx(0.030, rel=1e-3)
+
+
+def test_gain_change_command(tmp_path, capsys):
+    t, v = two_window_record(0.030, 0.031)
+    f = tmp_path / "pd.txt"
+    np.savetxt(f, np.column_stack([t, v]))
+    assert main(["change", str(f), "--f", "100e6", "--t-before", "10e-9", "--t-after", "5.01e-6",
+                 "--periods", "2", "--amplitude", "0.05"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(out["gain_change_db"]) == pytest.approx(20 * math.log10(31 / 30), abs=1e-3)
+    assert float(out["gain_before_db"]) == pytest.approx(20 * math.log10(0.6), abs=1e-3)
+
+
+def test_gain_change_fails_without_the_tone():
+    t, v = two_window_record(0.030, 0.0)
+    with pytest.raises(SpectrumError):
+        gain_change_db(t, v, 100e6, 10e-9, 5.01e-6, periods=2)
+    with pytest.raises(SpectrumError):      # the after window past the record's end
+        gain_change_db(t, v, 100e6, 10e-9, 5.02e-6, periods=2)

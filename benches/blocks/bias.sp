@@ -13,7 +13,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vss vss 0 0
 iref vdd irefn dc 10u pwl(0 0 {tramp} 10u)
 riref vdd irefn 10meg
-xb irefn vbo vbt vbs vdd vss vbp bias_core
+xb irefn vbo vbt vbs vdd vss vbp 0 vdd bias_core
 * double injection at the break: v(vbt) = v(vbo) + vinj; iinj into vbo
 vinj vbt vbo dc 0 ac {vinj}
 iinj 0 vbo dc 0 ac {iinj}

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd vss vbp bias
+xb irefn vbt vbs vdd vss vbp 0 vdd bias
 * input common mode through 50 ohm per side
 vcm cm 0 {vicm}
 rsp cm inp 50 noisy=0
@@ -48,7 +48,7 @@ xsfn vdd bn outn vss sg13_lv_nmos w=400u l=0.13u ng=64
 xskn outn vbs vss vss sg13_lv_nmos w=192u l=0.5u ng=96
 * common-mode feedback
 vocm vocm 0 0.35
-xcm mid vocm po vbs vdd vss vbp cmfb
+xcm mid vocm po vbs vdd vss vbp 0 vdd cmfb
 * double injection at the break: v(pg) = v(po) + vinj; iinj into po
 vinj pg po dc 0 ac {vinj}
 iinj 0 po dc 0 ac {iinj}

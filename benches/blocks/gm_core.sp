@@ -22,10 +22,10 @@ vss vss 0 0
 * reference current through a real source resistance
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd vss vbp bias
+xb irefn vbt vbs vdd vss vbp 0 vdd bias
 * common-mode loop: mid -> replica follower -> OTA against vocm -> pgate
 vocm vocm 0 0.35
-xcm mid vocm pgate vbs vdd vss vbp cmfb
+xcm mid vocm pgate vbs vdd vss vbp 0 vdd cmfb
 * differential input around vicm, 50 ohm per side
 vcm cm 0 {vicm}
 vid di 0 dc 0 ac 1
@@ -37,7 +37,7 @@ rsn inns inn 50
 iinj an ap dc 0 ac 0
 * decoder outputs at (band, trim), as rtl/decoder.sv sets them:
 *   slice k+2 on when k+2 < 5 - band; segment s1 on for band <= 2, s2 for band <= 1,
-*   s3 for band = 0; trb[3s+k] = not(segment s on and not trim[k]), active low
+*   s3 for band = 0; tcb[3s+k] = not(segment s on and trim[k]), active low
 .param t0={trim - 2*floor(trim/2)} t1={floor(trim/2) - 2*floor(trim/4)} t2={floor(trim/4)}
 .param s1={band <= 2 ? 1 : 0} s2={band <= 1 ? 1 : 0} s3={band < 0.5 ? 1 : 0}
 vsl0 sl0 0 {vdd*s1}
@@ -49,21 +49,21 @@ vslb2 slb2 0 {vdd*(1 - s3)}
 vsgb0 sgb0 0 {vdd*(1 - s1)}
 vsgb1 sgb1 0 {vdd*(1 - s2)}
 vsgb2 sgb2 0 {vdd*(1 - s3)}
-vtrb0 trb0 0 {vdd*(1 - (1 - t0))}
-vtrb1 trb1 0 {vdd*(1 - (1 - t1))}
-vtrb2 trb2 0 {vdd*(1 - (1 - t2))}
-vtrb3 trb3 0 {vdd*(1 - s1*(1 - t0))}
-vtrb4 trb4 0 {vdd*(1 - s1*(1 - t1))}
-vtrb5 trb5 0 {vdd*(1 - s1*(1 - t2))}
-vtrb6 trb6 0 {vdd*(1 - s2*(1 - t0))}
-vtrb7 trb7 0 {vdd*(1 - s2*(1 - t1))}
-vtrb8 trb8 0 {vdd*(1 - s2*(1 - t2))}
-vtrb9 trb9 0 {vdd*(1 - s3*(1 - t0))}
-vtrb10 trb10 0 {vdd*(1 - s3*(1 - t1))}
-vtrb11 trb11 0 {vdd*(1 - s3*(1 - t2))}
+vtcb0 tcb0 0 {vdd*(1 - t0)}
+vtcb1 tcb1 0 {vdd*(1 - t1)}
+vtcb2 tcb2 0 {vdd*(1 - t2)}
+vtcb3 tcb3 0 {vdd*(1 - s1*t0)}
+vtcb4 tcb4 0 {vdd*(1 - s1*t1)}
+vtcb5 tcb5 0 {vdd*(1 - s1*t2)}
+vtcb6 tcb6 0 {vdd*(1 - s2*t0)}
+vtcb7 tcb7 0 {vdd*(1 - s2*t1)}
+vtcb8 tcb8 0 {vdd*(1 - s2*t2)}
+vtcb9 tcb9 0 {vdd*(1 - s3*t0)}
+vtcb10 tcb10 0 {vdd*(1 - s3*t1)}
+vtcb11 tcb11 0 {vdd*(1 - s3*t2)}
 * device under test
-xdut inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sgb0 sgb1 sgb2 trb0 trb1 trb2
-+ trb3 trb4 trb5 trb6 trb7 trb8 trb9 trb10 trb11 vdd vss gm_core
+xdut inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sgb0 sgb1 sgb2 tcb0 tcb1 tcb2
++ tcb3 tcb4 tcb5 tcb6 tcb7 tcb8 tcb9 tcb10 tcb11 vdd vss gm_core
 .nodeset v(mid)=0.8 v(ap)=0.8 v(an)=0.8 v(pgate)=0.6
 .control
 set num_threads=1

@@ -10,9 +10,9 @@
 vdd vdd 0 {vdd}
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd 0 vbp bias
+xb irefn vbt vbs vdd 0 vbp 0 vdd bias
 vocm vocm 0 0.35
-xbo vocm vbs vdd 0 vbp follower_boost
+xbo vocm vbs vdd 0 vbp 0 vdd follower_boost
 * the tail line of bias carries the slices' gate load in the core (about 1.4 pF with two slices)
 cvbt vbt 0 1.4p
 * gate common mode: a copy of one follower side pulled to 0.35 V at its source
@@ -22,7 +22,7 @@ bvl vl 0 v = 0.8 - 0.4*tanh(2500*(v(vo)-0.35))
 * differential drive about the gate common mode; AC 0.5 V per side (1 V differential)
 vip inp vl dc 0 ac 0.5 sin(0 {va} {fsig})
 vin inn vl dc 0 ac -0.5 sin(0 {-va} {fsig})
-xdut inp inn outp outn vbs vdd 0 out_follower
+xdut inp inn outp outn vbs vdd 0 vocm 0 out_follower
 * the ADC input, 0.5 pF per side
 clp outp 0 0.5p
 cln outn 0 0.5p

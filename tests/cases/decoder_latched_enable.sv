@@ -6,28 +6,31 @@
 module decoder (
     input  logic [1:0]  band,
     input  logic [2:0]  trim,
+    input  logic        pd,
     output logic [2:0]  sl,
     output logic [2:0]  slb,
     output logic [2:0]  sg,
     output logic [2:0]  sgb,
     output logic [11:0] tc,
     output logic [11:0] tcb,
-    output logic [11:0] trb
+    output logic        pdo,
+    output logic        pdb
 );
     logic [3:0] seg_on;
     logic       sl4;
     assign seg_on = band == 2'd0 ? 4'b1111 : band == 2'd1 ? 4'b0111 :
                     band == 2'd2 ? 4'b0011 : 4'b0001;
     always_latch begin
-        if (band != 2'd3) sl4 = (band == 2'd0);              // the slip: band 3 not assigned
+        if (band != 2'd3) sl4 = (band == 2'd0) & ~pd;        // the slip: band 3 not assigned
     end
-    assign sl  = {sl4, seg_on[2:1]};
+    assign sl  = {sl4, seg_on[2:1] & ~{2{pd}}};
     assign slb = ~sl;
     assign sg  = seg_on[3:1];
     assign sgb = ~sg;
     for (genvar s = 0; s < 4; s++) begin : g_seg
-        assign tc[3*s +: 3]  = seg_on[s] ? trim : 3'b000;
-        assign trb[3*s +: 3] = seg_on[s] ? trim : 3'b111;
+        assign tc[3*s +: 3] = seg_on[s] ? trim : 3'b000;
     end
     assign tcb = ~tc;
+    assign pdo = pd;
+    assign pdb = ~pd;
 endmodule

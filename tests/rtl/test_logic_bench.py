@@ -57,22 +57,22 @@ def test_planted_trim_bit_order_fault_is_caught(tmp_path):
     assert figures("--source", tmp_path / "rtl/decoder.sv")["failures"] > 0
 
 
-FINISH = "tb_logic.sv:55: $finish called at 352000 (1ps)"
+FINISH = "tb_logic.sv:54: $finish called at 832000 (1ps)"
 
 
 def test_parser_takes_a_complete_run():
-    lines = ["FAIL band 0 trim 1 (code applied): tc[0] is 0, expected 1",
-             "SUMMARY logic checks 352 failures 1", FINISH]
-    assert logic_bench.parse(lines, "logic", "FAIL", 352)[0] == 1
+    lines = ["FAIL pd 0 band 0 trim 1 (code applied): tc[0] is 0, expected 1",
+             "SUMMARY logic checks 832 failures 1", FINISH]
+    assert logic_bench.parse(lines, "logic", "FAIL", 832)[0] == 1
 
 
 @pytest.mark.parametrize("lines", [
-    ["SUMMARY logic checks 352 failures 0", "something else", FINISH],      # unparsed line
-    ["SUMMARY logic checks 352 failures 0"],                                # no $finish
+    ["SUMMARY logic checks 832 failures 0", "something else", FINISH],      # unparsed line
+    ["SUMMARY logic checks 832 failures 0"],                                # no $finish
     [FINISH],                                                               # no summary
-    ["SUMMARY logic checks 351 failures 0", FINISH],                        # checks missing
-    ["SUMMARY logic checks 352 failures 2", FINISH],                        # reports missing
+    ["SUMMARY logic checks 831 failures 0", FINISH],                        # checks missing
+    ["SUMMARY logic checks 832 failures 2", FINISH],                        # reports missing
 ])
 def test_parser_rejects_an_incomplete_run(lines):
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.parse(lines, "logic", "FAIL", 352)
+        logic_bench.parse(lines, "logic", "FAIL", 832)

@@ -10,8 +10,12 @@ Tunable Passive Integrated Lowpass Filter*, section 2.3); a switched transconduc
 flat loss.
 
 **Status.** gm_core (the five transconductor slices and the termination) is drawn, DRC clean and
-LVS matched, and every whole-circuit figure is from the circuit with gm_core **extracted** and
-the other blocks **schematic** (hand-written, with estimated wire loads). Figures marked
+LVS matched, and every whole-circuit figure below is from the circuit with gm_core **extracted** and
+the other blocks **schematic** (hand-written, with estimated wire loads). The capacitor banks
+c2_bank and c1_bank are drawn too (DRC clean, LVS matched; "Drawn banks" below), but the
+whole-circuit sign-off still simulates them as **schematics**: extracted, they load nodes B and C
+beyond the value table, and production trim then rejects the 1000 MHz band at tt, so they wait
+on a refit (figures at tt with them extracted in "Drawn banks" below). Figures marked
 **model** come from the Python model fed by block simulations. Each figure names its run:
 
 - **the run**: `signoff run signoff/puffin_ladder.toml` on a clean clone (the commit is named in
@@ -26,18 +30,20 @@ the other blocks **schematic** (hand-written, with estimated wire loads). Figure
 | vdd, vss | supply | 1.14 to 1.26 V, -20 to 85 C |
 | inp, inn | analog in | DC-coupled, common mode 0.80 V +- 30 mV from the driver; 0.4 Vppd (differential peak-to-peak) at most |
 | outp, outn | analog out | into the ADC's 0.5 pF per side; common mode = vocm |
-| vocm | analog in | the ADC's common-mode reference, 0.35 V; a MOS gate (no DC current) |
-| iref | current in | 10 uA, sunk by the macro |
+| vocm | analog in | the ADC's common-mode reference, 0.35 V; a MOS gate (no DC current) in operation; in power-down it holds the outputs and supplies the follower sinks' leakage (see *Power-down*) |
+| iref | current in | 10 uA, sunk by the macro; open in power-down |
 | band1, band0 | CMOS static | 0 = 600 MHz, 1 = 700, 2 = 850, 3 = 1000 |
 | trim2..trim0 | CMOS static | 0..7; mid code 4; a higher code adds capacitance (lower bandwidth) |
+| pd | CMOS static | 0 = operating; 1 = power-down: every branch off, iref open, outp and outn at vocm |
 
 ## Operation
 
 ### Supply, reference and signal pins
 
 - **vdd, vss.** One supply, 1.14 to 1.26 V, over -20 to 85 C; vss is the ground of the whole
-  macro (signal path, common-mode loop, bias and decoder). There is no enable or power-down pin:
-  the macro draws its current whenever vdd and iref are present. Supply power at the mid trim
+  macro (signal path, common-mode loop, bias and decoder). With pd low the macro draws its
+  current whenever vdd and iref are present; with pd high it draws leakage only (*Power-down*
+  below). Supply power at the mid trim
   code, tt (power bench, the run: gm_core extracted, other blocks schematic): 15.4 /
   12.8 / 10.2 / 7.6 mW in the 600 / 700 / 850 / 1000 MHz bands; it falls with the band because
   fewer transconductor slices are on.
@@ -46,25 +52,32 @@ the other blocks **schematic** (hand-written, with estimated wire loads). Figure
   tails (1.10 mA per side per slice, through a replica tail whose drain a servo holds at the tails' drain
   level), the output followers' sinks (0.8 mA per side floor), the common-mode OTA's tail and
   the PMOS gate line. The filter's gain, bandwidth, noise and linearity are specified at
-  10 uA; an error in iref scales every current with it.
+  10 uA; an error in iref scales every current with it. In power-down the pin is open (a PMOS
+  switch between it and the reference diode is off): the source sees no load and the pin rises
+  to the source's own compliance.
 - **vocm.** The ADC's common-mode reference, 0.35 V. It is a MOS gate (the common-mode OTA's
   input and the follower boost's sense device) and draws no DC current; the benches drive it
   through 1 kohm. The output common mode follows it (below).
 - **inp, inn.** DC-coupled into the gates of the transconductor slices; the input common mode
   comes from the driving stage, 0.80 V +- 30 mV, with 50 ohm per side as the benches' source.
   0.4 Vppd (differential, peak to peak) at most, the level at which IM3 is specified.
-- **outp, outn.** NMOS source followers into the ADC's 0.5 pF per side, common mode = vocm.
+- **outp, outn.** NMOS source followers into the ADC's 0.5 pF per side, common mode = vocm;
+  both tied to vocm in power-down.
 
 ### Band and trim pins
 
-band1..0 and trim2..0 are static CMOS inputs (0 V / vdd) into the band and trim decoder, a
-purely combinational block of 48 sg13g2 standard cells synthesised from `rtl/decoder.sv`. It
+band1..0, trim2..0 and pd are static CMOS inputs (0 V / vdd) into the band and trim decoder, a
+purely combinational block of 44 sg13g2 standard cells synthesised from `rtl/decoder.sv`. It
 has no clock, no reset and no storage, and the pins have no pull-up or pull-down: every pin must
 be driven, and the macro keeps no trim code of its own (see *Production trim procedure*). The
 decoder's outputs settle within 4.5 ns at tt and 6.1 ns at slow_cold after a pin changes
 (`decoder_dc` block deck, schematic); the analog path then settles with the common-mode loop
-(crossover 4.4 to 9.2 MHz over the five corners with two slices on, cmloop bench, the run). Settling after a band or trim change has not
-been characterised as a figure: change the pins while the filter's output is not in use.
+(crossover 4.4 to 9.2 MHz over the five corners with two slices on, cmloop bench, the run). After
+a band step to a wider band the output common mode is back within 5 mV of its final value in 90
+ns at most, after a trim step in 15 ns, and after a step to a narrower band in 259 ns, during
+which it reaches the output's clamps (0.70 V, then vss, at tt; *Band and trim change settling*
+below; settling bench, gm_core extracted, other blocks schematic): change the pins while the
+filter's output is not in use, and allow that time before using it.
 
 | band1 band0 | band | transconductor slices on | bank segments on |
 |---|---|---|---|
@@ -90,29 +103,65 @@ What the decoder switches:
   is two cap_cmim with an NMOS series switch and its own shunt rppd (G = delta x C, the
   predistortion's equal loss ratio); the shunt-G and termination branches sit at the ladder's
   common mode and are switched by PMOS.
-- **Trim sub-units** (`tc`, `tcb`, `trb`). Every segment that is on trims with the code:
+- **Trim sub-units** (`tc`, `tcb`). Every segment that is on trims with the code:
   capacitor segments are 72% fixed plus binary sub-units of 7%, 14% and 28% of their nominal
   value (C = C_band x (0.72 + 0.07 x code), -28% to +21%), each on when its segment is on and
-  its trim bit is set. The termination conductance falls 1.75% per code about the mid code
-  (G = G_band x (1 - 0.0175 x (code - 4))), by sub-units of 1.75%, 3.5% and 7% of every
-  segment that is on, on the inverted trim bits (active-low PMOS gates). A higher code therefore gives a lower bandwidth,
-  by 2 to 4.5% a step at tt (table below): each node's own, untrimmed loading makes the step
+  its trim bit is set. The termination conductance rises 1.75% per code about the mid code
+  (G = G_band x (1 + 0.0175 x (code - 4))), by sub-units of 1.75%, 3.5% and 7% of every
+  segment that is on, on the same trim bits (PMOS gates driven by `tcb`): with the coils
+  fixed, a ladder keeps its shape over a trim when its termination follows the capacitance
+  (design notes part five). A higher code therefore gives a lower bandwidth,
+  by 1.8 to 4.5% a step at tt (table below): each node's own, untrimmed loading makes the step
   smaller than the capacitance step, most in the 1000 MHz band. Code 4 is the mid code.
 
 At tt the eight codes span these -3 dB bandwidths (signoff sim of the trim bench, tt, on the
-circuits of commit 094cd5b, production condition 27 C and 1.2 V; gm_core extracted, other blocks
-schematic; `doc/trim_steps.png`, bandwidths to the nearest MHz; the model's trim steps at every
-corner are in `doc/records/`):
+tree of the termination's trim slope (design notes part five, "The termination trimmed with the
+capacitors"), production condition 27 C and 1.2 V; gm_core extracted, other blocks schematic;
+`doc/trim_steps.png`, bandwidths to the nearest MHz; the model's trim steps at every corner in
+`doc/records/` are from the tree before the slope):
 
 | band | code 0 | code 4 (mid) | code 7 | step per code |
 |---|---|---|---|---|
-| 600 MHz | 700 MHz (+16.7%) | 590 MHz (-1.7%) | 533 MHz (-11.2%) | 3.1 to 4.5% |
-| 700 MHz | 809 MHz (+15.6%) | 688 MHz (-1.7%) | 624 MHz (-10.9%) | 3.0 to 4.1% |
-| 850 MHz | 958 MHz (+12.7%) | 831 MHz (-2.2%) | 763 MHz (-10.2%) | 2.6 to 3.7% |
-| 1000 MHz | 1093 MHz (+9.3%) | 971 MHz (-2.9%) | 902 MHz (-9.8%) | 2.3 to 3.1% |
+| 600 MHz | 690 MHz (+15.0%) | 587 MHz (-2.1%) | 535 MHz (-10.8%) | 2.8 to 4.5% |
+| 700 MHz | 796 MHz (+13.7%) | 685 MHz (-2.1%) | 628 MHz (-10.2%) | 2.6 to 4.2% |
+| 850 MHz | 937 MHz (+10.2%) | 828 MHz (-2.6%) | 770 MHz (-9.4%) | 2.2 to 3.6% |
+| 1000 MHz | 1065 MHz (+6.5%) | 969 MHz (-3.1%) | 913 MHz (-8.7%) | 1.8 to 2.7% |
 
 The range is narrowest in the 1000 MHz band, where node A's own (untrimmed) capacitance is
 the largest share of its loading.
+
+### Band and trim change settling
+
+The output common mode after each pin change (settling bench: `signoff sim
+signoff/puffin_ladder.toml settling --corner C` on the tree of 0a2a120, gm_core extracted, other
+blocks schematic). One transient from the operating point in the 600 MHz band at the mid code:
+the band steps 600 -> 700 -> 850 -> 1000 -> 600 MHz at code 4, then the trim steps 4 -> 0 -> 7
+-> 0 in the 600 MHz band, where all four segments trim; each pin a 100 ps edge through 1 kohm.
+Each cell is the largest excursion of (v(outp) + v(outn))/2 from its final value (mV) / the
+time from the pin edge until it stays within 5 mV of that value (ns); input at rest.
+
+| step | tt | slow_cold | fast_hot | fast_rbcs_cwcs | slow_rwcs_cbcs |
+|---|---|---|---|---|---|
+| band 600 -> 700 | 80.8 / 49.7 | 83.2 / 76.1 | 68.8 / 47.2 | 66.7 / 51.1 | 83.8 / 69.8 |
+| band 700 -> 850 | 98.4 / 58.2 | 68.0 / 90.4 | 106.0 / 55.6 | 103.6 / 61.5 | 67.1 / 81.2 |
+| band 850 -> 1000 | 111.7 / 49.0 | 109.2 / 85.9 | 99.1 / 43.8 | 97.4 / 48.2 | 109.8 / 76.5 |
+| band 1000 -> 600 | 357.5 / 220.5 | 345.4 / 213.4 | 326.2 / 160.7 | 324.3 / 164.9 | 345.2 / 258.7 |
+| trim 4 -> 0 (600 MHz band) | 47.2 / 2.7 | 30.9 / 2.7 | 62.3 / 2.6 | 62.7 / 3.4 | 30.8 / 2.6 |
+| trim 0 -> 7 | 59.6 / 14.9 | 38.6 / 8.7 | 83.3 / 12.7 | 84.9 / 14.3 | 37.4 / 7.9 |
+| trim 7 -> 0 | 105.3 / 3.7 | 78.2 / 2.8 | 126.5 / 3.6 | 127.9 / 3.6 | 77.7 / 2.7 |
+
+The rows (specification table, `settling_*`): band steps to a wider band at most 150 mV and 135
+ns, and every band step held to the same (not met: the step to a narrower band, on
+`signoff/pending`); trim steps at most 150 mV and 45 ns; each bound's
+reason is beside its row in the configuration. A step to a wider band turns slices off: their
+loads drive node A for about a nanosecond after their tails stop, and the common-mode loop takes
+the step back with its 17..37 ns time constant. The step to a narrower band turns three slices on
+at once: their tail-gate and load-gate lines, held at the rails while off, share charge with the
+bias lines, so the tails nearly stop (the output common mode rises to 0.70 V at tt) and then the
+loop slews pgate back (the output at vss for about 70 ns); it is the slowest step at every
+corner. A trim step kicks the output for less than 3 ns through the switched sub-units' gate
+charge. Steps not run: one slice switching on (1000 -> 850, 850 -> 700 MHz), trim steps in the
+other bands (design notes, "Band- and trim-change settling").
 
 ### Common-mode loop
 
@@ -129,9 +178,85 @@ fast_hot, block deck) so that the ladder common mode (vocm + VGS) does not fall 
 followers' threshold and the switched slices' cascodes keep out of deep triode; below that end
 it adds nothing, and the followers keep their 0.8 mA floor.
 
+### Power-down
+
+pd high turns every branch off (`benches/powerdown.sp`; the decoder passes pd on as pdo and its
+complement pdb):
+
+- **bias block**: the iref pin is opened by a PMOS switch and the reference diode's gate line
+  pulled to vss, so every NMOS copy is off; the PMOS gate lines (vpl, vbp) go to vdd, so every
+  PMOS copy is off (the tail replica's feed, the followers' bias feed, both OTAs' tails, the
+  boost's knee); the tail line vbt and the followers' sink line vbs go to vss (every slice's
+  tails, the followers' sinks); the vcn divider is opened at its top and the servo's replica
+  input held at vss, which also gives the servo a clean start at wake-up (design notes, part seven).
+- **slices**: the switched slices' enables are held off by the decoder (tail gates to vss,
+  load gates to vdd, cascodes off); slices 0 and 1 follow vbt (vss) and pgate (vdd). The bank
+  segments keep band and trim, so the ladder is set for its band as soon as pd falls; they draw
+  nothing, since every ladder node is then at vss.
+- **common-mode loop**: its OTA is off with its tail; pgate (the slices' load gates) goes to
+  vdd; mid goes to vss, which holds node A through the termination halves and nodes B and C
+  through the coils at vss, so the followers' gates are at vss. The follower boost's sense gate
+  is taken off vocm and to vss, and its diode node to vdd.
+- **outputs**: each is tied to vocm by an NMOS switch. vocm is the ADC's own common-mode
+  reference, so the ADC sees zero differential input at its own common mode: mid-scale, inside
+  its input range, no overload to recover from, and no common-mode step on its inputs beyond
+  the loop's settling at wake-up; the followers sit with their gates 0.35 V below their sources,
+  cut off. The cost is the sinks' leakage (their drains at 0.35 V), which vocm supplies (below).
+  If the ADC's reference is itself off (vocm at 0 V), the outputs sit at 0 V.
+
+None of the switches sits on node A (ap, an), nodes B or C: node A gains 0 fF. On the outputs
+each clamp adds about 0.7 fF (0.36 fF of drain junction at the tt operating point and its gate
+overlap: 0.13% of the output's 0.53 pF); mid, the termination's common-mode null, gains about
+1.2 fF; pgate (10 pF) 1.2 fF. With pd low the response and the 2.5 GHz rejection at tt are as
+before the power-down switches: -3 dB at 586.86 / 685.08 / 827.43 / 968.53 MHz against 586.88
+/ 685.09 / 827.46 / 968.57 MHz, shape 0.506 / 0.357 / 0.381 / 0.738 dB against 0.506 / 0.357 /
+0.381 / 0.737, rejection 45.15 dB both, pass-band tone 32.097 mV against 32.101 (`signoff sim
+signoff/puffin_ladder.toml response main --corner tt` on a8b9e2c and on its parent 8ea1457,
+gm_core extracted, other blocks schematic).
+
+The bench: the 600 MHz band at the mid code (five slices on the tail and load-gate lines: the
+slowest wake-up), pd rising 20 ns into the run and falling at 3 us, 1 ns edges through 1 kohm;
+the reference is a 10 uA source from vdd that runs out of headroom as its pin reaches vdd, as a
+PMOS mirror does. Supply current: the vdd source's average over 2.5 to 3 us (the macro's vdd
+pin and what the reference takes from vdd). Wake-up: from pd's falling edge until the output
+common mode stays within 10 mV of its value before power-down and the differential output
+within 1 mV (a tenth of the offset rows' bound) of its settled value (the mean over 4.4 to
+4.5 us). Gain: a 100 MHz tone of 50 mV differential peak for one period before power-down and
+one period 1.5 us after pd falls, read by `model/spectrum.py`. Figures from `signoff sim signoff/puffin_ladder.toml powerdown --corner C` on commit a8b9e2c, gm_core extracted, other blocks schematic (C each corner):
+
+| corner | supply current, pd high (uA) | iref pin (nA) | vocm pin supplies (nA) | outputs, pd high (mV) | wake-up (us) | gain at 100 MHz before / after (dB) | change (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.085 | 0.15 | 60 | 349.9 | 0.684 | -2.929 / -2.931 | -0.002 |
+| slow_cold | 0.0081 | 0.0004 | 0.6 | 350.0 | 0.897 | -2.423 / -2.420 | +0.002 |
+| fast_hot | 1.82 | 9.0 | 2781 | 345.5 | 0.538 | -4.094 / -4.087 | +0.007 |
+| fast_rbcs_cwcs | 1.82 | 9.0 | 2781 | 345.5 | 0.624 | -4.172 / -4.165 | +0.006 |
+| slow_rwcs_cbcs | 0.0081 | 0.0004 | 0.6 | 350.0 | 0.786 | -2.312 / -2.308 | +0.003 |
+
+(With pd low the same runs draw 12.92 mA at tt, 13.29 at the slow corners and 20.25 at the fast
+ones; the gain figures are at 100 MHz with the bench's 50 ohm per side, the tone's level, not
+the DC gain rows'.) The rows (project rows, every corner): supply current at most 10 uA at tt
+and, at the other corners, three times the leakage of what stays across the supply there
+(0.025 uA at the slow corners, 5.5 uA at the fast ones); wake-up at most 1.2 us, from the bias
+and common-mode loop's slew and time constants (the reasons are beside the rows in
+`signoff/puffin_ladder.toml`); gain after wake-up within 0.1 dB of before. They are not yet in
+the specification table below, which is from an earlier run. What leaks with pd high is off
+devices only: at fast_hot the slices' PMOS loads 0.70 uA, the decoder 0.33 uA, the rest of the
+bias and common-mode blocks' off devices (schematic operating point with pd high). The vocm pin
+supplies the output sinks' leakage through the clamps: 2.8 uA at the fast corners, which the
+ADC's reference must be able to source while the macro is powered down; the iref pin takes
+only its switch's leakage. Wake-up is set by the common-mode OTA slewing the load-gate line from
+vdd to its level (its 15 uA into about 13 pF) while the tail servo brings vbt up, then the
+loop's settling. As pd rises the outputs first follow node A up (the tails turn off within
+nanoseconds, the loads only as pgate's 10 pF charges to vdd): a common-mode bump to 0.64..0.72 V
+(no differential), within 10 mV of vocm 16 to 30 ns after the edge (the same bench on 9abced1,
+figures pd_peak_mv, pd_entry_ns). A planted fault
+(`tests/faults/pd_boost_on_vocm.patch`: the follower boost left out of the power-down wiring)
+raises the power-down current to 55.8 uA at tt, 2.07 uA at the slow corners and 170 uA at the
+fast ones (a patched copy of the tree, same bench); the supply rows catch it at every corner.
+
 ### Power-up
 
-There is no start-up circuit and no power-down state. Every branch is a mirror of iref: with
+There is no start-up circuit. Every branch is a mirror of iref: with
 iref at zero the macro is off, and it follows iref up as the supply ramps. The tail-reference
 servo in the bias block has one stable state (bias block deck). As simulated (startup bench, the run; bias servo rows, the run):
 vdd, iref, vocm and the input common mode ramp together from 0 V over 1 us, with the band and
@@ -210,45 +335,56 @@ the other blocks schematic; model rows: the model against that circuit; logic an
 the gate-level decoder in Icarus and the decoder's routed layout.
 
 <!-- spec-table -->
-Generated by `tools/spec_table.py` from `signoff run signoff/puffin_ladder.toml` in `.ci/run` on a clean clone of commit 990bcbd (verdict SIGNOFF OPEN: the eight shape rows, on `signoff/pending`; the IM3 rows' words in the configuration since reworded, not their bounds); do not edit.  Bands are 600 / 700 / 850 / 1000 MHz; a range is the least..greatest of the mismatch samples or of the `at` sweep at that corner; "-" is a corner the row does not ask for.
+Generated by `tools/spec_table.py` from .ci/run on a clean clone of commit 18ea216 (verdict SIGNOFF OPEN: the eight shape and settling rows on signoff/pending); do not edit.  Bands are 600 / 700 / 850 / 1000 MHz; a range is the least..greatest of the mismatch samples or of the `at` sweep at that corner; "-" is a corner the row does not ask for.
 
 | row | unit | limit | tt | slow_cold | fast_hot | fast_rbcs_cwcs | slow_rwcs_cbcs |
 |---|---|---|---|---|---|---|---|
-| bw_trimmed_B: -3 dB bandwidth of the B MHz band after production trim, within 10% of nominal | MHz | 540..660 / 630..770 / 765..935 / 900..1100 (stretch 570..630 / 665..735 / 807.5..892.5 / 950..1050) | 588.2 / 717.6 / 864.2 / 1007 | 605 / 707 / 835.2 / 1022 | 610 / 711.1 / 861.1 / 1009 | 611.2 / 713.5 / 863.6 / 1014 | 605 / 704.2 / 835.6 / 1009 |
-| dc_gain_B: DC gain of the B MHz band at its trimmed code | dB | >= -6 | -3.325 / -3.309 / -2.771 / -4.045 | -2.339 / -2.575 / -2.13 / -3.436 | -4.27 / -4.276 / -3.598 / -4.741 | -3.735 / -3.914 / -3.368 / -4.638 | -2.834 / -2.907 / -2.34 / -3.529 |
-| peaking_B: passband peaking above DC gain of the B MHz band at its trimmed code | dB | <= 1 | 0 / 0.239 / 0.021 / 0.089 | 0 / 0.079 / 0 / 0.052 | 0.152 / 0.402 / 0.275 / 0.341 | 0.187 / 0.482 / 0.334 / 0.393 | 0 / 0.035 / 0 / 0 |
-| im3_B: worse IM3 product for tones at 760 and 800 MHz, 0.4 Vppd peak combined, 1 GHz band, transient | dBc | <= -40 (stretch <= -45) | -48.91 | -52.83 | -46.77 | -46.85 | -52.38 |
-| noise_B: input-referred noise density at 100 MHz, 1 GHz band, from .noise | nV/rtHz | <= 8 | 4.867 | 4.493 | 5.037 | 5.039 | 4.489 |
-| ocm_B: output common mode in the B MHz band, within 40 mV of 350 mV, over mismatch | mV | 310..390 | 334.9..360.3 / 334.9..360.3 / 334.8..360.3 / 334.8..360.2 | - | - | - | - |
-| cm_pm_B: phase margin of the common-mode loop in the B MHz band | deg | >= 45 | 72.71 / 71.18 / 69.57 / 68.56 | 79.7 / 79.2 / 78.91 / 79.44 | 72.27 / 70.39 / 68.06 / 65.42 | 73.17 / 71.57 / 69.68 / 67.68 | 78.91 / 78.23 / 77.73 / 78.05 |
-| startup: output common mode after power-up from zero supply in the 1 GHz band: bias and common-mode loop start | mV | 310..390 | 346.7 | 344.6 | 347 | 347 | 344.6 |
-| power_B: supply power in the B MHz band at its mid trim code; the highest-power band bounds the specification | mW | <= 40 | 15.51 / 12.91 / 10.31 / 7.708 | - | - | - | - |
-| model_B: model's -3 dB bandwidth of the B MHz band at mid trim code, against the transistors | % | -5..5 | -0.02 / 0.05 / 0.14 / 0.3 | -0.01 / 0.07 / 0.17 / 0.35 | 0.06 / 0.15 / 0.24 / 0.38 | 0.06 / 0.15 / 0.24 / 0.38 | -0.02 / 0.06 / 0.17 / 0.36 |
-| main_bw_tt_B: untrimmed (mid code) -3 dB bandwidth of the B MHz band at typical, within 5% of nominal: the trim range is centred | MHz | 570..630 / 665..735 / 807.5..892.5 / 950..1050 | 588.1 / 685.8 / 828.7 / 969.4 | - | - | - | - |
-| main_reject: whole circuit in a transient, 1 GHz band, mid trim code: a 2.5 GHz tone comes out at least 30 dB below a 200 MHz tone of equal input | dB | >= 30 | 45.18 | 46.59 | 41.95 | 44.81 | 43.76 |
+| bw_trimmed_B: -3 dB bandwidth of the B MHz band after production trim, within 10% of nominal | MHz | 540..660 / 630..770 / 765..935 / 900..1100 (stretch 570..630 / 665..735 / 807.5..892.5 / 950..1050) | 587.6 / 716.1 / 862 / 1003 | 594.1 / 690.5 / 872.5 / 986.7 | 611.2 / 687.8 / 836.9 / 984.5 | 608.3 / 709.1 / 856.9 / 1004 | 606.4 / 706.4 / 839.3 / 1019 |
+| dc_gain_B: DC gain of the B MHz band at its trimmed code | dB | >= -6 | -3.326 / -3.116 / -2.577 / -3.848 | -1.978 / -2.191 / -1.479 / -2.85 | -4.453 / -4.772 / -4.048 / -5.162 | -3.362 / -3.518 / -2.972 / -4.237 | -3.003 / -3.09 / -2.518 / -3.527 |
+| peaking_B: passband peaking above DC gain of the B MHz band at its trimmed code | dB | <= 1 | 0 / 0.16 / 0 / 0 | 0 / 0 / 0 / 0 | 0.221 / 0.426 / 0.315 / 0.377 | 0.053 / 0.294 / 0.107 / 0.194 | 0 / 0.11 / 0 / 0.024 |
+| im3_B: worse IM3 product for tones at 760 and 800 MHz, 0.4 Vppd peak combined, 1 GHz band, transient | dBc | <= -40 (stretch <= -45) | -48.91 | -52.82 | -46.77 | -46.84 | -52.38 |
+| noise_B: input-referred noise density at 100 MHz, 1 GHz band, from .noise | nV/rtHz | <= 8 | 4.867 | 4.494 | 5.038 | 5.04 | 4.49 |
+| ocm_B: output common mode in the B MHz band, within 40 mV of 350 mV, over mismatch | mV | 310..390 | 339.7..358.7 / 339.7..358.7 / 339.6..358.7 / 339.6..358.6 | - | - | - | - |
+| cm_pm_B: phase margin of the common-mode loop in the B MHz band | deg | >= 45 | 72.7 / 71.18 / 69.57 / 68.56 | 79.7 / 79.19 / 78.91 / 79.43 | 72.27 / 70.38 / 68.05 / 65.41 | 73.17 / 71.57 / 69.67 / 67.67 | 78.91 / 78.22 / 77.73 / 78.04 |
+| startup: output common mode after power-up from zero supply in the 1 GHz band: bias and common-mode loop start | mV | 310..390 | 346.7 | 344.6 | 346.9 | 346.9 | 344.6 |
+| power_B: supply power in the B MHz band at its mid trim code; the highest-power band bounds the specification | mW | <= 40 | 15.5 / 12.9 / 10.3 / 7.705 | - | - | - | - |
+| model_B: model's -3 dB bandwidth of the B MHz band at mid trim code, against the transistors | % | -5..5 | 0.08 / 0.11 / 0.19 / 0.25 | 0.09 / 0.14 / 0.21 / 0.26 | 0.16 / 0.21 / 0.31 / 0.37 | 0.15 / 0.21 / 0.3 / 0.35 | 0.09 / 0.13 / 0.21 / 0.29 |
+| main_bw_tt_B: untrimmed (mid code) -3 dB bandwidth of the B MHz band at typical, within 5% of nominal: the trim range is centred | MHz | 570..630 / 665..735 / 807.5..892.5 / 950..1050 | 587.5 / 685.3 / 827.9 / 969.4 | - | - | - | - |
+| main_reject: whole circuit in a transient, 1 GHz band, mid trim code: a 2.5 GHz tone comes out at least 30 dB below a 200 MHz tone of equal input | dB | >= 30 | 45.15 | 46.56 | 41.92 | 44.78 | 43.73 |
 | logic_bench: self-checking bench of the decoder against its reference model, every band and trim code | count | <= 0 | 0 | - | - | - | - |
 | logic_reset: outputs that are unknown after power-up and after every input change in Icarus | count | <= 0 | 0 | - | - | - | - |
 | flow_drc: routing violations of the decoder after the stock OpenROAD flow | count | <= 0 | 0 | - | - | - | - |
-| flow_setup_slow: worst setup slack at the slow corner, 5% derate | ns | >= 0 | 3.829 | - | - | - | - |
-| flow_setup_fast: worst setup slack at the fast corner, 5% derate | ns | >= 0 | 5.077 | - | - | - | - |
-| flow_hold_slow: worst hold slack at the slow corner, 5% derate | ns | >= 0 | 0.5622 | - | - | - | - |
-| flow_hold_fast: worst hold slack at the fast corner, 5% derate | ns | >= 0 | 0.2385 | - | - | - | - |
-| im3_B_input_cm: the im3_1000 row with the input common mode at its limits, 0.77 and 0.83 V | dBc | <= -40 | -49.07..-48.7 | -53.43..-51.84 | -46.81..-46.66 | -46.89..-46.73 | -52.94..-51.47 |
-| noise_B_input_cm: the noise_1000 row with the input common mode at its limits, 0.77 and 0.83 V | nV/rtHz | <= 8 | 4.858..4.874 | 4.439..4.529 | 5.036..5.039 | 5.038..5.041 | 4.435..4.525 |
-| trim_range_lo_B: B MHz band, production condition: code 0's gain at B MHz against 50 MHz, above -3 dB by this much (the trim can widen the band) | dB | >= 0.3 | 2.239 / 2.024 / 1.683 / 1.259 | 1.599 / 1.425 / 1.079 / 0.671 | 2.811 / 2.585 / 2.289 / 1.92 | 1.827 / 1.695 / 1.472 / 1.229 | 2.611 / 2.38 / 2.008 / 1.495 |
-| trim_range_hi_B: B MHz band, production condition: code 7's gain at B MHz against 50 MHz, below -3 dB by this much (the trim can narrow the band) | dB | >= 0.3 | 2.887 / 2.834 / 2.652 / 2.398 | 4.823 / 4.748 / 4.446 / 3.966 | 1.06 / 1.011 / 0.885 / 0.782 | 4.239 / 4.112 / 3.701 / 3.141 | 1.371 / 1.396 / 1.422 / 1.464 |
-| shape_trim_B: B MHz band at the code production trim picks: largest deviation from the ideal Butterworth of its own -3 dB frequency, 0.05 to 1.5 f3 | dB | <= 0.5 | 0.496 / 0.442 / 0.341 / 0.663 | 0.524 / 0.634 / 0.478 / 0.881 | 0.531 / 0.35 / 0.347 / 0.592 | 0.233 / 0.549 / 0.561 / 0.828 | 0.413 / 0.277 / 0.326 / 0.811 |
-| im3_B_tt: worse IM3 product for tones at 0.76 and 0.80 of nominal, 0.4 Vppd peak combined, B MHz band, mid trim code, transient; input CM 0.80 V | dBc | <= -45 | -48.33 / -47.88 / -46.92 | - | - | - | - |
-| im3_B_fast: worse IM3 product for tones at 0.76 and 0.80 of nominal, 0.4 Vppd peak combined, B MHz band, mid trim code, transient; input CM 0.83 V | dBc | <= -45 | - | - | -45.22 / -45.23 / -45.08 | -45.1 / -45.23 / -45.12 | - |
-| im3_B_slow: worse IM3 product for tones at 0.76 and 0.80 of nominal, 0.4 Vppd peak combined, B MHz band, mid trim code, transient; input CM 0.77 V | dBc | <= -45 | - | -49.48 / -49.45 / -48.09 | - | - | -48.92 / -48.52 / -47.48 |
-| im3_B_1v14: worse IM3 product for tones at 0.76 and 0.80 of nominal, 0.4 Vppd peak combined, B MHz band, mid trim code, transient; ff, 1.14 V, 85 C, input CM 0.83 V | dBc | <= -45 | - | - | -45.42 / -45.6 / -45.62 / -48.11 | - | - |
-| shape_B: B MHz band, mid trim code: largest deviation from the ideal Butterworth of its own -3 dB frequency, 0.05 to 1.5 f3 | dB | <= 0.5 | 0.496 / 0.349 / 0.369 / 0.746 | 0.83 / 0.616 / 0.637 / 0.718 | 0.224 / 0.481 / 0.328 / 0.556 | 0.71 / 0.319 / 0.376 / 0.506 | 0.302 / 0.358 / 0.271 / 0.811 |
-| model_shape_B: B MHz band, mid trim code: the model's shape (largest deviation from Butterworth, 0.05 to 1.5 f3) less the circuit's | dB | -0.15..0.15 | 0 / -0.006 / -0.031 / -0.06 | - | - | - | - |
-| ocm_B_corners: the ocm_600 row over 16 mismatch samples at the slow, fast and passive-crossing corners | mV | 310..390 | - | 333.3..358.4 / 333.3..358.3 / 333.2..358.2 / 333..358 | 336.1..360.8 / 335.7..360.5 / 335.4..360.2 / 335..359.9 | 336.1..360.8 / 335.7..360.5 / 335.4..360.2 / 335..359.9 | 333.3..358.4 / 333.3..358.3 / 333.2..358.2 / 333..358 |
-| offset_B: differential output offset at DC in the B MHz band, mid trim code, over 16 mismatch samples | mV | -12..12 | -2.722..4.439 / -2.806..4.592 / -3.268..4.5 / -3.409..4.914 | -2.472..4.327 / -2.486..4.571 / -3.054..4.334 / -3.123..4.827 | -2.783..4.423 / -2.905..4.501 / -3.261..4.584 / -3.461..4.893 | -2.783..4.423 / -2.905..4.501 / -3.261..4.584 / -3.461..4.893 | -2.472..4.327 / -2.486..4.571 / -3.054..4.334 / -3.123..4.827 |
-| cm_pm_B_mismatch: phase margin of the common-mode loop in the B MHz band over 16 mismatch samples | deg | >= 45 | 72.19..73.15 / 70.56..71.68 / 68.85..70.17 / 67.72..69.24 | - | - | - | - |
-| bias_servo_pm: phase margin of the bias block's tail-reference servo, worst of 2..5 slices on the tail-gate line | deg | >= 45 | 82 | 95.53 | 78.25 | 78.97 | 97.1 |
-| bias_servo_startup: tail-gate line 1 us after a 1 us ramp of supply and reference from 0 V, against its operating point | mV | -5..5 | -3.647e-05 | -1.91e-05 | -2.611e-05 | -2.611e-05 | -1.91e-05 |
+| flow_setup_slow: worst setup slack at the slow corner, 5% derate | ns | >= 0 | 3.945 | - | - | - | - |
+| flow_setup_fast: worst setup slack at the fast corner, 5% derate | ns | >= 0 | 5.151 | - | - | - | - |
+| flow_hold_slow: worst hold slack at the slow corner, 5% derate | ns | >= 0 | 0.4771 | - | - | - | - |
+| flow_hold_fast: worst hold slack at the fast corner, 5% derate | ns | >= 0 | 0.2017 | - | - | - | - |
+| im3_B_input_cm: the im3_1000 row with the input common mode at its limits, 0.77 and 0.83 V | dBc | <= -40 | -49.07..-48.7 | -53.42..-51.83 | -46.81..-46.65 | -46.89..-46.73 | -52.93..-51.47 |
+| noise_B_input_cm: the noise_1000 row with the input common mode at its limits, 0.77 and 0.83 V | nV/rtHz | <= 8 | 4.859..4.875 | 4.439..4.529 | 5.037..5.04 | 5.039..5.042 | 4.435..4.525 |
+| trim_range_lo_B: B MHz band, production condition: code 0's gain at B MHz against 50 MHz, above -3 dB by this much (the trim can widen the band) | dB | >= 0.3 | 2.076 / 1.846 / 1.452 / 0.975 | 1.396 / 1.193 / 0.782 / 0.316 | 2.682 / 2.452 / 2.118 / 1.706 | 1.661 / 1.501 / 1.218 / 0.925 | 2.448 / 2.216 / 1.801 / 1.234 |
+| trim_range_hi_B: B MHz band, production condition: code 7's gain at B MHz against 50 MHz, below -3 dB by this much (the trim can narrow the band) | dB | >= 0.3 | 2.774 / 2.669 / 2.425 / 2.128 | 4.701 / 4.575 / 4.216 / 3.697 | 0.972 / 0.874 / 0.684 / 0.537 | 4.154 / 3.975 / 3.504 / 2.904 | 1.244 / 1.218 / 1.182 / 1.179 |
+| shape_trim_B: B MHz band at the code production trim picks: largest deviation from the ideal Butterworth of its own -3 dB frequency, 0.05 to 1.5 f3 | dB | <= 0.5 | 0.506 / 0.305 / 0.253 / 0.76 | 0.678 / 0.465 / 0.407 / 0.935 | 0.431 / 0.378 / 0.322 / 0.448 | 0.228 / 0.266 / 0.26 / 0.571 | 0.35 / 0.239 / 0.228 / 0.861 |
+| im3_B_tt: worse IM3 product for tones at 0.76 and 0.80 of nominal, 0.4 Vppd peak combined, B MHz band, mid trim code, transient; input CM 0.80 V | dBc | <= -45 | -48.34 / -47.89 / -46.92 | - | - | - | - |
+| im3_B_fast: worse IM3 product for tones at 0.76 and 0.80 of nominal, 0.4 Vppd peak combined, B MHz band, mid trim code, transient; input CM 0.83 V | dBc | <= -45 | - | - | -45.22 / -45.22 / -45.08 | -45.1 / -45.23 / -45.12 | - |
+| im3_B_slow: worse IM3 product for tones at 0.76 and 0.80 of nominal, 0.4 Vppd peak combined, B MHz band, mid trim code, transient; input CM 0.77 V | dBc | <= -45 | - | -49.49 / -49.27 / -48.24 | - | - | -48.93 / -48.37 / -47.61 |
+| im3_B_1v14: worse IM3 product for tones at 0.76 and 0.80 of nominal, 0.4 Vppd peak combined, B MHz band, mid trim code, transient; ff, 1.14 V, 85 C, input CM 0.83 V | dBc | <= -45 | - | - | -45.42 / -45.59 / -45.62 / -48.1 | - | - |
+| pd_idd_tt: supply current with pd high (vdd pin and the reference it takes from vdd), transient average 2.5..3 us, 600 MHz band | uA | <= 10 | 0.08525 | - | - | - | - |
+| pd_idd_slow: supply current with pd high, slow corners (ss, 1.14 V, -20 C), 600 MHz band | uA | <= 0.025 | - | 0.008091 | - | - | 0.008086 |
+| pd_idd_fast: supply current with pd high, fast corners (ff, 1.26 V, 85 C), 600 MHz band | uA | <= 5.5 | - | - | 1.823 | 1.823 | - |
+| pd_wake: after pd falls: output common mode within 10 mV of its value before power-down and differential output within 1 mV of its settled value, time from pd's edge, 600 MHz band | us | <= 1.2 | 0.6841 | 0.8955 | 0.5376 | 0.624 | 0.7863 |
+| pd_gain: gain at 100 MHz 1.5 us after pd falls against before power-down, 600 MHz band, mid code (50 mV differential peak, one period each) | dB | -0.1..0.1 | -0.0022 | 0.0024 | 0.0069 | 0.0064 | 0.0034 |
+| settling_band_off_exc: output common mode's largest excursion from its final value after a band step to a wider band (600 -> 700 -> 850 -> 1000 MHz, mid trim code), worst step | mV | <= 150 | 94.65 | 86.85 | 93.92 | 93.11 | 87.33 |
+| settling_band_off_time: time from the band pin edge until the output common mode stays within 5 mV of its final value, band step to a wider band, worst step | ns | <= 135 | 48.85 | 84.4 | 44.23 | 47.58 | 75.12 |
+| settling_band_exc: output common mode's largest excursion from its final value after a band step, 600 -> 700 -> 850 -> 1000 -> 600 MHz at the mid trim code, worst step | mV | <= 150 | 361.4 | 345.4 | 325.5 | 323.1 | 345.3 |
+| settling_band_time: time from the band pin edge until the output common mode stays within 5 mV of its final value, band step, worst step (1000 -> 600 MHz) | ns | <= 135 | 226.7 | 223.1 | 163.5 | 167.2 | 268.9 |
+| settling_trim_exc: output common mode's largest excursion from its final value after a trim step (4 -> 0 -> 7 -> 0 in the 600 MHz band, all four segments trimming), worst step | mV | <= 150 | 105.3 | 78.24 | 126.6 | 127.9 | 77.69 |
+| settling_trim_time: time from the trim pin edge until the output common mode stays within 5 mV of its final value, trim step in the 600 MHz band, worst step | ns | <= 45 | 14.93 | 8.73 | 12.54 | 14.08 | 7.98 |
+| shape_B: B MHz band, mid trim code: largest deviation from the ideal Butterworth of its own -3 dB frequency, 0.05 to 1.5 f3 | dB | <= 0.5 | 0.506 / 0.357 / 0.381 / 0.738 | 0.838 / 0.623 / 0.645 / 0.717 | 0.216 / 0.477 / 0.32 / 0.549 | 0.71 / 0.318 / 0.387 / 0.499 | 0.314 / 0.36 / 0.282 / 0.801 |
+| model_shape_B: B MHz band, mid trim code: the model's shape (largest deviation from Butterworth, 0.05 to 1.5 f3) less the circuit's | dB | -0.15..0.15 | -0.013 / -0.014 / -0.032 / -0.01 | - | - | - | - |
+| ocm_B_corners: the ocm_600 row over 16 mismatch samples at the slow, fast and passive-crossing corners | mV | 310..390 | - | 337.8..357 / 337.8..356.9 / 337.7..356.9 / 337.5..356.7 | 341.2..359 / 340.8..358.8 / 340.5..358.4 / 340.2..358.1 | 341.2..359 / 340.8..358.8 / 340.5..358.4 / 340.2..358.1 | 337.8..357 / 337.8..356.9 / 337.7..356.9 / 337.5..356.7 |
+| offset_B: differential output offset at DC in the B MHz band, mid trim code, over 16 mismatch samples | mV | -12..12 | -2.361..4.832 / -3.03..4.734 / -3.259..4.774 / -2.324..5.697 | -2.06..4.672 / -2.707..4.491 / -2.948..5.057 / -1.96..5.69 | -2.537..4.256 / -3.16..4.214 / -3.364..4.249 / -2.553..4.905 | -2.537..4.256 / -3.16..4.214 / -3.364..4.249 / -2.553..4.905 | -2.06..4.672 / -2.707..4.491 / -2.948..5.057 / -1.96..5.69 |
+| cm_pm_B_mismatch: phase margin of the common-mode loop in the B MHz band over 16 mismatch samples | deg | >= 45 | 72.32..73.56 / 70.72..72.15 / 69.03..70.75 / 67.91..69.95 | - | - | - | - |
+| bias_servo_pm: phase margin of the bias block's tail-reference servo, worst of 2..5 slices on the tail-gate line | deg | >= 45 | 82 | 95.52 | 78.24 | 78.97 | 97.09 |
+| bias_servo_startup: tail-gate line 1 us after a 1 us ramp of supply and reference from 0 V, against its operating point | mV | -5..5 | 3.659e-05 | -2.193e-05 | 5.197e-06 | 5.197e-06 | -2.193e-05 |
 <!-- end spec-table -->
 
 ## Linearity in every band
@@ -279,30 +415,35 @@ five).
 ## Shape against Butterworth
 
 The largest deviation of each band's response, relative to DC, from the ideal fifth-order
-Butterworth of its own -3 dB frequency over 0.05 to 1.5 f3 (dB; the run of b1ff7ef, gm_core
-extracted): at the mid code (response bench, rows shape_B) and at the code production trim picks,
-at the corner's own supply and temperature with 0.80 V (trim bench, rows shape_trim_B). Both
-rows are bound at 0.5 dB and are not met at every corner (`signoff/pending`).
+Butterworth of its own -3 dB frequency over 0.05 to 1.5 f3 (dB; the run of 18ea216, gm_core
+extracted, other blocks schematic): at the mid code (response bench, rows shape_B) and at the
+code production trim picks, at the corner's own supply and temperature with 0.80 V (trim bench,
+rows shape_trim_B). Both rows are bound at 0.5 dB. At the trimmed code the 700 and 850 MHz bands
+meet it at every corner; the 600 MHz band (tt, slow_cold) and the 1000 MHz band (four corners)
+do not, nor the mid code at the slow and passive-crossing corners (`signoff/pending`).
 
 | corner | mid code, 600 / 700 / 850 / 1000 | trimmed code, 600 / 700 / 850 / 1000 | codes picked |
 |---|---|---|---|
-| tt | 0.496 / 0.349 / 0.369 / 0.746 | 0.496 / 0.442 / 0.341 / 0.663 | 4 / 3 / 3 / 3 |
-| slow_cold | 0.830 / 0.616 / 0.637 / 0.718 | 0.524 / 0.634 / 0.478 / 0.881 | 2 / 2 / 2 / 1 |
-| fast_hot | 0.224 / 0.481 / 0.328 / 0.556 | 0.531 / 0.350 / 0.347 / 0.592 | 5 / 5 / 5 / 5 |
-| fast_rbcs_cwcs | 0.710 / 0.319 / 0.376 / 0.506 | 0.233 / 0.549 / 0.561 / 0.828 | 2 / 2 / 2 / 2 |
-| slow_rwcs_cbcs | 0.302 / 0.358 / 0.271 / 0.811 | 0.413 / 0.277 / 0.326 / 0.811 | 5 / 5 / 5 / 4 |
+| tt | 0.506 / 0.357 / 0.381 / 0.738 | 0.506 / 0.305 / 0.253 / 0.760 | 4 / 3 / 3 / 3 |
+| slow_cold | 0.838 / 0.623 / 0.645 / 0.717 | 0.678 / 0.465 / 0.407 / 0.935 | 2 / 2 / 1 / 1 |
+| fast_hot | 0.216 / 0.477 / 0.320 / 0.549 | 0.431 / 0.378 / 0.322 / 0.448 | 5 / 6 / 6 / 6 |
+| fast_rbcs_cwcs | 0.710 / 0.318 / 0.387 / 0.499 | 0.228 / 0.266 / 0.260 / 0.571 | 2 / 2 / 2 / 2 |
+| slow_rwcs_cbcs | 0.314 / 0.360 / 0.282 / 0.801 | 0.350 / 0.239 / 0.228 / 0.861 | 5 / 5 / 5 / 4 |
 
 ## The model against the transistors
 
 The model (`model/circuit.py`, `model/blocks.py`, `model/distortion.py`) is the ladder of
 `model/ladder.py` as built: a Norton source Gm(s) into node A's own admittance, two coils per
-branch (r = delta L), each bank as the sum of its units at the code (a unit on: its capacitor
-through its switch's R_on, with its shunt G = delta C; off: what the open switch leaves), the
+branch (r = delta L), each bank at the code (since c8a58ec the drawn bank read whole, extracted,
+at every band and code: its units on, through their switches' R_on with their shunt G = delta C,
+and off, with what the open switches leave, its loss units and its wire; before, the sum of its
+units, each simulated on and off), the
 wire loads at nodes A, B, C (finding 13: node C is where the bandwidth is most sensitive), the
 output follower's gain and input admittance, the input pole, and each noise source as a
 density. Its parameters come from the model bench's block simulations at each corner
-(`benches/model_bench.py`): the drawn core (extracted) at every band and trim code, every unit
-of both banks on and off, the coils, the wires, the follower with its sink and load. It predicts
+(`benches/model_bench.py`): the drawn core (extracted) at every band and trim code, both banks
+(since c8a58ec extracted, at every band and code), the coils, the wires, the follower with its
+sink and load. It predicts
 response, step response and noise for all 32 codes; the row compares its mid-code -3 dB
 bandwidth with the whole circuit's. In the sign-off the bench takes the core at the mid code
 alone, which is what the rows compare (`--codes mid`); `make records` runs it with all eight
@@ -344,9 +485,16 @@ bands (tones at 0.76 and 0.8 of the band): -46.3 / -46.7 / -47.3 dBc at tt (mode
 
 `rtl/decoder.sv`, combinational, synthesised by Yosys to the kit's standard cells for the
 whole-circuit benches (`make decoder`). Its bench (`benches/logic_bench.py`) checks the
-gate-level netlist in Icarus against a reference model at every one of the 32 codes and after
-every single-pin change between codes (352 checks of 48 output bits), and its reset test powers
-up at every code and releases every pin from X at every code. The stock OpenROAD flow
+gate-level netlist in Icarus against a reference model at every one of the 64 codes {pd, band,
+trim} and after every single-pin change between codes (832 checks of 38 output bits), and its
+reset test powers up at every code and releases every pin from X at every code (448 starts).
+With pd high it holds the switched slices' enables off and passes pd on as pdo and pdb; the
+bank enables keep the band and trim. Bench and reset test on a8b9e2c: 0 failures, 0 unknown
+outputs; its flow: 0 DRC violations, setup slack 3.94 / 5.15 ns and hold slack 0.48 / 0.20 ns at
+the slow / fast corner (`signoff sim signoff/puffin_ladder.toml logic flow --corner tt`); the
+transistor-level deck `decoder_dc` (eight steps through pd, band and trim): no wrong level,
+settling 4.3 ns at tt and 5.8 ns at slow_cold, 5.7 / 0.38 / 327 nA at rest at tt / slow_cold /
+fast_hot (`python3 tools/crossings.py --deck decoder_dc` on the tree of a8b9e2c, schematic). The stock OpenROAD flow
 (`flow/`, `make flow`) places and routes it with both Liberty corners (slow 1.08 V 125 C, fast
 1.32 V -40 C), a virtual clock of 10 ns with 2 ns input and output delays (the pins are static:
 the constraint bounds the pin-to-switch delay at 6 ns) and a 5% derate. Figures in the
@@ -381,6 +529,7 @@ figure is the built network's; the circuit's is in the specification table, rows
 | gm_slice_sw (x3, slices 2..4, in gm_core) | gm_slice with an NMOS cascode (35 um a half side, gate = the slice's enable) between the input drains and node A, a PMOS bleed (28 um, gate on the load line) into each cascode's source carrying 4/9 of the current, loads narrowed to 35 um | Gm 2.52 mS, r_out 6.9 kohm; drain 108 fF per side on, 81 fF off; input pair 0.30 V VDS against 0.19 V VDsat at ff, 1.14 V, 85 C |
 | gm_core (drawn) | the five slices in common centroid and the termination (rppd branches with mid-branch PMOS switches), 273.6 x 102.0 um | DRC clean, LVS match; node A 1.00-1.04 pF per side in the 1000 MHz band (core alone, extracted); 1.00-1.03 pF effective in the whole circuit (nodes bench) |
 | cap banks | cmim units with an NMOS series switch (Q >= 50 at their band edge), each with its own shunt rppd G = delta x C | - |
+| c2_bank, c1_bank (drawn) | each bank whole, one column a unit, the n half the mirror of the p half, 432.7 x 102.6 um and 403.7 x 73.8 um | DRC clean, LVS match; 142 / 111 fF of wire per side (extracted); mid code, 600 MHz: 4354 / 2973 / 1996 / 1484 fF and 2253 / 1826 / 1300 / 960 fF (600..1000 MHz bands, extracted, `signoff sim signoff/banks.toml banks --corner tt` on c8a58ec) |
 | cmfb | replica follower, PMOS-input OTA (output ratio 3/8), 10 pF cmim on pgate; follower boost (10.2x copy into the sinks' bias, on only at the fast, hot end) | loop PM 66.3-80.6 deg over 2..5 slices (block deck, all crossings) |
 | out_follower | NMOS follower 400/0.13 um, 0.8 mA floor per side (0.79 mA at tt), 4.4 mA at fast_hot (boost); sinks 96 units of 2/0.5 um | gain 0.86, -3 dB at 3.75 GHz (3.86 slow_cold, 10.8 fast_hot) into 0.5 pF; HD3 -59.4 dBc at tt |
 | bias | self-cascode reference chain; tail servo (replica tail held at the tails' drain level) | tail current 1.10 mA (-7% / +9% over corners and input CM); servo PM >= 78 deg |
@@ -403,7 +552,7 @@ hold the slices on and off and the termination at the code.
 | capacitor units on (C1 and C2 banks) | C 5-14% below nominal (the rest is the switch's and plates' parasitic, 6-55 fF), R_on 4.7 ohm (1.13 pF, 600 MHz segment) to 192 ohm (30 fF trim unit): series Q about 50 at each unit's band edge |
 | capacitor units off | 7-65 fF left, through the open switch |
 | coils | 28.9 nH with 21.2 ohm, 17.4 nH with 12.8 ohm (Q 6 at 700 MHz) |
-| wire estimates | node A 20 fF, node B 10 fF, node C 15 fF per side (and 15 fF per side inside each bank) |
+| wire estimates | node A 20 fF, node B 10 fF, node C 15 fF per side (and, before c8a58ec, 15 fF per side inside each bank; the drawn banks' wire is extracted) |
 | core nonlinearity | a3/a1 -0.46..-0.59 /V^2 at the gates (node A held; 1000 .. 600 MHz band), the slices' output conductance g_o3 0.18-0.97 mA/V^3 against node A's swing |
 
 ## Main curves
@@ -436,24 +585,61 @@ gm_core as drawn (`make layout-png`, `layout/gm_core.py`):
 
 ![gm_core](gm_core_layout.png)
 
+c2_bank and c1_bank as drawn (`make layout-png`, `layout/cap_bank.py`):
+
+![c2_bank](c2_bank_layout.png)
+
+![c1_bank](c1_bank_layout.png)
+
+## Drawn banks
+
+Extracted in the whole-circuit sign-off: gm_core only. The banks, drawn and signed off alone
+(`signoff/banks.toml`, SIGNOFF OPEN on their capacitance rows), were run once in the whole
+circuit: at tt on c8a58ec (`signoff sim signoff/puffin_ladder.toml BENCH --corner tt`, gm_core and both
+banks extracted), against 8ea1457 (banks schematic):
+
+| figure, 600 / 700 / 850 / 1000 MHz | banks schematic | banks extracted |
+|---|---|---|
+| mid-code -3 dB bandwidth, untrimmed (MHz; trim bench, row main_bw_tt) | 587.5 / 685.3 / 827.9 / 969.4 | 574.6 / 662.6 / 784.1 / 897.5 |
+| shape at mid code (dB; response bench) | 0.506 / 0.357 / 0.381 / 0.737 | 0.627 / 0.498 / 0.640 / 0.864 |
+| node B / node C capacitance, mid code (fF; nodes bench) | 4251 / 2829 / 1821 / 1290; 2286 / 1846 / 1304 / 952 | 4359 / 2978 / 2000 / 1489; 2367 / 1939 / 1413 / 1074 |
+| bandwidth after production trim (MHz) | 587.6 / 716.2 / 862.0 / 1002.9 | 602.7 / 711.5 / 858.0 / rejected (code 0 0.53 dB below -3 dB) |
+
+The banks' own parasitics (the open switches' strips, the bottom plates, the rails) load nodes
+B and C by 108..199 and 81..122 fF more than the 7.5 fF estimate they replace; the value table
+has not been refitted to them (design notes, part six), and the whole-circuit rows are signed
+off with the banks schematic.
+
 ## Unmet, open and not run
 
 - The shape rows (project rows, each band's largest deviation from the ideal Butterworth of its
   own -3 dB frequency over 0.05 to 1.5 f3, at most 0.5 dB at every corner), at the mid code and
-  at the trimmed code (the table "Shape against Butterworth" above, the run of b1ff7ef;
-  `signoff/pending`): the 1000 MHz band misses at every corner (0.51..0.81 dB at the mid code,
-  0.59..0.88 trimmed), the other bands at the slow and passive-crossing corners (up to 0.83 dB at
-  the mid code, 0.63 trimmed). Five recorded attempts on the 1000 MHz band; the two fits aimed
-  at the trimmed codes were not kept, since their banks cost the 1000 MHz band's trim range at
-  fast_hot (design notes, part five). Each band keeps the ideal's attenuation at 1.5 f3 within
-  0.7 dB at every corner.
+  at the trimmed code (the table "Shape against Butterworth" above, the run of 18ea216;
+  `signoff/pending`): at the trimmed code the 600 MHz band misses at tt and slow_cold (0.505,
+  0.678 dB) and the 1000 MHz band at four corners (0.57..0.94 dB); at the mid code the 1000 MHz
+  band misses at four corners (0.55..0.80 dB) and the others at the slow and passive-crossing
+  corners (up to 0.84 dB), the 600 MHz band at tt too (0.506). Three recorded attempts on the
+  trimmed rows (two fits not kept; the termination's trim slope kept, which met the 700 and 850
+  MHz bands) and five on the 1000 MHz band (design notes, part five). Each band keeps the ideal's
+  attenuation at 1.5 f3 within 0.7 dB at every corner.
+- The trim range narrowed with the termination's trim slope: the 1000 MHz band's code 0 at
+  slow_cold reads 0.317 dB above -3 dB (row 0.3 dB).
 - IM3 in the 600..850 MHz bands meets -45 dBc at every corner and at ff, 1.14 V, 85 C, with
   0.08..0.6 dB of margin at the fast end.
 - Tail current moves -7% / +9% with the input common mode and the supply.
 - Operating points: in the run, ngspice reached the operating point of some im3_600, im3_700 and
   cm runs only through its transient fallback (a sign-off note); their figures are met, and the
   runs were not looked into further.
-- Not simulated: settling after a band or trim change, and there is no power-down; power-up
+- A band step to a narrower band (slices switched on) drives the output common mode to its
+  clamps, 0.70 V and then vss, and settles in up to 259 ns (slow_rwcs_cbcs): rows
+  `settling_band_exc` and `settling_band_time` (150 mV, 135 ns, as for the steps to a wider band)
+  are unmet and on `signoff/pending`; levers in the design notes ("Band- and trim-change
+  settling"), none built. After a change to a narrower band, wait 300 ns before using the
+  output.
+- Power-down: the vocm pin supplies the output sinks' leakage with pd high, 2.8 uA at the fast
+  corners; wake-up has been simulated in the 600 MHz band only (the slowest by its load-gate and
+  tail-line capacitance), with the reference, vocm and the inputs present throughout.
+- Not simulated: one slice switching on, trim steps outside the 600 MHz band; power-up
   orders other than the supply, reference, vocm and pins ramping together over 1 us; the
   decoder's routed layout inside the whole circuit (the whole circuit uses the Yosys netlist
   with the cells' SPICE, the flow routes its own synthesis of the same RTL).

@@ -10,7 +10,8 @@ corner's model lines added (`make crossings` runs them at every crossing); "sign
 
 Part one is the first cut (schematic only, three corners); part two is the work that drew the
 core and closed the corners (gm_core extracted, five corners); part three the model against the
-transistors and the decoder's bench and flow.
+transistors and the decoder's bench and flow; part six draws the capacitor banks (gm_core and
+both banks extracted).
 
 # Part one: the first cut
 
@@ -1506,6 +1507,110 @@ boost (the section above) came after LOADING was read: at tt it moves the follow
 +3.7% and their sinks' drain capacitance, not node C's own loading, which LOADING holds (the
 value table's figure of the follower's input was not read again).
 
+## The termination trimmed with the capacitors (third attempt on the trimmed shape)
+
+Why: the two fits over the trimmed codes (above) were not kept, and the shape after trim still
+moved with the code: the slow_cold and fast_rbcs_cwcs parts (codes 1 and 2) read 0.52..0.88 dB
+in every band. The coils do not trim. A ladder whose coils are fixed keeps its shape when its
+frequency scale moves only if its capacitors go as k and its termination conductance as sqrt(k)
+(L = l R0 / w0 and C = c / (R0 w0) with L held: R0 goes as w0, C as 1 / w0^2): about +3.5% of
+G_T per code, where the architecture's termination fell 1.75% per code (finding 4: it held
+peaking at the fast corner when rppd and cmim fall together, which the trim cannot see).
+
+The model first (`model.design` with only `g_step` changed, at the codes the trim bench had
+picked on the banks of 828931e; the mid-code fit is untouched, since the termination at code 4
+is the same): worst trimmed shape 0.64 / 0.88 / 0.98 / 1.49 dB at -1.75% a code, 0.55 / 0.75 /
+0.79 / 1.18 at 0, 0.46 / 0.60 / 0.60 / 0.93 at +1.75%, 0.47 / 0.51 / 0.48 / 1.03 at +3.5%, which
+misses the end-code bound at fast_hot (1000 MHz band, 0.25 dB against 0.3). The model reads the
+trimmed shape high (its trim step is 8% too large, above), so its trend was taken, not its figures.
+
+Built: the termination conductance rises 1.75% per code, G = G_band x (1 + 0.0175 (code - 4)):
+every segment is 93% fixed plus its sub-units of 1.75, 3.5 and 7% (the same sizes as before) on
+the trim bits themselves. Their PMOS gates take tcb, the complement of the capacitor enables
+(on with the segment and the bit); the decoder's trb outputs are gone (36 outputs, was 48), and
+gm_core's pins are tcb0..tcb11 in place of trb0..trb11 (`model/banks.py`, PLAN["g_step"] =
+-0.0175; `make banks` regenerated spice/gm_core.sp; the banks of C1 and C2 are unchanged).
+
+Circuit: `signoff sim signoff/puffin_ladder.toml trim --corner tt,slow_cold,fast_hot,fast_rbcs_cwcs,slow_rwcs_cbcs`
+and `... response ...` at the five corners on this tree, gm_core extracted, other blocks
+schematic; before: the run of b1ff7ef.
+
+| corner | codes (600 / 700 / 850 / 1000) | trimmed shape (dB) | before: codes; trimmed shape |
+|---|---|---|---|
+| tt | 4 3 3 3 | 0.505 / 0.305 / 0.253 / 0.760 | 4 3 3 3; 0.496 / 0.442 / 0.341 / 0.663 |
+| slow_cold | 2 2 1 1 | 0.670 / 0.465 / 0.406 / 0.934 | 2 2 2 1; 0.524 / 0.634 / 0.478 / 0.881 |
+| fast_hot | 5 6 6 6 | 0.431 / 0.378 / 0.322 / 0.448 | 5 5 5 5; 0.531 / 0.350 / 0.347 / 0.592 |
+| fast_rbcs_cwcs | 2 2 2 2 | 0.228 / 0.266 / 0.260 / 0.571 | 2 2 2 2; 0.233 / 0.549 / 0.561 / 0.828 |
+| slow_rwcs_cbcs | 5 5 5 4 | 0.350 / 0.232 / 0.228 / 0.800 | 5 5 5 4; 0.413 / 0.277 / 0.326 / 0.811 |
+
+- Met: shape_trim_700 and shape_trim_850 at every corner (0.465 and 0.406 dB at worst). The
+  mean over the five corners falls in every band: 0.439 -> 0.437, 0.450 -> 0.329, 0.411 ->
+  0.294, 0.755 -> 0.703 dB.
+- Not met: the 600 MHz band at slow_cold, worse than before (0.670 against 0.524): that band's
+  slow_cold part wants more termination at its low code, not less, unlike the 700 and 850 MHz
+  bands; its own segment s3 carries only 9% of its termination, too little to give it a slope
+  of its own. The 1000 MHz band: better at the fast corners (0.448 and 0.571 against 0.592 and
+  0.828), worse at tt and slow_cold (0.760 and 0.934 against 0.663 and 0.881); its mid-code
+  shape is 0.74 dB at tt, which no slope of the trim mends.
+- Mid code (response bench): 0.506 / 0.357 / 0.381 / 0.737 dB at tt, worst 0.838 / 0.622 /
+  0.645 / 0.800 (before 0.496 / 0.349 / 0.369 / 0.746 and 0.830 / 0.616 / 0.637 / 0.811): the
+  code-4 termination is the 7% sub-unit where it was the 1.75% and 3.5% ones, and the 600 MHz
+  band's tt figure crosses the row by 0.006 dB (shape_600 now misses at tt as well); the 1000
+  MHz band now meets it at fast_rbcs_cwcs (0.499).
+- Held (same runs): trimmed bandwidth 587.6..611.2 / 687.8..716.2 / 836.9..872.5 /
+  984.6..1009.4 MHz; DC gain -5.16 dB at worst (1000 MHz band, fast_hot; was -4.74); peaking
+  0.426 dB at worst (was 0.48); gm_core `signoff run`: SIGNOFF PASS (gmrt 1.300 / 1.160 / 1.181
+  / 0.981 V/V at the lowest, fast_hot; node A 1027 fF per side at worst, slow_cold); model
+  bench at tt: bandwidth within 0.31%, shape_err -0.012 / -0.014 / -0.049 / -0.062 dB; logic
+  bench and reset test 0 failures, 0 unknown; flow: no DRC violation, setup slack 3.95 / 5.15
+  ns, hold 0.50 / 0.21 ns (slow / fast).
+- Cost: the trim range narrows. The end code nearest -3 dB: trim_range_lo_1000 at slow_cold
+  0.317 dB (row 0.3; before, 0.67 dB was the least margin of any end code), trim_range_hi_1000
+  at fast_hot 0.536 dB. At tt the eight codes span +15.0..-10.8% (600 MHz band) and
+  +6.5..-8.7% (1000 MHz band) of nominal bandwidth, against +16.7..-11.2% and +9.3..-9.8%.
+
+The run (`.ci/run` on a clean clone of 8ea1457, the decoder resynthesised without trb) read the
+same codes at every corner and the trimmed shapes within 0.008 dB of the table above
+(shape_trim_600 at slow_cold 0.678, shape_trim_700 at slow_rwcs_cbcs 0.239); the trimmed
+bandwidth of the 850 MHz band 836.9..877.2 MHz; every other figure as listed.
+
+Failures on the way:
+1. The flow's report stopped the flow bench ("36 outputs timed, 48 expected"): it counts the
+   decoder's outputs. Fix: 36 in `flow/report.tcl`.
+2. The planted decoder fault's patch (`tests/faults/decoder_trim_bit_order.patch`) had the trb
+   line in its context and said the termination kept the right order; rewritten for the
+   decoder without trb (tcb follows tc, and the termination with it).
+
+### CI time on this machine (the run of 8ea1457)
+
+`.ci/run` on a clean clone of 8ea1457 (empty HOME, 8 cores, nothing else running): exit 0 in
+31 min 17 s, 12158 s user and 119 s system, 205 CPU-minutes; the run of a1d9a9d (the circuits of
+b1ff7ef) took 32 min and 210 CPU-minutes on the same kind of machine, the runs of b1ff7ef and
+990bcbd 24 min and 155..161. Per bench (each run folder's first to last file, summed; one
+ngspice thread a run, so about its CPU time):
+
+| bench | runs | CPU-minutes | s a run | s a run, part four's table |
+|---|---|---|---|---|
+| trim | 5 | 39.5 | 474 | 351..395 |
+| im3 | 16 | 31.3 | 118 | 101 |
+| cm | 80 | 28.6 | 21 | 16..26 |
+| im3_600 / 700 / 850 | 18 | 35.5 | 112..125 | 72..101 |
+| cmloop | 21 | 13.5 | 39 | 38 |
+| model | 5 | 11.3 | 135 | 80..91 |
+| main | 5 | 9.4 | 113 | 118 |
+| noise / startup / response / power / flow / bias_loop / logic | 33 | 12.7 | | |
+
+The spec stage is 182 CPU-minutes of it; the faults stage 272 s wall. The trim bench's time is
+its operating points: a hand run of three of its production sweeps took 13.9 s with 192 points
+a sweep and 13.5 s with 3, 1929 Newton iterations in all (643 an operating point) and 10.4 s of
+device loading (about 5.4 ms a load, PSP through OSDI). KLU finds the matrix singular at the
+first iteration (a PSP noise node of a decoder cell), and dynamic gmin stepping then takes the
+operating point. Tried on that deck, none cutting the iterations: gminfactor 30 (1900
+iterations), 1000 (7771), noopiter (1917), itl1 = 300 (1929), rshunt 1e9 / 1e10 / 1e12 (2099 /
+1959 / 2220); gmin 1e-10 / 1e-9 (1920 / 1914); the operating point by transient instead (`optran 0 0 0 50n 5u 0`: 6449 iterations, and a response 0.014 dB off at the nominal frequency, since the off units' floating inner nodes settle elsewhere; `optran 1 0 0 20n 2u 0` failed). Not found: why the same benches take 15..35% longer a run than part four's table
+(the trim bench's extreme decks and shape are as before). Open: CI over 30 minutes and over the
+180 CPU-minutes aimed at.
+
 ## The merged design, from the run (part five)
 
 "The run" here is `.ci/run` on a clean clone of b1ff7ef (empty HOME, 8 cores, shared/ beside
@@ -1547,11 +1652,17 @@ b1ff7ef.
 
 ## Left open (part five)
 
-- The shape rows at the mid code and at the trimmed code (`signoff/pending`): the 1000 MHz band
-  at every corner, the others at the slow and passive-crossing corners.
-- The fit over the trimmed codes (finding 33): its banks were not kept twice; next, the model's
-  trim step as built (an off sub-unit's residual capacitance), then the end-code allowance, then
-  the trim bench at every corner; in the 1000 MHz band a wider trim step.
+- The shape rows (`signoff/pending`, the run of 8ea1457): at the trimmed code the 600 MHz band
+  at tt and slow_cold and the 1000 MHz band at four corners, after three recorded attempts (the
+  third, the termination's trim slope, kept); at the mid code the 1000 MHz band at four corners,
+  the others at the slow and passive-crossing corners and the 600 MHz band at tt (0.506 dB).
+- The fit over the trimmed codes (finding 33): its banks were not kept twice; what it waits on
+  is the model's trim step as built (an off sub-unit's residual capacitance), then the end-code
+  allowance; in the 1000 MHz band a wider trim step.
+- The trim range: the 1000 MHz band's code 0 at slow_cold reads 0.317 dB above -3 dB (row 0.3)
+  since the termination trims with the capacitors.
+- CI: 31 min 17 s and 205 CPU-minutes on this machine (the section above), over the 30 minutes
+  and 180 CPU-minutes aimed at; the operating points of the AC benches are most of it.
 - The value table's LOADING was read before the follower boost; the boost moves the followers'
   tt current by +3.7% (their input capacitance with it, not read again).
 - IM3 in the 600..850 MHz bands holds -45 dBc with 0.08..0.23 dB at the fast corners and
@@ -1560,3 +1671,383 @@ b1ff7ef.
   (the 600 MHz band's tt figure moved +2.8%, inside its +-12%).
 - Power-down, band- and trim-change settling (findings 25, 29), the bank units, follower, loop
   and bias drawn: not built here.
+
+# Band- and trim-change settling (design review findings 25, 29)
+
+The settling bench (`benches/settling.sp`, rows `settling_*` in `signoff/puffin_ladder.toml`)
+runs the whole macro, gm_core extracted and every other block schematic, in one transient from
+its operating point in the 600 MHz band at the mid code: band 600 -> 700 -> 850 -> 1000 -> 600
+MHz at code 4, then trim 4 -> 0 -> 7 -> 0 in the 600 MHz band (all four segments trimming), each
+pin a 100 ps edge through 1 kohm, each step held 150..400 ns. `model/settling.py` reads the
+record (the output common mode and the five pins) and prints each step's largest excursion of
+v_cm from its final value (the mean of the hold's last 20 ns, which must lie within 0.2 mV of it)
+and the time from the pin edge until v_cm stays within 5 mV of it. Figures below: `signoff sim
+signoff/puffin_ladder.toml settling --corner C` on the tree of 0a2a120 (gm_core extracted, other
+blocks schematic); excursion (mV) / settling time (ns).
+
+| step | tt | slow_cold | fast_hot | fast_rbcs_cwcs | slow_rwcs_cbcs |
+|---|---|---|---|---|---|
+| band 600 -> 700 | 80.8 / 49.7 | 83.2 / 76.1 | 68.8 / 47.2 | 66.7 / 51.1 | 83.8 / 69.8 |
+| band 700 -> 850 | 98.4 / 58.2 | 68.0 / 90.4 | 106.0 / 55.6 | 103.6 / 61.5 | 67.1 / 81.2 |
+| band 850 -> 1000 | 111.7 / 49.0 | 109.2 / 85.9 | 99.1 / 43.8 | 97.4 / 48.2 | 109.8 / 76.5 |
+| band 1000 -> 600 | 357.5 / 220.5 | 345.4 / 213.4 | 326.2 / 160.7 | 324.3 / 164.9 | 345.2 / 258.7 |
+| trim 4 -> 0 | 47.2 / 2.7 | 30.9 / 2.7 | 62.3 / 2.6 | 62.7 / 3.4 | 30.8 / 2.6 |
+| trim 0 -> 7 | 59.6 / 14.9 | 38.6 / 8.7 | 83.3 / 12.7 | 84.9 / 14.3 | 37.4 / 7.9 |
+| trim 7 -> 0 | 105.3 / 3.7 | 78.2 / 2.8 | 126.5 / 3.6 | 127.9 / 3.6 | 77.7 / 2.7 |
+| CPU s (user + sys, `/usr/bin/time`) | 77.7 | 70.4 | 61.8 | 63.6 | 68.4 |
+
+What moves the common mode, from a run of the first deck with pgate, vbt, the termination
+midpoint and node A saved (tt, 1 ns steps, 250 ns holds; its band-step figures are those of the
+table within 0.1 mV):
+
+- **To a wider band (slices off).** The switched slice's tail and cascode are cut within the
+  decoder's edge while its PMOS loads keep driving node A until the 1 um pull-up has raised
+  their gate line: node A's common mode rises 49..113 mV within 1..3 ns at tt (the output
+  67..112 mV over the corners), then the output dips 27..56 mV below its final value, and the
+  loop brings it back with its own time constant (17..37 ns). pgate moves 5 mV at most. Finding 29's figures (103..176 mV,
+  43..91 ns, an earlier tree) read these three steps; here 67..112 mV and 44..90 ns.
+- **To a narrower band (slices on), 1000 -> 600 MHz.** Three slices switch on at once. Their
+  tail-gate lines, held at vss while off, share charge with vbt (its 2 pF and the two tails on):
+  vbt falls from 0.416 to 0.299 V within 2 ns. Their load-gate lines, held at vdd while off,
+  share charge with pgate (10 pF and the two slices' loads): pgate rises from 0.594 to 0.695 V,
+  which puts each load-gate line at C = 0.77 pF (3 C (1.2 - 0.695 V) = (10 pF + 2 C) (0.695 -
+  0.594 V)). With the tails nearly off node A rises to 1.18 V and the output common mode to
+  0.70 V; the bias servo brings vbt back within about 100 ns, while pgate comes back only at the
+  common-mode OTA's largest output current (3/8 of its 40 uA tail, 15 uA: 1 mV/ns on its 14 pF),
+  so node A then falls to 0.17 V and the output sits at vss from about 70 to 140 ns after the
+  edge; pgate is back at about 180 ns, and the output within 5 mV at 160..259 ns over the
+  corners.
+- **Trim steps.** Kicks within 3 ns: the sub-units' switch gates couple through the floating
+  capacitors onto nodes B and C, positive when units switch on (0 -> 7) and negative when they
+  switch off (4 -> 0, 7 -> 0: 31..128 mV); node A's common mode takes them back in a few ns,
+  and every trim step is within 5 mV after 15 ns at most.
+
+The rows and their bounds (the reasons are written beside each row): band steps to a wider
+band 150 mV (the switched slice's load charge, about 0.2 pC per side on 1.3 pF of common-mode
+capacitance, 0.13 V at the output) and 135 ns (6.1 ns of decoder, then 37 ns x ln(150/5) at the
+slowest crossover, 4.3 MHz); every band step held to the same 150 mV and 135 ns, since a band
+change should disturb the output no more than the ladder's own step, whichever way it goes (not
+met by the step to a narrower band, `signoff/pending`; what it does take: 93 ns of slew of the
+three load-gate lines' 1.4 pC at 15 uA, then 4.25 loop time constants from the clamp, 157 ns,
+and the decoder's 6.1 ns: 256 ns, against 160..259 ns simulated);
+trim steps 150 mV (held to the band step's own kick) and 45 ns (what the kick leaves for the
+loop within e x 5 mV: one time constant, 37 ns, after the decoder). Worst over the corners:
+112 mV / 90 ns, 357 mV / 259 ns, 128 mV / 15 ns.
+
+Failures on the way:
+
+1. **The hold's tail read the next edge.** The first tt run stopped in the post: "band_700_850:
+   v_cm still moves 0.23 mV over the last 20 ns of its hold". Cause: each hold ended at the next
+   step's crossing of half the supply, and v_cm moves 0.26 mV with that pin's edge before it
+   gets there (the pin's coupling through the decoder). Fix: a hold ends at the last point at
+   which the next step's pin still lies within 2% of the supply of its level.
+2. **The slices-on step did not settle in its 250 ns hold** (1.08 mV over the hold's last 20 ns
+   at tt). Cause: the 1000 -> 600 MHz step takes 213..259 ns (above). Fix: that step is held
+   400 ns, the band steps to a wider band 200 ns and the trim steps 150 ns (the first deck held
+   all seven 250 ns).
+3. **The trim 0 -> 7 figure read the operating point's fallback.** At slow_cold it read 30.7 mV
+   / 24.5 ns with the deck as first written and 38.6 mV / 8.7 ns with the operating point by
+   gmin steps of 100, which 2, 1 and 0.2 ns steps all read alike. Cause:
+   with gmin steps of 10 dynamic gmin, true gmin and source stepping all failed and ngspice's
+   transient fallback solved the point, leaving the off capacitor units' inner plates at the
+   ladder's common mode (0.77..0.81 V) instead of at vss, where the leakage of their switch and
+   pull-downs holds them (a few pV with the gmin steps of 100); the units that 0 -> 7 switches
+   on then discharged that into the common mode. Fix: `gminfactor=100`, as the cm and cmloop
+   benches; every run of the deck now reaches its point by dynamic gmin stepping (run logs), and
+   it saves 39 CPU-s at slow_cold (88 s against 127 s with 1 ns steps).
+4. **Over the CPU budget.** The first deck (1 ns steps, 1780 ns) took 95 s at tt; with the holds
+   above (1480 ns, 1 ns steps) the slow corners took 127 s, against about 90 s. Fix: the gmin
+   steps of 100 and steps of at most 2 ns; at slow_cold 2, 1 and 0.2 ns steps give the same
+   figures within 0.15 mV and 0.15 ns (75, 88 and 165 CPU-s; at tt, 1 and 0.2 ns steps on a
+   deck with longer holds agreed within 0.06 mV and 0.06 ns). 62..78 CPU-s a corner now.
+
+Left open:
+
+- **The slices-on band step drives the output common mode to its clamps** (0.70 V, then vss for
+  about 70 ns at tt) and takes up to 259 ns to settle: rows `settling_band_exc` and
+  `settling_band_time` miss (150 mV and 135 ns) and stand in `signoff/pending`, with no attempt
+  recorded yet. Levers, none built or
+  simulated: hold an off slice's tail-gate and load-gate lines near vbt and pgate instead of the
+  rails (a precharge from replica lines, with the tail's current cut another way); a larger vbt
+  reservoir with a faster servo and a class-AB OTA output on pgate; or switching the slices on
+  one at a time. Each moves node A's loading, the loop's margin or the decoder, and would be
+  checked against the cmloop, cm, im3 and shape rows.
+- The steps covered are the bench's seven; single-slice-on steps (1000 -> 850, 850 -> 700) and
+  trim steps in the other bands are not run (a single slice switching on shares a third of the
+  charge of the step that is run).
+- The power-down pin of finding 25 is other work: the merge adds `pd` to the bench's instance,
+  tied low.
+
+# Part six: the capacitor banks drawn
+
+## The leaf drawn, and why
+
+The units (`cap_unit`, `cap_fixed`, `term_unit`, `term_fixed`) are parametrised subcircuits:
+each instance of c2_bank and c1_bank carries its own c (and fe) or g, and its sizes follow from
+the unit's `.param` formulas. A GDS is one size, and `signoff help drawn` holds a drawn cell to
+its own schematic by LVS (sizes within 1%) and simulates its extraction in place of the cell;
+a unit drawn once could not stand for its 19 or 20 sizes. So the leaf is each bank whole:
+`layout/cap_bank.py` reads the bank's instance lines from `spice/<bank>.sp` (as written by
+`python3 -m model.banks`) and evaluates each unit's formulas of `spice/cap_unit.sp` and
+`spice/term_unit.sp` at that instance's parameters, every device snapped to the 10 nm grid (within
+0.2% of the schematic). The models configuration lists c2_bank and c1_bank as leaves; their
+schematics are the bank file and the two unit files (LVS flattens the units with their
+parameters). The generator writes the banks without their wire estimates (15 fF per side each),
+so that the drawn bank and its schematic match; while the whole circuit simulates the banks as
+schematics (below), those 15 fF per side sit in `spice/puffin_core.sp`'s wire loads at nodes B
+and C.
+
+Floorplan: one column per unit; the p half above the differential axis and the n half its
+mirror image (the PCells placed mirrored), so each side sees the same plate, switch and wire;
+the NMOS series switch and the shunt's PMOS switch sit on the axis (their odd finger counts give
+both terminals the same strips); each cmim's top plate (TopMetal1) faces p or n through a short
+strap to its TopMetal1 rail, its bottom plate (Metal5) is the inner node x or y, reached on a
+Metal3 lane from the switch; the loss unit switched by a segment net stands beside that segment's
+cap unit and shares its gate net on Metal4 across the axis. Long rppd bodies are odd numbers of
+straight segments in series. The script is 476 lines.
+
+## Failures and fixes
+
+1. LVS: 13 of the 16 top plates per side were open. Cause: the cmim PCell centres its via
+   array and insets its own TopMetal1 by up to 0.6 um for sizes off the via pitch; a strap drawn
+   to 0.1 um from the MIM's edge missed it. Fix: the strap starts at the plate's middle and takes
+   the PCell's own TopMetal1 box (read from the cell).
+2. DRC: NW.b and NBL.b where a loss unit's n-well followed its cap unit's (0.5 um apart), and
+   Pin.f_M3 where a gate lane began at the label's centre. Fix: 2 um more before a loss unit;
+   the lanes reach 0.3 um past their label.
+3. The first extraction loaded each rail side with 146 fF (c2_bank), about 60% more than the
+   plates' own fringe. Cause: the plates stood on a common bottom line and the tall TopMetal1
+   straps of the small plates ran over bare substrate. Fix: every plate ends next to its rail
+   (short straps); with a 2 um rail, 17 fF less at node B.
+4. The model bench simulated each unit on and off through the units as leaves; they are no
+   leaves now. Fix: the bench reads each drawn bank whole, as it reads the core, at every band
+   and code (one deck, pins by `alter`), fitted as one switched admittance per code (a plain
+   shunt form left the 1000 MHz band's fitted bandwidth 0.996% from the sampled one, against
+   the bench's 1% limit; the switched form 0.32%).
+5. Not fixed: the drawn banks load nodes B and C far above the value table's estimate (below).
+
+## Figures (extracted, tt)
+
+`signoff run signoff/banks.toml` on c8a58ec: DRC clean, LVS match, c2_bank 432.7 x 102.6 um
+(44,412 um^2), c1_bank 403.7 x 73.8 um (29,808 um^2); extracted wiring 993 / 890 fF in all.
+Per side (build/extracted, `signoff extract`): c2_bank p 142.3 fF, n 142.4 fF (98.2 fF of it
+to vss); c1_bank p and n 110.8 fF (78.8 fF to vss); p to n 9.7 / 7.4 fF. The mirror holds the two
+sides within 0.1 fF. Of the 98 fF to vss at p, about 40 fF is the top plates' edge to the
+substrate, which Magic takes as unshielded by the Metal5 bottom plate under it (an isolated
+30 x 30 um cmim extracts 4.1 fF from its top plate to the substrate); the rest is the rails, the
+straps and the rppd ends.
+
+Each bank alone, differential, mid code, 600 MHz (benches/blocks/banks.sp; `signoff sim
+signoff/banks.toml banks --corner tt`, extracted, and with `--schematic`), against the value
+table's node total less what else is at the node (the wire from the coil pads; at node C also
+the follower's input, 107 fF):
+
+| band (MHz) | c2_bank extracted / schematic / table (fF) | c1_bank extracted / schematic / table (fF) |
+|---|---|---|
+| 600 | 4354 / 4239 / 4247 (+2.5%) | 2253 / 2165 / 2171 (+3.8%) |
+| 700 | 2973 / 2817 / 2824 (+5.3%) | 1826 / 1725 / 1731 (+5.5%) |
+| 850 | 1996 / 1808 / 1815 (+10.0%) | 1300 / 1183 / 1188 (+9.5%) |
+| 1000 | 1484 / 1278 / 1285 (+15.5%) | 960 / 831 / 837 (+14.8%) |
+
+The rows `c2_bank_c_B`, `c1_bank_c_B` hold each figure to the table +-5% at tt: 600 met, 700,
+850 and 1000 MHz unmet (`signoff/pending`; SIGNOFF OPEN). Where the excess comes from (c2_bank,
+1000 MHz band, the extracted netlist simulated with groups of its capacitors removed, hand-run
+decks of the same bench): 203 fF in all, 60 fF on the p and n nets themselves, 106 fF on the
+units' inner nodes x and y (the open switches' drain and source strips side by side, 14.5 fF
+across the s3 unit's 132 um switch, and the bottom plates to the substrate, seen through 2c),
+the rest on the loss branches' inner nodes (the open PMOS's strips). It grows as segments turn
+off: the 600 MHz band (all on) has 118 fF. The trim's reach (code 7 less code 0) is 12-16% short
+of 49% of the explicit capacitance extracted (8-10% on the schematic, the off sub-units'
+residual).
+
+Nodes B and C in the whole circuit (nodes bench, tt, mid code; `signoff sim
+signoff/puffin_ladder.toml nodes --corner tt`): before (the tree of 8ea1457, banks schematic with
+15 fF per side of estimated wire) cb 4251 / 2829 / 1821 / 1290 fF and cc 2286 / 1846 / 1304 /
+952 fF for 600 / 700 / 850 / 1000 MHz; after (c8a58ec, banks extracted) cb 4359 / 2978 / 2000 /
+1489 fF and cc 2367 / 1939 / 1413 / 1074 fF: +108..+199 fF at B and +81..+122 fF at C, where the
+estimates they replace were 7.5 fF (differential).
+
+## The whole circuit with the banks extracted (tt)
+
+`signoff sim signoff/puffin_ladder.toml BENCH --corner tt`, before on 8ea1457 (gm_core extracted,
+banks schematic) and after on c8a58ec (gm_core and both banks extracted); CPU seconds (user) of
+the whole `signoff sim` command:
+
+| bench | figure | before | after |
+|---|---|---|---|
+| response (24 / 34 s) | f3, mid code (MHz) | 586.9 / 685.1 / 827.5 / 968.6 | 574.1 / 661.9 / 784.0 / 897.2 |
+| | shape (dB, row 0.5) | 0.506 / 0.357 / 0.381 / 0.737 | 0.627 / 0.498 / 0.640 / 0.864 |
+| nodes (21 / 30 s) | cb, cc | above | above |
+| trim (337 / 349 s) | main_bw_tt (MHz, 570/665/807.5/950 at least) | 587.5 / 685.3 / 827.9 / 969.4 | 574.6 / 662.6 / 784.1 / 897.5 |
+| | trim_range_lo (dB, 0.3 at least) | 2.08 / 1.85 / 1.45 / 0.98 | 1.65 / 1.26 / 0.46 / -0.53 |
+| | bw_trimmed (MHz) | 587.6 / 716.2 / 862.0 / 1002.9 | 602.7 / 711.5 / 858.0 / rejected |
+| model (-, 107 s) | model against circuit, f3 (%) | - | +0.17 / +0.18 / +0.18 / +0.15 |
+| | shape_err (dB) | - | -0.050 / -0.026 / -0.029 / +0.004 |
+
+After: main_bw_tt_700, _850 and _1000 and trim_range_lo_1000 miss at tt, and production trim
+rejects the 1000 MHz band (code 0 stays 0.53 dB below -3 dB), so bw_trimmed_1000, dc_gain_1000,
+peaking_1000 and shape_trim_1000 print no figure; they are on `signoff/pending`. The other
+benches and corners were not run on c8a58ec. The extraction costs each whole-circuit run about
+40% more CPU in the AC benches (response 24 to 34 s, nodes 21 to 30 s) and 4% in the trim bench
+(337 to 349 s), from the banks' 1,833 extracted capacitors (724 in c2_bank, 1,109 in c1_bank).
+
+What it would take: the value table's loading read again on the extracted banks (`python3 -m
+model.design --nodes` on the after run gives cb 219 / 342 / 437 / 497 fF and cc 287 / 326 / 379 /
+419 fF) refits tt, but its explicit capacitance in the 1000 MHz band falls to 0.792 pF (C2) and
+0.533 pF (C1), and the trim acts on that part alone: the table misses its own bound (code 7 at
+fast_hot, 1000 MHz band, 0.16 dB from -3 dB against 0.3), so `make banks` does not write it, and
+it was not kept. Either the banks' own parasitics come down (the open switches' strips scale with
+the Q >= 50 widths) or the trim reaches further (a larger step, or sub-units sized for the
+off residual); neither is done here.
+
+## The whole circuit keeps the banks schematic
+
+With the banks extracted the whole circuit misses rows it meets with them schematic (above), and
+the refit that would take the extra loading in is blocked. So `signoff/puffin_ladder.toml` lists
+c2_bank and c1_bank as leaves without a layout key: every whole-circuit row simulates them as
+their schematics, with the 15 fF per side of wire estimate each moved into
+`spice/puffin_core.sp` (xwbp/xwbn 10 -> 25 fF, xwcp/xwcn 15 -> 30 fF, the same nodes and
+totals as before). The drawn banks are signed off on their own (`signoff/banks.toml`, SIGNOFF
+OPEN on the capacitance rows). Only gm_core is extracted in the whole-circuit runs.
+
+## Left open (part six)
+
+- The rows above (`signoff/pending`): the banks' capacitance in the 700..1000 MHz bands; the
+  whole circuit on the extracted banks (untrimmed bandwidth, the 1000 MHz band's trim at tt,
+  every other corner and bench not run), which waits on the banks' own parasitics coming down or
+  a trim that reaches further, and then a refit.
+- The value table refitted on the extracted banks (blocked by its trim bound at fast_hot).
+- A planted layout fault for the banks (like gm_core's dummies on node A) is not built.
+- A small module shared by layout/gm_core.py and layout/cap_bank.py (placing a PCell, a via stack, a
+  label): the two scripts keep their own copies of these few functions, so gm_core's drawn cell
+  stays byte for byte as signed off.
+- Magic's top-plate fringe (about 20 fF differential at node B) is in the figures above; the
+  kit's extraction rules are taken as they are.
+
+# Part seven: power-down (the pd pin)
+
+Architecture section 12, "Later in phase three"; design review finding 25. Runs here are
+`signoff sim signoff/puffin_ladder.toml powerdown --corner C` (gm_core extracted, every other
+block schematic, 600 MHz band, mid code): "the bench's first cut" on the working tree before
+a8b9e2c (the circuits below as they then stood, the bench with pd high 1 us), the figures of the
+built design on the tree of 9abced1 (a8b9e2c with the entry figures added to the bench).
+
+## What was built
+
+- **The pin and the decoder.** pd (CMOS static, high: power-down) goes into the decoder, which
+  passes it on as pdo (buffered) and pdb and holds the switched slices' enables off. The bank
+  enables keep band and trim: with every ladder node at vss the banks draw nothing, and the ladder
+  is set for its band the moment pd falls. gm_core is unchanged: slices 0 and 1 have no enable
+  of their own and turn off through their bias lines.
+- **Bias block.** A PMOS switch opens the iref pin (on, 10 uA at VSG = the diode's 0.8..1.0 V,
+  about 10 mV across it, outside the mirror); the reference gate line, vbt, vbs and the servo's
+  vxr go to vss; vpl and vbp to vdd; the vcn divider (10 uA across the supply) opens at its top,
+  its switch's 103 ohm at tt (1.03 mV, first bench cut) taken out of the upper rppd (77 -> 76.8 um).
+- **Common-mode loop.** pgate to vdd, mid to vss (node A through the termination halves, nodes
+  B and C through the coils: the followers' gates at vss); the follower boost's sense gate off
+  vocm and to vss, its diode node to vdd.
+- **Outputs.** Each tied to vocm by an NMOS switch (1u/0.13u): zero differential at the ADC's own
+  common mode. Outputs at vss were the other choice: the followers would then sit at VGS = 0 with
+  the whole supply across them (800 um at L = 0.13 um, the leakiest devices of the macro); at vocm
+  they are cut off by 0.35 V, and only the sinks (L = 0.5 um, 0.35 V across) leak, from vocm.
+- **Loading.** No switch on node A, B or C. Outputs about 0.7 fF each (0.36 fF drain junction at
+  the tt operating point, schematic, and overlap); mid about 1.2 fF; pgate 1.2 fF on 10 pF. pd low
+  changes nothing measurable (`signoff sim ... response main --corner tt` on a8b9e2c against its
+  parent 8ea1457): -3 dB frequencies within 0.004%, shapes within 0.001 dB, rejection 45.15 dB
+  both, the 200 MHz tone 32.097 against 32.101 mV; the model bench at tt reads the same on both
+  (model_B 0.08 / 0.13 / 0.23 / 0.31%, shape_err_B -0.012 / -0.014 / -0.049 / -0.062 dB); bias
+  servo 82.0 deg and startup 346.7 mV at tt as in doc/crossings.md and the run.
+
+## Figures (9abced1)
+
+| corner | supply, pd high (uA) | vocm pin (nA) | output CM peak as pd rises (mV) / settled after (ns) | wake-up (us) | gain change (dB) |
+|---|---|---|---|---|---|
+| tt | 0.085 | 60 | 719 / 20 | 0.684 | -0.002 |
+| slow_cold | 0.0081 | 0.6 | 646 / 30 | 0.897 | +0.002 |
+| fast_hot | 1.82 | 2781 | 678 / 16 | 0.538 | +0.007 |
+| fast_rbcs_cwcs | 1.82 | 2781 | 713 / 17 | 0.624 | +0.006 |
+| slow_rwcs_cbcs | 0.0081 | 0.6 | 637 / 27 | 0.786 | +0.003 |
+
+What leaks with pd high (schematic operating point with pd high, a hand-made deck on the same
+tree): tt 73 nA (slices' PMOS loads 13, decoder 6), slow_cold 7.1 nA (0.6, 0.4), fast_hot
+1.83 uA (0.70, 0.33); the drawn core adds 12 / 1 nA at tt / slow_cold. The rows hold 10 uA at tt
+and three times that leakage elsewhere (0.025 uA slow, 5.5 uA fast); wake-up 1.2 us (the sum of
+the reference's start, the load-gate line's slew and four loop time constants, 0.83 us at
+slow_cold, with 40% for the slew current and the capacitance estimate); gain within 0.1 dB.
+As pd rises the outputs first rise with node A (the tails turn off within nanoseconds, the
+loads only as pgate's 10 pF charges to vdd) and then sit at vocm: the ADC sees a common-mode
+bump of 0.29..0.37 V for 16..30 ns, with no differential.
+
+## Failures on the way (power-down)
+
+1. **The tail servo woke into a dead state.** First bench cut, tt: after pd fell the tail line
+   vbt stayed at vss for 0.3 us and came up only 0.9 us later; meanwhile the loads came on before
+   the tails, node A rose to 0.9 V and fell to 0.1 V, the output common mode fell to 0, rose to
+   0.46 V and was within 10 mV only 1.4 us after the edge. Cause: the vcn divider was switched at
+   its foot, so vcn sat at vdd in power-down and vxr floated up to 0.92 V behind the off replica
+   input and its off sink; at wake-up vxr stayed there (xmi off with vcn back at 0.8 V, the sink
+   off with vbt low), and the servo OTA, whose PMOS inputs need vxr well below vdd, had no tail
+   headroom (its tail node at 1.20 V). Fix: the divider's switch at its top (vcn falls to vss and
+   xmi is off) and vxr held at vss in power-down: vbt rises from the edge at the OTA's full
+   current, wake-up 0.67 us (same bench).
+2. **The boost's copy leaked into the grounded vbs line.** Bench at fast_hot: 2.06 uA with pd
+   high, 0.25 uA of it through the vbs pull-down (by device, schematic operating point). Cause:
+   with the sense gate at vss the boost's diode node floated, its diode carried the sense
+   device's 24 nA of leakage and the 10.2x copy put 0.25 uA into vbs. Fix: its diode node to vdd
+   (1u/0.5u PMOS, gate pdb): 1.82 uA.
+3. **The supply current was read while the ladder was still discharging.** First bench cut, tt:
+   averaged 0.8..1.04 us after pd rose, 76 nA, and 100 ns windows moved from +2.4 uA (into the
+   supply) through 0 to -79 nA. Cause: the bank units' inner plates discharge through their
+   100 kohm pull-downs (0.2 us time constant). Fix: pd high 3 us, the average over 2.5..3 us,
+   where the residue is below a picoampere (85 nA at tt, as the leakage by device says).
+4. **The offset's reference held the tone.** The differential level before power-down, taken as
+   the mean over the tone's one period, read 0.18 / 0.36 mV at tt / slow_cold (the tone's start
+   transient), against a settled offset of 1e-11 V (no mismatch in this bench). Fix: the
+   differential output is held to its own settled value (4.4..4.5 us); the common mode keeps its
+   value before power-down as its reference.
+5. **The bench took 4 minutes.** First cut: 6 us at 0.5 ns steps, 12,900 points, 4 min of CPU
+   at tt. Fix: the tone gated off at zero crossings outside its two one-period windows, steps of
+   at most 10 ns (the wake-up and the tones take their own), pd high 3 us: 1,430 points, 65 to 75
+   s a corner (10 s of it the operating point).
+6. **The fixture's reference cannot be opened.** The fixture's ideal 10 uA source with 10 Mohm
+   would lift an open iref pin by 100 V (into the PMOS switch's junction and vdd). The power-down
+   bench's reference is a 10 uA source from vdd that runs out of headroom at the pin (a PMOS
+   mirror's behaviour): the pin then rises to vdd and takes the switch's leakage, 0.15 nA at tt.
+
+The planted fault (`tests/faults/pd_boost_on_vocm.patch`, the boost left out of the power-down
+wiring, its sense gate on the vocm pin): 55.8 uA at tt, 2.07 uA at both slow corners, 170 uA at
+both fast ones (the bench on a patched copy of the tree), against 10 / 0.025 / 5.5 uA.
+
+## Left open (power-down)
+
+- The vocm pin supplies the output sinks' leakage with pd high (2.8 uA at the fast corners); a
+  reference that cannot source it moves the outputs' level in power-down with it.
+- Wake-up is simulated in the 600 MHz band (the most gate capacitance on pgate and vbt) with the
+  reference, vocm and the inputs present throughout; pd with the reference absent, and wake-up
+  from a long power-down (hours: the floating plates' leakage) are not.
+- The output bump as pd rises (0.64..0.72 V for 16..30 ns) could be removed by turning the
+  loads off before the tails; it carries no differential signal and was left.
+
+# The merged design, from the run (parts five to seven)
+
+"The run" here is `.ci/run` on a clean clone of 18ea216 (empty HOME, 8 cores, shared/ beside it,
+nothing else running): the termination trimmed with the capacitors, the settling bench, the
+drawn banks signed off alone (the whole circuit keeps them schematic) and the pd pin. Exit 0 in
+34 min 19 s, 12444 s user and 126 s system: 210 CPU-minutes (205 in the run of 8ea1457; the
+settling and power-down benches add about 12 CPU-minutes over the five corners, and the faults
+stage, now six items with the three pd fault entries, 502 s wall against 272). gm_core: SIGNOFF
+PASS. banks: SIGNOFF OPEN (the six capacitance rows of the 700..1000 MHz bands). puffin_ladder:
+SIGNOFF OPEN, 95 of 103 spec items met, faults 6 of 6 caught; the eight failed items are on
+`signoff/pending`: shape_600, shape_700, shape_850, shape_1000, shape_trim_600,
+shape_trim_1000, settling_band_exc and settling_band_time. Every other row is met at every
+corner, the power-down rows among them (0.085 uA at tt, 1.82 uA at the fast corners, wake-up
+0.896 us at worst, gain change within 0.007 dB). Against the run of 8ea1457 the shapes move by
+at most 0.001 dB except shape_trim_1000 at slow_rwcs_cbcs (0.861 against 0.800 dB, code 4 both
+times) and the 1000 MHz band's trimmed bandwidth there (1019.1 against 1009.4 MHz): the bias
+block's power-down switches (the vcn divider switched at its top) are the only change on that
+path; not looked into further. Open: CI over the 30 minutes and 180 CPU-minutes aimed at.
+
+Crossings rerun at the end (`make crossings` on 036628b, doc/crossings.md, schematic): every deck
+ran at every crossing; the block decks now carry the pd pins tied low, and their figures moved
+from the run of ba9d8c2 by what the power-down switches and the bias block's divider switch
+change (doc/crossings.md against its previous version).
