@@ -6,8 +6,8 @@ second review of the plan (cases A and B), the review of the first cut (findings
 review of the phase-two plan (findings 12 to 16), the review of the model and decoder work
 (findings 17 to 19), the review of the signed-off cut and the phase-three plan
 (findings 20 to 25), the review of the phase-three cut and the phase-four plan (findings 26
-to 35), and the project's own review of the power-down, settling and drawn-bank work (findings
-R1 to R4).  Each row gives the failing case, its severity, the fix (or the reason for
+to 35), and the project's own review of the power-down, settling and drawn-bank work and of the
+CI time (findings R1 to R5).  Each row gives the failing case, its severity, the fix (or the reason for
 none), the test or run that covers it, and its status.
 
 "Run" is ``signoff run signoff/puffin_ladder.toml`` and ``signoff run signoff/gm_core.toml``
@@ -432,4 +432,20 @@ lost), low (bookkeeping).
      - Solver options tried on the trim bench's deck, none cutting the iterations (design notes,
        "CI time on this machine"); the runs' per-bench table is in the design notes.
      - ``.ci/run``
+     - open
+   * - R5
+     - While a bank unit is on, its switch's inner nodes (the cmim bottom plates x and y) have
+       no DC path but the switch itself and the off pull-downs: their level is set by leakage,
+       so the operating point is ill-conditioned there. A sweep whose operating point was found
+       from another start (gmin and source stepping at -20 C) read 0.016 dB off at 5 MHz and
+       0.02% off in bandwidth; the same effect made the operating point by transient 0.014 dB
+       off.
+     - low
+     - None built yet: a high-value rppd from each inner node to vss while the unit is on (at
+       the differential null, so the differential response does not see it) would define the
+       level and the switch's VGS; the banks' layout and the value table's loss would follow.
+       The trim bench seeds the extreme headers at the frozen codes, where every sweep reads
+       as from nothing (design notes, "The trim bench's operating points").
+     - trim bench at tt against a run from nothing (every figure the same, sweeps within 1e-5
+       dB)
      - open

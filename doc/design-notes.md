@@ -1611,6 +1611,43 @@ iterations), 1000 (7771), noopiter (1917), itl1 = 300 (1929), rshunt 1e9 / 1e10 
 (the trim bench's extreme decks and shape are as before). Open: CI over 30 minutes and over the
 180 CPU-minutes aimed at.
 
+### The trim bench's operating points
+
+Measured on hand decks cut from the trim bench's production deck at tt (tree of 0bee9ca, gm_core
+extracted, other blocks schematic; `rusage` after each analysis):
+
+- An operating point from nothing: KLU finds the matrix singular at the first iteration (the
+  reported node is `xc1.gpar_mid`, between two rppd ends; with that node given a 1e12 ohm path
+  to vss the report moves to a node inside the extracted core's rppd chains), and dynamic gmin
+  stepping then takes 720..990 Newton iterations, 5 to 7 s, 90% of it device loading (8.6 ms a
+  load: 1,131 PSP instances, 780 of them the extracted core's fingers, and 146 rppd).  The
+  Sparse solver is singular at the same point.  With gmin and source stepping and optran off,
+  direct Newton gives NaN.
+- From the same band's solution given as `.nodeset` on every circuit node: 9 iterations at the
+  same code, 44 after a trim-code change, 6 / 67 / 71 at -20 C after input common-mode and code
+  changes from that header's own solution; 13 at 85 C from the 27 C solution, but 985 at -20 C
+  from it.  A band change from another band's solution: 921 (as from nothing).  Only the 60
+  top-level nodes (the decoder's outputs with the bias and ladder nodes) as nodeset: 60
+  iterations; the analog nodes alone or the decoder's outputs alone: 875..880.  Rounded to
+  0.1 V: 65 at tt, 986 at -20 C even with the decoder levels at 1.14 V, so a typed nodeset in
+  a plain deck does not serve every corner (not used).
+- With KLU a nodeset needs the node's own matrix entry: a node that only rppd ends or only
+  voltage sources touch (`gpar_mid`, the fixture's `cm`) has none, and ngspice stops ("the
+  needed element doesn't exist" / "out of memory").  The bench reads the flattened netlist once
+  (`listing expand` to a file, 28 MB at tt) and leaves those nodes out.
+
+The trim bench now runs one seed deck a header (the four bands' operating points from nothing,
+at the mid code in production and at the frozen codes after it, 0.80 V) and one deck a header
+and band starting from that band's seed.  `signoff sim signoff/puffin_ladder.toml trim --corner
+tt`: 5 min 2 s against 6 min 59 s from nothing on the same tree and machine, every printed
+figure the same and every sweep within 1e-5 dB.  An intermediate version that seeded the
+extreme headers at the mid code rather than the frozen code took 6 min 47 s: at -20 C a sweep
+at another code then fell back to gmin and source stepping, and one sweep (700 MHz band, 0.83 V)
+came out 0.016 dB off at 5 MHz, bandwidth 0.02% off: the bank switches' inner nodes, floating in
+DC while a unit is on, take their level from where Newton starts.  Those nodes are a fault of
+the units (design review R5): a unit's switch nodes should be held by a high-value resistor
+while it is on.
+
 ## The merged design, from the run (part five)
 
 "The run" here is `.ci/run` on a clean clone of b1ff7ef (empty HOME, 8 cores, shared/ beside
