@@ -2,11 +2,13 @@
 # termination) by layout/gm_core.py, which reads every size from spice/gm_core.sp, and the
 # capacitor banks c2_bank and c1_bank by layout/cap_bank.py, which reads each bank's instance
 # lines from spice/<bank>.sp and sizes every unit by its subcircuit's formulas
-# (spice/cap_unit.sp, spice/term_unit.sp).
+# (spice/cap_unit.sp, spice/term_unit.sp); the common-mode loop cmfb (with its follower boost) by
+# layout/cmfb.py, which reads every size from spice/cmfb.sp.
 # Included from the top Makefile; run from the repository root.
-#   make layout            build/layout/gm_core.gds, c2_bank.gds, c1_bank.gds (never committed)
+#   make layout            build/layout/gm_core.gds, c2_bank.gds, c1_bank.gds, cmfb.gds (never
+#                          committed)
 #   make layout-png        doc/gm_core_layout.png, doc/c2_bank_layout.png, doc/c1_bank_layout.png,
-#                          the small pictures of them that are committed
+#                          doc/cmfb_layout.png, the small pictures of them that are committed
 
 PDK_ROOT    ?= /opt/pdk
 PYTHON_EXE  ?= python3
@@ -16,7 +18,7 @@ BANK_UNITS  := spice/cap_unit.sp spice/term_unit.sp
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_BUILD)/gm_core.gds $(BANKS:%=$(LAYOUT_BUILD)/%.gds)
+layout: $(LAYOUT_BUILD)/gm_core.gds $(BANKS:%=$(LAYOUT_BUILD)/%.gds) $(LAYOUT_BUILD)/cmfb.gds
 
 $(LAYOUT_BUILD)/gm_core.gds: layout/gm_core.py spice/gm_core.sp
 	@mkdir -p $(LAYOUT_BUILD)
@@ -26,11 +28,17 @@ $(LAYOUT_BUILD)/%_bank.gds: layout/cap_bank.py spice/%_bank.sp $(BANK_UNITS)
 	@mkdir -p $(LAYOUT_BUILD)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/cap_bank.py $*_bank $@
 
-layout-png: layout/gm_core.py spice/gm_core.sp layout/cap_bank.py $(BANKS:%=spice/%.sp) $(BANK_UNITS)
+$(LAYOUT_BUILD)/cmfb.gds: layout/cmfb.py layout/kit.py spice/cmfb.sp
+	@mkdir -p $(LAYOUT_BUILD)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/cmfb.py $@
+
+layout-png: layout/cmfb.py spice/cmfb.sp layout/gm_core.py spice/gm_core.sp layout/cap_bank.py $(BANKS:%=spice/%.sp) $(BANK_UNITS)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/gm_core.py $(LAYOUT_BUILD)/gm_core_png.gds --png doc/gm_core_layout.png
 	for b in $(BANKS); do \
 	    PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/cap_bank.py $$b $(LAYOUT_BUILD)/$${b}_png.gds --png doc/$${b}_layout.png || exit 1; \
 	done
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/cmfb.py $(LAYOUT_BUILD)/cmfb_png.gds --png doc/cmfb_layout.png
 
-# the sign-offs of gm_core and the banks (signoff/gm_core.toml, signoff/banks.toml) read the drawn blocks
+# the sign-offs of gm_core, the banks and cmfb (signoff/gm_core.toml, banks.toml, cmfb.toml) read
+# the drawn blocks
 signoff: layout

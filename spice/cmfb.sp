@@ -6,9 +6,12 @@
 * pgate (less load current).  The crossover is set by the OTA's output current (3/8 of its
 * input branches) into pgate, where a fixed 10 pF cap_cmim sits beside the enabled loads' gate
 * capacitance (that part grows with the slices on, so the margin is least at N = 2, 1 GHz band).
-* Bench benches/blocks/cmfb_loop.sp, N = 2..5 slices at tt, slow_cold, fast_hot and the
-* crossings (ss 1.26 V, ff 1.14 V, ff with res/cap wcs, ss with bcs): PM 65.6..83.2 deg (least
-* at N = 2, fast_hot), loop gain 45.6..53.8 dB, crossover 4.6..8.6 MHz at N = 2.
+* Bench benches/blocks/cmfb_loop.sp, N = 2..5 slices at the five sign-off corners, with the
+* mirror in 1 um units (below): PM 64.8..79.8 deg (least at N = 2, fast_hot), loop gain
+* 46.5..55.2 dB, crossover 5.3..9.5 MHz at N = 2 (before the units: 66.3..80.6 deg,
+* 4.3..8.5 MHz; `signoff sim` on the schematic, design notes "The cmfb drawn").
+* Drawn by layout/cmfb.py as one cell with follower_boost (signoff/cmfb.toml); its wire is in
+* the extracted netlist, so no wire estimate is written here.
 * Power-down (pd = vdd, pdb = vss, from the decoder): the OTA is off with its tail (vbp at vdd in
 * the bias block); pgate goes to vdd, so every slice's PMOS loads are off, and mid to vss, which
 * holds node A (through the termination halves) and nodes B and C (through the coils) at vss:
@@ -29,30 +32,31 @@ xmr vdd mid vr vss sg13_lv_nmos w=12.5u l=0.13u ng=2
 xms vr vbs vss vss sg13_lv_nmos w=6u l=0.5u ng=3
 * OTA tail: 2x the vbp reference (4u/0.5u at 20 uA), 40 uA
 xmt ts vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1
-* input pair at 20 uA each; 32 um^2 each: offset (8 um^2 gave 8.2 mV sigma at the output)
-xm1 d1 vr ts vdd sg13_lv_pmos w=16u l=2u ng=1
-xm2 d2 vocm ts vdd sg13_lv_pmos w=16u l=2u ng=1
+* input pair at 20 uA each; 32 um^2 each: offset (8 um^2 gave 8.2 mV sigma at the output).
+* ng=4: four 4 um fingers each, drawn interdigitated A A B B B B A A with ts at both ends and a
+* dummy finger (tied to ts) beyond each end (layout/cmfb.py)
+xm1 d1 vr ts vdd sg13_lv_pmos w=16u l=2u ng=4
+xm2 d2 vocm ts vdd sg13_lv_pmos w=16u l=2u ng=4
 * NMOS diodes (20 uA): the pair's drains sit at one VGS, so the pair keeps its VSD at every
 * pgate level; L = 2 um for matching and little channel-length modulation between diode and
-* output VDS (systematic offset)
-xm3 d1 d1 vss vss sg13_lv_nmos w=8u l=2u ng=1
-xm4 d2 d2 vss vss sg13_lv_nmos w=8u l=2u ng=1
+* output VDS (systematic offset).  ng=8: 1 um fingers, the unit that xm5/xm6 share, so the 3/8
+* is a count of units: a 3 um finger against an 8 um one copied 0.324 at tt (the narrow-width
+* shift of VT, at this low overdrive), the units copy 0.398 (xm5 at 0.6 V VDS against the
+* diode's VGS; cmfb_drawn bench, pgate held at 0.6 V); drawn A A B B B B A A in two rows, one
+* on each side of the xm5/xm6 row
+xm3 d1 d1 vss vss sg13_lv_nmos w=8u l=2u ng=8
+xm4 d2 d2 vss vss sg13_lv_nmos w=8u l=2u ng=8
 * output sink: 3/8 of the d1 branch (7.5 uA); the ratio sets the OTA's output gm and with it
-* the crossover, 7.4 MHz at N = 2 (tt), below a quarter of the node-A common-mode pole
-* (32 MHz); 1/2 gave 59 deg at N = 2, fast_hot (block deck)
-xm5 pgate d1 vss vss sg13_lv_nmos w=3u l=2u ng=1
+* the crossover, 8.9 MHz at N = 2 (tt), 0.26 of the node-A common-mode pole (34 MHz), below
+* the half that the architecture asks; 1/2 gave 59 deg at N = 2, fast_hot (block
+* deck, before the units).  ng=3: three 1 um units, drawn
+* A B B A A B with xm6 between the two xm3/xm4 rows
+xm5 pgate d1 vss vss sg13_lv_nmos w=3u l=2u ng=3
 * 3/8 of the d2 branch into the PMOS diode
-xm6 d3 d2 vss vss sg13_lv_nmos w=3u l=2u ng=1
-* PMOS diode and output source, 7.5 uA each
-xm7 d3 d3 vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-xm8 pgate d3 vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-* estimated wire loads (kit parasitic capacitor, about 0.15 fF/um of metal)
-xwvr vr vss cparasitic c=5f     $ replica source to its sink and the OTA input, ~30 um
-xwts ts vss cparasitic c=5f     $ OTA tail node between the two 16u/2u inputs, ~30 um
-xwd1 d1 vss cparasitic c=4f     $ diode d1 to the output sink gate, ~25 um
-xwd2 d2 vss cparasitic c=4f     $ diode d2 to its half copy, ~25 um
-xwd3 d3 vss cparasitic c=4f     $ PMOS diode d3 to the output source gate, ~25 um
-xwpo pgate vss cparasitic c=25f $ OTA output around the four 40 um capacitors, ~170 um
+xm6 d3 d2 vss vss sg13_lv_nmos w=3u l=2u ng=3
+* PMOS diode and output source, 7.5 uA each; ng=4: 2 um fingers interdigitated, vdd at the ends
+xm7 d3 d3 vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+xm8 pgate d3 vdd vdd sg13_lv_pmos w=8u l=2u ng=4
 * compensation: 4 x ~2.5 pF cap_cmim (1660 um^2 each at 1.5 fF/um^2) from pgate (top plate)
 * to vdd (bottom plate on the stiff node; the load gates are referred to vdd)
 xc1 pgate vdd cap_cmim w=40u l=41.5u
@@ -91,5 +95,4 @@ xmk nb vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 * are in triode there; below the knee (tt, slow_cold) nothing is copied, whatever the ratio
 xmd nb nb vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 xmo vbs nb vdd vdd sg13_lv_pmos w=51u l=1u ng=9
-xwnb nb vss cparasitic c=3f      $ knee node between four devices, ~20 um
 .ends follower_boost
