@@ -64,8 +64,9 @@ def take(devs, prefix, net):
 
 take(SUB["cmfb"][3], "", {})
 assert all(d["b"] == ("vss" if d["kind"] == "nmos" else "vdd") for d in DEV.values())
-assert len(CAPS) == 4 and len({c[1:] for c in CAPS}) == 1 and {tuple(c[0]) for c in CAPS} == \
-    {("pgate", "vdd")}, "four equal compensation caps, pgate (top plate) to vdd"
+assert len(CAPS) == 4 and len({c[1:] for c in CAPS}) == 1 and len({tuple(c[0]) for c in CAPS}) \
+    == 1 and CAPS[0][0][1] == "vdd", "four equal caps, one top-plate net, bottom plates on vdd"
+TOP = CAPS[0][0][0]      # the top plates' net (pgate)
 
 C = kit.Canvas("cmfb")
 ANCH = {}                # (net, lane x) -> [(y, "m1" | "m2")]: where the lane takes a via
@@ -308,7 +309,7 @@ def main():
     aw = 2 * cw + gap
     xr = max(x_end, aw + 1.2) + 1.0                # right edge of the cell
     ax, ay = (xr - aw) / 2, y_vdd + 2.0
-    xs = ax + cw + gap / 2                         # pgate strap (TopMetal1) down the middle
+    xs = ax + cw + gap / 2                         # top-plate strap (TopMetal1) down the middle
     cell = C.pcell("cmim", w=kit.fmt(cw), l=kit.fmt(cl))
     for i in (0, 1):
         for j in (0, 1):
@@ -317,15 +318,15 @@ def main():
     t1, t2 = tm.left * 1e-3, tm.bottom * 1e-3      # the PCell's top plate inside its MIM
     C.rect("TM1", ax + cw - 1.0, ay + t2, ax + cw + gap + 1.0, ay + 2 * cl + gap - t2)
     C.rect("TM1", ax + t1, ay + cl - 0.5, ax + aw - t1, ay + cl + gap + 0.5)
-    C.vwire("TM1", xs, Y_T["pgate"] - 1.0, ay + 1.0, 1.8)
-    assert clear(xs, ends.get("pgate", [])), "the strap's via lands on a lane's"
-    C.via("M4", "TM1", xs, Y_T["pgate"], pad_lo=False)
+    C.vwire("TM1", xs, Y_T[TOP] - 1.0, ay + 1.0, 1.8)
+    assert clear(xs, ends.get(TOP, [])), "the strap's via lands on a lane's"
+    C.via("M4", "TM1", xs, Y_T[TOP], pad_lo=False)
     # bottom plates (Metal5, vdd): a band over the vdd line, straps up both sides
     C.rect("M5", ax - 0.6, y_vdd - 0.5, ax + aw + 0.6, ay)
     for xa in (ax - 0.6, ax + aw - 2.0):
         C.rect("M5", xa, ay, xa + 2.6, ay + 2 * cl + gap)
     # channel tracks (Metal4); the ports' run to the left edge; vdd's joins the vdd line there
-    ends.setdefault("pgate", []).append(xs)
+    ends.setdefault(TOP, []).append(xs)
     ends.setdefault("vdd", []).append(0.4)
     C.vwire("M3", 0.4, Y_T["vdd"], y_vdd, 0.4)
     C.via("M3", "M4", 0.4, Y_T["vdd"])

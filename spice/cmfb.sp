@@ -48,9 +48,8 @@ xm3 d1 d1 vss vss sg13_lv_nmos w=8u l=2u ng=8
 xm4 d2 d2 vss vss sg13_lv_nmos w=8u l=2u ng=8
 * output sink: 3/8 of the d1 branch (7.5 uA); the ratio sets the OTA's output gm and with it
 * the crossover, 8.9 MHz at N = 2 (tt), 0.26 of the node-A common-mode pole (34 MHz), below
-* the half that the architecture asks; 1/2 gave 59 deg at N = 2, fast_hot (block
-* deck, before the units).  ng=3: three 1 um units, drawn
-* A B B A A B with xm6 between the two xm3/xm4 rows
+* the half that the architecture asks; 1/2 gave 59 deg at N = 2, fast_hot (block deck, before
+* the units).  ng=3: three 1 um units, drawn A B B A A B with xm6 between the xm3/xm4 rows
 xm5 pgate d1 vss vss sg13_lv_nmos w=3u l=2u ng=3
 * 3/8 of the d2 branch into the PMOS diode
 xm6 d3 d2 vss vss sg13_lv_nmos w=3u l=2u ng=3
