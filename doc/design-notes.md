@@ -2051,3 +2051,126 @@ Crossings rerun at the end (`make crossings` on 036628b, doc/crossings.md, schem
 ran at every crossing; the block decks now carry the pd pins tied low, and their figures moved
 from the run of ba9d8c2 by what the power-down switches and the bias block's divider switch
 change (doc/crossings.md against its previous version).
+
+# The cmfb drawn
+
+## What was drawn, and how
+
+`layout/cmfb.py` (373 lines, with `layout/kit.py`) draws the common-mode loop as one cell from
+the kit's PCells: the replica follower and its sink, the OTA (tail, input pair, NMOS diodes and
+their 3/8 copies, PMOS mirror), the four compensation cap_cmim on pgate, the two power-down
+switches and the follower boost. follower_boost is a subcircuit of `spice/cmfb.sp` and not a
+leaf of `signoff/puffin_ladder.toml` (its cells list names cmfb), so it is drawn inside the cell.
+Every w, l and ng is read from `spice/cmfb.sp`; the script refuses an instance it does not draw
+(a cparasitic wire estimate among them) and checks that every device is placed once.
+`make layout` writes `build/layout/cmfb.gds`; `signoff/cmfb.toml` (kind analog, the five
+corners of gm_core's configuration) signs it off with one row and the block deck
+`benches/blocks/cmfb_drawn.sp`.
+
+Floorplan (85.4 x 119.4 um, 10,192 um^2): the four cmim in 2 x 2 on top (83.2 x 86.2 um of
+it), their top plates joined by a TopMetal1 cross in the 3.2 um gaps that comes down the middle
+to pgate's track, their Metal5 bottom plates joined to vdd by a band over the vdd line and a
+strap up each side; under them the PMOS row in one n-well (boost, pd switch and tail, then the
+matched column), the channel (one Metal4 track per net, ten tracks, two of them shared by nets
+whose spans are apart), the NMOS row and the vss line over the substrate tap row. Gates and
+source/drain bars reach the tracks on Metal3 lanes on a 0.8 um grid.
+
+Matching: the input pair (4 um fingers) and the PMOS mirror (2 um) are each one row A A B B B B A
+A with their sources at both ends and a dummy finger beyond each end (gate and strips on the end
+strip's net, which LVS drops as shorted); the NMOS mirror is three rows on the same axis, xm3/xm4
+A A B B B B A A above and below (the lower row mirrored) and the copies xm5/xm6 A B B A A B
+between them (drains at the ends, so the dummies there sit on d3 and pgate), every finger a 1 um
+unit. The pair's column and the NMOS mirror's share one axis: d1, d2 and d3 run straight between
+them on Metal3, with the tail's lane between d1 and d2. The caps are one 2 x 2 array, symmetric
+about the strap.
+
+## Changes to the schematic
+
+- The seven `xw*` estimates (vr 5, ts 5, d1 4, d2 4, d3 4, pgate 25, nb 3 fF) are deleted: the
+  extraction carries the wire now.
+- The matched devices take the drawn finger counts (xm1/xm2 ng=4, xm7/xm8 ng=4, xm3/xm4 ng=8,
+  xm5/xm6 ng=3), since the kit's model uses w/ng, and an extracted finger simulates as its own
+  width.
+- A design fault found on the way: the 3/8 copy was a single 3 um finger against a single 8 um
+  diode finger. At these overdrives the narrow-width shift of VT made xm5 carry 0.324 of xm3's
+  current at tt, not 0.375 (the OTA's output current, and with it the loop's crossover, 14%
+  low). In 1 um units the copy is a count of units and reads 0.398 (the rest is xm5's 0.6 V
+  VDS against the diode's VGS). A first try with 2 um diode fingers and 1.5 um copies read
+  1.3 dB more at the crossover than the single fingers: the ratio follows the finger widths
+  unless the fingers are one unit. Ratio from `benches/blocks/cmfb_drawn.sp` with
+  the two devices' currents printed (a scratch copy of the deck), `signoff sim ... --schematic`,
+  tt.
+
+The loop block deck (`benches/blocks/cmfb_loop.sp`, schematic, `signoff sim` at the five
+corners of signoff/cmfb.toml, N = 2..5 slices) before and after the units:
+
+| | before (3d166ef) | after (the units, d9b9a2d) |
+|---|---|---|
+| phase margin (deg) | 66.3..80.6 (least N = 2, fast_hot) | 64.8..79.8 (least N = 2, fast_hot) |
+| crossover at N = 2 (MHz) | 4.34 (slow_cold)..8.51 (fast_hot); tt 7.63 | 5.30..9.55; tt 8.88 |
+| node-A CM pole at N = 2, tt (MHz) | 34.1 | 34.2 |
+| loop gain at N = 2 (dB) | 46.0..52.8 | 46.5..53.3 |
+
+The margin stays above the architecture's 60 deg target and its 45 deg limit; the crossover is
+0.26 of the node-A pole at tt (the architecture asks at most half; the old comment's "below a
+quarter" no longer holds, by 4%). The slowest crossover rises from 4.3 to 5.3 MHz, so the
+settling rows' bounds, derived with 4.3 MHz, stay on the safe side. The whole-circuit benches
+were not run on this change.
+
+## The row and its window
+
+`cmfb_cpg`: pgate's capacitance, Im(Y)/w at 7.4 MHz with a current driven into pgate, the OTA
+held at its balance by a servo on mid that acts only at DC (pgate at 0.6 V, as the loop
+settles it). It is what the layout adds to (wire, the cross, the plates' fringe) or takes from
+(a plate left off), and what sets the whole circuit's loop crossover. The window was drawn from
+the loop block deck with the four caps scaled in a copy of `spice/cmfb.sp`, not from the
+extraction: at 0.6x (6.01 pF) the worst margin, N = 2 at fast_hot, is 60.7 deg (0.85x 63.9,
+0.7x 61.7, 0.5x 58.3), so min 6.0 pF; the settling rows assume a loop time constant of at most
+37.9 ns (135 ns = 6.1 ns + tau x ln 30), a crossover of 4.20 MHz, against 5.30 MHz now at
+slow_cold, so max 9.998 x 5.30 / 4.20 = 12.6 pF (taking the crossover as 1/C; at 1.26x the deck
+still crosses at 4.45 MHz, the slices' gates on pgate not growing with the caps). The row is at
+tt; the cap corners' own spread is in the whole circuit's rows.
+
+## Failures on the way
+
+1. Lanes of the NMOS and PMOS columns at one x overlapped where an NMOS net's track lies above
+   the PMOS net's (the script's own check, mid against vbp). Fix: one lane grid for the cell;
+   a PMOS lane that runs down skips the grid places the NMOS lanes hold.
+2. DRC: Act.c, Gat.f, Cnt.j, CntB.* at x = 38..40 um: the matched column was placed over the
+   tail and the replica sink, its half-width computed from ng + 2 fingers instead of the
+   2 ng / rows + 2 of a row. Fixed; DRC clean from then on, LVS matched on the first run.
+3. d1 and d2 lanes side by side coupled 5.3 fF; with the tail's lane between them 3.8 fF, and
+   the block's lag at the crossover fell from 0.58 to 0.54 deg more than the schematic's.
+4. The planted fault `tests/faults/cm_compensation.patch` no longer applied (its context quoted
+   the deleted estimates). Rebuilt with the same slip (the caps on vr); the loop block deck on
+   the faulted schematic reads 11..24 deg at N = 2 over the five corners. The script draws the
+   plates on whatever net their instance lines name, so the fault also builds as a layout
+   (checked: DRC clean and LVS match on a patched copy).
+5. The mirror's finger widths (above, "Changes to the schematic").
+
+## Figures (tt, commit d9b9a2d)
+
+`signoff run signoff/cmfb.toml`: SIGNOFF PASS; DRC no violation, LVS "24 devices and 9 ports
+match", 254.5 fF of extracted wiring, 85.4 x 119.4 um (10,192 um^2). The block deck,
+`signoff sim signoff/cmfb.toml cmfb --corner tt` (extracted) and `--schematic`:
+
+| figure | schematic | extracted |
+|---|---|---|
+| cpg_pf, pgate at 7.4 MHz (pF; row 6.0..12.6) | 9.998 | 10.066 (+68 fF) |
+| gpg_us, pgate's conductance (uS) | 2.159 | 2.189 |
+| pgate/mid at 7.4 MHz (dB / deg) | -20.16 / -99.39 | -20.25 / -99.92 |
+| pgate/mid at 1 kHz (dB) | 26.70 | 26.70 |
+| vr - vocm at balance (mV, no mismatch) | -2.28 | -2.28 |
+
+(The schematic before this work, with the 25 fF estimate on pgate and single fingers, read
+10.026 pF, -21.58 dB / -100.45 deg and -2.98 mV.) Extracted wire capacitance per net, all of it
+(to the supplies and to other nets), against the deleted estimates (fF): pgate 60.2 (25), vr
+20.2 (5), d1 19.4 (4), d3 17.1 (4), d2 15.5 (4), ts 13.6 (5), nb 20.3 (3), vx 5.4; the ports
+vocm 22.1, vbs 18.0, vbp 14.2, pdb 12.8, mid 10.4, pd 6.3. The largest couplings: pgate-vdd
+32.7 (the TopMetal1 cross and strap over the Metal5 plates and band), pgate-vss 16.9, d3-pgate 3.9, d1-d2 3.8, vr-pgate 2.7. Every inner
+node carries three to five times its estimate; the loop reads it as 0.5 deg more lag at the
+crossover, the OTA's DC point not at all (capacitance only is extracted).
+
+Not run: the row at the other corners, mismatch, `make crossings`, and every whole-circuit bench
+(the cmloop bench reads this block's margin; the whole circuit still simulates the cmfb
+schematic until its configuration gives the cell a layout).
