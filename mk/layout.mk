@@ -2,11 +2,13 @@
 # termination) by layout/gm_core.py, which reads every size from spice/gm_core.sp, and the
 # capacitor banks c2_bank and c1_bank by layout/cap_bank.py, which reads each bank's instance
 # lines from spice/<bank>.sp and sizes every unit by its subcircuit's formulas
-# (spice/cap_unit.sp, spice/term_unit.sp).
+# (spice/cap_unit.sp, spice/term_unit.sp), and the output followers out_follower by
+# layout/out_follower.py, which reads every size from spice/out_follower.sp.
 # Included from the top Makefile; run from the repository root.
-#   make layout            build/layout/gm_core.gds, c2_bank.gds, c1_bank.gds (never committed)
+#   make layout            build/layout/gm_core.gds, c2_bank.gds, c1_bank.gds, out_follower.gds
+#                          (never committed)
 #   make layout-png        doc/gm_core_layout.png, doc/c2_bank_layout.png, doc/c1_bank_layout.png,
-#                          the small pictures of them that are committed
+#                          doc/out_follower_layout.png, the small pictures of them that are committed
 
 PDK_ROOT    ?= /opt/pdk
 PYTHON_EXE  ?= python3
@@ -16,7 +18,7 @@ BANK_UNITS  := spice/cap_unit.sp spice/term_unit.sp
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_BUILD)/gm_core.gds $(BANKS:%=$(LAYOUT_BUILD)/%.gds)
+layout: $(LAYOUT_BUILD)/gm_core.gds $(BANKS:%=$(LAYOUT_BUILD)/%.gds) $(LAYOUT_BUILD)/out_follower.gds
 
 $(LAYOUT_BUILD)/gm_core.gds: layout/gm_core.py spice/gm_core.sp
 	@mkdir -p $(LAYOUT_BUILD)
@@ -26,11 +28,18 @@ $(LAYOUT_BUILD)/%_bank.gds: layout/cap_bank.py spice/%_bank.sp $(BANK_UNITS)
 	@mkdir -p $(LAYOUT_BUILD)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/cap_bank.py $*_bank $@
 
-layout-png: layout/gm_core.py spice/gm_core.sp layout/cap_bank.py $(BANKS:%=spice/%.sp) $(BANK_UNITS)
+$(LAYOUT_BUILD)/out_follower.gds: layout/out_follower.py layout/kit.py spice/out_follower.sp
+	@mkdir -p $(LAYOUT_BUILD)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/out_follower.py $@
+
+layout-png: layout/gm_core.py spice/gm_core.sp layout/cap_bank.py $(BANKS:%=spice/%.sp) $(BANK_UNITS) \
+            layout/out_follower.py layout/kit.py spice/out_follower.sp
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/gm_core.py $(LAYOUT_BUILD)/gm_core_png.gds --png doc/gm_core_layout.png
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/out_follower.py $(LAYOUT_BUILD)/out_follower_png.gds --png doc/out_follower_layout.png
 	for b in $(BANKS); do \
 	    PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/cap_bank.py $$b $(LAYOUT_BUILD)/$${b}_png.gds --png doc/$${b}_layout.png || exit 1; \
 	done
 
-# the sign-offs of gm_core and the banks (signoff/gm_core.toml, signoff/banks.toml) read the drawn blocks
+# the sign-offs of gm_core, the banks and the followers (signoff/gm_core.toml, signoff/banks.toml,
+# signoff/out_follower.toml) read the drawn blocks
 signoff: layout

@@ -6,17 +6,20 @@
 *      fast, hot end where follower_boost (cmfb.sp) adds current into the vbs diodes
 * Body of both NMOS at vss (the lv NMOS has no separate well): gain is set by the
 * body effect, gm/(gm+gmb+gds), 0.85..0.88 into 0.5 pF at 10 MHz.
-* Block deck benches/blocks/out_follower.sp (with the real vbs, schematic, make crossings):
-* 0.74 / 0.79 / 4.41 mA per side, VGS 0.52 / 0.43 / 0.44 V, pole 3.9 / 3.8 / 10.8 GHz into
-* 0.5 pF, HD3 at 800 MHz -59.1 / -59.4 / -61.3 dBc at slow_cold / tt / fast_hot (at fast_hot
-* without the boost VGS is 0.33 V, with the earlier 3.4x boost 0.38 V).
+* Block deck benches/blocks/out_follower.sp (with the real vbs, schematic, make crossings, with
+* the estimated wire loads the drawn block has since replaced): 0.74 / 0.79 / 4.41 mA per side,
+* VGS 0.52 / 0.43 / 0.44 V, pole 3.9 / 3.8 / 10.8 GHz into 0.5 pF, HD3 at 800 MHz -59.1 / -59.4
+* / -61.3 dBc at slow_cold / tt / fast_hot (at fast_hot without the boost VGS is 0.33 V, with
+* the earlier 3.4x boost 0.38 V).
+* Drawn by layout/out_follower.py (signoff/out_follower.toml): its wire is in the extracted
+* netlist, none is estimated here.
 * Power-down (pd = vdd): each output is tied to vocm, the ADC's own common-mode reference, by
 * an NMOS switch (the followers' gates are at vss then, cmfb.sp, and their sinks off, bias.sp).
 .subckt out_follower inp inn outp outn vbs vdd vss vocm pd
 * output clamps to vocm (gate pd): 1u/0.13u, about 1.5 kohm at VGS = vdd - 0.35 V, 0.8 ns with
 * the 0.5 pF load; off (gate at vss, both ends near 0.35 V) each adds about 0.7 fF to its
 * output (0.36 fF of drain junction at the tt operating point, and its gate overlap), 0.13% of
-* the output's 0.53 pF, and nothing to node C
+* the output's 0.52 pF (the ADC's 0.5 pF, the core's 20 fF of pin wire), and nothing to node C
 xmpdp outp pd vocm vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmpdn outn pd vocm vss sg13_lv_nmos w=1u l=0.13u ng=1
 * follower: 0.8 mA floor in 400 um = 2 uA/um (low VGS keeps the ladder CM down for the
@@ -31,11 +34,4 @@ xmfn vdd inn outn vss sg13_lv_nmos w=400u l=0.13u ng=64
 * boost); 96 units hold VDsat at 0.29 V there, 0.15 V on the floor at tt (block deck)
 xmsp outp vbs vss vss sg13_lv_nmos w=192u l=0.5u ng=96
 xmsn outn vbs vss vss sg13_lv_nmos w=192u l=0.5u ng=96
-* estimated wire loads (kit parasitic capacitor, about 0.15 fF/um of metal); the pins' routing
-* to the ADC and from node C is the core's
-xwsp outp vss cparasitic c=10f $ follower sources to the sink drains, ~60 um strap
-xwsn outn vss cparasitic c=10f
-xwgp inp vss cparasitic c=6f   $ gate strap along 64 fingers, ~40 um (loads node C)
-xwgn inn vss cparasitic c=6f
-xwbs vbs vss cparasitic c=8f   $ vbs along both 32-finger sinks, ~50 um
 .ends out_follower
