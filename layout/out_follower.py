@@ -183,11 +183,12 @@ def build():
             for s in (+1, -1):
                 c.via("M1", "M4", xt + TAP / 2, s * (y0 + HS / 2))
     c.label("M4", "vss", 0.5, 0.0)
-    # vdd: the two rails joined by Metal5 at both ends (2.4 um each, 2 x 6 vias a rail)
+    # vdd: the two rails joined by Metal5 at both ends (2.4 um each, 3 x 5 vias a rail: 0.15 mA
+    # a via with 2.2 mA through each join)
     for x in (TAP / 2, RTAP + TAP / 2):
         c.vwire("M5", x, -Y_VDD[1], Y_VDD[1], 2.4)
         for s in (+1, -1):
-            for y in (Y_VDD[0] + 0.5, Y_VDD[1] - 0.5):
+            for y in (Y_VDD[0] + 0.5, sum(Y_VDD) / 2, Y_VDD[1] - 0.5):
                 vrow("M4", "M5", x, s * y, n=5)
     c.label("M4", "vdd", 0.5, (Y_VDD[0] + Y_VDD[1]) / 2)
     # the clamps' lanes across the axis: vocm (their sources) and pd (their gates)
