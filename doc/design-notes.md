@@ -2051,3 +2051,104 @@ Crossings rerun at the end (`make crossings` on 036628b, doc/crossings.md, schem
 ran at every crossing; the block decks now carry the pd pins tied low, and their figures moved
 from the run of ba9d8c2 by what the power-down switches and the bias block's divider switch
 change (doc/crossings.md against its previous version).
+
+# The out_follower drawn
+
+`layout/out_follower.py` draws the two output followers (`spice/out_follower.sp`) from the kit's
+PCells with `layout/kit.py`, every size read from the netlist: per side the 400 um follower
+(64 fingers of 6.25 um), its sink (96 units of 2/0.5 um) and the power-down clamp. The
+follower's estimated wire loads (xwsp/xwsn 10 fF, xwgp/xwgn 6 fF, xwbs 8 fF) are deleted from the
+netlist: its extraction carries them. `signoff/out_follower.toml` signs the block off alone (the
+whole circuit still simulates its schematic).
+
+## Floorplan and matching
+
+The differential axis is y = 0; the p side is drawn above it and the n side is its mirror image
+(the same PCells at mirrored places, every wire drawn at -y), so inp/inn, outp/outn and each
+side's wire are mirror images. From the axis outwards: the vbs line (the innermost sink rows'
+gate bars joined on Metal1 across the axis, the outer rows' by Metal3 straps at both ends of the
+array: one line for both sides); the sink's 96 units as one array of three rows of 32 under
+the follower (the fewest rows that fit its width), gates toward the axis; the outp pin bar
+(Metal4); the follower in one row with its gate bar on the outer edge, away from every other
+net; one via stack at the bar's middle to a 1.6 um Metal5 stub, the inp pin. The outer strips
+of each device are on its quiet rail (vdd for the follower, vss for the sinks). The clamps
+stand beside the right tap, centred on the pin bars, with the vocm and pd lanes crossing the
+axis on Metal3. Substrate taps (ptap1) run the full height at both ends (every NMOS within
+17.5 um, LU.b 20 um). The mirror cancels gradients along the row, not across the axis (no common
+centroid between p and n: the brief's arrangement); the output offset with the drawn block was
+not simulated.
+
+Current: the DC path (vdd, follower, outp, sink, vss) runs vertically. Allowed: half the
+kit's maxima (process specification, current density table: 1 mA/um on Metal1 wider than
+0.36 um and 0.36 mA in a narrower one, 2 mA/um on Metal2..5, 0.4 mA a via), so 0.18 mA in a
+0.16 um Metal1 strip, 1 mA/um on Metal2..5, 0.2 mA a via. At 4.41 mA per side (fast_hot): an
+inner follower source strip 0.14 mA; a sink drain strip 0.09 mA; each of the eight 0.8 um
+Metal3 outp straps 0.55 mA (0.69 mA/um); each crossing of a strap and a bar has two vias (at
+most 0.14 mA a via); the 5.6 um vdd rail over each follower carries its side's 4.4 mA from
+either end (0.79 mA/um); one vss plate (Metal4, 19 um) over both sinks; the two 2.4 um Metal5
+joins of the vdd rails (15 vias on each rail) take the other side's 4.4 mA if the level above
+feeds one rail only (0.92 mA/um, 0.15 mA a via).
+
+The script is 202 lines. Size 42.4 x 39.8 um (1,687 um^2).
+
+## Figures (tt, `benches/blocks/out_follower_drawn.sp`)
+
+`signoff run signoff/out_follower.toml` on 22badf7: DRC clean, LVS match, the row missed at
+every corner (SIGNOFF FAIL; with the row on `signoff/pending`, SIGNOFF OPEN). Schematic:
+`signoff sim signoff/out_follower.toml sf --schematic`; the schematic with the estimates is the
+same bench on the netlist of 3d166ef; the last two columns are hand runs of the sign-off's tt deck
+with capacitors of the extracted netlist removed.
+
+| figure | schematic with estimates | schematic | extracted | extracted, no capacitors | extracted, none on inp/inn |
+|---|---|---|---|---|---|
+| input capacitance, differential, 700 MHz (fF; row 101.6..112.4) | 106.69 | 103.62 | 126.75 | 117.41 | 118.18 |
+| gain into 0.5 pF, 700 MHz / 10 MHz (V/V) | 0.8460 / 0.8616 | 0.8463 / 0.8616 | 0.8412 / 0.8616 | - | - |
+| -3 dB of the differential gain (GHz, hand run) | - | 3.80 | 3.26 | - | - |
+| current per side (mA) | 0.786 | 0.786 | 0.786 | - | - |
+
+Over the five corners the extracted input reads 125.57..127.83 fF (schematic 102.36..106.76),
+the side current 0.739..4.409 mA.
+
+Extracted capacitance per net (`signoff extract`, per side) against the deleted estimates: inp
+20.9 fF (estimate 6: 11.0 to vss, 5.3 to vdd, 4.5 to outp); outp 112.2 fF (estimate 10: 60.1 to
+vdd, 38.1 to vss, 9.1 to vbs, 4.5 to inp); vbs 86.5 fF for both sides (estimate 8: 67.8 to vss,
+9.1 to each output); pd 4.3 fF and vocm 3.7 fF (no estimate).
+
+## Failures on the way
+
+1. **The bench's first cut gave no figure.** ngspice: "indexing a scalar" on `g10[0]` after a
+   one-point AC. Fix: the one-point vectors are echoed whole.
+2. **Not fixed: the input-capacitance row misses at every corner** (`signoff/pending`). The
+   extracted follower reads 23 fF (differential) over the schematic at tt: 13.8 fF before any
+   wire, 8.6 fF from the gate's wire, 0.8 fF from the outputs' wire (the load moves the
+   bootstrapping). The first part is not the layout's: Magic extracts the follower as 64
+   one-finger devices at pre_layout=0, and the kit's model (sg13g2_moslv_parm.lib) gives every
+   instance the outer fringe cfrw = 2e-16/ng whole, while pre_layout=0 shortens the overlap
+   (lov 9 nm less). The gate capacitance of the device alone (drain and source at AC ground,
+   700 MHz, tt): one 64-finger instance 373 fF at pre_layout=1 and 258 fF at pre_layout=0; 64
+   one-finger instances 531 fF at pre_layout=1 and 415 fF at pre_layout=0 (the extracted form).
+   So with no wire at all the block reads 117.4 fF against the window's 112.4: no layout meets
+   the row while the devices are extracted finger by finger (the trap `signoff help drawn`
+   names). The second part, 8.6 fF against the 3 fF the strap estimate gave, is the gate bar and
+   the fingers' ends over the field (11 fF per side to vss) and the PCell's strips beside the
+   fingers (5.3 fF to vdd, 4.5 fF to outp, the last bootstrapped); the strap itself (one stack
+   and 1.6 um of Metal5) is a small part. A lever not taken: two rows of 32 fingers sharing one
+   gate bar would halve the bar (about 2 fF per side, from Magic's poly coefficients; not drawn),
+   far short of the 14 fF over the window.
+3. **The estimates were low.** The output's 10 fF is 112 fF extracted per side, 60 fF of it the
+   follower's interleaved source and drain strips (64 gaps of 0.35 um along 6.25 um) and 38 fF the
+   sink's strips and the outp straps under the vss plate: 22% more load than the ADC's 0.5 pF,
+   the follower's -3 dB from 3.80 to 3.26 GHz at tt. vbs's 8 fF is 86 fF (the sinks' gate bars
+   and fingers' ends, under the vss plate), harmless on a bias line held by the bias block's
+   diodes and about 3 pF of sink gates.
+
+## Left open
+
+- The row above, until the value table takes the drawn follower's input (node C's total less
+  about 127 fF instead of 107: C1 about 20 fF less, differential, in every band) and the banks
+  are regenerated; in the 1000 MHz band 20 fF is 2% of node C, about 1% of bandwidth.
+- The whole circuit on the extracted follower (`[[cell]]` out_follower with its layout in
+  `signoff/puffin_ladder.toml`) was not run here: node C gains about 20 fF (differential) and
+  each output about 110 fF; the trim range of the 1000 MHz band's code 0 at slow_cold (0.316 dB
+  against 0.3) has the least room.
+- Mismatch on the drawn block (the output offset row) was not simulated.
