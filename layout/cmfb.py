@@ -157,8 +157,12 @@ Y_T = {n: 1.2 + 0.8 * k for k, t in enumerate(TRACKS) for n in t}
 YP = max(Y_T.values()) + 1.9                       # PMOS actives start here; NMOS ones end at 0
 DIRECT = ("d1", "d2", "d3")                         # straight lanes from the NMOS to the PMOS rows
 GAP = 1.2                                          # between device slots
-NCOLS = [["xboost.xmpd1", "xboost.xmpd2", "xboost.xmx"], ["xmpd2", "xmr", "xms"]]
-PCOLS = [["xboost.xmpd3", "xboost.xmk", "xboost.xmd", "xboost.xmo"], ["xmpd1", "xmt"]]
+# device slots by column; a slot whose device the netlist does not hold stays empty
+NCOLS = [[n for n in col if n in DEV] for col in
+         [["xboost.xmpd1", "xboost.xmpd2", "xboost.xmx"], ["xmpd2", "xmr", "xms"]]]
+PCOLS = [[n for n in col if n in DEV] for col in
+         [["xboost.xmpd3", "xboost.xmk", "xboost.xmd", "xboost.xmo"], ["xmpd1", "xmt"]]]
+NETS = {d[t] for d in DEV.values() for t in "dgs"}   # the nets some device terminal is on
 
 
 def simple(name, x, taken):
@@ -335,6 +339,8 @@ def main():
         runs = []
         for net in t:
             xe = ends.get(net)
+            if not xe and net not in NETS and net not in PORTS:
+                continue                                 # a net the netlist does not hold
             assert xe, f"track {net} has no lane"
             runs.append((0.0 if net in PORTS else min(xe) - 0.3, max(xe) + 0.3))
             C.hwire("M4", *runs[-1], Y_T[net], 0.4)
