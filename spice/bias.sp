@@ -115,16 +115,4 @@ xmnb vbo oda vss vss sg13_lv_nmos w=2u l=1u ng=1
 * dominant pole: 2 pF cap_cmim on vbt, so the loop does not rest on the enabled tails' gates
 * alone (2..5 slices by band): PM 78..104 deg, crossover 25..31 MHz (block deck, 7 corners)
 xcbt vbt vss cap_cmim w=36.5u l=36.5u
-* --- estimated wire loads (kit parasitic capacitor, about 0.15 fF/um of metal) ---
-xwir ird vss cparasitic c=5f  $ reference gate line to three self-cascode pairs, ~30 um
-xwpl vpl vss cparasitic c=12f  $ vpl gate line along four PMOS (104 um of gates), ~80 um
-xwbp vbp vss cparasitic c=3f   $ vbp diode to its NMOS feed, ~20 um
-xwbs vbs vss cparasitic c=3f   $ vbs diodes to their PMOS feed, ~20 um
-xwx vx vss cparasitic c=6f     $ replica drain to the 72 um PMOS and the OTA input, ~40 um
-xwxr vxr vss cparasitic c=5f   $ replica input source to its sink and the OTA input, ~30 um
-xwcn vcn vss cparasitic c=5f   $ rppd end to the replica input gate, ~30 um
-xwdi vdi vss cparasitic c=2f   $ replica input drain to its PMOS diode, ~10 um
-xwts ots vss cparasitic c=2f   $ OTA tail node, ~10 um
-xwda oda vss cparasitic c=2f   $ OTA mirror node, ~10 um
-xwbt vbt vss cparasitic c=8f   $ OTA output to the 2 pF and the replica gates, ~50 um
 .ends bias_core
