@@ -92,16 +92,15 @@ def palindrome(counts):
 
 def point_symmetric(counts):
     """two rows, unit (0, i) paired with (1, n-1-i): every pair's centroid is the array's"""
-    n = sum(counts.values()) // 2
-    odd = [k for k, v in counts.items() if v % 2]
-    assert len(odd) in (0, 2) and (n % 2 or not odd), "no point-symmetric two-row plan"
+    n, odd = sum(counts.values()) // 2, [k for k, v in counts.items() if v % 2]
+    assert len(odd) in (0, 2), "no point-symmetric two-row plan"
+    mid = n // 2 if n % 2 else n // 2 - 1          # the two odd units share the middle pair
     seq = spread({k: v // 2 for k, v in counts.items() if v // 2})
     r0, r1 = [None] * n, [None] * n
-    cols = [i for i in range(n) if not (odd and i == n // 2)]
-    for i, k in zip(cols, seq):
+    for i, k in zip([i for i in range(n) if not (odd and i == mid)], seq):
         r0[i] = r1[n - 1 - i] = k
     if odd:
-        r0[n // 2], r1[n // 2] = odd
+        r0[mid], r1[n - 1 - mid] = odd
     return r0, r1
 
 
@@ -315,9 +314,8 @@ def tank(x, y, y_vbt):
 Y_VSS = 0.0                # vss rail (Metal4) over the substrate tap row
 Y_N0 = 1.6                 # NMOS band: the lowest actives
 
-x, tops = 0.0, []
-x, t = reference(x, Y_N0)
-tops.append(t)
+x, t = reference(0.0, Y_N0)
+tops = [t]
 vbs = sorted(k for k in MOS if DEV[k]["nets"][:3] == ["vbs", "vbs", "vss"])
 load = [k for k in MOS if DEV[k]["nets"][2] == "vss" and "oda" in DEV[k]["nets"][:2]]
 tail = [k for k in MOS if DEV[k]["nets"][1:3] == ["vbt", "vss"] and DEV[k]["l"] > 0.15]
@@ -336,27 +334,20 @@ for rows in ([(matched(vbs), -1), (matched(palindrome({k: 1 for k in load})), -1
 X_N = x
 NLANES = [ln[1] for ln in LANES if ln[0] != "vss"]
 
-NETS = []                  # the channel's tracks, in the order the lanes name them
-for ln in LANES:
-    if ln[0] not in NETS + ["vss", "vdd"]:
-        NETS.append(ln[0])
-for n in (n for k in DEV for n in DEV[k]["nets"] if not n.startswith("xr")):
-    NETS += [] if n in NETS + ["vss", "vdd"] else [n]
+NETS = []                  # the channel's tracks: the nets of the NMOS lanes, then the rest
+for n in [ln[0] for ln in LANES] + [n for k in DEV for n in DEV[k]["nets"]]:
+    NETS += [] if n in NETS + ["vss", "vdd"] or n.startswith("xr") else [n]
 Y_C0 = max(tops) + 1.2
 Y_T = {n: Y_C0 + LP * i for i, n in enumerate(NETS)}
 Y_P0 = Y_C0 + LP * (len(NETS) - 1) + 1.4   # PMOS band
 
-r0, r1 = point_symmetric({k: DEV[k]["ng"] for k in mirror})
 pool = {k: units(k) for k in mirror}
-rows_v = [[pool[k].pop() for k in r] for r in (r0, r1)]
+rows_v = [[pool[k].pop() for k in r] for r in point_symmetric({k: DEV[k]["ng"] for k in mirror})]
 rows_v = [[dummy(r[0])] + r + [dummy(r[0])] for r in rows_v]
-print("vpl mirror rows:", r0, r1, "centroids (pitches):", centroid(rows_v))
-ua = units(pair[0]) + units(pair[1])
-for u in ua:
-    u["side"] = +1 if u["dev"] == pair[0] else -1
-pool = {k: [u for u in ua if u["dev"] == k] for k in pair}
-pr = [pool[k].pop() for k in palindrome({k: DEV[k]["ng"] for k in pair})]
-pr = [dummy(pr[0])] + pr + [dummy(pr[0])]
+print("vpl mirror:", [[u["dev"] for u in r] for r in rows_v], "centroids:", centroid(rows_v))
+pr = matched(palindrome({k: DEV[k]["ng"] for k in pair}))
+for u in pr:                                        # the two gates on opposite sides
+    u["side"] = +1 if u["dev"] in (pair[0], None) else -1
 print("OTA pair:", " ".join(u["dev"] or "dummy" for u in pr))
 sw_p = sorted(pdp, key=lambda k: DEV[k]["w"])       # the small pull-ups above the pair
 diodes = [k for k in MOS if DEV[k]["model"].endswith("pmos") and DEV[k]["nets"][0] == DEV[k]["nets"][1]
@@ -364,7 +355,7 @@ diodes = [k for k in MOS if DEV[k]["model"].endswith("pmos") and DEV[k]["nets"][
 x, ptops = 0.0, []
 for rows in ([(r, -1) for r in rows_v],
              [(pr, -1)] + [(units(k, DEV[k]["ng"]), -1) for k in sw_p if DEV[k]["nets"][1] == "pdb"],
-             [(units(k, DEV[k]["ng"]), -1) for k in diodes],
+             [(units(k, DEV[k]["ng"]) if DEV[k]["ng"] > 1 else matched([k]), -1) for k in diodes],
              [(units(k, DEV[k]["ng"]), -1) for k in sw_p if DEV[k]["nets"][1] == "pd"]):
     x, t = group(rows, x, Y_P0, -1, NLANES)
     ptops.append(t)
@@ -374,8 +365,7 @@ Y_VDD = Y_NT
 XB = max(X_N, X_P)
 
 # passives right of the bands
-xr_end, r_top = divider(XB + 3.0, Y_VSS + 2.2)
-xv, x_end = tank(xr_end + 2.0, Y_VSS + 2.0, Y_T["vbt"])
+xv, x_end = tank(divider(XB + 3.0, Y_VSS + 2.2)[0] + 2.0, Y_VSS + 2.0, Y_T["vbt"])
 LANES.append(["vbt", xv, Y_T["vbt"], Y_T["vbt"], 0])
 
 # lanes to their tracks and rails, tracks, rails, taps, wells
@@ -390,7 +380,6 @@ for n, xl, y1, y2, band in LANES:
         ends.setdefault(n, []).append(xl)
     if band:
         c.vwire("M3", xl, y1, y2)
-    if band:
         c.via("M3", "M4", xl, {"vss": Y_VSS, "vdd": Y_VDD}[n] if n in ("vss", "vdd") else Y_T[n])
 for n, xs in ends.items():
     c.hwire("M4", min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 1.0), Y_T[n])
@@ -409,4 +398,5 @@ for xe, y in ((XB, Y_VSS), (X_P, Y_VDD)):       # tap vias clear of the lanes' v
 c.rect("NWell", -0.6, Y_P0 - 1.0, X_P + 0.6, Y_NT + 1.1)
 missing = [p for p in PORTS if p not in ends and p not in ("vdd", "vss")]
 assert not missing, f"ports without a label: {missing}"
-c.write(OUT, PNG, (1200, 420))
+bb = c.top.dbbox()
+c.write(OUT, PNG, (1200, int(1200 * bb.height() / bb.width()) + 40))

@@ -22,7 +22,10 @@
 * Power-down (pd = vdd, pdb = vss; both from the decoder): the iref pin is opened, the
 * reference gate line, vbt and vbs go to vss and vpl and vbp to vdd, so every mirror, the servo
 * and the vcn divider are off; the pin then sinks only its switch's leakage.
-* Bench benches/blocks/bias.sp: servo loop gain and phase margin with 2..5 slices on, start-up.
+* Bench benches/blocks/bias.sp: servo loop gain and phase margin with 2..5 slices on, start-up;
+* benches/blocks/bias_drawn.sp: the tails' copy ratio on the drawn block.
+* Drawn by layout/bias.py as one cell, bias (signoff/bias.toml): its wiring is in its extraction,
+* so the file carries no wire estimates.
 .subckt bias iref vbt vbs vdd vss vbp pd pdb
 xcore iref vbt vbt vbs vdd vss vbp pd pdb bias_core
 .ends bias
@@ -113,6 +116,8 @@ xmb vbo vxr ots vdd sg13_lv_pmos w=8u l=1u ng=2
 xmna oda oda vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmnb vbo oda vss vss sg13_lv_nmos w=2u l=1u ng=1
 * dominant pole: 2 pF cap_cmim on vbt, so the loop does not rest on the enabled tails' gates
-* alone (2..5 slices by band): PM 78..104 deg, crossover 25..31 MHz (block deck, 7 corners)
+* alone (2..5 slices by band): PM 78..104 deg, crossover 25..31 MHz (block deck, 7 corners, with
+* the wire estimates of the schematic before the block was drawn); the drawn block's extracted
+* wiring takes 3.6..4.1 deg of it (tt, slow_cold, fast_hot; design notes, "The bias drawn")
 xcbt vbt vss cap_cmim w=36.5u l=36.5u
 .ends bias_core
