@@ -118,6 +118,6 @@ xmnb vbo oda vss vss sg13_lv_nmos w=2u l=1u ng=1
 * dominant pole: 2 pF cap_cmim on vbt, so the loop does not rest on the enabled tails' gates
 * alone (2..5 slices by band): PM 78..104 deg, crossover 25..31 MHz (block deck, 7 corners, with
 * the wire estimates of the schematic before the block was drawn); the drawn block's extracted
-* wiring takes 3.6..4.1 deg of it (tt, slow_cold, fast_hot; design notes, "The bias drawn")
+* wiring takes 2.9..4.1 deg of it (tt, slow_cold, fast_hot; design notes, "The bias drawn")
 xcbt vbt vss cap_cmim w=36.5u l=36.5u
 .ends bias_core
