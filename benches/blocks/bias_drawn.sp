@@ -7,6 +7,8 @@
 * tail sinks' current alone.  Prints tail_ratio, one sink's current over the pin's current
 * (54 by design: 2 in xmn2:xmn0, 9 in xmp3:xmp1, 3 in one tail over the replica xmt), and
 * itail_ua, iref_ua, vbt_v, vbs_v, vbp_v, vx_v, vxr_v, vcn_v, the block's lines and servo nodes.
+* A sign-off deck (signoff/bias.toml): signoff supplies the block, extracted, or spice/bias.sp
+* with --schematic; it does not include it.
 .include $ROOT/spice/gm_slice.sp
 .options klu
 vdd vdd 0 {vdd}

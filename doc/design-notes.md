@@ -2051,3 +2051,126 @@ Crossings rerun at the end (`make crossings` on 036628b, doc/crossings.md, schem
 ran at every crossing; the block decks now carry the pd pins tied low, and their figures moved
 from the run of ba9d8c2 by what the power-down switches and the bias block's divider switch
 change (doc/crossings.md against its previous version).
+
+# The bias drawn
+
+`layout/bias.py` draws the bias block (spice/bias.sp: the top cell `bias` and every device of the
+`bias_core` it instantiates, vbo and vbt one net) in one cell from the kit's PCells with the shared
+helper `layout/kit.py`; every size is read from the netlist, and a device resized there redraws
+with no edit to the script (the unit patterns below are computed from the finger counts). The
+block's wire estimates (the eleven `xw*` cparasitic lines, 53 fF in all) are gone from
+`spice/bias.sp`: its wiring is in its extraction. `signoff/bias.toml` signs it off alone.
+
+## Floorplan and matching
+
+```
+  vdd rail (Metal4) over the n-well tap row
+  PMOS band:  vpl mirror, 2 rows | OTA pair, vpl/vbp pull-ups | vdi and vbp diodes | pd switches
+  channel:    one Metal4 track per signal net
+  NMOS band:  reference mirror, 2 rows | vbs diodes, OTA load | tail replica | pd switches | xmi   rppd divider | 2 pF cmim
+  vss rail (Metal4) over the substrate tap row
+```
+
+Each device is drawn as unit PCells of one finger (two in the reference's upper row), all with
+the source strip on the left, at one pitch in a row; a Metal2 bar per net crosses the row inside
+the actives, the gates of a net are joined on Metal1 beyond them, and one Metal3 lane per net at
+each group's right runs up (NMOS) or down (PMOS) to the net's Metal4 track. Every matched row
+has a dummy at each end with gate, source and drain on the row's supply.
+
+- Reference mirror (the three self-cascode pairs of 1 : 2 : 2): lower row xmn1b xmn2b xmn0b
+  xmn2b xmn1b, common centroid; each column's upper unit (2 fingers of the upper device)
+  stands on the lower unit whose drain is its source, joined on Metal1 between the rows, and a
+  Metal2 bar joins the columns of one device's xr node.
+- vpl mirror (xmp1 : xmp2 : xmp3 : xmp6 = 2 : 5 : 18 : 1 fingers): two rows of 13,
+  point-symmetric (unit (0, i) paired with (1, 12 - i)); every device's centroid is the array's
+  in x; in y xmp2 is 0.1 and xmp6 (the OTA's 10 uA tail, one finger) 0.5 of a row pitch off,
+  their odd fingers sharing the middle pair.
+- Tail replica and its sink: xmt xms xmt xmt xms xmt (4 : 2), common centroid. The OTA pair:
+  xma xmb xmb xma, xma's gates joined above the row and xmb's below. The OTA load (1 : 1) and
+  the six vbs diodes: one row each, dummies at the ends. The vbp diode has its dummies too.
+- The vcn divider: xrvt and xrv as 2 and 4 straight segments of 38.4 and 38.5 um, xrv xrvt
+  xrv xrv xrvt xrv with a dummy segment at each end, the chains' links on Metal2 above and
+  below.
+- The 2 pF cmim: top plate (vbt, first in the netlist) on a TopMetal1 strap to the vbt track,
+  bottom plate (Metal5) strapped to the vss rail.
+
+## Failures on the way
+
+1. LVS: 20 NMOS in the layout against 16 in the schematic, nets ird and vpl unmatched. Cause:
+   each column's xr node joined only its own lower and upper units, so xmn1 and xmn2 (two
+   columns each) had two xr nodes where the schematic has one. Fix: a Metal2 bar in the upper
+   row joins the columns of each xr net.
+2. DRC pSD.b (33): the PMOS units 0.6 um apart left their pSD 0.24 um apart (0.31). Fix: 0.7 um
+   between unit actives.
+3. DRC V1.c1 (8): the divider's link stubs ended at their Via1's centre. Fix: stubs 0.2 um past it.
+4. DRC V3.b (1): a via stack of the n-well tap row beside a vdd lane's Via3. Fix: the tap rows'
+   vias skip the lanes' positions.
+5. The bench's probes of inner nets (v(xb.xcore.vx)) had no value while LVS failed: the
+   extracted netlist carries the schematic's names only once it matches.
+
+## Figures (a08b354)
+
+`signoff run signoff/bias.toml` on a08b354: SIGNOFF PASS; DRC clean; LVS "36 devices and 8 ports
+match" (the shorted dummies dropped); 158.1 x 43.3 um (6,846 um^2); 367 fF of extracted wiring.
+
+The row, `tail_ratio` (one slice tail sink's current over the iref pin's current, 10 uA reference,
+inputs at 0.80 V; 54 by design, window +-5% from the slices' Gm budget, signoff/bias.toml), from
+`signoff sim signoff/bias.toml bias_drawn --corner C` (extracted) and with `--schematic`:
+
+| corner | tail_ratio extracted / schematic | vcn (V) extracted / schematic | vx - vxr (mV) extracted |
+|---|---|---|---|
+| tt | 54.484 / 54.509 | 0.80001 / 0.79953 | 2.7 |
+| slow_cold, slow_rwcs_cbcs | 57.072 / 57.108 | 0.75995 / 0.75952 | 4.1 |
+| fast_hot, fast_rbcs_cwcs | 52.703 / 52.725 | 0.84009 / 0.83957 | 1.3 |
+
+The row holds at tt (the only corner it is judged at). The drawn block reads 0.05% below its
+schematic at every corner: the divider's six segments carry six pairs of end contacts where the
+schematic has two resistors (vcn +0.5 mV), and the extracted junction areas differ. (The deck's
+corners with res and cap crossed read as the plain ones: it has no cmim or rppd outside the block
+that the crossings would move apart.)
+
+Extracted capacitance on the block's nets (build/signoff/bias/netlists/bias.spice: every
+capacitor on the net, and its part to vss) against the estimates it replaces (to vss):
+
+| net | estimate (fF) | extracted, total / to vss (fF) |
+|---|---|---|
+| vpl | 12 | 86.7 / 4.3 (43.4 to vdd) |
+| ird | 5 | 53.3 / 29.5 |
+| vx | 6 | 50.9 / 7.1 (18.9 to vdd) |
+| vbs | 3 | 40.7 / 8.8 |
+| vbt | 8 | 36.7 / 17.4 |
+| vbp | 3 | 35.2 / 2.7 |
+| vxr | 5 | 19.1 / 5.9 |
+| oda | 2 | 18.6 / 6.2 |
+| ots | 2 | 13.4 / 1.1 |
+| vdi | 2 | 13.3 / 1.0 |
+| vcn | 5 | 7.8 / 3.5 |
+| xr1, xr2, xr0; pd, pdb; vct; iref | - | 21.4, 13.0, 2.3; 12.5, 11.4; 6.5; 2.1 |
+
+Three to ten times the estimates, most of it coupling: each net's Metal2 bar crosses its whole
+interleaved row over the other nets' strips and beside their bars, and each Metal4 track runs
+from the net's first lane to its last. Against the lines' own gate loads (about 1.7 pF on vpl,
+1 pF on ird, 2 pF on vbt) it is a few percent. Magic also extracts each rppd body as a floating
+node of its own, about 5 fF to vss each (eight nets `net_*_2_2`).
+
+Where it matters is the servo: vx, vxr and oda are its inner nodes. Its loop gain cannot be read
+on the drawn cell (vbo and vbt are one net in it), so it was read by hand: the bias_loop deck as
+`signoff sim` writes it (benches/blocks/bias.sp at tt), run in ngspice with bias_core replaced by
+the extracted netlist and the two drains of the OTA's output (xmb's and xmnb's units) moved from
+vbt to vbo, at tt, slow_cold and fast_hot (hand-run decks, not a sign-off figure): phase margin
+78.8 / 93.0 / 74.6 deg (two slices, the worst case) against 82.4 / 95.9 / 78.7 deg on the
+schematic without the estimates, the same decks; crossover 26.5 / 23.3 / 27.4 MHz against 27.4 /
+23.9 / 28.4. The drawn wiring takes 2.9 to 4.1 deg of the margin; the row asks 45.
+
+## Left open (the bias drawn)
+
+- The whole circuit still simulates bias as its schematic: signoff/puffin_ladder.toml needs the
+  `[[cell]]` entry (name "bias", layout "build/layout/bias.gds"); no whole-circuit bench was run
+  with the drawn bias.
+- The servo rows of the whole circuit (bias_servo_pm, bias_servo_startup) run benches/blocks/bias.sp,
+  which breaks the loop in `bias_core`; with bias drawn that bench still reads bias_core from
+  spice/bias.sp, the schematic (seen on a scratch copy of the configuration with the `[[cell]]`
+  entry, at tt: PM 82.4 deg), so those rows do not see the layout. Bringing vbo out of the drawn
+  cell, or a closed-loop figure of the servo on the drawn cell, would let them.
+- doc/crossings.md's bias figures are from the schematic with the wire estimates (not rerun).
+- No planted layout fault for bias.
