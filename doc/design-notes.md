@@ -2125,9 +2125,9 @@ inputs at 0.80 V; 54 by design, window +-5% from the slices' Gm budget, signoff/
 
 The row holds at tt (the only corner it is judged at). The drawn block reads 0.05% below its
 schematic at every corner: the divider's six segments carry six pairs of end contacts where the
-schematic has two resistors (vcn +0.5 mV), and the extracted junction areas differ. (The deck's
-corners with res and cap crossed read as the plain ones: it has no cmim or rppd outside the block
-that the crossings would move apart.)
+schematic has two resistors (vcn +0.5 mV), and the extracted junction areas differ. (The passive
+crossings differ from the plain corners only in the cap corner, which this DC figure does not
+see.)
 
 Extracted capacitance on the block's nets (build/signoff/bias/netlists/bias.spice: every
 capacitor on the net, and its part to vss) against the estimates it replaces (to vss):
@@ -2147,10 +2147,10 @@ capacitor on the net, and its part to vss) against the estimates it replaces (to
 | vcn | 5 | 7.8 / 3.5 |
 | xr1, xr2, xr0; pd, pdb; vct; iref | - | 21.4, 13.0, 2.3; 12.5, 11.4; 6.5; 2.1 |
 
-Three to ten times the estimates, most of it coupling: each net's Metal2 bar crosses its whole
-interleaved row over the other nets' strips and beside their bars, and each Metal4 track runs
-from the net's first lane to its last. Against the lines' own gate loads (about 1.7 pF on vpl,
-1 pF on ird, 2 pF on vbt) it is a few percent. Magic also extracts each rppd body as a floating
+Up to 14 times the estimates (vcn 1.6 times), most of it coupling: each net's Metal2 bar crosses
+its whole interleaved row over the other nets' strips and beside their bars, and each Metal4
+track runs from the net's first lane to its last. The bias lines carry far more gate than wire
+(the vpl mirror 208 um^2 of gate, the reference chain 120 um^2 on ird; vbt has its 2 pF). Magic also extracts each rppd body as a floating
 node of its own, about 5 fF to vss each (eight nets `net_*_2_2`).
 
 Where it matters is the servo: vx, vxr and oda are its inner nodes. Its loop gain cannot be read
