@@ -112,7 +112,8 @@ def follower_deck(header, out_wire):
 vdd vdd 0 {{vdd}}
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd 0 vbp 0 vdd bias
+* the bias block with its servo loop closed: vbt on both vbo and vbt, as the core joins them
+xb irefn vbt vbt vbs vdd 0 vbp 0 vdd bias_core
 cvbt vbt 0 1.4p
 vvocm vocmx 0 0.35
 rvocm vocmx vocm 1k
@@ -309,7 +310,8 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd vss vbp 0 vdd bias
+* the bias block with its servo loop closed: vbt on both vbo and vbt, as the core joins them
+xb irefn vbt vbt vbs vdd vss vbp 0 vdd bias_core
 vvocm vocmx 0 0.35
 rvocm vocmx vocm 1k
 xcm mid vocm pgate vbs vdd vss vbp 0 vdd cmfb

@@ -1,11 +1,13 @@
-"""bias layout: the reference mirrors, the tail servo and the power-down switches of PUFFIN-LADDER.
+"""bias_core layout: the reference mirrors, the tail servo and the power-down switches of PUFFIN-LADDER.
 
 Run with the kit's Python (it has the klayout module):
     $PYTHON_EXE layout/bias.py [out.gds] [--png picture.png]
 
-Every size is read from spice/bias.sp (the bias_core subckt that the top cell bias instantiates),
-so a resized device redraws with no edit here.  One cell, bias, with bias_core's vbo and vbt as
-one net, as bias joins them.
+Every size is read from spice/bias.sp (the bias_core subckt), so a resized device redraws with no
+edit here.  One cell, bias_core, with its nine ports labelled: vbo (the servo OTA's output) and
+vbt (the tail gate line with the 2 pF and the replica gates) are two nets with a pin each, joined
+only outside the cell (spice/puffin_core.sp), so that the servo's loop bench can break the drawn
+loop between them.
 
 Floorplan (x along the block, y up):
 
@@ -34,17 +36,15 @@ from kit import fmt, snap  # noqa: E402
 
 ARGS = sys.argv[1:]
 PNG = ARGS.pop(ARGS.index("--png") + 1) if "--png" in ARGS else None
-OUT = next((a for a in ARGS if a != "--png"), os.path.join(kit.ROOT, "build", "layout", "bias.gds"))
+OUT = next((a for a in ARGS if a != "--png"), os.path.join(kit.ROOT, "build", "layout", "bias_core.gds"))
 
 SUB = kit.read_subckts(os.path.join(kit.ROOT, "spice", "bias.sp"))
-PORTS = SUB["bias"][0]
-(_, CORE_NODES, _, _), = SUB["bias"][3]
-REN = dict(zip(SUB["bias_core"][0], CORE_NODES))       # bias_core's ports as bias's nets
+PORTS = SUB["bias_core"][0]
 DEV = {}
 for name, nodes, model, par in SUB["bias_core"][3]:
     assert model in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"), \
         f"{name}: {model} is not drawn here (the drawn block carries no wire estimates)"
-    DEV[name] = dict(nets=[REN.get(n, n) for n in nodes], model=model, w=kit.um(par["w"]),
+    DEV[name] = dict(nets=list(nodes), model=model, w=kit.um(par["w"]),
                      l=kit.um(par["l"]), ng=int(par.get("ng", 1)))
 MOS = [k for k in DEV if DEV[k]["model"].endswith("mos")]
 
@@ -52,7 +52,7 @@ GAP = 0.7        # between unit actives in a row (pSD 0.31 apart)
 ROWGAP = 1.6     # between rows of a group: two gate bars with their Metal2 fit
 LP = 0.8         # Metal3 lane and Metal4 track pitch
 SEG = 40.0       # longest straight rppd segment
-c = kit.Canvas("bias")
+c = kit.Canvas("bias_core")
 LANES = []       # [net, x, y_low, y_high, band]: band +1 NMOS (lane up), -1 PMOS (lane down)
 
 

@@ -1,4 +1,4 @@
-* bias - reference mirrors of PUFFIN-LADDER (IHP SG13G2)
+* bias_core - reference mirrors and tail servo of PUFFIN-LADDER (IHP SG13G2)
 * iref: 10 uA sunk by the macro.  Outputs:
 *   vbt  gate line of the slice tails: the gate voltage at which a replica tail (1/3 of one
 *        tail, w=36u l=0.2u) sinks 180 uA with its drain at the tails' drain level, so each
@@ -24,14 +24,11 @@
 * and the vcn divider are off; the pin then sinks only its switch's leakage.
 * Bench benches/blocks/bias.sp: servo loop gain and phase margin with 2..5 slices on, start-up;
 * benches/blocks/bias_drawn.sp: the tails' copy ratio on the drawn block.
-* Drawn by layout/bias.py as one cell, bias (signoff/bias.toml): its wiring is in its extraction,
-* so the file carries no wire estimates.
-.subckt bias iref vbt vbs vdd vss vbp pd pdb
-xcore iref vbt vbt vbs vdd vss vbp pd pdb bias_core
-.ends bias
-* bias_core: the bias with the servo loop's one break point brought out: vbo is the servo OTA's
-* output, vbt the tail gate line (replica gates, 2 pF); bias joins them, the block deck injects
-* between them.
+* Drawn by layout/bias.py as one cell, bias_core (signoff/bias.toml): its wiring is in its
+* extraction, so the file carries no wire estimates.
+* bias_core: the servo loop's one break point is brought out: vbo is the servo OTA's output, vbt
+* the tail gate line (replica gates, 2 pF), two nets in the drawn cell too; the parent joins them
+* (spice/puffin_core.sp ties both pins to its vbt), the loop bench injects between them.
 .subckt bias_core iref vbo vbt vbs vdd vss vbp pd pdb
 * --- power-down switches (off while pd = vss; none on a signal node) ---
 * the pin to the reference diode ird through a PMOS (gate pd): on, it passes 10 uA at VSG = the

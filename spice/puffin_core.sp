@@ -14,8 +14,8 @@
 xdec band0 band1 trim0 trim1 trim2 pd sl0 sl1 sl2 slb0 slb1 slb2 sg0 sg1 sg2 sgb0 sgb1 sgb2
 + tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11
 + tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 tcb6 tcb7 tcb8 tcb9 tcb10 tcb11 pdo pdb vdd vss decoder
-* bias from the 10 uA reference
-xbias iref vbt vbs vdd vss vbp pdo pdb bias
+* bias from the 10 uA reference; vbt on both vbo and vbt: the servo loop's join is this wire
+xbias iref vbt vbt vbs vdd vss vbp pdo pdb bias_core
 * gm_core: five identical slices on node A (0 and 1 always on, 2..4 by band: 5 - band on) and
 * the termination (with the common-mode sense midpoint), drawn together
 xgm inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sgb0 sgb1 sgb2 tcb0 tcb1 tcb2 tcb3

@@ -1,5 +1,5 @@
 * The levels of PUFFIN-LADDER above its leaf blocks, for the benches to include.  The leaf
-* blocks (gm_core, bias, cmfb, out_follower, c2_bank, c1_bank, coil) are supplied by the
+* blocks (gm_core, bias_core, cmfb, out_follower, c2_bank, c1_bank, coil) are supplied by the
 * sign-off tool from [library] cells (the drawn ones extracted, the banks' units inside them);
 * the decoder is built from rtl/ by `make decoder`; its cells are the kit's standard cells.
 .include $ROOT/build/decoder/decoder.sp

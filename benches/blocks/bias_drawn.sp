@@ -1,5 +1,6 @@
 * bias drawn-block bench: the tails' copy ratio that the bias block sets, from the 10 uA reference
-* The block (the top cell bias, servo loop closed, pd low) is fed its reference through a 10 Mohm
+* The block (the drawn cell bias_core, pd low; its servo loop closed here: vbo and vbt on one
+* node, the join the core makes with its wire) is fed its reference through a 10 Mohm
 * source and an ammeter at the iref pin, and drives one always-on gm_slice (spice/gm_slice.sp,
 * schematic) on vbt, as the core's slices sit on it: inputs at the input common mode 0.80 V
 * through 50 ohm per side, so the tails stand at their own drain level, and drains held at the
@@ -16,7 +17,8 @@ vss vss 0 0
 iref vdd irefn 10u
 riref vdd irefn 10meg
 vmi irefn irefp 0
-xb irefp vbt vbs vdd vss vbp 0 vdd bias
+* the servo's join in the deck: the OTA's output vbo and the tail line vbt on one node
+xb irefp vbt vbt vbs vdd vss vbp 0 vdd bias_core
 vcm cm 0 0.80
 rsp cm inp 50 noisy=0
 rsn cm inn 50 noisy=0
@@ -32,9 +34,9 @@ let tail_ratio = itail_ua/iref_ua
 let vbt_v = v(vbt)
 let vbs_v = v(vbs)
 let vbp_v = v(vbp)
-let vx_v = v(xb.xcore.vx)
-let vxr_v = v(xb.xcore.vxr)
-let vcn_v = v(xb.xcore.vcn)
+let vx_v = v(xb.vx)
+let vxr_v = v(xb.vxr)
+let vcn_v = v(xb.vcn)
 echo "tail_ratio = $&tail_ratio"
 echo "itail_ua = $&itail_ua"
 echo "iref_ua = $&iref_ua"

@@ -13,7 +13,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd vss vbp 0 vdd bias
+* the bias block with its servo loop closed: vbt on both vbo and vbt, as the core joins them
+xb irefn vbt vbt vbs vdd vss vbp 0 vdd bias_core
 * input common mode through 50 ohm per side
 vcm cm 0 {vicm}
 rsp cm inp 50 noisy=0

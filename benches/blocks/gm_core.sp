@@ -22,7 +22,8 @@ vss vss 0 0
 * reference current through a real source resistance
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd vss vbp 0 vdd bias
+* the bias block with its servo loop closed: vbt on both vbo and vbt, as the core joins them
+xb irefn vbt vbt vbs vdd vss vbp 0 vdd bias_core
 * common-mode loop: mid -> replica follower -> OTA against vocm -> pgate
 vocm vocm 0 0.35
 xcm mid vocm pgate vbs vdd vss vbp 0 vdd cmfb

@@ -13,7 +13,8 @@ vss vss 0 0
 * reference current through a real source resistance (Norton source with 10 MOhm)
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd vss vbp 0 vdd bias
+* the bias block with its servo loop closed: vbt on both vbo and vbt, as the core joins them
+xb irefn vbt vbt vbs vdd vss vbp 0 vdd bias_core
 * ladder common mode: copy of the output follower pulled to 0.35 V
 xsf vdd vl vo vss sg13_lv_nmos w=400u l=0.13u ng=64
 isf vo vss 0.8m
