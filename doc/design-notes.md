@@ -2054,11 +2054,14 @@ change (doc/crossings.md against its previous version).
 
 # The bias drawn
 
-`layout/bias.py` draws the bias block (spice/bias.sp: the top cell `bias` and every device of the
-`bias_core` it instantiates, vbo and vbt one net) in one cell from the kit's PCells with the shared
-helper `layout/kit.py`; every size is read from the netlist, and a device resized there redraws
-with no edit to the script (the unit patterns below are computed from the finger counts). The
-block's wire estimates (the eleven `xw*` cparasitic lines, 53 fF in all) are gone from
+`layout/bias.py` draws the bias block's leaf `bias_core` (spice/bias.sp) in one cell of that name
+from the kit's PCells with the shared helper `layout/kit.py`. Its nine ports are labelled pins;
+vbo (the servo OTA's output) and vbt (the tail gate line with the 2 pF and the replica gates) are
+two nets, joined only outside the cell: `spice/puffin_core.sp` instantiates
+`xbias iref vbt vbt vbs ... bias_core`, and the block decks do the same, while the servo's loop
+bench (benches/blocks/bias.sp) injects between them. Every size is read from the netlist, and a
+device resized there redraws with no edit to the script (the unit patterns below are computed
+from the finger counts). The block's wire estimates (the eleven `xw*` cparasitic lines, 53 fF in all) are gone from
 `spice/bias.sp`: its wiring is in its extraction. `signoff/bias.toml` signs it off alone.
 
 ## Floorplan and matching
@@ -2105,17 +2108,27 @@ has a dummy at each end with gate, source and drain on the row's supply.
 3. DRC V1.c1 (8): the divider's link stubs ended at their Via1's centre. Fix: stubs 0.2 um past it.
 4. DRC V3.b (1): a via stack of the n-well tap row beside a vdd lane's Via3. Fix: the tap rows'
    vias skip the lanes' positions.
-5. The bench's probes of inner nets (v(xb.xcore.vx)) had no value while LVS failed: the
+5. The bench's probes of inner nets (then v(xb.xcore.vx)) had no value while LVS failed: the
    extracted netlist carries the schematic's names only once it matches.
+6. The whole circuit's servo rows (bias_servo_pm, bias_servo_startup) could not see the drawn
+   block. Cause: the first drawn cell was `bias`, the wrapper that joined vbo to vbt, while the
+   rows' bench instantiates `bias_core` with the loop broken between them, so with `bias` listed
+   as drawn it still read bias_core's schematic (82.4 deg at tt on a scratch copy of the
+   configuration). Fix: the drawn leaf is `bias_core` with vbo and vbt as two pins; the wrapper
+   is gone, and the core's netlist makes the join with its wire.
 
-## Figures (a08b354)
+## Figures (a08b354; bias_core on 70da95c)
 
-`signoff run signoff/bias.toml` on a08b354: SIGNOFF PASS; DRC clean; LVS "36 devices and 8 ports
-match" (the shorted dummies dropped); 158.1 x 43.3 um (6,846 um^2); 367 fF of extracted wiring.
+`signoff run signoff/bias.toml` on a08b354 (the cell `bias`, vbo and vbt one net): SIGNOFF PASS;
+DRC clean; LVS "36 devices and 8 ports match" (the shorted dummies dropped); 158.1 x 43.3 um
+(6,846 um^2); 367 fF of extracted wiring. On 70da95c (the cell `bias_core`, vbo and vbt two pins):
+SIGNOFF PASS; DRC clean; LVS "36 devices and 9 ports match"; the same 158.1 x 43.3 um (6,846
+um^2); 368.9 fF of extracted wiring.
 
 The row, `tail_ratio` (one slice tail sink's current over the iref pin's current, 10 uA reference,
 inputs at 0.80 V; 54 by design, window +-5% from the slices' Gm budget, signoff/bias.toml), from
-`signoff sim signoff/bias.toml bias_drawn --corner C` (extracted) and with `--schematic`:
+`signoff sim signoff/bias.toml bias_drawn --corner C` (extracted) and with `--schematic`, on
+a08b354 (on 70da95c the tt run reads the same 54.484, vcn 0.80000 V):
 
 | corner | tail_ratio extracted / schematic | vcn (V) extracted / schematic | vx - vxr (mV) extracted |
 |---|---|---|---|
@@ -2129,23 +2142,27 @@ schematic has two resistors (vcn +0.5 mV), and the extracted junction areas diff
 crossings differ from the plain corners only in the cap corner, which this DC figure does not
 see.)
 
-Extracted capacitance on the block's nets (build/signoff/bias/netlists/bias.spice: every
-capacitor on the net, and its part to vss) against the estimates it replaces (to vss):
+Extracted capacitance on the block's nets (build/signoff/bias/netlists/bias_core.spice of the
+run on 70da95c: every capacitor on the net, and its part to vss) against the estimates it
+replaces (to vss):
 
 | net | estimate (fF) | extracted, total / to vss (fF) |
 |---|---|---|
-| vpl | 12 | 86.7 / 4.3 (43.4 to vdd) |
+| vpl | 12 | 86.9 / 4.4 (43.4 to vdd) |
 | ird | 5 | 53.3 / 29.5 |
-| vx | 6 | 50.9 / 7.1 (18.9 to vdd) |
-| vbs | 3 | 40.7 / 8.8 |
-| vbt | 8 | 36.7 / 17.4 |
-| vbp | 3 | 35.2 / 2.7 |
-| vxr | 5 | 19.1 / 5.9 |
-| oda | 2 | 18.6 / 6.2 |
-| ots | 2 | 13.4 / 1.1 |
-| vdi | 2 | 13.3 / 1.0 |
-| vcn | 5 | 7.8 / 3.5 |
-| xr1, xr2, xr0; pd, pdb; vct; iref | - | 21.4, 13.0, 2.3; 12.5, 11.4; 6.5; 2.1 |
+| vx | 6 | 50.7 / 7.2 (18.8 to vdd) |
+| vbs | 3 | 40.6 / 8.8 |
+| vbt | 8 (vbt and vbo) | 25.1 / 16.1 |
+| vbo | | 13.3 / 1.4 (6.4 to oda, 3.5 to vx; 0.006 to vbt) |
+| vbp | 3 | 35.3 / 2.7 |
+| vxr | 5 | 19.5 / 5.8 |
+| oda | 2 | 18.7 / 6.3 |
+| ots | 2 | 13.4 / 1.2 |
+| vdi | 2 | 13.4 / 1.0 |
+| vcn | 5 | 8.1 / 3.5 |
+| xr1, xr2, xr0; pd, pdb; vct; iref | - | 21.4, 13.0, 2.3; 13.3, 11.4; 6.6; 2.1 |
+
+(On a08b354, with vbo and vbt one net, that net had 36.7 fF; the others moved by at most 0.8 fF.)
 
 Up to 14 times the estimates (vcn 1.6 times), most of it coupling: each net's Metal2 bar crosses
 its whole interleaved row over the other nets' strips and beside their bars, and each Metal4
@@ -2153,24 +2170,33 @@ track runs from the net's first lane to its last. The bias lines carry far more 
 (the vpl mirror 208 um^2 of gate, the reference chain 120 um^2 on ird; vbt has its 2 pF). Magic also extracts each rppd body as a floating
 node of its own, about 5 fF to vss each (eight nets `net_*_2_2`).
 
-Where it matters is the servo: vx, vxr and oda are its inner nodes. Its loop gain cannot be read
-on the drawn cell (vbo and vbt are one net in it), so it was read by hand: the bias_loop deck as
-`signoff sim` writes it (benches/blocks/bias.sp at tt), run in ngspice with bias_core replaced by
-the extracted netlist and the two drains of the OTA's output (xmb's and xmnb's units) moved from
-vbt to vbo, at tt, slow_cold and fast_hot (hand-run decks, not a sign-off figure): phase margin
-78.8 / 93.0 / 74.6 deg (two slices, the worst case) against 82.4 / 95.9 / 78.7 deg on the
-schematic without the estimates, the same decks; crossover 26.5 / 23.3 / 27.4 MHz against 27.4 /
-23.9 / 28.4. The drawn wiring takes 2.9 to 4.1 deg of the margin; the row asks 45.
+Where it matters is the servo: vx, vxr, oda and vbo are its inner nodes. With bias_core the
+drawn leaf, the whole circuit's servo bench reads the layout: `signoff sim
+signoff/puffin_ladder.toml bias_loop --corner tt` on 70da95c (bias_core extracted; the bench
+breaks the loop between the drawn cell's vbo and vbt pins), against the same command with
+`--schematic` (bias_core's schematic, no wire estimates) and the datasheet's figure (run of
+18ea216, the schematic with its wire estimates):
+
+| tt, worst of 2..5 slices (two) | extracted (70da95c) | schematic (70da95c) | datasheet (18ea216) |
+|---|---|---|---|
+| bias_servo_pm (deg, >= 45) | 78.99 | 82.41 | 82.0 |
+| crossover (MHz) | 26.5 | 27.4 | - |
+| loop gain at 1 kHz (dB) | 47.6 | 47.6 | - |
+| bias_servo_startup (mV, +-5) | 3.1e-5 | 3.7e-5 | 3.7e-5 |
+
+The drawn wiring takes 3.4 deg of the margin at tt (with 3..5 slices, 2.5..3.0 deg). The other
+corners were not run with bias_core extracted in the whole circuit's bench; a hand-run deck on
+a08b354 (bias_core replaced by its extraction, the OTA's output drains moved to vbo by hand, not
+a sign-off figure) read 78.8 / 93.0 / 74.6 deg at tt / slow_cold / fast_hot, 2.9 to 4.1 deg below
+the schematic; the datasheet's schematic figures at the five corners are 82.0 / 95.52 / 78.24 /
+78.97 / 97.09 deg, so the least margin to expect extracted is about 75 deg, at the fast
+corners, against the 45 asked.
 
 ## Left open (the bias drawn)
 
-- The whole circuit still simulates bias as its schematic: signoff/puffin_ladder.toml needs the
-  `[[cell]]` entry (name "bias", layout "build/layout/bias.gds"); no whole-circuit bench was run
-  with the drawn bias.
-- The servo rows of the whole circuit (bias_servo_pm, bias_servo_startup) run benches/blocks/bias.sp,
-  which breaks the loop in `bias_core`; with bias drawn that bench still reads bias_core from
-  spice/bias.sp, the schematic (seen on a scratch copy of the configuration with the `[[cell]]`
-  entry, at tt: PM 82.4 deg), so those rows do not see the layout. Bringing vbo out of the drawn
-  cell, or a closed-loop figure of the servo on the drawn cell, would let them.
+- signoff/puffin_ladder.toml lists bias_core with its layout, so every whole-circuit bench now
+  simulates its extraction; of them only bias_loop was run, at tt (above). The whole-circuit
+  sign-off with bias_core extracted, and the servo rows at the other four corners, are the next
+  full run's.
 - doc/crossings.md's bias figures are from the schematic with the wire estimates (not rerun).
-- No planted layout fault for bias.
+- No planted layout fault for bias_core.
