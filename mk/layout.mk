@@ -4,7 +4,8 @@
 # (layout/cap_bank.py: each bank's instance lines from spice/<bank>.sp, every unit sized by its
 # subcircuit's formulas in spice/cap_unit.sp, spice/term_unit.sp), and, on the shared helper
 # layout/kit.py, the common-mode loop with its follower boost (layout/cmfb.py, spice/cmfb.sp) and
-# the output followers (layout/out_follower.py, spice/out_follower.sp).
+# the output followers (layout/out_follower.py, spice/out_follower.sp), and the bias block's leaf
+# bias_core (layout/bias.py, spice/bias.sp; its picture doc/bias_layout.png).
 # Included from the top Makefile; run from the repository root.
 #   make layout            build/layout/<block>.gds for every drawn block (never committed)
 #   make layout-png        doc/<block>_layout.png, the small pictures of them that are committed
@@ -18,7 +19,8 @@ KIT_BLOCKS  := cmfb out_follower
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_BUILD)/gm_core.gds $(BANKS:%=$(LAYOUT_BUILD)/%.gds) $(KIT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
+layout: $(LAYOUT_BUILD)/gm_core.gds $(BANKS:%=$(LAYOUT_BUILD)/%.gds) $(KIT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds) \
+        $(LAYOUT_BUILD)/bias_core.gds
 
 $(LAYOUT_BUILD)/gm_core.gds: layout/gm_core.py spice/gm_core.sp
 	@mkdir -p $(LAYOUT_BUILD)
@@ -36,8 +38,12 @@ $(LAYOUT_BUILD)/out_follower.gds: layout/out_follower.py layout/kit.py spice/out
 	@mkdir -p $(LAYOUT_BUILD)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/out_follower.py $@
 
+$(LAYOUT_BUILD)/bias_core.gds: layout/bias.py layout/kit.py spice/bias.sp
+	@mkdir -p $(LAYOUT_BUILD)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/bias.py $@
+
 layout-png: layout/gm_core.py spice/gm_core.sp layout/cap_bank.py $(BANKS:%=spice/%.sp) $(BANK_UNITS) \
-            layout/kit.py $(KIT_BLOCKS:%=layout/%.py) $(KIT_BLOCKS:%=spice/%.sp)
+            layout/kit.py $(KIT_BLOCKS:%=layout/%.py) $(KIT_BLOCKS:%=spice/%.sp) layout/bias.py spice/bias.sp
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/gm_core.py $(LAYOUT_BUILD)/gm_core_png.gds --png doc/gm_core_layout.png
 	for b in $(BANKS); do \
 	    PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/cap_bank.py $$b $(LAYOUT_BUILD)/$${b}_png.gds --png doc/$${b}_layout.png || exit 1; \
@@ -45,7 +51,8 @@ layout-png: layout/gm_core.py spice/gm_core.sp layout/cap_bank.py $(BANKS:%=spic
 	for b in $(KIT_BLOCKS); do \
 	    PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/$$b.py $(LAYOUT_BUILD)/$${b}_png.gds --png doc/$${b}_layout.png || exit 1; \
 	done
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/bias.py $(LAYOUT_BUILD)/bias_core_png.gds --png doc/bias_layout.png
 
 # the sign-offs of the drawn blocks (signoff/gm_core.toml, banks.toml, cmfb.toml,
-# out_follower.toml) read their layouts
+# out_follower.toml, bias.toml) read their layouts
 signoff: layout

@@ -1,4 +1,4 @@
-* bias - reference mirrors of PUFFIN-LADDER (IHP SG13G2)
+* bias_core - reference mirrors and tail servo of PUFFIN-LADDER (IHP SG13G2)
 * iref: 10 uA sunk by the macro.  Outputs:
 *   vbt  gate line of the slice tails: the gate voltage at which a replica tail (1/3 of one
 *        tail, w=36u l=0.2u) sinks 180 uA with its drain at the tails' drain level, so each
@@ -22,13 +22,13 @@
 * Power-down (pd = vdd, pdb = vss; both from the decoder): the iref pin is opened, the
 * reference gate line, vbt and vbs go to vss and vpl and vbp to vdd, so every mirror, the servo
 * and the vcn divider are off; the pin then sinks only its switch's leakage.
-* Bench benches/blocks/bias.sp: servo loop gain and phase margin with 2..5 slices on, start-up.
-.subckt bias iref vbt vbs vdd vss vbp pd pdb
-xcore iref vbt vbt vbs vdd vss vbp pd pdb bias_core
-.ends bias
-* bias_core: the bias with the servo loop's one break point brought out: vbo is the servo OTA's
-* output, vbt the tail gate line (replica gates, 2 pF); bias joins them, the block deck injects
-* between them.
+* Bench benches/blocks/bias.sp: servo loop gain and phase margin with 2..5 slices on, start-up;
+* benches/blocks/bias_drawn.sp: the tails' copy ratio on the drawn block.
+* Drawn by layout/bias.py as one cell, bias_core (signoff/bias.toml): its wiring is in its
+* extraction, so the file carries no wire estimates.
+* bias_core: the servo loop's one break point is brought out: vbo is the servo OTA's output, vbt
+* the tail gate line (replica gates, 2 pF), two nets in the drawn cell too; the parent joins them
+* (spice/puffin_core.sp ties both pins to its vbt), the loop bench injects between them.
 .subckt bias_core iref vbo vbt vbs vdd vss vbp pd pdb
 * --- power-down switches (off while pd = vss; none on a signal node) ---
 * the pin to the reference diode ird through a PMOS (gate pd): on, it passes 10 uA at VSG = the
@@ -113,18 +113,8 @@ xmb vbo vxr ots vdd sg13_lv_pmos w=8u l=1u ng=2
 xmna oda oda vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmnb vbo oda vss vss sg13_lv_nmos w=2u l=1u ng=1
 * dominant pole: 2 pF cap_cmim on vbt, so the loop does not rest on the enabled tails' gates
-* alone (2..5 slices by band): PM 78..104 deg, crossover 25..31 MHz (block deck, 7 corners)
+* alone (2..5 slices by band): PM 78..104 deg, crossover 25..31 MHz (block deck, 7 corners, with
+* the wire estimates of the schematic before the block was drawn); the drawn block's extracted
+* wiring takes 2.9..4.1 deg of it (tt, slow_cold, fast_hot; design notes, "The bias drawn")
 xcbt vbt vss cap_cmim w=36.5u l=36.5u
-* --- estimated wire loads (kit parasitic capacitor, about 0.15 fF/um of metal) ---
-xwir ird vss cparasitic c=5f  $ reference gate line to three self-cascode pairs, ~30 um
-xwpl vpl vss cparasitic c=12f  $ vpl gate line along four PMOS (104 um of gates), ~80 um
-xwbp vbp vss cparasitic c=3f   $ vbp diode to its NMOS feed, ~20 um
-xwbs vbs vss cparasitic c=3f   $ vbs diodes to their PMOS feed, ~20 um
-xwx vx vss cparasitic c=6f     $ replica drain to the 72 um PMOS and the OTA input, ~40 um
-xwxr vxr vss cparasitic c=5f   $ replica input source to its sink and the OTA input, ~30 um
-xwcn vcn vss cparasitic c=5f   $ rppd end to the replica input gate, ~30 um
-xwdi vdi vss cparasitic c=2f   $ replica input drain to its PMOS diode, ~10 um
-xwts ots vss cparasitic c=2f   $ OTA tail node, ~10 um
-xwda oda vss cparasitic c=2f   $ OTA mirror node, ~10 um
-xwbt vbt vss cparasitic c=8f   $ OTA output to the 2 pF and the replica gates, ~50 um
 .ends bias_core
