@@ -5,7 +5,8 @@ Run with the kit's Python (it has the klayout module):
 
 Every device size is read from spice/gm_core.sp (the gm_core subckt and the gm_slice subckt
 copied at its end), so a regenerated netlist redraws with no edit here.  The kit's PCells
-(SG13_dev: nmos, pmos, rppd, ptap1, ntap1) are placed on a grid and joined by straight wires.
+(SG13_dev: nmos, pmos, rppd, ptap1, ntap1) are placed with layout/kit.py and joined by straight
+wires.
 
 Floorplan (x along the row, y = 0 is the differential axis; the p side is drawn above it and
 the n side is its mirror image below, so ap/an, inn/inp and the slices' sources are mirror
@@ -34,200 +35,34 @@ resistors into the schematic's one), never bent: a bent rppd extracts longer tha
 """
 import math
 import os
-import re
 import sys
 
-K = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-sys.path[0:0] = [K + "/python", K + "/python/pycell4klayout-api/source/python"]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-NETLIST = os.path.join(ROOT, "spice", "gm_core.sp")
+NETLIST = os.path.join(kit.ROOT, "spice", "gm_core.sp")
 ARGS = sys.argv[1:]
 PNG = ARGS.pop(ARGS.index("--png") + 1) if "--png" in ARGS else None   # a picture of it too
-OUT = next((a for a in ARGS if a != "--png"), os.path.join(ROOT, "build", "layout", "gm_core.gds"))
-
+OUT = next((a for a in ARGS if a != "--png"), os.path.join(kit.ROOT, "build", "layout", "gm_core.gds"))
 
 # ----------------------------------------------------------------------------- netlist
-def si(v):
-    """'48u' -> 48.0 (micrometres), plain numbers as they are."""
-    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
-    return float(m.group(1)) * scale.get(m.group(2)[:1].lower(), 1.0)
-
-
-def read_subckts(path):
-    """{name: (ports, [(inst, nodes, model, {param: value})])} from a SPICE file."""
-    lines, subckts, cur = [], {}, None
-    for raw in open(path):
-        raw = raw.split("$")[0].rstrip()
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw)
-    for line in lines:
-        tok = line.split()
-        if tok[0].lower() == ".subckt":
-            cur = tok[1]
-            subckts[cur] = (tok[2:], [])
-        elif tok[0].lower() == ".ends":
-            cur = None
-        elif cur and tok[0][0].lower() == "x":
-            pos = [t for t in tok[1:] if "=" not in t]
-            par = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
-            subckts[cur][1].append((tok[0].lower(), pos[:-1], pos[-1], par))
-    return subckts
-
-
-SUB = read_subckts(NETLIST)
-CORE_PORTS, CORE = SUB["gm_core"]
-SLICE_PORTS, SLICE = SUB["gm_slice"]
+SUB = kit.read_subckts(NETLIST)                     # {name: (ports, defaults, params, devices)}
+CORE_PORTS, CORE = SUB["gm_core"][0], SUB["gm_core"][3]
+SLICE_PORTS, SLICE = SUB["gm_slice"][0], SUB["gm_slice"][3]
 SL = {d[0]: d for d in SLICE}                       # gm_slice devices by name
-SW = {d[0]: d for d in SUB["gm_slice_sw"][1]}       # gm_slice_sw (cascoded) devices by name
+SW = {d[0]: d for d in SUB["gm_slice_sw"][3]}       # gm_slice_sw (cascoded) devices by name
 SLICES = [d for d in CORE if d[2] in ("gm_slice", "gm_slice_sw")]   # xs0..xs4, en/enb nets
 assert len(SLICES) == 5, "the row is drawn for five slices"
 CASCODED = [k for k, d in enumerate(SLICES) if d[2] == "gm_slice_sw"]   # slices with cascodes
 
-# ----------------------------------------------------------------------------- geometry
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("gm_core")
-LAY = {k: ly.layer(*v) for k, v in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
-    "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0)}.items()}
-PIN = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "M4": (50, 2), "M5": (67, 2)}
-TXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25)}
-METALS = ["M1", "M2", "M3", "M4", "M5"]
-VIAS = ["V1", "V2", "V3", "V4"]
-
-
-def g(v):
-    """micrometres -> database units on the 5 nm grid"""
-    return int(round(v / 0.005)) * 5
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAY[layer]).insert(pya.Box(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
-
-
-def label(metal, name, x, y, hw=0.15):
-    """port label (text and pin shape) on metal, in the top cell"""
-    top.shapes(ly.layer(*TXT[metal])).insert(pya.Text(name, pya.Trans(pya.Point(g(x), g(y)))))
-    top.shapes(ly.layer(*PIN[metal])).insert(pya.Box(g(x - hw), g(y - hw), g(x + hw), g(y + hw)))
-
-
-def hwire(metal, x1, x2, y, w):
-    rect(metal, x1, y - w / 2, x2, y + w / 2)
-
-
-def vwire(metal, x, y1, y2, w):
-    rect(metal, x - w / 2, y1, x + w / 2, y2)
-
-
-VIA = 0.19       # via size (Via1..Via4)
-PAD = 0.40       # metal pad around a via: 0.105 enclosure, area above every metal's minimum
-
-
-def sq(layer, x, y, size):
-    """square of `size` um centred on (x, y), the centre on the grid so the size is exact"""
-    cx, cy, h = g(x), g(y), int(round(size * 500))
-    top.shapes(LAY[layer]).insert(pya.Box(cx - h, cy - h, cx + h, cy + h))
-
-
-def via(lo, hi, x, y, pad_lo=True):
-    """vias from metal lo up to metal hi at (x, y), with a pad on every metal; pad_lo=False
-    leaves the lowest metal as drawn (a gate bar, a strip or a wide line that encloses it)"""
-    i, j = METALS.index(lo), METALS.index(hi)
-    for k in range(i, j):
-        sq(VIAS[k], x, y, VIA)
-    for k in range(i if pad_lo else i + 1, j + 1):
-        sq(METALS[k], x, y, PAD)
-
-
-_pcells = {}
-
-
-def pcell(name, **par):
-    """one kit PCell variant, made once (PCells are produced one at a time)"""
-    key = (name, tuple(sorted(par.items())))
-    if key not in _pcells:
-        _pcells[key] = ly.create_cell(name, "SG13_dev", par)
-    return _pcells[key]
-
-
-def place(cell, x, y):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(g(x), g(y))))
-
-
-def fmt(v):
-    return ("%.3f" % v).rstrip("0").rstrip(".") + "u"
-
-
-# ----------------------------------------------------------------------------- devices
-class Mos:
-    """A multi-finger MOS PCell with vertical fingers; (x, y) is the lower left of its active.
-    strips: source/drain Metal1 strips (x1, x2) left to right; even strips are one terminal,
-    odd strips the other."""
-
-    def __init__(self, kind, w, l, ng, x, y):
-        self.kind, self.ng = kind, ng
-        cell = pcell(kind, w=fmt(w), l=fmt(l), ng=ng)
-        place(cell, x, y)
-        self.h = w / ng
-        m1 = sorted({(s.box.left, s.box.right) for s in cell.shapes(ly.layer(8, 0)).each()
-                     if s.is_box() and s.box.height() > 0.5 * g(self.h)})
-        self.strips = [(x + a * 1e-3, x + b * 1e-3) for a, b in m1]
-        po = sorted({(s.box.left, s.box.right) for s in cell.shapes(ly.layer(5, 0)).each() if s.is_box()})
-        self.fingers = [(x + a * 1e-3, x + b * 1e-3) for a, b in po]
-        self.x1, self.x2 = x, self.strips[-1][1] + 0.07
-        self.y1, self.y2 = y, y + self.h
-        assert len(self.strips) == ng + 1 and len(self.fingers) == ng
-
-    def gate(self, side):
-        """poly bar joining the fingers beyond the active on side (+1 above, -1 below), with
-        contacts and a Metal1 bar; returns the Metal1 bar's centre line y and x range"""
-        e = self.y2 if side > 0 else self.y1
-        gx1, gx2 = self.fingers[0][0], self.fingers[-1][1]
-        if gx2 - gx1 < 0.4:                      # one finger: widen the bar for a contact
-            c = (gx1 + gx2) / 2
-            gx1, gx2 = c - 0.2, c + 0.2
-        rect("GatPoly", gx1, e + side * 0.16, gx2, e + side * 0.54)
-        yc = e + side * 0.35
-        n = max(1, int((gx2 - gx1 - 0.14 - 0.16) / 0.40) + 1)
-        x0 = (gx1 + gx2) / 2 - (n - 1) * 0.40 / 2
-        for i in range(n):
-            rect("Cont", x0 + i * 0.4 - 0.08, yc - 0.08, x0 + i * 0.4 + 0.08, yc + 0.08)
-        rect("M1", min(gx1, x0 - 0.13), yc - 0.13, max(gx2, x0 + (n - 1) * 0.4 + 0.13), yc + 0.13)
-        return yc, min(gx1, x0 - 0.13), max(gx2, x0 + (n - 1) * 0.4 + 0.13)
-
-    def bar(self, parity, y, xl=None, xr=None, h=0.4, pick=None):
-        """Metal2 bar at y joining the strips of one parity (0 even, 1 odd) through Via1,
-        from xl to xr (default: the strips of that parity); pick(i) keeps some of them"""
-        sel = [s for i, s in enumerate(self.strips)
-               if i % 2 == parity and (pick is None or pick(i))]
-        for a, b in sel:
-            c = (a + b) / 2
-            rect("M1", c - 0.145, y - 0.16, c + 0.145, y + 0.16)   # widen the strip for Via1
-            sq("V1", c, y, VIA)
-        xl = sel[0][0] - 0.07 if xl is None else min(xl, sel[0][0] - 0.07)
-        xr = sel[-1][1] + 0.07 if xr is None else max(xr, sel[-1][1] + 0.07)
-        xr = max(xr, xl + 0.5)                              # Metal2 minimum area
-        hwire("M2", xl, xr, y, h)
-
-
-def rppd(w, l, x, y):
-    """straight rppd, body from (x, y) to (x + w, y + l); returns the Metal1 end pads' centre
-    lines (bottom y, top y) and their x range"""
-    place(pcell("rppd", w=fmt(w), l=fmt(l), b=0), x, y)
-    return (y - 0.28, y + l + 0.28), (x + 0.02, x + w - 0.02)
-
+C = kit.Canvas("gm_core")
 
 # ----------------------------------------------------------------------------- row plan
 d_in, d_rd, d_tl, d_ld, d_cs = SL["xm1a"], SL["xrdega"], SL["xm3a"], SL["xm5a"], SW["xm12a"]
-W = lambda d: si(d[3]["w"])
-Lg = lambda d: si(d[3]["l"])
+# lengths in micrometres as the netlist writes them: kit.um's 1e-6 * 1e6 can land an ulp off,
+# enough to move a point that falls on half the 5 nm grid (a termination switch's vias)
+W = lambda d: round(kit.um(d[3]["w"]), 6)
+Lg = lambda d: round(kit.um(d[3]["l"]), 6)
 NG = lambda d: int(d[3].get("ng", 1))
 
 PITCH = 10.0                                  # half-slice column pitch (tail width + taps)
@@ -267,7 +102,7 @@ def half_column(i, k, half):
     d = (lambda n: lib[n + half]) if k is not None else (lambda n: SL[n + "a"])
     # R_deg across the axis: its upper end is the p side's source (sn), the lower the n side's (sp)
     wd = W(d("xrdeg"))
-    (pb, pt), (px1, px2) = rppd(wd, Lg(d("xrdeg")), cx - wd / 2, -Lg(d("xrdeg")) / 2)
+    (pb, pt), (px1, px2) = kit.rppd(C, wd, Lg(d("xrdeg")), cx - wd / 2, -Lg(d("xrdeg")) / 2)
     x_sn, x_ap, x_vdd, x_lg, x_tg = cx - 1.0, cx + 1.0, cx + 2.2, cx - 2.2, cx + 3.0
     tg_bars = []
     for s in (+1, -1):
@@ -279,17 +114,17 @@ def half_column(i, k, half):
         ht, hi, hl = W(dtl) / NG(dtl), W(din) / NG(din), W(dld) / NG(dld)
         yt = Y_TAIL if s > 0 else -(Y_TAIL + ht)
         wtail = _width("nmos", dtl)
-        tail = Mos("nmos", W(dtl), Lg(dtl), NG(dtl), cx - wtail / 2, yt)
+        tail = kit.Mos(C, "nmos", W(dtl), Lg(dtl), NG(dtl), cx - wtail / 2, yt)
         ygt, _, _ = tail.gate(-s)
         yi = Y_IN if s > 0 else -(Y_IN + hi)
         win = _width("nmos", din)
-        inp = Mos("nmos", W(din), Lg(din), NG(din), cx - win / 2, yi)
+        inp = kit.Mos(C, "nmos", W(din), Lg(din), NG(din), cx - win / 2, yi)
         ygi, gi1, gi2 = inp.gate(-s)
         if cascoded:
             hc = W(dcs) / NG(dcs)
             yc0 = Y_CAS if s > 0 else -(Y_CAS + hc)
             wcs = _width("nmos", dcs)
-            cas = Mos("nmos", W(dcs), Lg(dcs), NG(dcs), cx - wcs / 2, yc0)
+            cas = kit.Mos(C, "nmos", W(dcs), Lg(dcs), NG(dcs), cx - wcs / 2, yc0)
             ygc, gc1, gc2 = cas.gate(-s)
         yl = Y_LOAD if s > 0 else -(Y_LOAD + hl)
         # a cascoded slice's bleed (xm14/xm15, drain on node X) is drawn as the left fingers of
@@ -301,10 +136,10 @@ def half_column(i, k, half):
         if dbl:
             assert Lg(dbl) == Lg(dld) and abs(W(dbl) / nb - hl) < 1e-6 and nb % 2 == 0, \
                 "the bleed shares the load's row: same L and finger width, an even finger count"
-            dld = ("row", [], "pmos", {"w": fmt(W(dld) + W(dbl)), "l": dld[3]["l"],
+            dld = ("row", [], "pmos", {"w": kit.fmt(W(dld) + W(dbl)), "l": dld[3]["l"],
                                        "ng": str(NG(dld) + nb)})
         wld = _width("pmos", dld)
-        load = Mos("pmos", W(dld), Lg(dld), NG(dld), cx - wld / 2, yl)
+        load = kit.Mos(C, "pmos", W(dld), Lg(dld), NG(dld), cx - wld / 2, yl)
         ygl, _, _ = load.gate(s)
         ptap_x = (cx - PITCH / 2, cx + PITCH / 2)
         # Metal2 bars (centre lines mirrored with the side)
@@ -323,24 +158,24 @@ def half_column(i, k, half):
             inp.bar(0, s * (Y_IN + hi / 2), ptap_x[0] - 0.25, ptap_x[1] + 0.25)
             inp.bar(1, s * (Y_IN + hi / 2))
             for y in (s * Y_TAIL - s * 0.35, s * Y_IN - s * 0.35):   # gate bars to the tap strips
-                hwire("M1", ptap_x[0], ptap_x[1], y, 0.26)
-            hwire("M1", ptap_x[0], cx, pt if s > 0 else pb, 0.3)     # R_deg's ends to the taps
+                C.hwire("M1", ptap_x[0], ptap_x[1], y, 0.26)
+            C.hwire("M1", ptap_x[0], cx, pt if s > 0 else pb, 0.3)     # R_deg's ends to the taps
             for x in ptap_x:
-                via("M1", "M2", x, s * (Y_IN + hi / 2))
+                C.via("M1", "M2", x, s * (Y_IN + hi / 2))
             for y in y_ap_l + y_vdd_l:
                 load.bar(0, y, x_vdd - 0.2, None); load.bar(1, y, x_vdd - 0.2, None)
-            vwire("M3", x_vdd, y_ap_l[0], s * Y_VDD, 0.4)
+            C.vwire("M3", x_vdd, y_ap_l[0], s * Y_VDD, 0.4)
             for y in y_ap_l + y_vdd_l:
-                via("M2", "M3", x_vdd, y)
-            via("M1", "M3", x_vdd, ygl, pad_lo=False)
-            via("M3", "M4", x_vdd, s * Y_VDD)
+                C.via("M2", "M3", x_vdd, y)
+            C.via("M1", "M3", x_vdd, ygl, pad_lo=False)
+            C.via("M3", "M4", x_vdd, s * Y_VDD)
             for x in ptap_x:
-                via("M1", "M2", x, y_vss)
+                C.via("M1", "M2", x, y_vss)
             continue
         # tail
         tail.bar(0, y_vss, ptap_x[0] - 0.25, ptap_x[1] + 0.25)   # sources to both tap strips
         for x in ptap_x:
-            via("M1", "M2", x, y_vss)
+            C.via("M1", "M2", x, y_vss)
         for y in y_sn_t:
             tail.bar(1, y)
         # input device: even strips the source node, odd strips node A
@@ -355,93 +190,85 @@ def half_column(i, k, half):
             load.bar(0, y, None, x_vdd + 0.2)
         # source node: R_deg end -> tail drains -> input sources (Metal3 at x_sn)
         y_pad = pt if s > 0 else pb
-        via("M1", "M3", x_sn, y_pad)
-        vwire("M3", x_sn, y_pad, y_sn_i[1], 0.4)
+        C.via("M1", "M3", x_sn, y_pad)
+        C.vwire("M3", x_sn, y_pad, y_sn_i[1], 0.4)
         for y in y_sn_t + y_sn_i:
-            via("M2", "M3", x_sn, y)
+            C.via("M2", "M3", x_sn, y)
         if not cascoded:
             # node A: input drains -> load drains, and to the Metal4 track
-            vwire("M3", x_ap, y_ap_i[0], y_ap_l[1], 0.4)
+            C.vwire("M3", x_ap, y_ap_i[0], y_ap_l[1], 0.4)
             for y in y_ap_i + y_ap_l:
-                via("M2", "M3", x_ap, y)
-            via("M3", "M4", x_ap, s * Y_AP)
+                C.via("M2", "M3", x_ap, y)
+            C.via("M3", "M4", x_ap, s * Y_AP)
         else:
             # node X: input drains -> cascode sources (even strips), on Metal3 at x_ap
             y_x_c = [s * (Y_CAS + 1.0), s * (Y_CAS + 2.4)]
             y_a_c = [s * (Y_CAS + hc - 2.4), s * (Y_CAS + hc - 1.0)]
             for y in y_x_c:
                 cas.bar(0, y, None, x_ap + 0.2)
-            vwire("M3", x_ap, y_ap_i[0], y_x_c[1], 0.4)
+            C.vwire("M3", x_ap, y_ap_i[0], y_x_c[1], 0.4)
             for y in y_ap_i + y_x_c:
-                via("M2", "M3", x_ap, y)
+                C.via("M2", "M3", x_ap, y)
             # node A: the cascode's drain strip -> load drains, and to the Metal4 track
             for y in y_a_c:
                 cas.bar(1, y, None, x_ap + 0.2)
-            vwire("M3", x_ap, y_a_c[0], y_ap_l[1], 0.4)
+            C.vwire("M3", x_ap, y_a_c[0], y_ap_l[1], 0.4)
             for y in y_a_c + y_ap_l:
-                via("M2", "M3", x_ap, y)
-            via("M3", "M4", x_ap, s * Y_AP)
+                C.via("M2", "M3", x_ap, y)
+            C.via("M3", "M4", x_ap, s * Y_AP)
             if dbl:
                 # node X, second branch: cascode sources -> bleed drains (Metal3 at x_sn)
                 for y in y_ap_l:
                     load.bar(1, y, None, x_sn + 0.2, pick=lambda i: i < nb)
-                vwire("M3", x_sn, y_x_c[0], y_ap_l[1], 0.4)
+                C.vwire("M3", x_sn, y_x_c[0], y_ap_l[1], 0.4)
                 for y in y_x_c + y_ap_l:
-                    via("M2", "M3", x_sn, y)
+                    C.via("M2", "M3", x_sn, y)
             # cascode gate: Metal1 stub to x_sn, Metal3 down to this slice's cg line
             x_cg = x_sn
-            hwire("M1", x_cg - 0.2, gc2, ygc, 0.26)
-            via("M1", "M3", x_cg, ygc, pad_lo=False)
-            vwire("M3", x_cg, ygc, s * Y_CG[k], 0.4)
-            via("M3", "M4", x_cg, s * Y_CG[k])
+            C.hwire("M1", x_cg - 0.2, gc2, ygc, 0.26)
+            C.via("M1", "M3", x_cg, ygc, pad_lo=False)
+            C.vwire("M3", x_cg, ygc, s * Y_CG[k], 0.4)
+            C.via("M3", "M4", x_cg, s * Y_CG[k])
         # vdd: load sources up to the vdd track
-        vwire("M3", x_vdd, y_vdd_l[0], s * Y_VDD, 0.4)
+        C.vwire("M3", x_vdd, y_vdd_l[0], s * Y_VDD, 0.4)
         for y in y_vdd_l:
-            via("M2", "M3", x_vdd, y)
-        via("M3", "M4", x_vdd, s * Y_VDD)
+            C.via("M2", "M3", x_vdd, y)
+        C.via("M3", "M4", x_vdd, s * Y_VDD)
         # input gate: straight up to its Metal4 line
-        via("M1", "M4", x_ap, ygi, pad_lo=False)
+        C.via("M1", "M4", x_ap, ygi, pad_lo=False)
         # load gate: up to this slice's lg line beyond the taps
-        via("M1", "M3", x_lg, ygl, pad_lo=False)
-        vwire("M3", x_lg, ygl, s * Y_LG[k], 0.4)
-        via("M3", "M4", x_lg, s * Y_LG[k])
+        C.via("M1", "M3", x_lg, ygl, pad_lo=False)
+        C.vwire("M3", x_lg, ygl, s * Y_LG[k], 0.4)
+        C.via("M3", "M4", x_lg, s * Y_LG[k])
         tg_bars.append(ygt)
     if k is not None:
         # tail gate: both sides' bars joined on Metal2 across the axis, up to the tg_k line
         for y in tg_bars:
-            via("M1", "M2", x_tg, y, pad_lo=False)
-        vwire("M2", x_tg, min(tg_bars), max(tg_bars), 0.4)
-        via("M2", "M4", x_tg, Y_TG[k])
-
-
-_widths = {}
+            C.via("M1", "M2", x_tg, y, pad_lo=False)
+        C.vwire("M2", x_tg, min(tg_bars), max(tg_bars), 0.4)
+        C.via("M2", "M4", x_tg, Y_TG[k])
 
 
 def _width(kind, d):
     """active width of a device's PCell (x extent of its strips)"""
-    key = (kind, d[3]["w"], d[3]["l"], NG(d))
-    if key not in _widths:
-        c = pcell(kind, w=fmt(W(d)), l=fmt(Lg(d)), ng=NG(d))
-        xs = [s.box.right for s in c.shapes(ly.layer(8, 0)).each() if s.is_box()]
-        _widths[key] = (max(xs) + 70) * 1e-3
-    return _widths[key]
+    return C.width(kind, W(d), Lg(d), NG(d))
 
 
 def taps_row():
     """substrate tap strips between the columns, n-well and its tap row over the loads"""
     for i in range(NCOL + 1):
         x = X0 + i * PITCH
-        place(pcell("ptap1", w="1u", l=fmt(2 * Y_PTAP)), x - 0.5, -Y_PTAP)
+        C.place(C.pcell("ptap1", w="1u", l=kit.fmt(2 * Y_PTAP)), x - 0.5, -Y_PTAP)
         for s in (+1, -1):
-            via("M2", "M4", x, s * Y_VSS)
+            C.via("M2", "M4", x, s * Y_VSS)
     for s in (+1, -1):
         y1, y2 = s * (Y_LOAD - 0.9), s * (Y_NTAP + 1.0 + 0.5)
-        rect("NWell", XL + 0.2, y1, XR - 0.2, y2)
+        C.rect("NWell", XL + 0.2, y1, XR - 0.2, y2)
         yb = Y_NTAP if s > 0 else -(Y_NTAP + 1.0)
-        place(pcell("ntap1", w=fmt(XR - XL - 2.0), l="1u"), XL + 1.0, yb)
+        C.place(C.pcell("ntap1", w=kit.fmt(XR - XL - 2.0), l="1u"), XL + 1.0, yb)
         for i in range(NCOL):
             xv = col_center(i) - 3.4
-            via("M1", "M4", xv, s * Y_VDD)
+            C.via("M1", "M4", xv, s * Y_VDD)
 
 
 # ----------------------------------------------------------------------------- switches
@@ -465,63 +292,63 @@ def switch_set(k, en, enb):
         d = dev[name]
         if name == "xm11":
             y0 = ys["xm10"] + 1.3
-        m = Mos(kind, W(d), Lg(d), NG(d), xd, y0)
+        m = kit.Mos(C, kind, W(d), Lg(d), NG(d), xd, y0)
         ys[name] = m.y2
         yc = (m.y1 + m.y2) / 2
         dy = 0.3 if m.h < 1.6 else 0.6
         hb = 0.34 if m.h < 1.6 else 0.4
         m.bar(0, yc - dy, lane[ll] - 0.2, None, hb)
-        via("M2", "M3", lane[ll], yc - dy)
+        C.via("M2", "M3", lane[ll], yc - dy)
         m.bar(1, yc + dy, None, lane[rl] + 0.2, hb)
-        via("M2", "M3", lane[rl], yc + dy)
+        C.via("M2", "M3", lane[rl], yc + dy)
         yg, g1, g2 = m.gate(+1)
         xg = (g1 + g2) / 2
-        vwire("M1", xg, yg, yg + 0.45, 0.26)          # lift the gate's Metal2 clear of the bars
+        C.vwire("M1", xg, yg, yg + 0.45, 0.26)          # lift the gate's Metal2 clear of the bars
         yg += 0.3
-        via("M1", "M2", xg, yg)
-        hwire("M2", xg, lane[gl] + 0.2, yg, 0.4)
-        via("M2", "M3", lane[gl], yg)
+        C.via("M1", "M2", xg, yg)
+        C.hwire("M2", xg, lane[gl] + 0.2, yg, 0.4)
+        C.via("M2", "M3", lane[gl], yg)
         ys[name + "_l"], ys[name + "_r"], ys[name + "_g"] = yc - dy, yc + dy, yg
     # lanes (Metal3)
-    vwire("M3", lane["A"], ys["xm8_l"], Y_VSS, 0.4)                     # xm8 source -> vss
-    via("M3", "M4", lane["A"], Y_VSS)
-    vwire("M3", lane["A"], ys["xm11_l"], Y_VDD, 0.4)                    # xm11 source -> vdd
-    via("M3", "M4", lane["A"], Y_VDD)
-    vwire("M3", lane["B"], ys["xm7_l"], Y_VBT, 0.4)                     # vbt
-    via("M3", "M4", lane["B"], Y_VBT)
-    vwire("M3", lane["C"], ys["xm9_l"], ys["xm10_l"], 0.4)              # pgate
-    via("M3", "M4", lane["C"], Y_PG)
-    vwire("M3", lane["R1"], Y_TG[k], ys["xm8_r"], 0.4)                  # tg_k
-    via("M3", "M4", lane["R1"], Y_TG[k])
-    vwire("M3", lane["R2"], -Y_LG[k], Y_LG[k], 0.4)                     # lg_k, both sides
+    C.vwire("M3", lane["A"], ys["xm8_l"], Y_VSS, 0.4)                     # xm8 source -> vss
+    C.via("M3", "M4", lane["A"], Y_VSS)
+    C.vwire("M3", lane["A"], ys["xm11_l"], Y_VDD, 0.4)                    # xm11 source -> vdd
+    C.via("M3", "M4", lane["A"], Y_VDD)
+    C.vwire("M3", lane["B"], ys["xm7_l"], Y_VBT, 0.4)                     # vbt
+    C.via("M3", "M4", lane["B"], Y_VBT)
+    C.vwire("M3", lane["C"], ys["xm9_l"], ys["xm10_l"], 0.4)              # pgate
+    C.via("M3", "M4", lane["C"], Y_PG)
+    C.vwire("M3", lane["R1"], Y_TG[k], ys["xm8_r"], 0.4)                  # tg_k
+    C.via("M3", "M4", lane["R1"], Y_TG[k])
+    C.vwire("M3", lane["R2"], -Y_LG[k], Y_LG[k], 0.4)                     # lg_k, both sides
     for s in (+1, -1):
-        via("M3", "M4", lane["R2"], s * Y_LG[k])
+        C.via("M3", "M4", lane["R2"], s * Y_LG[k])
     # enables: slices 0 and 1 are always on (en = vdd, enb = vss); the others are ports
     top_e = max(Y_VDD, ys["xm11_g"]) if en == "vdd" else ys["xm11_g"]   # vdd may lie below xm11
     if k in Y_CG:                                                       # en, also the cascodes' gates
-        vwire("M3", lane["E"], -Y_CG[k], max(top_e, Y_CG[k]), 0.4)
+        C.vwire("M3", lane["E"], -Y_CG[k], max(top_e, Y_CG[k]), 0.4)
         for s in (+1, -1):
-            via("M3", "M4", lane["E"], s * Y_CG[k])
+            C.via("M3", "M4", lane["E"], s * Y_CG[k])
     else:
-        vwire("M3", lane["E"], ys["xm7_g"], top_e, 0.4)
+        C.vwire("M3", lane["E"], ys["xm7_g"], top_e, 0.4)
     bot_f = Y_VSS if enb == "vss" else ys["xm8_g"]
-    vwire("M3", lane["F"], min(bot_f, ys["xm8_g"]), ys["xm10_g"], 0.4)
+    C.vwire("M3", lane["F"], min(bot_f, ys["xm8_g"]), ys["xm10_g"], 0.4)
     if en == "vdd":
-        via("M3", "M4", lane["E"], Y_VDD)
+        C.via("M3", "M4", lane["E"], Y_VDD)
     else:
-        label("M3", en, lane["E"], (ys["xm9_g"] + ys["xm11_g"]) / 2)
+        C.label("M3", en, lane["E"], (ys["xm9_g"] + ys["xm11_g"]) / 2)
     if enb == "vss":
-        via("M3", "M4", lane["F"], Y_VSS)
+        C.via("M3", "M4", lane["F"], Y_VSS)
     else:
-        label("M3", enb, lane["F"], (ys["xm8_g"] + ys["xm10_g"]) / 2)
+        C.label("M3", enb, lane["F"], (ys["xm8_g"] + ys["xm10_g"]) / 2)
     # n-well around the PMOS switches, with its tap; substrate tap strip at the column's edge
     nw1, nw2 = ys["xm10"] - W(dev["xm10"]) / NG(dev["xm10"]) - 0.9, ys["xm11"] + 2.5
-    rect("NWell", X + 2.6, nw1, X + 4.8, nw2)
-    place(pcell("ntap1", w="1u", l="1u"), xd - 0.1, ys["xm11"] + 1.2)
-    via("M1", "M2", xd + 0.4, ys["xm11"] + 1.7)
-    hwire("M2", lane["A"], xd + 0.4, ys["xm11"] + 1.7, 0.4)
-    via("M2", "M3", lane["A"], ys["xm11"] + 1.7)
-    vwire("M3", lane["A"], ys["xm11_l"], ys["xm11"] + 1.7, 0.4)
+    C.rect("NWell", X + 2.6, nw1, X + 4.8, nw2)
+    C.place(C.pcell("ntap1", w="1u", l="1u"), xd - 0.1, ys["xm11"] + 1.2)
+    C.via("M1", "M2", xd + 0.4, ys["xm11"] + 1.7)
+    C.hwire("M2", lane["A"], xd + 0.4, ys["xm11"] + 1.7, 0.4)
+    C.via("M2", "M3", lane["A"], ys["xm11"] + 1.7)
+    C.vwire("M3", lane["A"], ys["xm11_l"], ys["xm11"] + 1.7, 0.4)
     return nw2
 
 
@@ -569,7 +396,7 @@ def termination(x0):
             pads = []
             for xi, li in zip(xs, lens):
                 y = Y_LO if s > 0 else -(Y_LO + li)
-                (pb, pt), (px1, px2) = rppd(w, li, xi, y)
+                (pb, pt), (px1, px2) = kit.rppd(C, w, li, xi, y)
                 near, far = (pb, pt) if s > 0 else (pt, pb)
                 pads.append((near, far, px1, px2))
             # chain: the end next to the axis is always the last segment's near pad
@@ -577,20 +404,20 @@ def termination(x0):
             for i in range(n - 1):
                 use_far = (i % 2 == 0) != first_far
                 y = pads[i][1] if use_far else pads[i][0]
-                rect("M1", pads[i][2], y - 0.15, pads[i + 1][3], y + 0.15)
+                C.rect("M1", pads[i][2], y - 0.15, pads[i + 1][3], y + 0.15)
             y_rail_pad = pads[0][1] if first_far else pads[0][0]
             xr = (pads[0][2] + pads[0][3]) / 2 if w < 2 else pads[0][2] + 0.6
-            via("M1", "M3", xr, y_rail_pad)
-            vwire("M3", xr, y_rail_pad, s * Y_AP, 0.4)
-            via("M3", "M4", xr, s * Y_AP)
+            C.via("M1", "M3", xr, y_rail_pad)
+            C.vwire("M3", xr, y_rail_pad, s * Y_AP, 0.4)
+            C.via("M3", "M4", xr, s * Y_AP)
             # inner end
             xe = (pads[-1][2] + pads[-1][3]) / 2 if w < 2 else pads[-1][3] - 0.6
             ye = pads[-1][0]
-            via("M1", "M3", xe, ye)
+            C.via("M1", "M3", xe, ye)
             if m is None:
-                vwire("M3", xe, ye, 0, 0.4)
+                C.vwire("M3", xe, ye, 0, 0.4)
                 if s > 0:
-                    label("M3", rp[1][1] if rp[1][0] == "ap" else rp[1][0], xe, 0.0)
+                    C.label("M3", rp[1][1] if rp[1][0] == "ap" else rp[1][0], xe, 0.0)
             else:
                 hp = W(m) / NG(m)
                 # the two halves' via stacks meet the switch at +-yb: at least 0.31 um off the
@@ -598,24 +425,24 @@ def termination(x0):
                 # the finger (0.4 um pads: a 1.15 um finger put them 0.175 um apart at hp/4)
                 assert hp >= 1.0, f"switch {m[0]}: a {hp:.2f} um finger is too short for its vias"
                 yb = s * max(hp / 4, 0.31)
-                vwire("M3", xe, ye, yb, 0.4)
-                via("M2", "M3", xe, yb)
+                C.vwire("M3", xe, ye, yb, 0.4)
+                C.via("M2", "M3", xe, yb)
                 if s > 0:
-                    sw = Mos("pmos", W(m), Lg(m), NG(m), x, -hp / 2)
+                    sw = kit.Mos(C, "pmos", W(m), Lg(m), NG(m), x, -hp / 2)
                     yg, g1, g2 = sw.gate(+1)
-                    label("M1", m[1][1], (g1 + g2) / 2, yg, 0.1)
+                    C.label("M1", m[1][1], (g1 + g2) / 2, yg, 0.1)
                     nwell_x[0] = x if nwell_x[0] is None else nwell_x[0]
                     nwell_x[1] = x + wm
                 sw.bar(0 if s > 0 else 1, yb, xe - 0.2, xe + 0.2, 0.34 if hp < 2 else 0.4)
         x += max(n * (w + GAP), wm + 1.0) + 1.2
     # one n-well along the axis under every switch, its tap row above them
     hmax = max(W(m) / NG(m) for _, m, _ in branches if m)
-    rect("NWell", nwell_x[0] - 0.6, -hmax / 2 - 0.6, x, hmax / 2 + 2.6)
-    place(pcell("ntap1", w=fmt(x - nwell_x[0] - 0.8), l="1u"), nwell_x[0], hmax / 2 + 1.1)
+    C.rect("NWell", nwell_x[0] - 0.6, -hmax / 2 - 0.6, x, hmax / 2 + 2.6)
+    C.place(C.pcell("ntap1", w=kit.fmt(x - nwell_x[0] - 0.8), l="1u"), nwell_x[0], hmax / 2 + 1.1)
     xv = x - 1.0
-    via("M1", "M3", xv, hmax / 2 + 1.6)
-    vwire("M3", xv, hmax / 2 + 1.6, Y_VDD, 0.4)
-    via("M3", "M4", xv, Y_VDD)
+    C.via("M1", "M3", xv, hmax / 2 + 1.6)
+    C.vwire("M3", xv, hmax / 2 + 1.6, Y_VDD, 0.4)
+    C.via("M3", "M4", xv, Y_VDD)
     return x
 
 
@@ -632,48 +459,39 @@ def main():
     # substrate taps left of each switch set (the switches' NMOS within latch-up distance)
     for k in range(NSW + 1):
         xt = XS + k * PSW
-        place(pcell("ptap1", w="1u", l="22u"), xt - 0.5, 1.0)
-        via("M1", "M4", xt, Y_VSS)
+        C.place(C.pcell("ptap1", w="1u", l="22u"), xt - 0.5, 1.0)
+        C.via("M1", "M4", xt, Y_VSS)
     xt_end = termination(XR + 3.0)
     xa, xb = XS - 2.0, xt_end + 1.0
     # Metal4 lines along the whole macro
     for s in (+1, -1):
-        hwire("M4", xa, xb, s * Y_VSS, 1.0)
-        hwire("M4", xa, xb, s * Y_VDD, 1.0)
+        C.hwire("M4", xa, xb, s * Y_VSS, 1.0)
+        C.hwire("M4", xa, xb, s * Y_VDD, 1.0)
         for k in range(5):
-            hwire("M4", XS, XR, s * Y_LG[k], 0.4)
+            C.hwire("M4", XS, XR, s * Y_LG[k], 0.4)
             if k in Y_CG:
-                hwire("M4", XS, XR, s * Y_CG[k], 0.4)
-        hwire("M4", XL, xb - 1.0, s * Y_AP, 0.6)
-        hwire("M4", XL, XR, s * Y_INN, 0.4)
+                C.hwire("M4", XS, XR, s * Y_CG[k], 0.4)
+        C.hwire("M4", XL, xb - 1.0, s * Y_AP, 0.6)
+        C.hwire("M4", XL, XR, s * Y_INN, 0.4)
     for k in range(5):
-        hwire("M4", XS, XR, Y_TG[k], 0.4)
-    hwire("M4", XS, XS + NSW * PSW, Y_VBT, 0.4)
-    hwire("M4", XS, XS + NSW * PSW, Y_PG, 0.4)
+        C.hwire("M4", XS, XR, Y_TG[k], 0.4)
+    C.hwire("M4", XS, XS + NSW * PSW, Y_VBT, 0.4)
+    C.hwire("M4", XS, XS + NSW * PSW, Y_PG, 0.4)
     # Metal5 straps join the two vdd rails (and the two vss rails) at both ends
     for x, y in ((xa + 0.5, Y_VDD), (xb - 0.5, Y_VDD), (xa + 1.5, Y_VSS), (xb - 1.5, Y_VSS)):
-        vwire("M5", x, -y - 0.4, y + 0.4, 0.6)
+        C.vwire("M5", x, -y - 0.4, y + 0.4, 0.6)
         for s in (+1, -1):
-            via("M4", "M5", x, s * y)
+            C.via("M4", "M5", x, s * y)
     # ports
-    label("M4", "ap", XL + 2.0, Y_AP)
-    label("M4", "an", XL + 2.0, -Y_AP)
-    label("M4", "inn", XL + 2.0, Y_INN)
-    label("M4", "inp", XL + 2.0, -Y_INN)
-    label("M4", "vdd", xa + 3.0, Y_VDD)
-    label("M4", "vss", xa + 3.0, Y_VSS)
-    label("M4", "vbt", XS + 0.5, Y_VBT)
-    label("M4", "pgate", XS + 0.5, Y_PG)
-    os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    ly.write(OUT)
-    print("wrote %s: %.1f x %.1f um" % (OUT, top.dbbox().width(), top.dbbox().height()))
-    if PNG:
-        view = pya.LayoutView()
-        view.load_layout(OUT)
-        view.load_layer_props(K + "/tech/sg13g2.lyp")
-        view.max_hier()
-        view.zoom_fit()
-        view.save_image(PNG, 1200, 420)
+    C.label("M4", "ap", XL + 2.0, Y_AP)
+    C.label("M4", "an", XL + 2.0, -Y_AP)
+    C.label("M4", "inn", XL + 2.0, Y_INN)
+    C.label("M4", "inp", XL + 2.0, -Y_INN)
+    C.label("M4", "vdd", xa + 3.0, Y_VDD)
+    C.label("M4", "vss", xa + 3.0, Y_VSS)
+    C.label("M4", "vbt", XS + 0.5, Y_VBT)
+    C.label("M4", "pgate", XS + 0.5, Y_PG)
+    C.write(OUT, png=PNG, size=(1200, 420))
 
 
 main()

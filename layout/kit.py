@@ -161,6 +161,13 @@ class Canvas:
         t = pya.Trans(g(x), g(y)) if s > 0 else pya.Trans(pya.Trans.M0, g(x), -g(y))
         self.top.insert(pya.CellInstArray(cell.cell_index(), t))
 
+    def width(self, kind, w, l, ng):
+        """x extent of a MOS PCell's active from its origin: its last Metal1 strip's right edge
+        plus the strip's 0.07 um inside the active"""
+        cell = self.pcell(kind, w=fmt(w), l=fmt(l), ng=ng)
+        return max(s.box.right for s in cell.shapes(self.ly.layer(*LAYERS["M1"])).each()
+                   if s.is_box()) * 1e-3 + 0.07
+
     def write(self, out, png=None, size=(1200, 420)):
         """the GDS (and, with png, a picture of it); prints the cell's size"""
         os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)

@@ -1,10 +1,10 @@
-# Drawn blocks from the kit's PCells, each by one script in layout/ that reads every size from
-# the block's SPICE file: gm_core (the five slices in common centroid and the node-A termination,
-# layout/gm_core.py from spice/gm_core.sp), the capacitor banks c2_bank and c1_bank
-# (layout/cap_bank.py: each bank's instance lines from spice/<bank>.sp, every unit sized by its
-# subcircuit's formulas in spice/cap_unit.sp, spice/term_unit.sp), and, on the shared helper
-# layout/kit.py, the common-mode loop with its follower boost (layout/cmfb.py, spice/cmfb.sp) and
-# the output followers (layout/out_follower.py, spice/out_follower.sp).
+# Drawn blocks from the kit's PCells, each by one script in layout/ (on the shared helper
+# layout/kit.py) that reads every size from the block's SPICE file: gm_core (the five slices in
+# common centroid and the node-A termination, layout/gm_core.py from spice/gm_core.sp), the
+# capacitor banks c2_bank and c1_bank (layout/cap_bank.py: each bank's instance lines from
+# spice/<bank>.sp, every unit sized by its subcircuit's formulas in spice/cap_unit.sp,
+# spice/term_unit.sp), the common-mode loop with its follower boost (layout/cmfb.py,
+# spice/cmfb.sp) and the output followers (layout/out_follower.py, spice/out_follower.sp).
 # Included from the top Makefile; run from the repository root.
 #   make layout            build/layout/<block>.gds for every drawn block (never committed)
 #   make layout-png        doc/<block>_layout.png, the small pictures of them that are committed
@@ -20,11 +20,11 @@ KIT_BLOCKS  := cmfb out_follower
 
 layout: $(LAYOUT_BUILD)/gm_core.gds $(BANKS:%=$(LAYOUT_BUILD)/%.gds) $(KIT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
 
-$(LAYOUT_BUILD)/gm_core.gds: layout/gm_core.py spice/gm_core.sp
+$(LAYOUT_BUILD)/gm_core.gds: layout/gm_core.py layout/kit.py spice/gm_core.sp
 	@mkdir -p $(LAYOUT_BUILD)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/gm_core.py $@
 
-$(LAYOUT_BUILD)/%_bank.gds: layout/cap_bank.py spice/%_bank.sp $(BANK_UNITS)
+$(LAYOUT_BUILD)/%_bank.gds: layout/cap_bank.py layout/kit.py spice/%_bank.sp $(BANK_UNITS)
 	@mkdir -p $(LAYOUT_BUILD)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/cap_bank.py $*_bank $@
 

@@ -1957,7 +1957,8 @@ OPEN on the capacitance rows). Only gm_core is extracted in the whole-circuit ru
 - A planted layout fault for the banks (like gm_core's dummies on node A) is not built.
 - A small module shared by layout/gm_core.py and layout/cap_bank.py (placing a PCell, a via stack, a
   label): the two scripts keep their own copies of these few functions, so gm_core's drawn cell
-  stays byte for byte as signed off.
+  stays byte for byte as signed off. (Closed later: both draw on `layout/kit.py` with their cells
+  unchanged; "The layout scripts on kit.py" below.)
 - Magic's top-plate fringe (about 20 fF differential at node B) is in the figures above; the
   kit's extraction rules are taken as they are.
 
@@ -2312,3 +2313,46 @@ vdd, 38.1 to vss, 9.1 to vbs, 4.5 to inp); vbs 86.5 fF for both sides (estimate 
   each output about 110 fF; the trim range of the 1000 MHz band's code 0 at slow_cold (0.316 dB
   against 0.3) has the least room.
 - Mismatch on the drawn block (the output offset row) was not simulated.
+
+# The layout scripts on kit.py
+
+`layout/gm_core.py` and `layout/cap_bank.py` were written before `layout/kit.py` and kept their
+own copies of its helpers (the netlist reader, the grid, rectangles and wires, via stacks,
+labels, the PCell cache and placement, the multi-finger MOS, the straight rppd, the GDS and PNG
+writer). Both now import kit and keep only their floorplans. gm_core draws with `kit.Mos` and
+`kit.rppd` as they are. cap_bank keeps `AxisMos`, a small subclass of `kit.Mos` for its switches
+centred on the axis: the finger width on the 10 nm grid, the active from -h/2 to h/2, the gate
+bar's Metal1 carried on to the gate lane, each Metal2 bar at least 0.5 um long from its left end,
+and the two terminals' bar lines at +-yb. kit.py gains one method, `Canvas.width` (the active
+width of a MOS PCell), which gm_core uses; cmfb.py and out_follower.py still work the same
+width out for themselves. Line counts: gm_core.py 679 -> 497, cap_bank.py 476 -> 322, kit.py
+244 -> 251. The planted fault `tests/faults/layout_dummies_on_node_a.patch` is rewritten for the
+new gm_core.py. It makes the same edit.
+
+## The cells unchanged
+
+Before the change (09768a7) and after it (the commit that adds this section), `make layout`
+was run and each pair of builds compared with `tools/gds_xor.py`. For gm_core, c2_bank and
+c1_bank (and cmfb and out_follower, which were rebuilt because kit.py changed), the XOR of the
+flattened top cells is empty on every layer, and the labels and cell sizes are the same: 273.47 x
+101.96, 432.74 x 102.63 and 403.68 x 73.84 um. gm_core's GDS is identical byte for byte except
+for the GDS dates. The banks' files differ only in one place: the gate bar's Metal1 reach to
+the lane is now a second rectangle over the bar (33 of them in c1_bank), and the region is the
+same. The planted fault built on both trees: XOR empty. `make layout-png` gives the same bytes
+as the committed pictures. `signoff run signoff/gm_core.toml` reads SIGNOFF PASS before and
+after, with every figure the same (gmrt 1.29917 / 1.15914 / 1.18023 / 0.980719 V/V in the four
+bands at fast_hot, node_a_1000 1027.51 fF at slow_cold, wiring 1838.65 fF), and the fault
+check passes. `signoff run signoff/banks.toml` reads SIGNOFF OPEN before and after, on the same
+six pending capacitance rows, and every figure is the same (c2_bank 4354.23 / 2973.13 /
+1995.71 / 1484.33 fF, c1_bank 2253.36 / 1825.64 / 1299.92 / 960.437 fF at tt in the four
+bands). The extracted netlists of the three cells are the same byte for byte.
+
+## Failure on the way
+
+1. **gm_core moved by 5 nm in the termination.** The first rewrite read lengths through
+   `kit.um` (`'3.91u'` -> 3.91e-6 * 1e6), which can land one ulp off the decimal written in the
+   netlist. Some of the termination's points fall exactly on half of the 5 nm grid (switch
+   xms3t2's bar lines: a 3.91 um finger, hp/4 = 0.9775 um), so they rounded the other way. The
+   XOR showed Via1 and Via2 stacks and Metal1 and Metal2 bars 5 nm off, at two switches (x = 136
+   and 222 um) on both sides. Fix: gm_core takes `round(kit.um(v), 6)`, the micrometres as
+   written. `kit.um` is unchanged, because cmfb.py and out_follower.py read through it.
