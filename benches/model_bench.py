@@ -117,7 +117,10 @@ xb irefn vbt vbt vbs vdd 0 vbp 0 vdd bias_core
 cvbt vbt 0 1.4p
 vvocm vocmx 0 0.35
 rvocm vocmx vocm 1k
-xbo vocm vbs vdd 0 vbp 0 vdd follower_boost
+* the common-mode block whole (drawn and extracted: its follower boost is inside the cell), its
+* replica on the gate level vl as the core's on the ladder midpoint; only its boost's current
+* into vbs reaches this deck, and its OTA output drives nothing here
+xcm vl vocm pgx vbs vdd 0 vbp 0 vdd cmfb
 * gate level: a copy of the follower with both gates at vl, pulled to 0.35 V at its sources
 * (the common-mode loop's job in the core) through a high-gain map
 xcopy vl vl vo vo2 vbs vdd 0 vocm 0 out_follower

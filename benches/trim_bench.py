@@ -259,12 +259,20 @@ class Seeds:
 
 
 def run_decks(work, seeds, name, t, v, runs, span=SPAN):
-    """The runs at one header, one deck a band (name_bB), each from its band's seed."""
+    """The runs at one header, one deck a band (name_bB), each from its band's seed.  A deck
+    that fails from its seed (seen at -20 C: Newton, gmin and source stepping and the transient
+    all failed from it on one sweep, the sign-off run of 349b432) is run again from nothing
+    (name_bB_plain), as the bench ran before it had seeds; that deck failing fails the bench."""
     bands = sorted({b for b, _, _ in runs})
     for b in bands:
         mine = [r for r in runs if r[0] == b]
-        simulate(work, f"{name}_b{b}", deck(header_at(seeds.header_text, t, v), v, mine, name,
-                                             span, nodeset=seeds.get(t, v, b)))
+        header = header_at(seeds.header_text, t, v)
+        try:
+            simulate(work, f"{name}_b{b}", deck(header, v, mine, name, span,
+                                                 nodeset=seeds.get(t, v, b)))
+        except BenchError as exc:
+            print(f"trim bench: {exc}; deck {name}_b{b} run again from nothing")
+            simulate(work, f"{name}_b{b}_plain", deck(header, v, mine, name, span))
 
 
 def read_sweep(path):

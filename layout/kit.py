@@ -14,12 +14,22 @@ Run with the kit's Python ($PYTHON_EXE has the klayout module).
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 K = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 sys.path[0:0] = [K + "/python", K + "/python/pycell4klayout-api/source/python"]
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+# The kit's PCell library writes and removes preprocessed modules under a fixed name in the
+# temporary folder while it loads: two scripts loading it at once (make -j, the sign-off's
+# fault builds in parallel) remove each other's files.  Each load gets a folder of its own.
+_tmp, tempfile.tempdir = tempfile.tempdir, tempfile.mkdtemp(prefix="puffin-pcells-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _tmp
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

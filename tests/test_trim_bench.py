@@ -287,3 +287,30 @@ def test_run_decks_one_deck_a_band(tmp_path, monkeypatch):
     tb.run_decks(tmp_path, seeds, "ext1", 85.0, 1.26, [(3, 2, 0.77), (0, 5, 0.77), (3, 2, 0.83)])
     assert ran == ["ext1_b0", "ext1_b3"]
     assert seeds.asked == [(85.0, 1.26, 0), (85.0, 1.26, 3)]
+
+
+def test_run_decks_reruns_a_failed_seeded_deck_from_nothing(tmp_path, monkeypatch, capsys):
+    ran = []
+
+    def fake_simulate(work, name, text):
+        ran.append((name, ".nodeset" in text))
+        if name == "ext0_b1":
+            raise tb.BenchError("ngspice failed in ext0_b1.log")
+
+    monkeypatch.setattr(tb, "simulate", fake_simulate)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    tb.run_decks(tmp_path, FixedSeeds(HEADER), "ext0", -20.0, 1.14, [(1, 3, 0.77), (2, 3, 0.77)])
+    assert ran == [("ext0_b1", True), ("ext0_b1_plain", False), ("ext0_b2", True)]
+    assert "ext0_b1 run again from nothing" in capsys.readouterr().out
+
+
+def test_run_decks_fails_when_the_plain_deck_fails_too(tmp_path, monkeypatch):
+    def fake_simulate(work, name, text):
+        raise tb.BenchError(f"ngspice failed in {name}.log")
+
+    monkeypatch.setattr(tb, "simulate", fake_simulate)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(tb.BenchError):
+        tb.run_decks(tmp_path, FixedSeeds(HEADER), "ext0", -20.0, 1.14, [(1, 3, 0.77)])
