@@ -396,10 +396,12 @@ lost), low (bookkeeping).
        160..259 ns to settle: the off slices' gate lines, at the rails, share charge with vbt
        and pgate.
      - medium
-     - None built yet; levers in the design notes ("Band- and trim-change settling"): off-state
-       gate lines held near vbt and pgate, a larger vbt reservoir with a faster servo and a
-       class-AB OTA output, or the slices switched on one at a time. The datasheet asks the
-       user to wait 300 ns after such a change.
+     - Attempt 1 built and not kept: capacitors from the slice enables into vbt and pgate
+       (charge cancellation at the core level) brought the step to 208..302 mV in 48..132 ns
+       but moved the steps to a wider band to 183..324 mV (tt, slow_cold, fast_hot; design
+       notes, "Attempt 1 on the step to a narrower band"). Next: the off slice's tail-gate line
+       left on vbt with a symmetric cancel of its remainder, and the load side's cancel released
+       slowly at turn-off. The datasheet asks the user to wait 300 ns after such a change.
      - rows ``settling_band_exc``, ``settling_band_time`` (150 mV, 135 ns, as for the steps to
        a wider band)
      - unmet, pending

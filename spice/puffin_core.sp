@@ -20,22 +20,6 @@ xbias iref vbt vbt vbs vdd vss vbp pdo pdb bias_core
 * the termination (with the common-mode sense midpoint), drawn together
 xgm inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sgb0 sgb1 sgb2 tcb0 tcb1 tcb2 tcb3
 + tcb4 tcb5 tcb6 tcb7 tcb8 tcb9 tcb10 tcb11 vdd vss gm_core
-* charge cancellation of the switched slices' gate lines: a schematic element at the core level,
-* outside every drawn block (no layout holds it).  When slice k+2 switches on, its tail-gate line
-* (at vss while off) takes 180 fC from vbt and its load-gate line (at vdd while off) gives 247 fC
-* to pgate (tt, extracted gm_core, benches/blocks/slice_charge.sp); the decoder edge that
-* switches it returns that charge: sl_k rises by vdd through C_tk = 180 fC / 1.2 V = 150 fF into
-* vbt, slb_k falls by vdd through C_pk = 247 fC / 1.2 V = 206 fF out of pgate (cap_cmim,
-* 1.5 fF/um^2 and 0.04 fF/um of edge).  Sized at tt: with the cap corner and the supply they
-* return 76% / 151% of the tail line's charge at slow_cold / fast_hot (248 / 113 fC: it grows
-* faster than vbt) and 97% / 104% of the load line's (266 / 225 fC).  Bottom plates (MINUS) on
-* the decoder's buf_4 outputs, so their parasitic stays off vbt and pgate
-xctk0 vbt sl0 cap_cmim w=9.96u l=9.96u
-xctk1 vbt sl1 cap_cmim w=9.96u l=9.96u
-xctk2 vbt sl2 cap_cmim w=9.96u l=9.96u
-xcpk0 pgate slb0 cap_cmim w=11.67u l=11.67u
-xcpk1 pgate slb1 cap_cmim w=11.67u l=11.67u
-xcpk2 pgate slb2 cap_cmim w=11.67u l=11.67u
 * coils L2 (node A to B) and L1 (node B to C), off-core series-R models, Q 6 at 700 MHz
 xl2p ap bp coil l=17.4n
 xl2n an bn coil l=17.4n

@@ -1802,18 +1802,134 @@ Left open:
 
 - **The slices-on band step drives the output common mode to its clamps** (0.70 V, then vss for
   about 70 ns at tt) and takes up to 259 ns to settle: rows `settling_band_exc` and
-  `settling_band_time` miss (150 mV and 135 ns) and stand in `signoff/pending`, with no attempt
-  recorded yet. Levers, none built or
-  simulated: hold an off slice's tail-gate and load-gate lines near vbt and pgate instead of the
-  rails (a precharge from replica lines, with the tail's current cut another way); a larger vbt
-  reservoir with a faster servo and a class-AB OTA output on pgate; or switching the slices on
-  one at a time. Each moves node A's loading, the loop's margin or the decoder, and would be
-  checked against the cmloop, cm, im3 and shape rows.
+  `settling_band_time` miss (150 mV and 135 ns) and stand in `signoff/pending`. Attempt 1,
+  charge cancellation through capacitors from the decoder's slice enables into vbt and pgate,
+  is recorded below and was not kept. Levers not yet built: hold an off slice's tail-gate and
+  load-gate lines near vbt and pgate instead of the rails (attempt 1's notes measure the tail
+  side of it); a larger vbt reservoir with a faster servo and a class-AB OTA output on pgate;
+  or switching the slices on one at a time (attempt 1's reverse kick, 40 mV on vbt from one
+  slice's charge, suggests that one slice alone already exceeds 150 mV). Each moves node A's
+  loading, the loop's margin or the decoder, and would be checked against the cmloop, cm, im3
+  and shape rows.
 - The steps covered are the bench's seven; single-slice-on steps (1000 -> 850, 850 -> 700) and
   trim steps in the other bands are not run (a single slice switching on shares a third of the
   charge of the step that is run).
 - The power-down pin of finding 25 is other work: the merge adds `pd` to the bench's instance,
   tied low.
+
+## Attempt 1 on the step to a narrower band (charge cancellation; not kept)
+
+**What was built** (commit 1de55d4). Six cap_cmim in `spice/puffin_core.sp`, a schematic element
+at the core level outside every drawn block (no layout holds them): from each slice enable sl_k
+into vbt, C_tk = 150 fF (9.96 um square), and from each complement slb_k to pgate, C_pk = 206 fF
+(11.67 um square), bottom plates on the decoder's buf_4 outputs. The decoder turns slice k+2 on
+while k < 5 - band (`rtl/decoder.sv`): at 1000 -> 600 MHz sl0..sl2 all rise and slb0..slb2 fall,
+so the caps give vbt the charge the tail-gate lines take and take from pgate the charge the
+load-gate lines bring; each step to a wider band turns one slice off (600 -> 700 sl2, 700 -> 850
+sl1, 850 -> 1000 sl0), and the caps then move their charge the other way.
+
+**Sizing, from the charge the lines take.** The block deck `benches/blocks/slice_charge.sp`
+(new; run by `signoff sim benches/blocks/slice_charge.toml charge --corner C`, a row-free
+configuration with gm_core, bias_core and cmfb extracted) starts from the 1000 MHz band's
+operating point, holds vbt and pgate with 1 uF each, switches the three slices on at once and
+then off one at a time, and integrates the current at the core's vbt and pgate pins. Per slice
+(on: taken from vbt, given to pgate, as the slices switch on; off: same signs, one slice off):
+
+| corner | vbt / pgate / vdd (V) | tail line on / off (fC) | load line on / off (fC) | C_tk / C_pk asked (fF) |
+|---|---|---|---|---|
+| tt | 0.416 / 0.594 / 1.20 | 180.4 / 9.4 | 247.5 / 15.0 | 150.3 / 206.2 |
+| slow_cold | 0.504 / 0.455 / 1.14 | 248.3 / 10.7 | 266.4 / 17.0 | 217.8 / 233.7 |
+| fast_hot | 0.319 / 0.740 / 1.26 | 113.2 / 8.1 | 225.3 / 15.2 | 89.8 / 178.8 |
+
+At tt the lines read 433 fF (tail, charge over vbt) and 410 fF (load, charge over vdd - pgate);
+the 0.77 pF of the charge balance above overstates the load line (the pgate level it used
+already held the loop's own rise after the clamp). When a slice switches off its lines' charge goes to the rails through
+xm8 and xm11; only 8..17 fC of switch coupling reaches the bias lines. Sized at tt, the caps
+return, with the cap corner (x1.1 at wcs, x0.9 at bcs) and the supply, 100 / 76 / 151% of the
+tail line's charge and 100 / 97 / 104% of the load line's at tt / slow_cold / fast_hot: the tail
+line's charge grows faster than vbt (its gate capacitance rises through moderate inversion),
+which a kick in proportion to vdd cannot follow; the load side follows within 4%.
+
+**Figures** (mV / ns), settling bench, `signoff sim signoff/puffin_ladder.toml settling --corner C
+--out build/st_C`, gm_core, bias_core, cmfb and out_follower extracted, the banks schematic.
+"Before" is the same command on d7f1ff9 (the table above is of 0a2a120, before cmfb, the
+followers and bias_core were drawn); "attempt 1" on 1de55d4 (tt run twice, the same figures).
+The two passive-crossing corners were not run.
+
+| step | tt before | tt attempt 1 | slow_cold before | slow_cold attempt 1 | fast_hot before | fast_hot attempt 1 |
+|---|---|---|---|---|---|---|
+| band 600 -> 700 | 92.6 / 44.5 | 243.3 / 98.4 | 85.1 / 66.2 | 183.2 / 103.9 | 84.6 / 41.7 | 207.3 / 99.3 |
+| band 700 -> 850 | 87.7 / 43.1 | 286.8 / 100.7 | 69.6 / 67.5 | 208.9 / 97.4 | 91.3 / 40.8 | 249.7 / 99.9 |
+| band 850 -> 1000 | 80.4 / 43.3 | 323.6 / 103.1 | 76.4 / 73.0 | 233.3 / 95.4 | 65.4 / 40.0 | 290.1 / 99.5 |
+| band 1000 -> 600 | 359.6 / 214.9 | 301.7 / 82.7 | 346.3 / 263.4 | 207.5 / 132.2 | 323.1 / 157.1 | 208.1 / 47.9 |
+| trim 4 -> 0 | 45.9 / 2.8 | 46.0 / 2.8 | 30.3 / 2.7 | 30.5 / 2.8 | 60.7 / 2.7 | 60.6 / 2.7 |
+| trim 0 -> 7 | 58.2 / 14.9 | 63.0 / 3.0 | 37.7 / 8.4 | 43.3 / 2.8 | 81.6 / 12.6 | 83.6 / 2.8 |
+| trim 7 -> 0 | 100.6 / 3.7 | 100.6 / 3.8 | 75.2 / 2.8 | 75.2 / 2.8 | 123.3 / 3.6 | 123.3 / 3.7 |
+
+Against the rows at the three corners: `settling_band_time` (135 ns) is met, 103.1 / 132.2 /
+99.9 ns, and `settling_band_exc` (150 mV) is missed, 323.6 / 233.3 / 290.1 mV, now on the steps
+to a wider band; `settling_band_off_exc`, met before (92.6 / 85.1 / 91.3 mV), is missed by the
+same figures; `settling_band_off_time` is met (103.9 ns at most, 73.0 before); the trim rows
+are met as before. The trim 0 -> 7 step settles within 3 ns at every corner run (8..15 ns
+before): not traced.
+
+**Why it failed.** From hand-run copies of the tt deck that `signoff sim` wrote, with vbt, pgate
+and node A saved (their settling figures equal the table's):
+
+1. *The reverse kick.* At a slice-off step the lines' own charge goes to the rails, but the caps
+   move theirs onto the shared lines: at 700 -> 850 vbt falls 40 mV within 0.5 ns and pgate
+   rises 22..29 mV; node A rises to 1.03 V and then, vbt back within 20 ns but pgate only after
+   50 ns, falls to 0.43 V: the output reads 0.56 V, then 0.06 V. Copies with one set of caps
+   left out (tt): pgate's caps alone give 217 / 235 / 249 mV on the three steps to a wider band
+   (360 mV / 185 ns on the narrowing step), vbt's alone 261 / 268 / 272 mV (341 mV / 141 ns).
+   Either side alone breaks the wider-band steps: a capacitor from the enables onto a shared
+   line does this whatever its size, since the lines' exchange is one-sided and the caps' is not.
+2. *The kick leads the lines.* The edge reaches vbt through C_tk about 0.5 ns before xm7 has
+   charged the tail lines: at 1000 -> 600 vbt jumps to 0.526 V (+110 mV) and pgate dips to
+   0.571 V; once the lines have charged vbt sits at 0.380 V, 36 mV low (about 170 fC short on
+   its 4.7 pF; not traced, the servo's answer to the spike is the likely sink), and pgate at
+   0.595..0.604 V (without the caps 0.290 V and 0.672 V). The 36 mV still takes node A to 1.13 V
+   for 10 ns: 302 mV at the output, within 5 mV after 83 ns.
+3. *The corners.* The tail side cancels 76% at slow_cold and 151% at fast_hot (above).
+
+What the runs say a cure must reach: the output moves about 6..7 mV for each mV that vbt is
+held off for the servo's 20 ns, and about 10..12 mV for each mV of pgate held for the loop's
+50 ns; for 150 mV the lines must stay within about 20 mV (vbt) and 12 mV (pgate), that is the
+three slices' charge cancelled to within about 100 fC on vbt and 130 fC on pgate, at every
+corner and in both directions. (A larger vbt reservoir alone would need 27..37 pF for 20 mV.)
+
+**The loops with the added load** (block decks `benches/blocks/bias.sp` and `cmfb_loop.sp` at tt
+through a row-free copy with bias_core and cmfb extracted, slices schematic, 3 x C_tk added on
+vbt and 3 x C_pk on pgate): bias servo phase margin 79.07 deg against 78.99 (worst, two slices
+on), crossover 24.0 against 26.5 MHz, start-up error 3e-5 mV both; common-mode loop 66.75 deg
+against 66.91 (worst, two slices on), crossover 8.48 against 8.81 MHz. Neither loop is at risk.
+
+**Not kept.** The commit of this note removes the six capacitors from `spice/puffin_core.sp`
+(it is d7f1ff9's again); `benches/blocks/slice_charge.sp` stays. The rows stay on
+`signoff/pending`.
+
+**What a second attempt would change.**
+
+- *Tail side: leave the tail-gate line on vbt.* In gm_slice_sw the cascodes (gate en) and the
+  bleeds (gate lg, at vdd while off) already cut an off slice's current, so its tail-gate line
+  can stay on vbt in both states (xm7 on, xm8 off). A probe (`slice_charge.sp` on the schematic
+  core with xm7's gate at vdd and xm8's at vss, through a copy of the row-free configuration):
+  the line then gives 43 / 57 / 72 fC to vbt (slow_cold / tt / fast_hot) when the slice switches
+  on and takes the same when it switches off (the tails' channel between triode at no current
+  and saturation), against 162 fC on and 2 fC off for the schematic core as it is at tt. The
+  remainder is symmetric, so a capacitor from slb_k into vbt (about 47 fF) cancels it in both
+  directions, to within 16..19 fC a slice over the three corners. To check: the pair's inner
+  nodes, at vss while off, charge from node A through the cascodes at turn-on; the off slices'
+  input capacitance with the pair's channel formed; node A's row; gm_core's layout.
+- *Load side: no return at turn-off.* The load-gate line must go to vdd while off (the loads
+  sit on node A), so its exchange stays one-sided. C_pk at the core level follows the corners
+  within 4%; its plate should fall with the turn-on edge and rise slowly at turn-off: a skewed
+  inverter per slice (a strong NMOS pull-down from sl_k, a long-channel PMOS pull-up giving a
+  rise of a few hundred ns), so that the 247 fC comes back as about 1 uA, which the OTA's 15 uA
+  absorbs.
+- *Timing.* Each kick should follow its line's charging (the switch's on-resistance with the
+  line, about 0.5 ns), e.g. its plate driven through a resistor of that time constant;
+  otherwise the spike of item 2 returns.
 
 # Part six: the capacitor banks drawn
 
