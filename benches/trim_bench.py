@@ -28,14 +28,7 @@ One deck per header (temperature and supply): the production deck holds all 32 b
 sweeps, each extreme's deck its 12 band and input common-mode sweeps, and the mid-code sweeps go
 into the deck whose header is the corner's own (a deck of their own otherwise).  Inside a deck
 the band, trim and input common-mode changes are `alter`s of the static pin and source values,
-so the netlist is parsed once; KLU solves (no .noise runs here).  The operating point is the
-cost of every sweep: from nothing it takes dynamic gmin stepping, 700 to 1000 Newton iterations
-(6 to 7 s at tt); from a nearby solution given as .nodeset, 6 to 70.  So the sweeps of each
-header go into one deck a band, and each deck starts from its own band's operating point at
-that header (0.80 V; the mid code in production, the frozen code after it), which a seed deck
-at that header computes from nothing first (one seed deck a header, the four bands in it).  A
-nodeset is only the starting point of Newton's iteration; at tt every sweep and figure came out
-as from nothing, to 1e-5 dB (design notes, "The trim bench's operating points").  Each sweep is linear, STEP_HZ
+so the netlist is parsed once; KLU solves (no .noise runs here).  Each sweep is linear, STEP_HZ
 apart from STEP_HZ to SPAN x nominal, so that 50 MHz and the nominal frequency are simulated
 points (the production reading) and the -3 dB interpolation error stays below 0.01% (the old
 100-a-decade sweep: up to 0.03%).
@@ -135,28 +128,20 @@ def ac_line(band, span=SPAN):
     return f"ac lin {n} {STEP_HZ:g} {n * STEP_HZ:g}"
 
 
-def deck(header, vdd, runs, prefix, span=SPAN, nodeset="", seed=None, listing=None):
+def deck(header, vdd, runs, prefix, span=SPAN):
     """One ngspice deck at one header (temperature, supply): AC responses at each (band index,
     code, input common mode) of runs, in order, each to span x nominal, written to
-    sweep_name(prefix, band, code, vicm).txt.  Each run alters only the pin and source values
-    that differ from the run before (no reset: the netlist is parsed once).  nodeset: .nodeset
-    lines, every operating point's starting point.  With seed (a file stem), the deck is a seed
-    deck instead: an operating point at each run, written as seed_b.raw (ASCII) for its band
-    index b, after the flattened netlist written to listing (when given)."""
+    sweep_name(prefix, band, code, vicm).txt.  Each run alters only the pin and source values that differ from the run before
+    (no reset: the netlist is parsed once)."""
     if not runs:
         raise BenchError("a deck with no runs")
     b0, c0, v0 = runs[0]
     now = dict(pin_levels(b0, c0, vdd), vcm=v0)
     ctl = []
-    if seed:
-        ctl += ["set filetype=ascii"] + ([f"listing expand > {listing}"] if listing else [])
     for b, c, vicm in runs:
         want = dict(pin_levels(b, c, vdd), vcm=vicm)
         ctl += [f"alter {k} dc={want[k]:.6g}" for k in SOURCES if want[k] != now[k]]
         now = want
-        if seed:
-            ctl += ["op", f"write {seed}_{b}.raw", "destroy all"]
-            continue
         ctl += [ac_line(BANDS[b], span), "let gdb = db(v(outp)-v(outn))",
                 f"wrdata {sweep_name(prefix, BANDS[b], c, vicm)}.txt gdb", "destroy all"]
     return (f"* PUFFIN-LADDER trim bench deck (written by benches/trim_bench.py)\n{header}"
@@ -169,110 +154,7 @@ def deck(header, vdd, runs, prefix, span=SPAN, nodeset="", seed=None, listing=No
             "xdut inp inn outp outn vocm iref band0 band1 trim0 trim1 trim2 0 vdd 0 puffin_ladder\n"
             "vcm cm 0 {vicm}\nvsp sp cm dc 0 ac 0.5\nvsn sn cm dc 0 ac 0.5 180\n"
             f"{SOLVER_NOTE}.options method=gear reltol=1e-4 {SOLVER}\n"
-            f"{nodeset}"
             ".control\nset num_threads=1\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-
-
-def nodeset_free(listing_text):
-    """The nodes of the flattened netlist (ngspice's `listing expand`, written by the first seed
-    deck) that take no .nodeset: with KLU a nodeset needs the node's own matrix entry, and a
-    node that only voltage sources and rppd (r3_cmc) terminals touch has none (ngspice then
-    stops: "the needed element doesn't exist").  Other element letters than these fail."""
-    touched, others = set(), set()
-    for line in listing_text.splitlines():
-        m = re.match(r"\s*\d+\s*:\s*(\S+)\s+(.*)", line)
-        if not m or m.group(1).startswith("."):
-            continue
-        name, rest = m.group(1).lower(), m.group(2).split()
-        kind = name[0]
-        if kind in "rcliv":
-            nodes, plain = rest[:2], kind != "v"
-        elif kind == "n":
-            k = next((i for i, t in enumerate(rest) if ":" in t), None)
-            if k is None:
-                raise BenchError(f"the flattened netlist's device {name} names no model")
-            nodes, plain = rest[:k], ":res_" not in rest[k].lower()
-        else:
-            raise BenchError(f"the flattened netlist holds an element the bench does not read: {name}")
-        touched.update(nodes)
-        if plain:
-            others.update(nodes)
-    if not others:
-        raise BenchError("the seed deck's flattened netlist holds no devices")
-    return touched - others
-
-
-def nodeset_lines(raw: Path, free):
-    """.nodeset lines from an operating point written by ngspice as ASCII raw: every circuit
-    node but ground and the nodes in free (device-internal nodes, named with '#', are not
-    circuit nodes)."""
-    try:
-        lines = raw.read_text().splitlines()
-        n = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        i, j = lines.index("Variables:"), lines.index("Values:")
-    except (OSError, StopIteration, ValueError):
-        raise BenchError(f"{raw}: not an ngspice ASCII operating point") from None
-    names = [lines[i + 1 + k].split()[1] for k in range(n)]
-    vals = [float(t.split()[-1]) for t in lines[j + 1:] if t.strip()]
-    if len(vals) != n:
-        raise BenchError(f"{raw}: {len(vals)} values for {n} variables")
-    out = []
-    for name, v in zip(names, vals):
-        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
-            continue
-        node = name[2:-1].lower()
-        if node in free or node == "0" or not math.isfinite(v):
-            continue
-        out.append(f".nodeset v({node})={v:.9g}\n")
-    if not out:
-        raise BenchError(f"{raw}: no node voltages")
-    return "* each band's operating point at this header (the seed deck), Newton's start\n" + "".join(out)
-
-
-class Seeds:
-    """Each header's operating point of each band as .nodeset text: one seed deck a header,
-    simulated when a deck at that header first asks, each band at the code given for it
-    (the trimmed code where production has chosen one, else the mid code) and 0.80 V."""
-
-    def __init__(self, work: Path, header_text):
-        self.work, self.header_text, self.free, self.text = work, header_text, None, {}
-        self.codes = {}             # band index -> the seed's code, once production has chosen
-
-    def get(self, t, v, b):
-        if (t, v) not in self.text:
-            tag = f"seed{len(self.text)}"
-            runs = [(bb, self.codes.get(bb, MID_CODE), PROD_VICM) for bb in range(len(BANDS))]
-            listing = None if self.free is not None else f"{tag}_netlist.txt"
-            simulate(self.work, tag, deck(header_at(self.header_text, t, v), v, runs, tag,
-                                          seed=tag, listing=listing))
-            if listing:
-                path = self.work / listing
-                try:
-                    text = path.read_text(errors="replace")
-                except OSError:
-                    raise BenchError(f"the seed deck wrote no flattened netlist {path}") from None
-                self.free = nodeset_free(text)
-                path.unlink()       # 28 MB at tt: read once, not kept
-            self.text[(t, v)] = {bb: nodeset_lines(self.work / f"{tag}_{bb}.raw", self.free)
-                                 for bb in range(len(BANDS))}
-        return self.text[(t, v)][b]
-
-
-def run_decks(work, seeds, name, t, v, runs, span=SPAN):
-    """The runs at one header, one deck a band (name_bB), each from its band's seed.  A deck
-    that fails from its seed (seen at -20 C: Newton, gmin and source stepping and the transient
-    all failed from it on one sweep, the sign-off run of 349b432) is run again from nothing
-    (name_bB_plain), as the bench ran before it had seeds; that deck failing fails the bench."""
-    bands = sorted({b for b, _, _ in runs})
-    for b in bands:
-        mine = [r for r in runs if r[0] == b]
-        header = header_at(seeds.header_text, t, v)
-        try:
-            simulate(work, f"{name}_b{b}", deck(header, v, mine, name, span,
-                                                 nodeset=seeds.get(t, v, b)))
-        except BenchError as exc:
-            print(f"trim bench: {exc}; deck {name}_b{b} run again from nothing")
-            simulate(work, f"{name}_b{b}_plain", deck(header, v, mine, name, span))
 
 
 def read_sweep(path):
@@ -295,10 +177,9 @@ def simulate(work, name, text):
         rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=fh,
                             stderr=subprocess.STDOUT).returncode
     body = log.read_text(errors="replace")
-    if rc != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small"
-                            r"|out of memory|needed element doesn't exist", body, re.M):
+    if rc != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small",
+                            body, re.M):
         raise BenchError(f"ngspice failed in {log}")
-    return body
 
 
 def production_points(f, g, band):
@@ -348,8 +229,8 @@ def run(work: Path):
     runs = [(b, c, PROD_VICM) for b in range(len(BANDS)) for c in range(8)]
     if own == PRODUCTION:
         runs, mid_prefix = with_mid(runs, mid_runs), "prod"
-    seeds = Seeds(work, header_text)
-    run_decks(work, seeds, "prod", *PRODUCTION, runs)
+    simulate(work, "prod", deck(header_at(header_text, *PRODUCTION), PRODUCTION[1], runs,
+                                "prod"))
     sweeps = {band: {c: production_points(*read_sweep(
         work / f"{sweep_name('prod', band, c, PROD_VICM)}.txt"), band) for c in range(8)}
         for band in BANDS}
@@ -375,8 +256,6 @@ def run(work: Path):
         print(f"code_{band} = {res.code}")
         print(f"prod_bw_{band}_mhz = {res.bw_hz / 1e6:.2f}")
     # 2. the frozen code over supply, temperature and input common mode, one deck an extreme
-    # band (the seeds of the headers still to come start from the frozen codes)
-    seeds.codes = {b: codes[band] for b, band in enumerate(BANDS) if band in codes}
     results = {band: [] for band in codes}
     for k, (t, v) in enumerate(EXTREMES):
         name = f"ext{k}"
@@ -386,7 +265,7 @@ def run(work: Path):
             runs, mid_prefix = with_mid(runs, mid_runs), name
         if not runs:
             continue
-        run_decks(work, seeds, name, t, v, runs)
+        simulate(work, name, deck(header_at(header_text, t, v), v, runs, name))
         for band in codes:
             for vicm in VICM:
                 results[band].append(band_metrics(
@@ -402,7 +281,8 @@ def run(work: Path):
     trim_runs = [(b, codes[band], PROD_VICM) for b, band in enumerate(BANDS) if band in codes]
     if mid_prefix is None:
         mid_prefix = "mid"
-        run_decks(work, seeds, "mid", temp, vdd, with_mid(mid_runs, trim_runs))
+        simulate(work, "mid", deck(header_at(header_text, temp, vdd), vdd,
+                                   with_mid(mid_runs, trim_runs), "mid"))
     for band in BANDS:
         g0, bw, pk = band_metrics(
             *read_sweep(work / f"{sweep_name(mid_prefix, band, MID_CODE, PROD_VICM)}.txt"))
@@ -410,11 +290,11 @@ def run(work: Path):
         print(f"mid_gain_{band}_db = {g0:.3f}")
         print(f"mid_peak_{band}_db = {pk:.3f}")
     # 4. the shape at the trimmed code, at the corner's own supply and temperature, 0.80 V
-    trimmed_shapes(work, seeds, temp, vdd, codes, mid_prefix)
+    trimmed_shapes(work, header_text, temp, vdd, codes, mid_prefix)
     return 0
 
 
-def trimmed_shapes(work, seeds, temp, vdd, codes, prefix):
+def trimmed_shapes(work, header_text, temp, vdd, codes, prefix):
     """Print shape_trim_B_db and stop_trim_B_db of every trimmed band from the sweeps at the
     corner's own header (deck `prefix`); a sweep that stops short of 1.5 f3 (a trimmed f3 more
     than 6.7% above nominal) is run again to 1.5 f3 and 10% beyond, in a deck of its own."""
@@ -430,7 +310,8 @@ def trimmed_shapes(work, seeds, temp, vdd, codes, prefix):
     if short:
         span = math.ceil(11 * SHAPE_SPAN * max(r for _, r in short)) / 10
         runs = [(b, codes[BANDS[b]], PROD_VICM) for b, _ in short]
-        run_decks(work, seeds, "shape", temp, vdd, runs, span)
+        simulate(work, "shape", deck(header_at(header_text, temp, vdd), vdd, runs, "shape",
+                                     span))
         for b, _ in short:
             band = BANDS[b]
             sweeps[band] = read_sweep(

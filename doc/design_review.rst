@@ -446,8 +446,9 @@ lost), low (bookkeeping).
      - None built yet: a high-value rppd from each inner node to vss while the unit is on (at
        the differential null, so the differential response does not see it) would define the
        level and the switch's VGS; the banks' layout and the value table's loss would follow.
-       The trim bench seeds the extreme headers at the frozen codes, where every sweep reads
-       as from nothing (design notes, "The trim bench's operating points").
-     - trim bench at tt against a run from nothing (every figure the same, sweeps within 1e-5
-       dB)
+       They also make a seeded operating point (.nodeset from a solution at the same header)
+       fail or fall back at the slow corners, which is why the trim bench's seeds were not
+       kept (design notes, "The trim bench's operating points").
+     - trim bench, seeded against from nothing: at tt every figure the same; at slow_cold the
+       seeded decks through source stepping and the transient operating point
      - open

@@ -48,4 +48,18 @@ xwin1 inp vss cparasitic c=20f  $ input line to five slices
 xwin2 inn vss cparasitic c=20f
 xwpdo pdo vss cparasitic c=20f  $ power-down lines from the decoder to bias, cmfb and the
 xwpdb pdb vss cparasitic c=20f  $ followers, ~130 um each
+* the output followers' own wiring, from their drawn cell's extraction (signoff run
+* signoff/out_follower.toml on 0023999, per side; the drawn cell is signed off alone and this
+* level simulates its schematic: doc/design-notes.md, "The out_follower in the whole circuit"):
+* gate strap 11.0 fF to vss and 5.3 to vdd, 4.5 to the output; output 60.1 fF to vdd and 38.1 to
+* vss, 9.1 to vbs; vbs 67.8 fF to vss
+xwfgp cp vss cparasitic c=16.3f
+xwfgn cn vss cparasitic c=16.3f
+xwfcp cp outp cparasitic c=4.5f
+xwfcn cn outn cparasitic c=4.5f
+xwfop outp vss cparasitic c=98.2f
+xwfon outn vss cparasitic c=98.2f
+xwfbp outp vbs cparasitic c=9.1f
+xwfbn outn vbs cparasitic c=9.1f
+xwfbs vbs vss cparasitic c=67.8f
 .ends puffin_core

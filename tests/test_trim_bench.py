@@ -199,10 +199,8 @@ def test_trimmed_shape_extends_a_short_sweep(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(tb, "simulate", fake_simulate)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    seeds = FixedSeeds(HEADER)
-    tb.trimmed_shapes(tmp_path, seeds, -20.0, 1.14, codes, "ext0")
-    assert len(ran) == 1 and ran[0][0] == "shape_b2"
-    assert seeds.asked == [(-20.0, 1.14, 2)] and ".nodeset v(x)=0.5" in ran[0][1]
+    tb.trimmed_shapes(tmp_path, HEADER, -20.0, 1.14, codes, "ext0")
+    assert len(ran) == 1 and ran[0][0] == "shape"
     line = next(s for s in ran[0][1].splitlines() if s.startswith("ac lin"))
     assert grid_of(line)[-1] >= 1.5 * 1.12 * 850e6
     assert printed(capsys)["shape_trim_850_db"] == pytest.approx(0.3, abs=0.04)
@@ -210,107 +208,7 @@ def test_trimmed_shape_extends_a_short_sweep(tmp_path, capsys, monkeypatch):
 
 def test_trimmed_shape_of_a_missing_or_garbled_sweep_fails(tmp_path):
     with pytest.raises(tb.BenchError):
-        tb.trimmed_shapes(tmp_path, FixedSeeds(HEADER), -20.0, 1.14, {600: 4}, "ext0")
+        tb.trimmed_shapes(tmp_path, HEADER, -20.0, 1.14, {600: 4}, "ext0")
     (tmp_path / f"{tb.sweep_name('ext0', 600, 4, tb.PROD_VICM)}.txt").write_text("1 2\nx y\n")
     with pytest.raises(tb.BenchError):
-        tb.trimmed_shapes(tmp_path, FixedSeeds(HEADER), -20.0, 1.14, {600: 4}, "ext0")
-
-
-class FixedSeeds:
-    """A stand-in for the bench's Seeds: one fixed nodeset line, the requests recorded."""
-
-    def __init__(self, header_text):
-        self.header_text, self.asked = header_text, []
-
-    def get(self, t, v, b):
-        self.asked.append((t, v, b))
-        return ".nodeset v(x)=0.5\n"
-
-
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def test_nodeset_free_reads_the_rppd_and_source_only_nodes():
-    free = tb.nodeset_free((CASES / "seed_listing.txt").read_text())
-    # cm: only voltage sources; xdut.mid: only two rppd ends; the rppd thermal nodes
-    assert free == {"cm", "xdut.mid", "xdut.xr1.dt", "xdut.xr2.dt"}
-
-
-def test_nodeset_free_without_the_listing_or_with_an_unknown_element_fails():
-    text = (CASES / "seed_listing.txt").read_text()
-    with pytest.raises(tb.BenchError):
-        tb.nodeset_free("\n".join(l for l in text.splitlines() if " : " not in l))
-    with pytest.raises(tb.BenchError):
-        tb.nodeset_free("")
-    with pytest.raises(tb.BenchError):
-        tb.nodeset_free(text.replace("    33 : cdut", "    33 : edut"))
-
-
-def test_nodeset_lines_known_answer():
-    text = tb.nodeset_lines(CASES / "seed_op.raw", {"xdut.mid"})
-    got = re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", text, re.M)
-    assert got == [("vdd", "1.2"), ("xdut.p", "0.78125"), ("xdut.n", "0.77431")]
-
-
-def test_nodeset_lines_of_a_truncated_or_missing_raw_fails(tmp_path):
-    with pytest.raises(tb.BenchError):
-        tb.nodeset_lines(CASES / "seed_op_truncated.raw", set())
-    with pytest.raises(tb.BenchError):
-        tb.nodeset_lines(tmp_path / "none.raw", set())
-
-
-def test_seed_deck_writes_one_operating_point_a_band(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
-    monkeypatch.setenv("PDK_ROOT", "/pdk")
-    runs = [(b, tb.MID_CODE, tb.PROD_VICM) for b in range(4)]
-    text = tb.deck(HEADER, 1.14, runs, "seed0", seed="seed0", listing="seed0_netlist.txt")
-    ctl = text[text.index(".control"):]
-    assert "ac lin" not in ctl and ctl.count("\nop\n") == 4
-    assert re.findall(r"^write (\S+)$", ctl, re.M) == [f"seed0_{b}.raw" for b in range(4)]
-    assert ctl.index("listing expand > seed0_netlist.txt") < ctl.index("\nop\n")
-    assert "listing" not in tb.deck(HEADER, 1.14, runs, "seed1", seed="seed1")
-
-
-def test_deck_starts_from_its_nodeset(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
-    monkeypatch.setenv("PDK_ROOT", "/pdk")
-    text = tb.deck(HEADER, 1.14, [(1, 4, 0.80)], "p", nodeset=".nodeset v(a)=0.7\n")
-    assert text.index(".nodeset v(a)=0.7") < text.index(".control")
-
-
-def test_run_decks_one_deck_a_band(tmp_path, monkeypatch):
-    ran = []
-    monkeypatch.setattr(tb, "simulate", lambda work, name, text: ran.append(name))
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
-    monkeypatch.setenv("PDK_ROOT", "/pdk")
-    seeds = FixedSeeds(HEADER)
-    tb.run_decks(tmp_path, seeds, "ext1", 85.0, 1.26, [(3, 2, 0.77), (0, 5, 0.77), (3, 2, 0.83)])
-    assert ran == ["ext1_b0", "ext1_b3"]
-    assert seeds.asked == [(85.0, 1.26, 0), (85.0, 1.26, 3)]
-
-
-def test_run_decks_reruns_a_failed_seeded_deck_from_nothing(tmp_path, monkeypatch, capsys):
-    ran = []
-
-    def fake_simulate(work, name, text):
-        ran.append((name, ".nodeset" in text))
-        if name == "ext0_b1":
-            raise tb.BenchError("ngspice failed in ext0_b1.log")
-
-    monkeypatch.setattr(tb, "simulate", fake_simulate)
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
-    monkeypatch.setenv("PDK_ROOT", "/pdk")
-    tb.run_decks(tmp_path, FixedSeeds(HEADER), "ext0", -20.0, 1.14, [(1, 3, 0.77), (2, 3, 0.77)])
-    assert ran == [("ext0_b1", True), ("ext0_b1_plain", False), ("ext0_b2", True)]
-    assert "ext0_b1 run again from nothing" in capsys.readouterr().out
-
-
-def test_run_decks_fails_when_the_plain_deck_fails_too(tmp_path, monkeypatch):
-    def fake_simulate(work, name, text):
-        raise tb.BenchError(f"ngspice failed in {name}.log")
-
-    monkeypatch.setattr(tb, "simulate", fake_simulate)
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
-    monkeypatch.setenv("PDK_ROOT", "/pdk")
-    with pytest.raises(tb.BenchError):
-        tb.run_decks(tmp_path, FixedSeeds(HEADER), "ext0", -20.0, 1.14, [(1, 3, 0.77)])
+        tb.trimmed_shapes(tmp_path, HEADER, -20.0, 1.14, {600: 4}, "ext0")

@@ -1636,17 +1636,25 @@ extracted, other blocks schematic; `rusage` after each analysis):
   needed element doesn't exist" / "out of memory").  The bench reads the flattened netlist once
   (`listing expand` to a file, 28 MB at tt) and leaves those nodes out.
 
-The trim bench now runs one seed deck a header (the four bands' operating points from nothing,
-at the mid code in production and at the frozen codes after it, 0.80 V) and one deck a header
-and band starting from that band's seed.  `signoff sim signoff/puffin_ladder.toml trim --corner
-tt`: 5 min 2 s against 6 min 59 s from nothing on the same tree and machine, every printed
-figure the same and every sweep within 1e-5 dB.  An intermediate version that seeded the
-extreme headers at the mid code rather than the frozen code took 6 min 47 s: at -20 C a sweep
-at another code then fell back to gmin and source stepping, and one sweep (700 MHz band, 0.83 V)
-came out 0.016 dB off at 5 MHz, bandwidth 0.02% off: the bank switches' inner nodes, floating in
-DC while a unit is on, take their level from where Newton starts.  Those nodes are a fault of
-the units (design review R5): a unit's switch nodes should be held by a high-value resistor
-while it is on.
+Built and not kept (commits af74208 and c8526df; the bench is back to the operating point from
+nothing, as on 0bee9ca): the trim bench ran one seed deck a header (the four bands' operating
+points from nothing, at the mid code in production and at the frozen codes after it, 0.80 V)
+and one deck a header and band starting from that band's seed.  At tt, `signoff sim
+signoff/puffin_ladder.toml trim --corner tt` took 5 min 2 s against 6 min 59 s from nothing on
+the same tree and machine, every printed figure the same and every sweep within 1e-5 dB; an
+intermediate version that seeded the extreme headers at the mid code took 6 min 47 s, and one
+of its sweeps at -20 C (700 MHz band, 0.83 V) came out 0.016 dB off at 5 MHz (bandwidth 0.02%
+off): the bank switches' inner nodes, floating in DC while a unit is on, take their level from
+where Newton starts (design review R5).  Why not kept: at the slow corners the seeded start is
+worse than none.  In the sign-off run of 349b432 a slow_cold deck failed from its seed in every
+fallback (dynamic and true gmin, source stepping, the transient operating point; NaN); with a
+rerun from nothing on failure (c8526df), `signoff sim ... trim` at the five corners had spent
+743 s at slow_cold and 742 s at slow_rwcs_cbcs on 12 and 11 of their 26 decks when it was
+stopped (prod decks at 27 C on the ss models: 48..156 s for eight sweeps, against 9..41 s at
+fast_hot, many of them through source stepping or the transient operating point), against 474 s
+a corner for the whole bench from nothing (the run of 8ea1457).  A seed that only the fast and
+typical corners take would be a rule chosen from these runs, not from the circuit; the cause is
+the same floating inner nodes (R5), and that is where the next attempt belongs.
 
 ## The merged design, from the run (part five)
 
