@@ -6,14 +6,15 @@ second review of the plan (cases A and B), the review of the first cut (findings
 review of the phase-two plan (findings 12 to 16), the review of the model and decoder work
 (findings 17 to 19), the review of the signed-off cut and the phase-three plan
 (findings 20 to 25), the review of the phase-three cut and the phase-four plan (findings 26
-to 35), and the project's own review of the power-down, settling and drawn-bank work and of the
-CI time (findings R1 to R5).  Each row gives the failing case, its severity, the fix (or the reason for
-none), the test or run that covers it, and its status.
+to 35), and the project's own review of the power-down, settling and drawn-block work and of the
+CI time (findings R1 to R6).  Each row gives the failing case, its severity, the fix (or the
+reason for none), the test or run that covers it, and its status.
 
-"Run" is ``signoff run signoff/puffin_ladder.toml`` and ``signoff run signoff/gm_core.toml``
-on the tree of the commit that last changed this table; its figures are in the README and in
-``doc/design-notes.md``, each marked schematic, extracted or model.  Since gm_core is drawn,
-every whole-circuit bench simulates its extracted netlist; the other blocks stay schematic.
+"Run" is ``.ci/run`` (``signoff run`` on every configuration in ``signoff/``) on the tree
+named in the README; its figures are in the README and in ``doc/design-notes.md``, each marked
+schematic, extracted or model.  Every whole-circuit bench simulates gm_core, bias_core and cmfb
+extracted; the output followers and the banks, drawn and signed off alone, are simulated as
+their schematics (the followers with their extracted wiring lumped).
 Severity: high (a row can be missed or a part shipped wrong), medium (margin or coverage
 lost), low (bookkeeping).
 
@@ -452,3 +453,17 @@ lost), low (bookkeeping).
      - trim bench, seeded against from nothing: at tt every figure the same; at slow_cold the
        seeded decks through source stepping and the transient operating point
      - open
+   * - R6
+     - Magic extracts every finger as its own device: the drawn output followers are 322 PSP
+       instances against 6 in their schematic (bias_core 100 against 36, cmfb 71 against 24).
+       With all three extracted the whole-circuit sign-off took 249 CPU-minutes (run of
+       d7f1ff9) against 182 for the same stage before; on two cores CI would overrun its 120
+       minutes. The followers' extracted input capacitance is 23 fF (differential) above the
+       schematic's, 13.8 fF of it the kit model's outer fringe charged once a finger.
+     - medium
+     - The whole circuit keeps the followers' schematic with their extracted wiring lumped in
+       ``spice/puffin_core.sp`` (design notes part eight); bias_core and cmfb are read
+       extracted. Next: wider follower fingers and sink units (with the copy ratio re-checked),
+       then the followers extracted and the value table on their input.
+     - ``signoff run signoff/out_follower.toml`` (row ``cin_c_700``); whole circuit, ``.ci/run``
+     - open; ``cin_c_700`` pending

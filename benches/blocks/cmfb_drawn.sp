@@ -20,7 +20,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd vss vbp 0 vdd bias
+xb irefn vbt vbt vbs vdd vss vbp 0 vdd bias_core
 vocm vocm 0 0.35
 * DC-only servo on mid; vinj carries the AC of run 2
 rlp pgate pf 1g

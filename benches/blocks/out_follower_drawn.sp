@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
 iref vdd irefn 10u
 riref vdd irefn 10meg
-xb irefn vbt vbs vdd 0 vbp 0 vdd bias
+xb irefn vbt vbt vbs vdd 0 vbp 0 vdd bias_core
 vocm vocm 0 0.35
 xbo vocm vbs vdd 0 vbp 0 vdd follower_boost
 * the tail line of bias carries the slices' gate load in the core (about 1.4 pF with two slices)

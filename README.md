@@ -51,9 +51,9 @@ Python packages):
     make response    # the main job: the four bands' response at tt, on transistors -> build/response.png
     make test        # the tests: trim procedure, tone measurements, ladder model and block fits, decoder RTL and bench
 
-`make signoff` runs the sign-off, `signoff run` on `signoff/banks.toml`, `signoff/gm_core.toml`,
-`signoff/out_follower.toml` and
-`signoff/puffin_ladder.toml` (after `make decoder layout`), and `.ci/run` runs the install,
+`make signoff` runs the sign-off, `signoff run` on every configuration in `signoff/` (the drawn
+blocks' `banks.toml`, `bias.toml`, `cmfb.toml`, `gm_core.toml`, `out_follower.toml`, and the
+whole macro's `puffin_ladder.toml`; after `make decoder layout`), and `.ci/run` runs the install,
 `make test`, `make response`, `make signoff` and prints `signoff/pending`. Outside CI: `make
 crossings` runs every block deck at the crossings of the specification's ranges and writes
 `doc/crossings.md`; `make records` runs the model bench with the core at all 32 codes at the five
@@ -67,12 +67,14 @@ The project needs the machine's `signoff` command: it runs every bench at the fi
 the configuration (typical; slow and cold; fast and hot; and the two passive crossings, fast MOS
 with res bcs and cap wcs, slow MOS with res wcs and cap bcs), with 16 fixed-seed mismatch samples
 where a row asks for them, and holds each figure to the locked limits and the project's own
-rows. For the drawn core, banks and bias it also requires zero DRC errors and an LVS match;
-every whole-circuit bench simulates gm_core's and bias_core's extracted netlists and the banks'
-schematics (see "The banks drawn" and "The bias drawn" below); the decoder's bench and reset
-test run in Icarus on its gate-level netlist and its flow is the kit's stock OpenROAD flow
-(ORFS). Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every row that failed
-is on the pending list. Every row of the specification is built; the project's own shape rows
+rows. For every drawn block (gm_core, bias_core, cmfb, out_follower and the two banks, each in
+its own configuration of kind analog) it also requires zero DRC errors and an LVS match; every
+whole-circuit bench simulates the extracted netlists of gm_core, bias_core and cmfb, and the
+schematics of the output followers (with their extracted wiring lumped) and of the banks (see
+"The blocks drawn" below); the decoder's bench and reset test run in Icarus on its gate-level
+netlist and its flow is the kit's stock OpenROAD flow (ORFS). Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every row that failed is on the
+pending list. Every row of the specification is built; the project's own shape rows
 (each band within 0.5 dB of the ideal Butterworth of its own -3 dB frequency, at every corner,
 at the mid code and at the code production trim picks) are not all met, and `signoff/pending`
 lists them with their figures; the project's IM3 rows in every band (-45 dBc at every corner and
@@ -160,19 +162,28 @@ and production trim rejected the 1000 MHz band; the refit that would take the ex
 is blocked by the value table's own trim-range bound. The whole-circuit sign-off therefore still
 simulates the banks as their schematics (with their wire estimates), and only gm_core extracted.
 
-**The bias drawn** (design notes, "The bias drawn"): `layout/bias.py` draws `bias_core`, the leaf
-that `spice/puffin_core.sp` instantiates with vbt on both its vbo and vbt pins, so the servo's
-loop bench can break the drawn loop. `signoff run signoff/bias.toml` on 70da95c: SIGNOFF PASS (DRC
-clean, LVS "36 devices and 9 ports match", 6,846 um^2, 369 fF of extracted wiring, tails' copy
-ratio 54.48 at tt). `signoff/puffin_ladder.toml` lists bias_core with its layout; the
-whole-circuit figures above (run of 18ea216) predate that and read the bias as its schematic. Of
-the whole circuit only the servo bench was run with bias_core extracted (`signoff sim
-signoff/puffin_ladder.toml bias_loop --corner tt` on 70da95c): phase margin 79.0 deg (82.4 on the
-schematic, 82.0 in the datasheet's run), start-up error 3e-5 mV.
+**The blocks drawn** (design notes parts six and eight, "The cmfb drawn", "The out_follower
+drawn", "The bias drawn"): every block but the decoder (standard cells) and the off-core coils is
+drawn from the kit's PCells by one script in `layout/` on the shared helper `layout/kit.py`, each
+signed off alone (DRC clean, LVS match):
+
+| block | configuration, run | size | its row |
+|---|---|---|---|
+| gm_core | `signoff/gm_core.toml`, the CI run above | 273.5 x 102.0 um | Gm x R_T per band, node A per side: met |
+| bias_core | `signoff/bias.toml`, the CI run above | 158.1 x 43.3 um | tails' copy ratio 54.48 at tt (51.3..56.7): met |
+| cmfb | `signoff/cmfb.toml`, the CI run above | 85.4 x 119.4 um | 10.07 pF on pgate at tt (6.0..12.6): met |
+| out_follower | `signoff/out_follower.toml`, the CI run above | 42.4 x 39.8 um | input 126.8 fF at 700 MHz, tt (101.6..112.4): pending |
+| c2_bank, c1_bank | `signoff/banks.toml`, the CI run above | 432.7 x 102.6, 403.7 x 73.8 um | capacitance per band: pending above 600 MHz |
+
+The whole circuit reads gm_core, bias_core and cmfb extracted. The output followers extracted
+finger by finger are 322 PSP instances against 6, and with them extracted the whole-circuit
+sign-off took a third more CPU (run of d7f1ff9: 249 CPU-minutes for that stage), so it simulates
+their schematic with their extracted wiring lumped in `spice/puffin_core.sp`; the banks stay
+schematic as above.
 
 The plots are from `make response` (tt, extracted gm_core, banks schematic, mid code, the run of
 b1ff7ef; right: each band against the ideal Butterworth of its own -3 dB frequency) and `make
-layout-png` (gm_core, the banks and bias_core as drawn).
+layout-png` (every drawn block).
 
 ![Response of the four bands at mid trim code](doc/response.png)
 
@@ -183,3 +194,7 @@ layout-png` (gm_core, the banks and bias_core as drawn).
 ![c1_bank, the drawn bank at node C](doc/c1_bank_layout.png)
 
 ![bias_core, the drawn bias block](doc/bias_layout.png)
+
+![cmfb, the drawn common-mode loop](doc/cmfb_layout.png)
+
+![out_follower, the drawn output followers](doc/out_follower_layout.png)

@@ -9,13 +9,17 @@ H(s - delta), and a shunt rppd gives every capacitor the coils' loss ratio (*Des
 Tunable Passive Integrated Lowpass Filter*, section 2.3); a switched transconductor makes up the
 flat loss.
 
-**Status.** gm_core (the five transconductor slices and the termination) is drawn, DRC clean and
-LVS matched, and every whole-circuit figure below is from the circuit with gm_core **extracted** and
-the other blocks **schematic** (hand-written, with estimated wire loads). The capacitor banks
-c2_bank and c1_bank are drawn too (DRC clean, LVS matched; "Drawn banks" below), but the
-whole-circuit sign-off still simulates them as **schematics**: extracted, they load nodes B and C
-beyond the value table, and production trim then rejects the 1000 MHz band at tt, so they wait
-on a refit (figures at tt with them extracted in "Drawn banks" below). Figures marked
+**Status.** gm_core (the five transconductor slices and the termination), bias_core (the
+reference mirrors and the tail servo) and cmfb (the common-mode loop with its follower boost)
+are drawn, DRC clean and LVS matched, and every whole-circuit figure from the run named in the
+specification table is from the circuit with these three **extracted**. The output followers
+and the capacitor banks c2_bank and c1_bank are drawn too, DRC clean and LVS matched, each
+signed off alone, but the whole circuit simulates them as **schematics**: the followers with
+their extracted wiring lumped at the core level (extracted finger by finger they are 322
+devices against 6, and CI's time would not hold; "Drawn blocks" below), the banks with their
+wire estimates (extracted, they load nodes B and C beyond the value table, and production trim
+then rejects the 1000 MHz band at tt, so they wait on a refit; "Drawn banks" below). Older
+figures name their own runs, most with gm_core alone extracted. Figures marked
 **model** come from the Python model fed by block simulations. Each figure names its run:
 
 - **the run**: `signoff run signoff/puffin_ladder.toml` on a clean clone (the commit is named in
@@ -531,8 +535,11 @@ figure is the built network's; the circuit's is in the specification table, rows
 | cap banks | cmim units with an NMOS series switch (Q >= 50 at their band edge), each with its own shunt rppd G = delta x C | - |
 | c2_bank, c1_bank (drawn) | each bank whole, one column a unit, the n half the mirror of the p half, 432.7 x 102.6 um and 403.7 x 73.8 um | DRC clean, LVS match; 142 / 111 fF of wire per side (extracted); mid code, 600 MHz: 4354 / 2973 / 1996 / 1484 fF and 2253 / 1826 / 1300 / 960 fF (600..1000 MHz bands, extracted, `signoff sim signoff/banks.toml banks --corner tt` on c8a58ec) |
 | cmfb | replica follower, PMOS-input OTA (output ratio 3/8), 10 pF cmim on pgate; follower boost (10.2x copy into the sinks' bias, on only at the fast, hot end) | loop PM 66.3-80.6 deg over 2..5 slices (block deck, all crossings) |
+| cmfb (drawn) | the whole block in one cell, 85.4 x 119.4 um: input pair and PMOS mirror interdigitated (A A B B B B A A), NMOS mirror in 1 um units common centroid, dummies at the row ends, the four cmim in 2 x 2 | DRC clean, LVS match; 254.5 fF of wiring; 10.07 pF on pgate (row cmfb_cpg, extracted, tt; `signoff run signoff/cmfb.toml` on d9b9a2d) |
 | out_follower | NMOS follower 400/0.13 um, 0.8 mA floor per side (0.79 mA at tt), 4.4 mA at fast_hot (boost); sinks 96 units of 2/0.5 um | gain 0.86, -3 dB at 3.75 GHz (3.86 slow_cold, 10.8 fast_hot) into 0.5 pF; HD3 -59.4 dBc at tt |
+| out_follower (drawn) | both sides, the n side the mirror of the p side, each sink's 96 units in three rows under its follower on one vbs line, 42.4 x 39.8 um | DRC clean, LVS match; input 126.8 fF differential at 700 MHz extracted against 103.6 schematic (row cin_c_700 pending: the value table's 107 fF +-5%); output wiring 112 fF per side; `signoff run signoff/out_follower.toml` on 22badf7 |
 | bias | self-cascode reference chain; tail servo (replica tail held at the tails' drain level) | tail current 1.10 mA (-7% / +9% over corners and input CM); servo PM >= 78 deg |
+| bias_core (drawn) | mirrors common centroid or interdigitated with end dummies, the servo pair A B B A, the vcn divider interleaved, the 2 pF cmim; vbo and vbt two pins, 158.1 x 43.3 um | DRC clean, LVS match; 369 fF of wiring; tails' copy ratio 54.48 at tt (row tail_ratio, 51.3..56.7; `signoff run signoff/bias.toml` on 70da95c); servo PM 79.0 deg at tt extracted (82.4 schematic) |
 | decoder | 48 sg13g2 standard cells (Yosys) | settles in 4.5 ns (tt), 6.1 ns (slow_cold) |
 
 ## Block figures as the model takes them
@@ -591,9 +598,30 @@ c2_bank and c1_bank as drawn (`make layout-png`, `layout/cap_bank.py`):
 
 ![c1_bank](c1_bank_layout.png)
 
+bias_core, cmfb and the output followers as drawn (`make layout-png`, `layout/bias.py`,
+`layout/cmfb.py`, `layout/out_follower.py`):
+
+![bias_core](bias_layout.png)
+
+![cmfb](cmfb_layout.png)
+
+![out_follower](out_follower_layout.png)
+
+## Drawn blocks
+
+Each drawn block has its own configuration of kind analog (DRC zero, LVS match, extraction and
+one row on the block alone): `signoff/gm_core.toml`, `bias.toml`, `cmfb.toml`,
+`out_follower.toml` and `banks.toml`. The whole circuit reads gm_core, bias_core and cmfb
+extracted. The output followers, extracted finger by finger, are 322 PSP instances (6 in their
+schematic); with them extracted the whole-circuit sign-off took a third more CPU, so the whole
+circuit simulates their schematic with their extracted wiring lumped in `spice/puffin_core.sp`
+(design notes part eight, design review R6). Their own row, the input capacitance at node C,
+misses its window (the value table's 107 fF +-5%) by 13.8 fF of finger-by-finger model fringe
+and 8.6 fF of drawn gate wiring, and stays pending until the value table takes it.
+
 ## Drawn banks
 
-Extracted in the whole-circuit sign-off: gm_core only. The banks, drawn and signed off alone
+The banks, drawn and signed off alone
 (`signoff/banks.toml`, SIGNOFF OPEN on their capacitance rows), were run once in the whole
 circuit: at tt on c8a58ec (`signoff sim signoff/puffin_ladder.toml BENCH --corner tt`, gm_core and both
 banks extracted), against 8ea1457 (banks schematic):

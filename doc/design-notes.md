@@ -1646,7 +1646,7 @@ intermediate version that seeded the extreme headers at the mid code took 6 min 
 of its sweeps at -20 C (700 MHz band, 0.83 V) came out 0.016 dB off at 5 MHz (bandwidth 0.02%
 off): the bank switches' inner nodes, floating in DC while a unit is on, take their level from
 where Newton starts (design review R5).  Why not kept: at the slow corners the seeded start is
-worse than none.  In the sign-off run of 349b432 a slow_cold deck failed from its seed in every
+worse than none.  In the sign-off run of d7f1ff9 a slow_cold deck failed from its seed in every
 fallback (dynamic and true gmin, source stepping, the transient operating point; NaN); with a
 rerun from nothing on failure (c8526df), `signoff sim ... trim` at the five corners had spent
 743 s at slow_cold and 742 s at slow_rwcs_cbcs on 12 and 11 of their 26 decks when it was
@@ -2629,3 +2629,71 @@ bands). The extracted netlists of the three cells are the same byte for byte.
    XOR showed Via1 and Via2 stacks and Metal1 and Metal2 bars 5 nm off, at two switches (x = 136
    and 222 um) on both sides. Fix: gm_core takes `round(kit.um(v), 6)`, the micrometres as
    written. `kit.um` is unchanged, because cmfb.py and out_follower.py read through it.
+
+# Part eight: the rest of the core in the whole circuit
+
+## What the whole circuit reads
+
+`signoff/puffin_ladder.toml` lists gm_core, bias_core and cmfb with their layouts: every
+whole-circuit bench simulates their extracted netlists (Magic, capacitance only). The output
+followers are drawn and signed off alone (`signoff/out_follower.toml`) but simulated in the
+whole circuit as their schematic with their extracted wiring lumped (below); the banks stay
+schematic as in part six. Each drawn block's own configuration (kind analog) holds its DRC, LVS,
+extraction and one row: `gm_core.toml` (Gm x R_T and node A), `bias.toml` (the tails' copy
+ratio), `cmfb.toml` (the compensation capacitance on pgate), `out_follower.toml` (the input
+capacitance at node C, pending), `banks.toml` (the capacitance rows, pending).
+
+## The out_follower in the whole circuit
+
+The sign-off run of d7f1ff9 (`signoff run signoff/puffin_ladder.toml`, gm_core, bias_core, cmfb
+and out_follower extracted) took 39 min and 249 CPU-minutes (user and system) on 8 cores with
+two helpers' benches beside it, against 182 CPU-minutes for the same stage in the run of
+8ea1457. Magic extracts every finger as its own device (`signoff help drawn`): the followers are
+322 PSP instances against 6 in their schematic (two followers of 64 fingers and two sinks of 96
+units, one device a finger), bias_core 100 against 36 and cmfb 71 against 24, beside gm_core's
+780. Device loading is about 90% of every Newton iteration (design notes, "The trim bench's
+operating points"), so the followers alone add about a quarter to every bench, and a two-core
+machine would no longer finish CI within its 120 minutes. The rows of that run that came out
+(every one but the trim and model benches', which failed on their own faults, fixed since):
+IM3 -45.01..-51.45 dBc (worst 850 MHz band, fast_hot, 0.83 V), CM loop phase margin 63.2 deg
+(1000 MHz band, fast_hot), bias servo 74.7 deg (fast_hot), output CM, offset, noise, power,
+power-down and the settling rows as before within a few percent, main_bw_tt_1000 955 MHz (969
+before; the row's window starts at 950), shape_1000 0.93 dB at tt (0.74 before).
+
+So the whole circuit keeps the followers' schematic (6 devices) and takes their drawn wiring as
+lumped kit parasitic capacitors in `spice/puffin_core.sp`, from the drawn cell's extraction
+(`signoff run signoff/out_follower.toml` on 0023999, per side): the gate strap 16.3 fF to ground
+and 4.5 fF to the output, the output 98.2 fF to ground and 9.1 fF to vbs, vbs 67.8 fF. What this
+leaves out is the finger-by-finger extraction's own device capacitance (13.8 fF differential at
+node C, the model's fringe charged once a finger; part "The out_follower drawn", failure 2),
+which the kit's multi-finger device does not have. The bias block and the common-mode loop stay
+extracted: their loops' margins are the rows that their wiring moves (the servo 82.4 -> 79.0 deg
+at tt), and they add 111 instances (about 10%).
+
+Levers for the followers' extraction, none built: wider fingers (32 of 12.5 um) and sink units
+of four fingers' width would halve and quarter the instance count but move the sink's copy
+ratio (narrow-width VT: cmfb's 3 um and 8 um fingers copied 0.324 against 0.375) and the gate's
+RC; the project's own reduced extraction (`extracted = path`: parallel fingers merged into one
+multi-finger device) would replace the sign-off's extraction with the project's and is not
+taken.
+
+## Failures on the way (part eight)
+
+1. **The model bench's follower deck lost follower_boost.** With cmfb extracted the cell is flat
+   and its subcircuit follower_boost no longer exists ("unknown subckt"). Fix: the deck takes the
+   whole cmfb, its replica on the gate level, its OTA output driving nothing (its boost's current
+   into vbs is all the deck needs of it). The model rows then held at every corner (`signoff sim
+   signoff/puffin_ladder.toml model` at the five corners on c8526df: model_B 0.07..0.38%,
+   model_shape_B -0.085..+0.025 dB).
+2. **Parallel layout builds removed each other's files.** The faults stage builds the patched
+   cmfb (`build = "make layout"`) for four faults at once; the kit's PCell library writes and
+   removes preprocessed modules under fixed names in the temporary folder while it loads, and
+   one build's removal broke another's import (FileNotFoundError). Fix: `layout/kit.py` loads the
+   library in a temporary folder of its own; four scripts started at once all build.
+3. **A planted fault removed devices that the cmfb script places.** pd_boost_on_vocm deletes the
+   follower boost's three power-down switches; `layout/cmfb.py` asserted every planned slot.
+   Fix: a slot whose device the netlist does not hold stays empty, and a track whose net no
+   device uses is not drawn; the patched cell draws and matches (`signoff extract
+   signoff/cmfb.toml cmfb` with each of the two cmfb faults applied).
+4. **The trim bench's seeds** (above, "The trim bench's operating points"): built, failed at the
+   slow corners, not kept.
