@@ -436,10 +436,11 @@ def worst_fit(fit):
 # --- the whole circuit at mid code ---------------------------------------------------------------
 
 def circuit_sweeps(work, header, vdd):
-    """The whole circuit at mid code in every band: one deck (the trim bench's), the bands
-    changed by `alter` of the band pins.  {band: (f, gain dB)}."""
-    run_deck(work, "ckt", tb.deck(header, vdd, [(b, MID_CODE, 0.80) for b in range(4)], "ckt",
-                                  span=CKT_SPAN))
+    """The whole circuit at mid code in every band: one deck (the trim bench's, with its rerun
+    of a band whose operating point fails inside the deck), the bands changed by `alter` of the
+    band pins.  {band: (f, gain dB)}."""
+    tb.simulate_runs(work, "ckt", header, vdd, [(b, MID_CODE, 0.80) for b in range(4)], "ckt",
+                     span=CKT_SPAN)
     return {band: tb.read_sweep(work / f"{tb.sweep_name('ckt', band, MID_CODE, 0.80)}.txt")
             for band in BANDS}
 

@@ -157,6 +157,26 @@ def deck(header, vdd, runs, prefix, span=SPAN):
             ".control\nset num_threads=1\n" + "\n".join(ctl) + "\n.endc\n.end\n")
 
 
+def simulate_runs(work, name, header, vdd, runs, prefix, span=SPAN):
+    """deck(header, vdd, runs, prefix, span) simulated as `name`.  A run whose sweep the deck
+    did not write (its operating point failed inside the deck: seen at -20 C after the
+    earlier runs' alters, while the same run from a fresh deck converges in 705 Newton
+    iterations) is simulated again, each such run in a fresh deck of its own (name_rK); a run
+    that fails there too, or a deck failure that left no run without its sweep, fails the
+    bench."""
+    try:
+        simulate(work, name, deck(header, vdd, runs, prefix, span))
+        return
+    except BenchError as exc:
+        missing = [r for r in runs
+                   if not (work / f"{sweep_name(prefix, BANDS[r[0]], r[1], r[2])}.txt").exists()]
+        if not missing:
+            raise
+        print(f"trim bench: {exc}: {len(missing)} of its runs again, each in a fresh deck")
+    for k, run in enumerate(missing):
+        simulate(work, f"{name}_r{k}", deck(header, vdd, [run], prefix, span))
+
+
 def read_sweep(path):
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -229,8 +249,7 @@ def run(work: Path):
     runs = [(b, c, PROD_VICM) for b in range(len(BANDS)) for c in range(8)]
     if own == PRODUCTION:
         runs, mid_prefix = with_mid(runs, mid_runs), "prod"
-    simulate(work, "prod", deck(header_at(header_text, *PRODUCTION), PRODUCTION[1], runs,
-                                "prod"))
+    simulate_runs(work, "prod", header_at(header_text, *PRODUCTION), PRODUCTION[1], runs, "prod")
     sweeps = {band: {c: production_points(*read_sweep(
         work / f"{sweep_name('prod', band, c, PROD_VICM)}.txt"), band) for c in range(8)}
         for band in BANDS}
@@ -265,7 +284,7 @@ def run(work: Path):
             runs, mid_prefix = with_mid(runs, mid_runs), name
         if not runs:
             continue
-        simulate(work, name, deck(header_at(header_text, t, v), v, runs, name))
+        simulate_runs(work, name, header_at(header_text, t, v), v, runs, name)
         for band in codes:
             for vicm in VICM:
                 results[band].append(band_metrics(
@@ -281,8 +300,8 @@ def run(work: Path):
     trim_runs = [(b, codes[band], PROD_VICM) for b, band in enumerate(BANDS) if band in codes]
     if mid_prefix is None:
         mid_prefix = "mid"
-        simulate(work, "mid", deck(header_at(header_text, temp, vdd), vdd,
-                                   with_mid(mid_runs, trim_runs), "mid"))
+        simulate_runs(work, "mid", header_at(header_text, temp, vdd), vdd,
+                      with_mid(mid_runs, trim_runs), "mid")
     for band in BANDS:
         g0, bw, pk = band_metrics(
             *read_sweep(work / f"{sweep_name(mid_prefix, band, MID_CODE, PROD_VICM)}.txt"))
@@ -310,8 +329,7 @@ def trimmed_shapes(work, header_text, temp, vdd, codes, prefix):
     if short:
         span = math.ceil(11 * SHAPE_SPAN * max(r for _, r in short)) / 10
         runs = [(b, codes[BANDS[b]], PROD_VICM) for b, _ in short]
-        simulate(work, "shape", deck(header_at(header_text, temp, vdd), vdd, runs, "shape",
-                                     span))
+        simulate_runs(work, "shape", header_at(header_text, temp, vdd), vdd, runs, "shape", span)
         for b, _ in short:
             band = BANDS[b]
             sweeps[band] = read_sweep(

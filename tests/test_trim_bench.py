@@ -212,3 +212,47 @@ def test_trimmed_shape_of_a_missing_or_garbled_sweep_fails(tmp_path):
     (tmp_path / f"{tb.sweep_name('ext0', 600, 4, tb.PROD_VICM)}.txt").write_text("1 2\nx y\n")
     with pytest.raises(tb.BenchError):
         tb.trimmed_shapes(tmp_path, HEADER, -20.0, 1.14, {600: 4}, "ext0")
+
+
+def test_runs_without_a_sweep_run_again_in_fresh_decks(tmp_path, monkeypatch, capsys):
+    ran = []
+    runs = [(0, 3, 0.77), (2, 3, 0.83), (3, 2, 0.77)]
+
+    def fake_simulate(work, name, text):
+        ran.append((name, re.findall(r"^wrdata (\S+) gdb$", text, re.M)))
+        for f in ran[-1][1]:
+            if name == "ext1" and f == "ext1_850_3_83.txt":
+                continue                      # this run's operating point failed in the deck
+            (work / f).write_text("x")
+        if name == "ext1":
+            raise tb.BenchError("ngspice failed in ext1.log")
+
+    monkeypatch.setattr(tb, "simulate", fake_simulate)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    tb.simulate_runs(tmp_path, "ext1", HEADER, 1.26, runs, "ext1")
+    assert [n for n, _ in ran] == ["ext1", "ext1_r0"]
+    assert ran[1][1] == ["ext1_850_3_83.txt"]
+    assert "1 of its runs again" in capsys.readouterr().out
+
+
+def test_a_deck_failure_with_every_sweep_written_or_a_failed_rerun_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+
+    def writes_all_then_fails(work, name, text):
+        for f in re.findall(r"^wrdata (\S+) gdb$", text, re.M):
+            (work / f).write_text("x")
+        raise tb.BenchError("ngspice failed")
+
+    monkeypatch.setattr(tb, "simulate", writes_all_then_fails)
+    with pytest.raises(tb.BenchError):
+        tb.simulate_runs(tmp_path, "p", HEADER, 1.2, [(0, 4, 0.80)], "p")
+
+    def never_writes(work, name, text):
+        raise tb.BenchError("ngspice failed")
+
+    monkeypatch.setattr(tb, "simulate", never_writes)
+    with pytest.raises(tb.BenchError):
+        tb.simulate_runs(tmp_path / "x" if (tmp_path / "x").mkdir() is None else tmp_path,
+                         "q", HEADER, 1.2, [(1, 4, 0.80)], "q")
