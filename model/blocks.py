@@ -378,14 +378,27 @@ def bank_elements(text, bank):
     return els
 
 
+AC_GROUND = ("vss", "vdd", "vbs")   # the rails, and a bias line its diodes hold
+
+
 def wire_loads(text, nets):
-    """The core's estimated wire loads (cparasitic to vss) on each of `nets`:
-    {net: capacitance value string}."""
+    """The core's wire loads on each of `nets`: every kit parasitic capacitor (cparasitic)
+    between the net and a rail or a held bias line (AC_GROUND), summed; one to another signal
+    net (the followers' gate strap to their output, 4.5 fF, bootstrapped by the follower) is
+    left out.  {net: capacitance value string, in fF}."""
+    scale = {"a": 1e-3, "f": 1.0, "p": 1e3}
     out = {}
     for name, pins, cell, params in parse_instances(text):
-        if cell == "cparasitic" and pins and pins[0] in nets:
-            out[pins[0]] = params["c"]
+        if cell != "cparasitic" or len(pins) != 2:
+            continue
+        for a, b in (pins, pins[::-1]):
+            if a in nets and b in AC_GROUND:
+                m = re.fullmatch(r"([-+0-9.eE]+)([afp]?)", params["c"])
+                if not m:
+                    raise BlockError(f"{name}: capacitance {params['c']} not read")
+                out[a] = out.get(a, 0.0) + float(m.group(1)) * scale[m.group(2) or "f"] * (
+                    1.0 if m.group(2) else 1e15)
     missing = [n for n in nets if n not in out]
     if missing:
         raise BlockError(f"no wire load on {', '.join(missing)}")
-    return out
+    return {n: f"{out[n]:.4g}f" for n in out}

@@ -197,6 +197,17 @@ def test_unknown_element_fails():
 def test_wire_loads_of_the_core():
     w = wire_loads((ROOT / "spice/puffin_core.sp").read_text(), ["ap", "bp", "cp"])
     assert set(w) == {"ap", "bp", "cp"}
+
+
+def test_wire_loads_sum_every_capacitor_to_a_rail_and_leave_out_signal_coupling():
+    text = ("xa cp vss cparasitic c=30f\nxb cp vss cparasitic c=16.3f\n"
+            "xc cp outp cparasitic c=4.5f\nxd outp vbs cparasitic c=9.1f\n"
+            "xe vdd outp cparasitic c=0.1p\nxf outp vss cparasitic c=20f\n")
+    w = wire_loads(text, ["cp", "outp"])
+    assert float(w["cp"][:-1]) == pytest.approx(46.3)
+    assert float(w["outp"][:-1]) == pytest.approx(129.1)     # 9.1 + 100 + 20, not 4.5
+    with pytest.raises(BlockError):
+        wire_loads("xa cp vss cparasitic c=30x\n", ["cp"])
     with pytest.raises(BlockError):
         wire_loads((ROOT / "spice/puffin_core.sp").read_text(), ["nosuchnet"])
 
