@@ -2697,3 +2697,28 @@ taken.
    signoff/cmfb.toml cmfb` with each of the two cmfb faults applied).
 4. **The trim bench's seeds** (above, "The trim bench's operating points"): built, failed at the
    slow corners, not kept.
+5. **A sweep's operating point failed inside its deck.** In the CI run of ba357cc the trim bench
+   stopped at tt: in the extreme deck at -20 C and 1.26 V, after ten alters, the 850 MHz band at
+   0.83 V failed through dynamic and true gmin stepping, source stepping and the transient
+   operating point (NaN); the same run from a fresh deck converged in 705 Newton iterations to
+   the same output common mode, and gminfactor 30 or 10 there converged too. The bench from
+   nothing had not met it before bias_core and cmfb were extracted (the run of d7f1ff9 ran the
+   seeded bench). Fix: a run whose sweep its deck did not write runs again in a fresh
+   deck of its own (trim and model benches, `simulate_runs`, with tests); a run that fails there
+   too, or a deck failure with every sweep written, still fails the bench. At tt on 82c37c5 the
+   rerun took that one sweep and the bench's figures came out.
+6. **The model read the followers' lumped wiring as node C's whole wire.** `wire_loads` took the
+   last kit parasitic capacitor whose first pin is the net, so with the followers' wiring in
+   `spice/puffin_core.sp` node C read 4.5 fF (the gate strap's coupling to the output) instead of
+   30 + 16.3 fF, and the output 98.2 fF instead of 20 + 98.2: model_shape_1000 read -0.228 dB at tt
+   (row +-0.15) in the CI run of ba357cc. Fix: every capacitor between the net and a rail or the
+   held vbs line is summed, a coupling to another signal net left out (the bootstrapped 4.5 fF);
+   at tt on 82c37c5 the model rows read 0.06..0.24% and -0.016..+0.011 dB.
+
+The sign-off prints a note on four benches of that run (im3_600, im3_700, powerdown, cm): "an
+operating point converged only by ngspice's transient fallback, so a node may float or be
+unsettled". The floating nodes are the bank units' switch plates (design review R5) and, since
+bias_core is extracted, the reference diode's node in the power-down switch (the singular-matrix
+reports name `xbias.ird` and nets of the extracted bias): where the transient fallback solves
+the point, those nodes settle where the 2 us of the fallback leaves them. Their rows are met at
+every corner; what a settled node would change there is not measured (R5 stays open).
