@@ -399,9 +399,16 @@ lost), low (bookkeeping).
      - Attempt 1 built and not kept: capacitors from the slice enables into vbt and pgate
        (charge cancellation at the core level) brought the step to 208..302 mV in 48..132 ns
        but moved the steps to a wider band to 183..324 mV (tt, slow_cold, fast_hot; design
-       notes, "Attempt 1 on the step to a narrower band"). Next: the off slice's tail-gate line
-       left on vbt with a symmetric cancel of its remainder, and the load side's cancel released
-       slowly at turn-off. The datasheet asks the user to wait 300 ns after such a change.
+       notes, "Attempt 1 on the step to a narrower band"). Attempt 2 built (33d76cf) and not
+       kept: the switched slices' tails left on vbt with a 52 fF cancel from slb into vbt, a
+       435 fF precharge capacitor on each load-gate line from a skewed inverter, the cascodes'
+       gates through 2 kohm; the step 1000 -> 600 MHz read 46.6..149.7 mV and 38.4..86.8 ns at
+       four corners and 251.5 mV / 81.8 ns at fast_rbcs_cwcs, the steps to a wider band
+       33.5..68.9 mV (design notes, "Attempt 2 on the step to a narrower band"): the
+       precharge's charge follows pgate, the line's vdd - pgate, and no single size holds both
+       passive crossings. Next: keep attempt 2's tail side and cascode delay and precharge the
+       load-gate line from a replica of the loads' gate level. The datasheet asks the user to
+       wait 300 ns after such a change.
      - rows ``settling_band_exc``, ``settling_band_time`` (150 mV, 135 ns, as for the steps to
        a wider band)
      - unmet, pending

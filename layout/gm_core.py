@@ -282,15 +282,11 @@ def switch_set(k, en, enb):
     X = XS + k * PSW
     lane = dict(A=X + 1.0, B=X + 1.7, C=X + 2.4, R1=X + 5.0, R2=X + 5.7, E=X + 6.4, F=X + 7.1)
     xd = X + 3.3
-    lib = SW if k in CASCODED else SL
-    dev = {n: lib[n] for n in ("xm7", "xm8", "xm9", "xm10", "xm11") if n in lib}
+    dev = {n: SL[n] for n in ("xm7", "xm8", "xm9", "xm10", "xm11")}
     # (device, kind, active bottom y, left-strip lane, right-strip lane, gate lane)
     plan = [("xm7", "nmos", 2.5, "B", "R1", "E"), ("xm8", "nmos", 6.0, "A", "R1", "F"),
             ("xm9", "nmos", 11.5, "C", "R2", "E"), ("xm10", "pmos", 24.5, "C", "R2", "F"),
             ("xm11", "pmos", 0.0, "A", "R2", "E")]
-    plan = [q for q in plan if q[0] in dev]
-    tail_sw = "xm7" in dev
-    assert tail_sw == ("xm8" in dev), "the tail-gate switches come as a pair"
     ys = {}
     for name, kind, y0, ll, rl, gl in plan:
         d = dev[name]
@@ -314,51 +310,29 @@ def switch_set(k, en, enb):
         C.via("M2", "M3", lane[gl], yg)
         ys[name + "_l"], ys[name + "_r"], ys[name + "_g"] = yc - dy, yc + dy, yg
     # lanes (Metal3)
-    if tail_sw:
-        C.vwire("M3", lane["A"], ys["xm8_l"], Y_VSS, 0.4)                 # xm8 source -> vss
-        C.via("M3", "M4", lane["A"], Y_VSS)
+    C.vwire("M3", lane["A"], ys["xm8_l"], Y_VSS, 0.4)                     # xm8 source -> vss
+    C.via("M3", "M4", lane["A"], Y_VSS)
     C.vwire("M3", lane["A"], ys["xm11_l"], Y_VDD, 0.4)                    # xm11 source -> vdd
     C.via("M3", "M4", lane["A"], Y_VDD)
-    if tail_sw:
-        C.vwire("M3", lane["B"], ys["xm7_l"], Y_VBT, 0.4)                 # vbt
-        C.via("M3", "M4", lane["B"], Y_VBT)
+    C.vwire("M3", lane["B"], ys["xm7_l"], Y_VBT, 0.4)                     # vbt
+    C.via("M3", "M4", lane["B"], Y_VBT)
     C.vwire("M3", lane["C"], ys["xm9_l"], ys["xm10_l"], 0.4)              # pgate
     C.via("M3", "M4", lane["C"], Y_PG)
-    # tg_k: to the tail-gate switches, or (a slice whose tails sit on vbt) to the vbt line
-    C.vwire("M3", lane["R1"], Y_TG[k], ys["xm8_r"] if tail_sw else Y_VBT, 0.4)
+    C.vwire("M3", lane["R1"], Y_TG[k], ys["xm8_r"], 0.4)                  # tg_k
     C.via("M3", "M4", lane["R1"], Y_TG[k])
-    if not tail_sw:
-        C.via("M3", "M4", lane["R1"], Y_VBT)
     C.vwire("M3", lane["R2"], -Y_LG[k], Y_LG[k], 0.4)                     # lg_k, both sides
     for s in (+1, -1):
         C.via("M3", "M4", lane["R2"], s * Y_LG[k])
     # enables: slices 0 and 1 are always on (en = vdd, enb = vss); the others are ports
     top_e = max(Y_VDD, ys["xm11_g"]) if en == "vdd" else ys["xm11_g"]   # vdd may lie below xm11
-    if k in Y_CG and "xrcg" in lib:
-        # the cascodes' gates (cg lines) through xrcg: its body in the slot the tail-gate
-        # switches would take, en at its lower end, the cg lines on lane B at its upper end;
-        # en runs on down to the load-gate precharge's inverter below the axis
-        r = lib["xrcg"]
-        assert r[1][:2] == ["en", "cg"], "xrcg: en to cg"
-        (pb, pt), _ = kit.rppd(C, W(r), Lg(r), xd - 0.3, 2.0)
-        xr = xd - 0.3 + W(r) / 2
-        C.hwire("M1", xr, lane["E"], pb, 0.3)
-        C.via("M1", "M3", lane["E"], pb)
-        C.hwire("M1", lane["B"], xr, pt, 0.3)
-        C.via("M1", "M3", lane["B"], pt)
-        C.vwire("M3", lane["B"], -Y_CG[k], Y_CG[k], 0.4)
-        for s in (+1, -1):
-            C.via("M3", "M4", lane["B"], s * Y_CG[k])
-        C.vwire("M3", lane["E"], en_run_y(k), top_e, 0.4)
-    elif k in Y_CG:                                                     # en, also the cascodes' gates
+    if k in Y_CG:                                                       # en, also the cascodes' gates
         C.vwire("M3", lane["E"], -Y_CG[k], max(top_e, Y_CG[k]), 0.4)
         for s in (+1, -1):
             C.via("M3", "M4", lane["E"], s * Y_CG[k])
     else:
-        C.vwire("M3", lane["E"], ys["xm7_g" if tail_sw else "xm9_g"], top_e, 0.4)
-    low_f = ys["xm8_g"] if tail_sw else ys["xm10_g"] - 1.0
-    bot_f = Y_VSS if enb == "vss" else low_f
-    C.vwire("M3", lane["F"], min(bot_f, low_f), ys["xm10_g"], 0.4)
+        C.vwire("M3", lane["E"], ys["xm7_g"], top_e, 0.4)
+    bot_f = Y_VSS if enb == "vss" else ys["xm8_g"]
+    C.vwire("M3", lane["F"], min(bot_f, ys["xm8_g"]), ys["xm10_g"], 0.4)
     if en == "vdd":
         C.via("M3", "M4", lane["E"], Y_VDD)
     else:
@@ -366,7 +340,7 @@ def switch_set(k, en, enb):
     if enb == "vss":
         C.via("M3", "M4", lane["F"], Y_VSS)
     else:
-        C.label("M3", enb, lane["F"], (low_f + ys["xm10_g"]) / 2)
+        C.label("M3", enb, lane["F"], (ys["xm8_g"] + ys["xm10_g"]) / 2)
     # n-well around the PMOS switches, with its tap; substrate tap strip at the column's edge
     nw1, nw2 = ys["xm10"] - W(dev["xm10"]) / NG(dev["xm10"]) - 0.9, ys["xm11"] + 2.5
     C.rect("NWell", X + 2.6, nw1, X + 4.8, nw2)
@@ -380,95 +354,6 @@ def switch_set(k, en, enb):
 
 Y_VBT = 5.5        # switch-block lines (Metal4), left of the row only
 Y_PG = 23.0
-
-
-def en_run_y(k):
-    """y of switched slice k's en run (Metal2) from its switch column to its precharge inverter"""
-    return -42.8 - 0.7 * CASCODED.index(k)
-
-
-# ----------------------------------------------------------------------------- load-gate precharge
-def precharge(i, k):
-    """switched slice k's load-gate precharge (xcx, xm16, xm17), the i-th below the axis left of
-    the row: the cmim over the switch columns' lower half (nothing there but Metal3 lanes and
-    Metal4 lines, below its plates), its top plate (TopMetal1) strapped down to the slice's lg_k
-    line, its bottom plate (Metal5) tabbed down to the inverter (on en_k) beneath it"""
-    cx, n16, p17 = SW["xcx"], SW["xm16"], SW["xm17"]
-    assert cx[1][:2] == ["lg", "kp"], "xcx: top plate on lg, bottom plate on kp"
-    w, l = W(cx), Lg(cx)
-    xm = XS + 1.2 + i * (w + 1.6)                  # MIM's left edge
-    ym = -6.0 - l                                  # MIM from ym to -6.0
-    assert xm + w < XL - 1.4, "the precharge capacitors overrun the switch columns"
-    kit.cmim(C, w, l, xm, ym)
-    # top plate -> lg_k: TopMetal1 strap down to a via stack on the lg_k line (Metal4)
-    x_lg = xm + w - 1.6
-    C.rect("TM1", x_lg - 1.0, -Y_LG[k] - 1.0, x_lg + 1.0, ym + 2.0)
-    C.via("M4", "TM1", x_lg, -Y_LG[k])
-    # the inverter: ptap, NMOS (xm16), the kp and en lanes, PMOS (xm17) in its n-well, ntap
-    busy = [XS + j * PSW + 5.7 for j in range(NSW)]                       # lg lanes (R2)
-    busy += [XS + j * PSW + 6.4 for j in CASCODED]                        # en lanes (E)
-    busy += [XS + j * PSW + 1.7 for j in CASCODED]                        # cg lanes (B)
-    wn, wp = _width("nmos", n16), _width("pmos", p17)
-
-    def lanes(x0):
-        xn = x0 + 1.8
-        x_kp = xn + wn + 0.7
-        x_en = x_kp + 0.9
-        xp = x_en + 1.4
-        x_tap = xp + wp + 0.6
-        return dict(x0=x0, xn=xn, kp=x_kp, en=x_en, xp=xp, tap=x_tap, vss=x0 + 0.5,
-                    vdd=x_tap + 0.5)
-    for x0 in [xm + 0.1 * j for j in range(int((w - 9.0) / 0.1))]:
-        L = lanes(x0)
-        if all(abs(L[q] - b) >= 0.75 for q in ("kp", "en", "vss", "vdd") for b in busy):
-            break
-    else:
-        raise AssertionError(f"no room for slice {k}'s inverter lanes")
-    yb = ym - 0.6 - 1.0                            # kp tab's via, below the bottom plate
-    hn = W(n16) / NG(n16)
-    C.place(C.pcell("ptap1", w="1u", l="2u"), L["x0"], -41.0)
-    nm = kit.Mos(C, "nmos", W(n16), Lg(n16), NG(n16), L["xn"], -41.0 + (2.0 - hn))
-    pm = kit.Mos(C, "pmos", W(p17), Lg(p17), NG(p17), L["xp"], -40.0)
-    C.place(C.pcell("ntap1", w="1u", l="1u"), L["tap"], -40.0)
-    C.rect("NWell", L["xp"] - 0.7, -40.9, L["tap"] + 1.4, -37.3)
-    # vss: NMOS sources and the ptap, Metal3 up to the vss line
-    y_s = nm.y1 + 0.45
-    nm.bar(0, y_s, L["vss"] - 0.2, None)
-    C.via("M1", "M2", L["vss"], y_s, pad_lo=False)
-    C.via("M2", "M3", L["vss"], y_s)
-    C.vwire("M3", L["vss"], y_s, -Y_VSS, 0.4)
-    C.via("M3", "M4", L["vss"], -Y_VSS)
-    # kp: both drains, Metal3 up to the bottom plate's tab
-    y_dn = nm.y2 - 0.45
-    nm.bar(1, y_dn, None, L["kp"] + 0.2)
-    pm.bar(1, -39.2, L["kp"] - 0.2, None, 0.34)
-    C.via("M2", "M3", L["kp"], y_dn)                 # the two drain bars overlap at the lane
-    C.vwire("M3", L["kp"], min(y_dn, -39.2), yb, 0.4)
-    C.via("M3", "M5", L["kp"], yb)
-    C.rect("M5", L["kp"] - 0.31, yb - 0.31, L["kp"] + 0.31, ym - 0.3)
-    # vdd: PMOS source and the ntap, Metal3 down to the vdd line
-    pm.bar(0, -39.8, None, L["vdd"] + 0.2, 0.34)
-    C.via("M1", "M2", L["tap"] + 0.5, -39.8, pad_lo=False)
-    C.via("M2", "M3", L["vdd"], -39.8)
-    C.vwire("M3", L["vdd"], -39.8, -Y_VDD, 0.4)
-    C.via("M3", "M4", L["vdd"], -Y_VDD)
-    # en: the two gate bars joined on Metal1, lifted clear of the Metal2 bars, Metal3 up to en_k
-    yg1, g1a, g1b = nm.gate(+1)
-    yg2, g2a, g2b = pm.gate(+1)
-    assert abs(yg1 - yg2) < 1e-6
-    C.hwire("M1", g1a, g2b, yg1, 0.26)
-    C.vwire("M1", L["en"], yg1, yg1 + 0.8, 0.26)
-    C.via("M1", "M3", L["en"], yg1 + 0.7)
-    if "xrcg" in SW:
-        # en from the switch column's lane E, on Metal2 below the devices
-        y_r, x_e = en_run_y(k), XS + k * PSW + 6.4
-        C.vwire("M3", L["en"], y_r, yg1 + 0.7, 0.4)
-        C.hwire("M2", min(x_e, L["en"]) - 0.2, max(x_e, L["en"]) + 0.2, y_r, 0.4)
-        for x in (x_e, L["en"]):
-            C.via("M2", "M3", x, y_r)
-    else:
-        C.vwire("M3", L["en"], yg1 + 0.7, -Y_CG[k], 0.4)
-        C.via("M3", "M4", L["en"], -Y_CG[k])
 
 
 # ----------------------------------------------------------------------------- termination
@@ -571,9 +456,6 @@ def main():
     for k, xs in enumerate(SLICES):
         nodes = dict(zip(SLICE_PORTS, xs[1]))
         switch_set(k, nodes["en"], nodes["enb"])
-    if "xcx" in SW:
-        for i, k in enumerate(CASCODED):
-            precharge(i, k)
     # substrate taps left of each switch set (the switches' NMOS within latch-up distance)
     for k in range(NSW + 1):
         xt = XS + k * PSW

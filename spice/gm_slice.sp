@@ -17,11 +17,6 @@
 * and none of the input pair's gate-drain overlap, which otherwise feeds the inputs forward
 * into node A; the always-on slices keep the input pair's full headroom, which the 1000 MHz
 * band's IM3 at fast_hot needs (architecture section 12, node A at the root).
-* gm_slice_sw switches with band steps, so it is built to leave the shared lines vbt and pgate
-* alone as it does: its tails stay on vbt while it is off (no tail-gate switch), its load-gate
-* line is brought down to pgate by its own capacitor (xcx, from a skewed inverter on en) before
-* the transmission gate joins it to pgate, and its cascodes turn on about 0.5 ns after the
-* loads and bleeds (xrcg).  Design notes, "Attempt 2 on the step to a narrower band".
 * Sizes are 0.73 of the first cut's (120/300/180 um at 1.5 mA per side): the gain row (-6 dB)
 * left 4.25 dB, and node A's own loading is the binding budget (architecture section 11,
 * lever a); 0.8 was tried first and the drawn core's parasitics took back what it saved.
@@ -75,28 +70,21 @@ xm2b dpb inn snb vss sg13_lv_nmos w=42u l=0.13u ng=6
 * pair keeps 0.28 V against its 0.19 V VDsat (block deck, schematic).  Off, they and the
 * narrowed loads leave 81 fF per side on node A, 5 fF less than 14 um with the full loads.
 * Gm 2.522 mS against gm_slice's 2.672, r_out 6.9 kohm (block deck, tt, schematic).
-* Their gates (cg) follow en through xrcg (below), so that at turn-on the load-gate line and the
-* bleeds lead the cascodes.
-xm12a an cg dna vss sg13_lv_nmos w=35u l=0.13u ng=5
-xm13a ap cg dpa vss sg13_lv_nmos w=35u l=0.13u ng=5
-xm12b an cg dnb vss sg13_lv_nmos w=35u l=0.13u ng=5
-xm13b ap cg dpb vss sg13_lv_nmos w=35u l=0.13u ng=5
+xm12a an en dna vss sg13_lv_nmos w=35u l=0.13u ng=5
+xm13a ap en dpa vss sg13_lv_nmos w=35u l=0.13u ng=5
+xm12b an en dnb vss sg13_lv_nmos w=35u l=0.13u ng=5
+xm13b ap en dpb vss sg13_lv_nmos w=35u l=0.13u ng=5
 * R_deg per half: 436 ohm (218 ohm for the slice): T = gm*R_deg/2 ~ 1.5 as before, so
 * Gm = gm/(2(1+T)) scales with the current; 4 um wide for matching, tracks the rppd termination
 xrdega spa sna vss rppd w=4u l=6.46u
 xrdegb spb snb vss rppd w=4u l=6.46u
 * split tails, per half: 0.54 mA each (tt), 5 uA/um as the bias diode; L = 0.2 um so VDsat
 * stays below the 0.18-0.20 V left at slow_cold; 9 um fingers, near the diode's 10 um (7 um fingers
-* copied it 13% low).  Their gates sit on vbt in both states, with no switch: an off slice's
-* current is cut by its cascodes (gate en at vss) and its bleeds (gate lg at vdd), so its tails
-* rest in triode at no current.  Switched to vss while off, the line took 113..248 fC a slice
-* from vbt at turn-on (slice_charge block deck); on vbt only the tails' channel moves between
-* triode and saturation, and the small remainder, the same each way, is cancelled at the core
-* level (spice/puffin_core.sp)
-xm3a spa vbt vss vss sg13_lv_nmos w=108u l=0.2u ng=12
-xm4a sna vbt vss vss sg13_lv_nmos w=108u l=0.2u ng=12
-xm3b spb vbt vss vss sg13_lv_nmos w=108u l=0.2u ng=12
-xm4b snb vbt vss vss sg13_lv_nmos w=108u l=0.2u ng=12
+* copied it 13% low)
+xm3a spa tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
+xm4a sna tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
+xm3b spb tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
+xm4b snb tg vss vss sg13_lv_nmos w=108u l=0.2u ng=12
 * PMOS loads, per half: 5/9 of gm_slice's 63 um (0.28 mA each at about the same density), the
 * current the cascode brings to node A; the same density as gm_slice's loads, so the CM loop
 * balances node A at the same pgate; 7 um fingers
@@ -114,13 +102,9 @@ xm14a dna lg vdd vdd sg13_lv_pmos w=28u l=0.2u ng=4
 xm15a dpa lg vdd vdd sg13_lv_pmos w=28u l=0.2u ng=4
 xm14b dnb lg vdd vdd sg13_lv_pmos w=28u l=0.2u ng=4
 xm15b dpb lg vdd vdd sg13_lv_pmos w=28u l=0.2u ng=4
-* cascode gate resistor: 2 kohm into the cascodes' gates (0.3 pF) delays their turn-on by about
-* 0.5 ns behind the load-gate line and the bleeds, which then charge the inner nodes dna..dpb
-* (held at vss by the tails while the slice is off) from vdd instead of from node A: with the
-* cascodes on en, three slices switching on drew that charge from node A's common mode, 173 mV
-* within 0.5 ns, 230 mV at the output (settling bench, tt).  One gate line for both sides, so the
-* resistor carries only common-mode signal and no DC; 1 um wide, 7.51 um long
-xrcg en cg vss rppd w=1u l=7.51u
+* tail-gate switches: pass vbt (~0.45 V) with en = vdd; pull tg to vss with enb = vdd
+xm7 tg en vbt vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm8 tg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * load-gate transmission gate from pgate (0.48-0.72 V over the corners): wide enough that
 * the lg pole (R_on with the load gates) sits far above the common-mode loop crossover;
 * common to both loads, so its noise and the Cgd coupling through it are common mode
@@ -128,19 +112,4 @@ xm9 lg en pgate vss sg13_lv_nmos w=10u l=0.13u ng=1
 xm10 lg enb pgate vdd sg13_lv_pmos w=10u l=0.13u ng=1
 * load-gate pull-up to vdd when disabled (en = vss)
 xm11 lg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* load-gate precharge: xcx from lg (top plate) to kp, the output of a skewed inverter on en.
-* At turn-on kp falls at once (xm16) while the transmission gate is still off (its NMOS conducts
-* only once en is above pgate + VT, its PMOS once enb is below pgate - VT), so xcx brings the
-* line from vdd to near pgate with its own charge: the line then takes C_line (vdd - pgate) -
-* C_x pgate from pgate instead of C_line (vdd - pgate), 247 fC a slice at tt (slice_charge).  At
-* turn-off the gate is off before kp rises, so xcx's charge goes onto the isolated line, which
-* xm11 holds at vdd, and none of it comes back to pgate; kp's rise also lifts the line, so the
-* loads stop sooner than xm11 alone would stop them.
-* xm16: 4 um, kp falls in about 0.4 ns; xm17: 1 um, kp rises in about 1.5 ns (settling bench, tt)
-xm16 kp en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm17 kp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* xcx: 435 fF, 247.5 fC / 0.594 V at tt; 12.2 x 23.6 um fits below the switch columns.  Its
-* charge follows pgate, the line's follows vdd - pgate, so the match holds at tt and drifts with
-* the corners (design notes)
-xcx lg kp cap_cmim w=12.2u l=23.6u
 .ends gm_slice_sw

@@ -20,14 +20,6 @@ xbias iref vbt vbt vbs vdd vss vbp pdo pdb bias_core
 * the termination (with the common-mode sense midpoint), drawn together
 xgm inp inn ap an mid pgate vbt sl0 sl1 sl2 slb0 slb1 slb2 sgb0 sgb1 sgb2 tcb0 tcb1 tcb2 tcb3
 + tcb4 tcb5 tcb6 tcb7 tcb8 tcb9 tcb10 tcb11 vdd vss gm_core
-* tail-line charge cancel (at the core level, outside every drawn block; no layout holds them
-* yet): a switched slice's tails stay on vbt while it is off (spice/gm_slice.sp, gm_slice_sw),
-* and as the slice switches on their channels leave triode for saturation and give vbt a small
-* charge, taking the same back at turn-off; slb_k falls and rises with the same edges, so a
-* capacitor from slb_k into vbt cancels it both ways (slice_charge block deck)
-xctk0 slb0 vbt cap_cmim w=5.85u l=5.85u
-xctk1 slb1 vbt cap_cmim w=5.85u l=5.85u
-xctk2 slb2 vbt cap_cmim w=5.85u l=5.85u
 * coils L2 (node A to B) and L1 (node B to C), off-core series-R models, Q 6 at 700 MHz
 xl2p ap bp coil l=17.4n
 xl2n an bn coil l=17.4n

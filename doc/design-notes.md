@@ -1812,7 +1812,9 @@ Left open:
   about 70 ns at tt) and takes up to 259 ns to settle: rows `settling_band_exc` and
   `settling_band_time` miss (150 mV and 135 ns) and stand in `signoff/pending`. Attempt 1,
   charge cancellation through capacitors from the decoder's slice enables into vbt and pgate,
-  is recorded below and was not kept. Levers not yet built: hold an off slice's tail-gate and
+  and attempt 2, the switched slices' lines left on the bias lines (tails on vbt, a load-gate
+  precharge, the cascodes delayed), are recorded below; neither was kept (attempt 2 met both
+  rows at four corners and the time row at all five). Levers not yet built: hold an off slice's tail-gate and
   load-gate lines near vbt and pgate instead of the rails (attempt 1's notes measure the tail
   side of it); a larger vbt reservoir with a faster servo and a class-AB OTA output on pgate;
   or switching the slices on one at a time (attempt 1's reverse kick, 40 mV on vbt from one
@@ -1938,6 +1940,132 @@ against 66.91 (worst, two slices on), crossover 8.48 against 8.81 MHz. Neither l
 - *Timing.* Each kick should follow its line's charging (the switch's on-resistance with the
   line, about 0.5 ns), e.g. its plate driven through a resistor of that time constant;
   otherwise the spike of item 2 returns.
+
+## Attempt 2 on the step to a narrower band (lines left on the bias; not kept)
+
+**What was built** (commit 33d76cf; gm_slice_sw and gm_core's layout, one capacitor per slice at
+the core level). In each switched slice (gm_slice_sw):
+
+- *Tails on vbt in both states.* The tail-gate switches xm7/xm8 are gone and the tails' gates sit
+  on vbt: an off slice's current is cut by its cascodes (gate en at vss) and its bleeds (gate lg
+  at vdd). What the line still moves is the tails' channel between triode at no current and
+  saturation; a 52 fF cap_cmim (5.85 um square) from each slb_k into vbt in `spice/puffin_core.sp`
+  (the core level, no layout) cancels it in both directions.
+- *Load-gate precharge.* A 435 fF cap_cmim (xcx, 12.2 x 23.6 um) from the load-gate line lg to a
+  node kp, the output of a skewed inverter on en (xm16 4/0.13 um NMOS, kp falls in about 0.4 ns;
+  xm17 1/0.13 um PMOS, kp rises in about 1.5 ns). At turn-on kp falls while the transmission gate
+  is still off (its NMOS conducts once en is above pgate + VT, its PMOS once enb is below pgate -
+  VT), so the line comes down towards pgate on its own capacitor's charge before it joins pgate;
+  at turn-off the gate opens before kp rises, so xcx's charge goes onto the isolated line, which
+  xm11 holds at vdd, and none comes back to pgate (attempt 1's reverse kick). The size is the
+  line's charge at tt over pgate, 247.5 fC / 0.594 V.
+- *Cascode gates through 2 kohm* (xrcg, rppd 1 x 7.51 um): added after the first runs (below);
+  the cascodes turn on about 0.5 ns after the loads and bleeds.
+
+`layout/gm_core.py` drew them: the three cmim over the switch columns' lower half (only Metal3
+lanes and Metal4 lines there, under the plates), each top plate strapped on TopMetal1 down to its
+lg line, each bottom plate tabbed down to its inverter below it (with its own ptap, n-well and
+ntap); the resistor in the slot the tail-gate switches left, the cascode-gate lines on the
+column's free lane; en run on Metal2 to the inverter. `signoff run signoff/gm_core.toml --only
+drc,lvs` on that tree: DRC clean, LVS match; the cell 273.5 x 102.8 um (0.8 um taller, the straps
+reaching the lowest lg line). The gm_core row bench at tt (`signoff sim signoff/gm_core.toml rt
+--corner tt`, extracted): Gm x R_T 1.4549 / 1.2915 / 1.3038 / 1.0715 V/V and node A 1010.1 fF per
+side in the 1000 MHz band, the same as on 7e3138e to the last digit. The gm_core sign-off with its
+planted fault was not run; its patch still applied.
+
+**The charge left, per slice** (`signoff sim benches/blocks/slice_charge.toml charge --corner C`
+on 33d76cf, gm_core, bias_core and cmfb extracted; the core-level 52 fF is outside this deck, so
+the tail column is what it cancels: 52 fF x vdd with the cap corner is 62 / 65 / 59 / 72 / 53 fC):
+
+| corner | vbt / pgate (V) | tail line on / off (fC) | load line on / off (fC) |
+|---|---|---|---|
+| tt | 0.416 / 0.594 | -62.4 / 62.4 | -1.7 / 14.9 |
+| slow_cold | 0.504 / 0.455 | -46.1 / 46.4 | +58.6 / 17.2 |
+| fast_hot | 0.319 / 0.740 | -80.9 / 81.1 | -55.5 / 15.1 |
+| fast_rbcs_cwcs | 0.319 / 0.740 | -81.5 / 81.5 | -119.8 / 15.3 |
+| slow_rwcs_cbcs | 0.504 / 0.455 | -46.1 / 46.2 | +97.6 / 17.2 |
+
+The tail side is symmetric at every corner (negative on: the line gives vbt charge as the slice
+turns on) and the cancel leaves 0..22 fC a slice (attempt 1: 113..248 fC taken at turn-on, 8..11
+returned). The load side no longer returns anything (15..17 fC at turn-off, the gate's own
+coupling, as before) and at tt it cancels to 1.7 fC; over the corners it does not follow: xcx's
+charge is C_x x pgate, the line's about 0.41 pF x (vdd - pgate), and the cmim's corner adds
++-10%, so the residual runs from 120 fC too much (fast MOS, caps wcs) to 98 fC too little (slow
+MOS, caps bcs).
+
+**Figures** (mV / ns), settling bench, `signoff sim signoff/puffin_ladder.toml settling --corner C
+--out build/st_C`, gm_core, bias_core and cmfb extracted, output followers and banks schematic.
+"Before" is the same command at tt on 7e3138e (main); 2a is the tree without the cascode-gate
+resistor and with a 47.7 fF (5.6 um) tail cancel; 2 is 33d76cf.
+
+| step | tt before | tt 2a | slow_cold 2a | tt 2 | slow_cold 2 | fast_hot 2 | fast_rbcs_cwcs 2 | slow_rwcs_cbcs 2 |
+|---|---|---|---|---|---|---|---|---|
+| band 600 -> 700 | 94.1 / 44.4 | 96.6 / 39.3 | 88.3 / 32.9 | 60.2 / 35.1 | 64.6 / 30.6 | 51.6 / 52.8 | 51.4 / 51.3 | 66.4 / 33.6 |
+| band 700 -> 850 | 89.5 / 43.1 | 66.7 / 38.4 | 58.1 / 35.3 | 33.5 / 29.3 | 56.6 / 32.0 | 43.7 / 49.8 | 49.9 / 42.6 | 41.2 / 35.0 |
+| band 850 -> 1000 | 82.1 / 43.2 | 68.9 / 38.4 | 76.4 / 41.6 | 42.4 / 29.4 | 61.4 / 37.7 | 63.1 / 48.1 | 68.9 / 40.5 | 48.3 / 39.7 |
+| band 1000 -> 600 | 359.8 / 214.8 | 229.7 / 53.1 | 263.1 / 80.8 | 108.7 / 38.4 | 46.6 / 86.8 | 109.0 / 70.1 | **251.5** / 81.8 | 149.7 / 72.6 |
+| trim 4 -> 0 | 46.8 / 2.7 | 46.7 / 2.7 | - | 46.8 / 2.8 | 30.9 / 2.8 | 61.4 / 2.6 | 61.7 / 3.5 | 30.6 / 2.7 |
+| trim 0 -> 7 | 59.5 / 14.8 | 65.9 / 3.4 | - | 66.0 / 3.5 | 44.2 / 2.8 | 88.5 / 2.8 | 89.5 / 3.6 | 43.5 / 2.7 |
+| trim 7 -> 0 | 103.3 / 3.7 | 103.3 / 3.6 | - | 103.2 / 3.7 | 77.0 / 2.8 | 125.8 / 3.6 | 127.1 / 3.7 | 76.6 / 2.8 |
+
+Against the rows: `settling_band_time` (135 ns) is met at all five corners, 38.4..86.8 ns;
+`settling_band_exc` (150 mV) is met at four, 46.6..149.7 mV, and missed at fast_rbcs_cwcs, 251.5
+mV; the steps to a wider band fall to 33.5..68.9 mV and 29.3..52.8 ns (rows met, as before); the
+trim rows are met as before (the trim 0 -> 7 step again settles within 4 ns, 8..15 ns before, as
+in attempt 1: not traced). 2a at slow_cold: the trim steps at most 76.9 mV and 2.8 ns. 2a at tt
+took 99 CPU-s (`/usr/bin/time`); the others were not timed.
+
+**Why 2a missed at tt, and the cascode-gate resistor.** A copy of the tt deck that `signoff sim`
+wrote, with pgate, vbt, node A and one slice's lg and kp saved: at 1000 -> 600 pgate stayed within
+2.5 mV of its level and vbt within 7 mV, so the bias lines were held, but node A's common mode
+fell from 0.778 to 0.605 V within 0.5 ns of the edge and rang for 2 ns (the output 0.127 V at 1
+ns, -220 mV), then rose 60 mV as the loop took up pgate's last 5 mV over 50 ns. With the tails on
+vbt an off slice's inner nodes (the pair's drains and sources) sit at vss, and the cascodes,
+turning on with en before the loads and bleeds, charged them from node A (an estimate:
+about 0.7 pF per side over 0.45 V for three slices). The same deck with an ideal 2 kohm from each en into its slice's
+cascode gates (the extracted netlist edited): 83.3 / 53.0 on the narrowing step and 70.1, 33.2,
+32.2 mV on the others. So xrcg was drawn (rppd, its body in the freed tail-switch slot), and the
+tail cancel resized from the charge measured (62.4 fC at tt: 52 fF).
+
+**Why 2 missed.** At the fast corners the precharge cancels more than the line brings (pgate is
+high, the loads' overdrive small) and at the slow ones less; the cap corner moves C_x the other
+way from what each crossing needs. The excursion grows about 2 mV for each fC a slice of residual
+(fast_hot -55.5 fC: 109 mV; fast_rbcs_cwcs -119.8 fC: 251.5 mV; slow_cold +58.6 fC: 46.6 mV;
+slow_rwcs_cbcs +97.6 fC: 149.7 mV), on a floor of about 100 mV at tt where the residual is 2 fC
+(the turn-on transient itself). A C_x scaled by k leaves 345k - 225 fC at fast_rbcs_cwcs and
+266 - 169k fC at slow_rwcs_cbcs (the line's charge from attempt 1's table); holding them to the
+residuals that met beside them (55.5 fC at fast_hot, 97.6 fC at slow_rwcs_cbcs) needs k <= 0.81
+and k >= 1.0, so no single size meets both crossings.
+
+**Other checks, on 33d76cf.** Off slices draw no current with their tails on: a copy of the
+slice_charge deck (operating point in each band, an ammeter in each switched slice's vss, gm_core
+schematic, bias_core and cmfb extracted; not committed) reads 0.0072 / 0.00018 / 0.41 uA per off
+slice at tt / slow_cold / fast_hot, against 0.0058 / 0.00009 / 0.33 uA on 7e3138e (the off
+cascodes' leakage into the inner nodes, now held at vss); on slices 2164 / 2252 / 2110 uA, the
+same. At slow_cold the deck's second step found a point with vbt at 0.6 mV (the bias off, reached
+from the previous band's point; not traced, the other steps and corners were normal). Power-down
+was not run: vbt goes to vss in power-down (bias_core's xmpd4), and the off slices' tails with
+it. Not run either, since the row was not met at every corner: main, powerdown, startup, cm,
+cmloop, the loops' block decks, and the gm_core sign-off with its fault. Not measured: the input
+capacitance an off slice adds in the 700..1000 MHz bands with its pair's channel formed (the
+tails hold its sources at vss; an estimate from the pair's gate area: about 0.16 pF per side a
+slice, against the 50 ohm source).
+
+**Not kept.** The commit of this note returns gm_slice.sp, gm_core.sp, puffin_core.sp and
+layout/gm_core.py to 7e3138e; the rows stay on `signoff/pending`.
+
+**What a third attempt would change.**
+
+- *Keep 2's tail side and cascode delay*: both held at every corner (the tail residual 0..22 fC a
+  slice, the inner nodes charged from vdd).
+- *A load-line precharge that follows vdd - pgate.* The line should arrive where the loads
+  conduct, not at C_x x pgate: e.g. precharge it for a fraction of a nanosecond from a replica
+  (a diode-connected PMOS at the loads' density fed from a tail copy on vbt, with a reservoir)
+  before the gate joins it to pgate; its mismatch to pgate (tens of mV on 0.4 pF) is 10..20 fC. A
+  fixed capacitor from a rail-to-rail edge gives C x vdd (attempt 1, follows within 4% but
+  returns its charge at turn-off) or C x pgate (attempt 2, one-sided but off by -120..+98 fC).
+- *The floor at tt* (about 100 mV with the load line cancelled): the cascode delay was sized by
+  one ideal-resistor run; 4 kohm or a delay on the loads' side was not tried.
 
 # Part six: the capacitor banks drawn
 
