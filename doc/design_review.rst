@@ -433,7 +433,8 @@ lost), low (bookkeeping).
      - None: the row is met; a wider trim step in the 1000 MHz band would restore it (and is
        what R2's refit needs as well).
      - row ``trim_range_lo_1000``
-     - met with 0.017 dB of margin
+     - unmet since the followers' drawn wiring is in the whole circuit: 0.171 dB at slow_cold
+       (CI run of 82c37c5), pending; met at the other corners
    * - R4
      - CI takes 31 minutes and 205 CPU-minutes on this machine (the run of 8ea1457), over the 30
        minutes and 180 CPU-minutes aimed at; the AC benches' operating points (about 640 Newton
