@@ -436,13 +436,17 @@ lost), low (bookkeeping).
      - unmet since the followers' drawn wiring is in the whole circuit: 0.171 dB at slow_cold
        (CI run of 82c37c5), pending; met at the other corners
    * - R4
-     - CI takes 31 minutes and 205 CPU-minutes on this machine (the run of 8ea1457), over the 30
-       minutes and 180 CPU-minutes aimed at; the AC benches' operating points (about 640 Newton
-       iterations each by gmin stepping) are most of it.
+     - CI takes 39 min 50 s and 238 CPU-minutes on this machine (the run of 022d457; 31 minutes
+       and 205 CPU-minutes in the run of 8ea1457 with gm_core alone extracted), over the 30
+       minutes and 180 CPU-minutes aimed at: the operating points from nothing (700..1000
+       Newton iterations each by gmin stepping) and the device loading of the blocks
+       extracted finger by finger are most of it.
      - medium
-     - Solver options tried on the trim bench's deck, none cutting the iterations (design notes,
-       "CI time on this machine"); the runs' per-bench table is in the design notes.
-     - ``.ci/run``
+     - Solver options tried (design notes, "CI time on this machine"); the trim bench's
+       operating points seeded by .nodeset, built and not kept (slow corners); the followers
+       kept schematic in the whole circuit (R6). Next: fewer, wider fingers in the drawn
+       blocks; the floating plates of R5.
+     - ``.ci/run``; per-bench table in the design notes, part eight
      - open
    * - R5
      - While a bank unit is on, its switch's inner nodes (the cmim bottom plates x and y) have

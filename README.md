@@ -87,69 +87,66 @@ for each of the three power-down supply rows) are in.
 
 The specification table with every row at every corner is in `doc/datasheet.md` (generated
 from the run's `spec/values.csv` by `tools/spec_table.py`). The run: `.ci/run` on a clean clone
-of commit 18ea216 with an empty HOME, on 8 cores: exit 0 in 34 min 19 s, 12444 s user and 126 s
-system (210 CPU-minutes; over the 30 minutes and 180 CPU-minutes aimed at, see the design notes,
-part five); `signoff/gm_core.toml` SIGNOFF PASS; `signoff/banks.toml` SIGNOFF OPEN (the six
-capacitance rows on `signoff/pending`); `signoff/puffin_ladder.toml` SIGNOFF OPEN: 95 of 103 spec
-items met, the eight failed ones (six shape rows, two settling rows) on `signoff/pending`, faults
-6 of 6 caught.
-Whole-circuit figures are from the circuit with
-**gm_core extracted** (the drawn slices and termination, capacitance extracted) and every other
-block **schematic** (hand-written, with estimated wire loads); the model rows compare the
+of commit 022d457 with an empty HOME, on 8 cores: exit 0 in 39 min 50 s, 14153 s user and 134 s system (238 CPU-minutes;
+over the 30 minutes and 180 CPU-minutes aimed at, see the design notes, part eight); `signoff/gm_core.toml`,
+`bias.toml` and `cmfb.toml` SIGNOFF PASS; `signoff/banks.toml` and `out_follower.toml` SIGNOFF
+OPEN (their capacitance rows on `signoff/pending`); `signoff/puffin_ladder.toml` SIGNOFF OPEN:
+94 of 103 spec items met, the nine failed ones (six shape rows, the 1000 MHz band's trim range
+at code 0, two settling rows) on `signoff/pending`, faults 6 of 6 caught.
+Whole-circuit figures are from the circuit with **gm_core, bias_core and cmfb extracted** (the
+drawn blocks, capacitance extracted), the output followers **schematic with their extracted
+wiring lumped**, the banks **schematic** with their wire estimates; the model rows compare the
 **model** with that circuit. Worst figure over the five corners (bands 600 / 700 / 850 / 1000
-MHz; the run of 18ea216):
+MHz; the run of 022d457):
 
 | row | limit | worst of five corners |
 |---|---|---|
-| bandwidth after trim (MHz) | +-10% (stretch +-5%) | 587.6..611.2 / 687.8..716.1 / 836.9..872.5 / 984.6..1019.1 |
-| DC gain at the trimmed code (dB) | >= -6 | -5.16 (1000 MHz band, fast_hot) |
-| peaking at the trimmed code (dB) | <= 1 | 0.43 (700 MHz band, fast_hot) |
-| mid-code bandwidth, untrimmed, tt (MHz) | +-5% | 587 / 685 / 828 / 969 |
+| bandwidth after trim (MHz) | +-10% (stretch +-5%) | 592.5..614.3 / 687.9..714.3 / 833.8..868.0 / 985.0..1021.6 |
+| DC gain at the trimmed code (dB) | >= -6 | -4.94 (1000 MHz band, fast_hot) |
+| peaking at the trimmed code (dB) | <= 1 | 0.49 (700 MHz band, fast_hot) |
+| mid-code bandwidth, untrimmed, tt (MHz) | +-5% | 586 / 683 / 824 / 963 |
 | IM3, 760 + 800 MHz, 0.4 Vppd, 1 GHz band, input CM 0.77..0.83 V (dBc) | <= -40 (stretch -45) | -46.65 (fast_hot, 0.77 V) |
-| IM3, tones at 0.76 and 0.80 of nominal, 600..850 MHz bands, binding input CM; and every band at ff, 1.14 V, 85 C, 0.83 V (dBc) | <= -45 | -45.10 / -45.22 / -45.08 (fast corners); -45.42 / -45.59 / -45.62 / -48.10 (1.14 V) |
+| IM3, tones at 0.76 and 0.80 of nominal, 600..850 MHz bands, binding input CM; and every band at ff, 1.14 V, 85 C, 0.83 V (dBc) | <= -45 | -45.08 / -45.18 / -45.05 (fast corners); -45.46 / -45.62 / -45.64 / -48.12 (1.14 V) |
 | input-referred noise, 100 MHz, 1 GHz band (nV/rtHz) | <= 8 | 5.04 (fast_rbcs_cwcs, 0.83 V) |
-| output CM, 16 mismatch samples (mV) | 310..390 | 337.5..359.1 |
-| differential output offset, 16 samples (mV) | +-12 | -3.4..5.7 |
-| CM loop phase margin (deg) | >= 45 | 65.4 (1000 MHz band, fast_hot) |
-| output CM after power-up from 0 V (mV) | 310..390 | 344.6..346.9 |
-| bias servo phase margin (deg) / start-up error (mV) | >= 45 / +-5 | 78.2 / 0.00 |
+| output CM, 16 mismatch samples (mV) | 310..390 | 341.9..352.8 |
+| differential output offset, 16 samples (mV) | +-12 | -6.7..6.2 |
+| CM loop phase margin (deg) | >= 45 | 63.3 (1000 MHz band, fast_hot) |
+| output CM after power-up from 0 V (mV) | 310..390 | 345.7..347.5 |
+| bias servo phase margin (deg) / start-up error (mV) | >= 45 / +-5 | 74.7 (fast_hot) / 0.00 |
 | power, mid code, tt (mW) | <= 40 | 15.5 (600 MHz band) |
-| 2.5 GHz tone below a 200 MHz tone (dB) | >= 30 | 41.92 (fast_hot) |
-| model against transistors, mid-code bandwidth (%) | +-5 | +0.37 (1000 MHz band, fast_hot) |
-| model's shape less the circuit's, mid code, tt (dB) | +-0.15 | -0.013 / -0.014 / -0.032 / -0.011 |
-| trim range: each end code from -3 dB at production (dB) | >= 0.3 | 0.316 (1000 MHz band, code 0, slow_cold) |
-| shape: largest deviation from Butterworth, 0.05..1.5 f3, mid code (dB) | <= 0.5 | 0.84 / 0.62 / 0.65 / 0.80 (pending; at tt 0.51 / 0.36 / 0.38 / 0.74) |
-| shape at the code production picks (dB) | <= 0.5 | 0.68 / 0.47 / 0.41 / 0.94 (600 and 1000 MHz bands pending; at tt 0.51 / 0.31 / 0.25 / 0.76) |
+| 2.5 GHz tone below a 200 MHz tone (dB) | >= 30 | 42.04 (fast_hot) |
+| model against transistors, mid-code bandwidth (%) | +-5 | +0.38 (1000 MHz band, fast_hot) |
+| model's shape less the circuit's, mid code, tt (dB) | +-0.15 | -0.010 / -0.010 / -0.016 / +0.011 |
+| trim range: each end code from -3 dB at production (dB) | >= 0.3 | 0.171 (1000 MHz band, code 0, slow_cold; pending); the other bands 0.60..0.99 |
+| shape: largest deviation from Butterworth, 0.05..1.5 f3, mid code (dB) | <= 0.5 | 0.85 / 0.64 / 0.66 / 0.87 (pending; at tt 0.52 / 0.37 / 0.42 / 0.80) |
+| shape at the code production picks (dB) | <= 0.5 | 0.68 / 0.48 / 0.42 / 1.25 (600 and 1000 MHz bands pending; at tt 0.41 / 0.30 / 0.29 / 1.00) |
 | decoder: failures / unknown outputs | 0 / 0 | 0 / 0 |
 | decoder flow: DRC violations; setup slack slow / fast; hold slack slow / fast (ns) | 0; >= 0 | 0; 3.94 / 5.15; 0.48 / 0.20 |
-| power-down: supply current, pd high (uA); wake-up (us); gain change at 100 MHz (dB) | <= 10 at tt (0.025 slow, 5.5 fast); <= 1.2; +-0.1 | 0.085 (tt), 0.0081 (slow), 1.82 (fast); 0.896 (slow_cold); +0.007 |
-| CM settling after a band step to a wider band / every band step / a trim step (mV; ns) | 150 / 150 / 150; 135 / 135 / 45 | 94.7 / 361.4 (pending) / 127.9; 84.4 / 268.9 (pending) / 14.9 |
+| power-down: supply current, pd high (uA); wake-up (us); gain change at 100 MHz (dB) | <= 10 at tt (0.025 slow, 5.5 fast); <= 1.2; +-0.1 | 0.086 (tt), 0.0099 (slow), 1.82 (fast); 0.784 (slow_cold); +0.005 |
+| CM settling after a band step to a wider band / every band step / a trim step (mV; ns) | 150 / 150 / 150; 135 / 135 / 45 | 94.1 / 359.8 (pending) / 127.1; 73.0 / 263.2 (pending) / 14.8 |
 
-Each band's attenuation at 1.5 f3 is 16.95..18.13 dB over the five corners against the ideal
-17.66 (the 1000 MHz band 17.53..18.13).
+Each band's attenuation at 1.5 f3 was 16.95..18.13 dB over the five corners against the ideal
+17.66 in the run of 18ea216 (before the followers' drawn wiring; not re-read since).
 
 The drawn core alone (`signoff run signoff/gm_core.toml`, same clean clone: SIGNOFF PASS): DRC
-clean, LVS "166 devices and 30 ports match", 27,883 um^2 (273.5 x 102.0 um); its DC gain Gm x R_T
-1.300..1.496 / 1.160..1.334 / 1.180..1.336 / 0.981..1.099 V/V over the five corners (windows
-+-12% about the tt values of the core before the bleeds); node A 1003..1027 fF per side in the
-1000 MHz band (limit 1080, the 1.10 pF budget less 20 fF of wire outside the core); the planted
-layout fault is caught at every corner.
+clean, LVS match, 273.5 x 102.0 um; its DC gain Gm x R_T and node A per side in the 1000 MHz
+band within their rows at every corner (limit 1080 fF, the 1.10 pF budget less 20 fF of wire
+outside the core); the planted layout fault is caught at every corner.
 
-Open, and written down in `doc/design-notes.md` (part five): the shape rows (at the trimmed code
-the 600 MHz band at tt and slow_cold and the 1000 MHz band at four corners, after three recorded
-attempts on the trimmed rows, of which the termination's trim slope was kept; at the mid code
-the 1000 MHz band at four corners and the other bands at the slow and passive-crossing
-corners); the fit over the trimmed codes, built twice and not kept (the model's trim step reads
-about 8% large); CI's time, over the 30 minutes and 180 CPU-minutes aimed at on this machine; the
-IM3 rows of the 600..850 MHz bands hold with 0.09..0.6 dB at the fast end; the trim range of the
-1000 MHz band's code 0 at slow_cold (0.317 dB against 0.3); the tail current still moves -7% /
-+9% with the input common mode and the supply; the 0.84 pF per side that a 1200 MHz band would
-need is not reached; band- and trim-change settling is characterised
-(the settling bench, rows `settling_*`), and a band step to a narrower band drives the output
-common mode to its clamps and takes up to 259 ns to settle (rows `settling_band_exc` and
-`settling_band_time` pending; design notes, "Band- and trim-change settling").
-Power-down (the pd pin, `benches/powerdown.sp`) is built and its rows are met at every corner in
-`signoff sim` runs on 9abced1 (`doc/datasheet.md`, *Power-down*).
+Open, and written down in `doc/design-notes.md` (parts five to eight): the shape rows (at the
+trimmed code the 600 MHz band at slow_cold and the 1000 MHz band at four corners, after three
+recorded attempts on the trimmed rows; at the mid code the 1000 MHz band at every corner and the
+other bands at the slow and passive-crossing corners); the trim range of the 1000 MHz band's
+code 0 at slow_cold (0.171 dB against 0.3 since the followers' drawn wiring is in the whole
+circuit; the value table has not taken it, nor the banks' extracted loading: design review R2,
+R3, R6); the step to a narrower band (rows `settling_band_exc` and `settling_band_time`, two
+recorded attempts, the second meeting 150 mV at four corners and 135 ns at all five, not kept:
+251.5 mV at fast_rbcs_cwcs); CI's time, over the 30 minutes and the 180 CPU-minutes aimed at on
+this machine (design notes part eight: the drawn blocks are extracted finger by finger); the IM3
+rows of the 600..850 MHz bands hold with 0.05..0.2 dB at the fast end; the tail current still
+moves -7% / +9% with the input common mode and the supply; the 0.84 pF per side that a 1200 MHz
+band would need is not reached. Power-down (the pd pin, `benches/powerdown.sp`) is built and its
+rows are met at every corner.
 
 **The banks drawn** (design notes part six): `layout/cap_bank.py` draws c2_bank and c1_bank
 whole; `signoff run signoff/banks.toml` (commit c8a58ec): DRC clean, LVS match, c2_bank 44,412

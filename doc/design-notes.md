@@ -2850,3 +2850,34 @@ bias_core is extracted, the reference diode's node in the power-down switch (the
 reports name `xbias.ird` and nets of the extracted bias): where the transient fallback solves
 the point, those nodes settle where the 2 us of the fallback leaves them. Their rows are met at
 every corner; what a settled node would change there is not measured (R5 stays open).
+
+## CI time (part eight)
+
+Per bench in the CI run of 82c37c5 (the same circuits as the final run; each run folder's first
+to last file, summed; one ngspice thread a run, so about its CPU time), against the run of
+8ea1457 (gm_core alone extracted):
+
+| bench | runs | CPU-minutes | s a run | s a run, 8ea1457 |
+|---|---|---|---|---|
+| trim | 5 | 43.0 | 516 | 474 |
+| cm | 80 | 33.9 | 25 | 21 |
+| im3 | 16 | 33.7 | 127 | 118 |
+| im3_600 / 700 / 850 | 18 | 36.9 | 116..128 | 112..125 |
+| cmloop | 21 | 16.9 | 48 | 39 |
+| model | 5 | 9.2 | 110 | 135 |
+| main | 5 | 8.5 | 102 | 113 |
+| noise | 15 | 8.0 | 32 | |
+| settling | 5 | 7.9 | 94 | |
+| powerdown | 5 | 6.7 | 80 | |
+| startup / response / bias_loop / power / flow / logic | 18 | 8.5 | | |
+| spec stage | | 213 | | 182 |
+
+The whole run (`.ci/run` on a clean clone of 022d457, empty HOME, 8 cores): exit 0 in 39 min
+50 s, 14153 s user and 134 s system, 238 CPU-minutes; its spec stage 1549 s, faults 616 s. bias_core's and cmfb's extraction
+added 111 PSP instances to gm_core's 780 and the 351 others, and every operating point's gmin
+steps and every transient step load them all; the model bench is faster since its follower
+deck reads the schematic follower. What would bring CI within 30 minutes and 150..180
+CPU-minutes is fewer device instances a Newton iteration (wider fingers in the drawn blocks, so
+that the extraction holds fewer devices) or fewer operating points from nothing (the bank
+units' floating plates, R5, make a seeded start unreliable at the slow corners); neither is
+built.
