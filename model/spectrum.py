@@ -117,24 +117,18 @@ def gain_change_db(t, v, f, t_before, t_after, periods=1):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="tone measurements of a transient record")
     sub = ap.add_subparsers(dest="what", required=True)
-    a = sub.add_parser("im3")
-    a.add_argument("file")
-    a.add_argument("--f1", type=float, required=True)
-    a.add_argument("--f2", type=float, required=True)
-    a.add_argument("--t-start", type=float, required=True)
-    a.add_argument("--periods", type=int, default=1)
-    r = sub.add_parser("reject")
-    r.add_argument("file")
-    r.add_argument("--f-pass", type=float, required=True)
-    r.add_argument("--f-stop", type=float, required=True)
-    r.add_argument("--t-start", type=float, required=True)
-    r.add_argument("--periods", type=int, default=1)
-    c = sub.add_parser("change")
-    c.add_argument("file")
-    c.add_argument("--f", type=float, required=True)
-    c.add_argument("--t-before", type=float, required=True)
-    c.add_argument("--t-after", type=float, required=True)
-    c.add_argument("--periods", type=int, default=1)
+    def measurement(name, *times):
+        """a sub-command reading a record file, with its required times and frequencies"""
+        m = sub.add_parser(name)
+        m.add_argument("file")
+        for flag in times:
+            m.add_argument(flag, type=float, required=True)
+        m.add_argument("--periods", type=int, default=1)
+        return m
+
+    measurement("im3", "--f1", "--f2", "--t-start")
+    measurement("reject", "--f-pass", "--f-stop", "--t-start")
+    c = measurement("change", "--f", "--t-before", "--t-after")
     c.add_argument("--amplitude", type=float, help="the tone's input peak (V): gains in dB too")
     args = ap.parse_args(argv)
     try:
