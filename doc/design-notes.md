@@ -2488,7 +2488,7 @@ of each device are on its quiet rail (vdd for the follower, vss for the sinks). 
 stand beside the right tap, centred on the pin bars, with the vocm and pd lanes crossing the
 axis on Metal3. Substrate taps (ptap1) run the full height at both ends (every NMOS within
 17.5 um, LU.b 20 um). The mirror cancels gradients along the row, not across the axis (no common
-centroid between p and n: the brief's arrangement); the output offset with the drawn block was
+centroid between p and n, each side a mirror image of the other); the output offset with the drawn block was
 not simulated.
 
 Current: the DC path (vdd, follower, outp, sink, vss) runs vertically. Allowed: half the
