@@ -2881,3 +2881,14 @@ CPU-minutes is fewer device instances a Newton iteration (wider fingers in the d
 that the extraction holds fewer devices) or fewer operating points from nothing (the bank
 units' floating plates, R5, make a seeded start unreliable at the slow corners); neither is
 built.
+
+## Crossings (part eight)
+
+`make crossings` on 3f1d1d0 (doc/crossings.md, schematic, every deck at every crossing, no
+errors). Against the previous table (036628b) the blocks' figures moved by what the drawing
+changed in their schematics: the followers, cmfb and bias lost their estimated wire loads (now
+in their extractions, or for the followers lumped at the core level), so the follower deck's
+input reads 200..218 fF (it was 207..223) and its pole 3.8..10.9 GHz; cmfb's mirror took the
+drawn 1 um finger units (its sink copies 0.398 of the diode instead of 0.324), which moves the
+loop's crossover and margin (the whole circuit's cm_pm rows: 63.3..78.2 deg in the CI run of
+022d457).
