@@ -386,7 +386,7 @@ def wire_loads(text, nets):
     between the net and a rail or a held bias line (AC_GROUND), summed; one to another signal
     net (the followers' gate strap to their output, 4.5 fF, bootstrapped by the follower) is
     left out.  {net: capacitance value string, in fF}."""
-    scale = {"a": 1e-3, "f": 1.0, "p": 1e3}
+    ff = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}     # a value with its suffix, in fF
     out = {}
     for name, pins, cell, params in parse_instances(text):
         if cell != "cparasitic" or len(pins) != 2:
@@ -396,8 +396,7 @@ def wire_loads(text, nets):
                 m = re.fullmatch(r"([-+0-9.eE]+)([afp]?)", params["c"])
                 if not m:
                     raise BlockError(f"{name}: capacitance {params['c']} not read")
-                out[a] = out.get(a, 0.0) + float(m.group(1)) * scale[m.group(2) or "f"] * (
-                    1.0 if m.group(2) else 1e15)
+                out[a] = out.get(a, 0.0) + float(m.group(1)) * ff[m.group(2)]
     missing = [n for n in nets if n not in out]
     if missing:
         raise BlockError(f"no wire load on {', '.join(missing)}")
