@@ -479,3 +479,10 @@ lost), low (bookkeeping).
        then the followers extracted and the value table on their input.
      - ``signoff run signoff/out_follower.toml`` (row ``cin_c_700``); whole circuit, ``.ci/run``
      - open; ``cin_c_700`` pending
+   * - R7
+     - The datasheet gave older trim codes at tt, read the unmet 1000 MHz trim range as met,
+       and left out that the followers and banks are schematic.
+     - low
+     - Datasheet restated from the specification table's run.
+     - ``doc/datasheet.md`` against ``signoff/pending``
+     - met

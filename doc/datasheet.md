@@ -314,12 +314,8 @@ extracted, other blocks schematic) at each corner.
 A rejected part is reported with the band, the end code's relative gain, or the chosen code's
 bandwidth that failed.
 
-At tt (the same signoff sim) the procedure chose codes 4 / 4 / 3 / 4 in the 600 / 700 / 850 / 1000 MHz
-bands, at relative gains of -3.21 / -3.29 / -2.80 / -3.18 dB, for bandwidths of 594.1 / 689.6 /
-860.1 / 986.8 MHz (-1.0 / -1.5 / +1.2 / -1.3% of nominal). In the 850 MHz band code 3
-(-2.80 dB) is nearer -3 dB than code 4 (-3.41 dB), although code 4's bandwidth (829 MHz,
--2.5%) is about as close to nominal: the choice is made on the gain reading, which is what a
-tester has, and the bandwidth serves only the reject test.
+The codes the procedure picked at each corner, in the run that the specification table names,
+are the last column of the table in "Shape against Butterworth" (3 / 3 / 3 / 2 at tt).
 
 After trim, the code is frozen and the trimmed band holds over the supply (1.14 to 1.26 V),
 temperature (-20 to 85 C) and input common mode (0.77 to 0.83 V): the trim bench simulates the
@@ -638,7 +634,11 @@ banks extracted), against 8ea1457 (banks schematic):
 The banks' own parasitics (the open switches' strips, the bottom plates, the rails) load nodes
 B and C by 108..199 and 81..122 fF more than the 7.5 fF estimate they replace; the value table
 has not been refitted to them (design notes, part six), and the whole-circuit rows are signed
-off with the banks schematic.
+off with the banks schematic. These cases fail: with the drawn banks and the drawn output
+followers both extracted, production trim rejects the 1000 MHz band at tt, slow_cold,
+fast_rbcs_cwcs and slow_rwcs_cbcs, and the 850 MHz band at slow_cold and fast_rbcs_cwcs,
+because code 0 already reads below -3 dB; no run of that configuration is recorded here, so
+no figures are given for it.
 
 ## Unmet, open and not run
 
@@ -652,8 +652,8 @@ off with the banks schematic.
   trimmed rows (two fits not kept; the termination's trim slope kept, which met the 700 and 850
   MHz bands) and five on the 1000 MHz band (design notes, part five). Each band keeps the ideal's
   attenuation at 1.5 f3 within 0.7 dB at every corner.
-- The trim range narrowed with the termination's trim slope: the 1000 MHz band's code 0 at
-  slow_cold reads 0.317 dB above -3 dB (row 0.3 dB).
+- The trim range narrowed with the termination's trim slope: the 1000 MHz band's code 0
+  reads 0.171 dB above -3 dB at slow_cold, below the 0.3 dB row: unmet, on `signoff/pending`.
 - IM3 in the 600..850 MHz bands meets -45 dBc at every corner and at ff, 1.14 V, 85 C, with
   0.08..0.6 dB of margin at the fast end.
 - Tail current moves -7% / +9% with the input common mode and the supply.
@@ -674,4 +674,5 @@ off with the banks schematic.
   decoder's routed layout inside the whole circuit (the whole circuit uses the Yosys netlist
   with the cells' SPICE, the flow routes its own synthesis of the same RTL).
 - Every row of the specification is built, run and met at every corner, its stretch rows
-  included (IM3 in the 1000 MHz band -46.77 dBc at worst, trimmed bandwidth within +-5%).
+  included (IM3 in the 1000 MHz band -46.77 dBc at worst, trimmed bandwidth within +-5%), with
+  the output followers and the banks simulated as schematics (see Status).
