@@ -480,9 +480,9 @@ lost), low (bookkeeping).
      - ``signoff run signoff/out_follower.toml`` (row ``cin_c_700``); whole circuit, ``.ci/run``
      - open; ``cin_c_700`` pending
    * - R7
-     - The datasheet gave older trim codes at tt, read the unmet 1000 MHz trim range as met,
-       and left out that the followers and banks are schematic.
+     - The datasheet gave old tt trim codes, read the unmet 1000 MHz trim range as met, and
+       omitted that followers and banks are schematic.
      - low
-     - Datasheet restated from the specification table's run.
+     - Restated from the CI runs of 022d457 and a0e8a49.
      - ``doc/datasheet.md`` against ``signoff/pending``
      - met

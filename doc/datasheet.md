@@ -314,8 +314,14 @@ extracted, other blocks schematic) at each corner.
 A rejected part is reported with the band, the end code's relative gain, or the chosen code's
 bandwidth that failed.
 
-The codes the procedure picked at each corner, in the run that the specification table names,
-are the last column of the table in "Shape against Butterworth" (3 / 3 / 3 / 2 at tt).
+At tt (the CI run of a0e8a49 on a clean clone, whose specification table is that of 022d457 in
+every figure; its trim bench at the production condition) the procedure chose codes 3 / 3 / 3 /
+2 in the 600 / 700 / 850 / 1000 MHz bands, at relative gains of -2.60 / -2.69 / -2.90 / -2.83
+dB, for bandwidths of 612.0 / 711.2 / 853.8 / 1008.5 MHz (+2.0 / +1.6 / +0.4 / +0.9% of
+nominal). In the 850 MHz band code 3 (-2.90 dB) is 0.10 dB from -3 dB and the next code, 4,
+reads -3.63 dB; the choice is made on the gain reading, which is what a tester has, and the
+bandwidth serves only the reject test. The codes picked at the other corners are the last
+column of the table in "Shape against Butterworth".
 
 After trim, the code is frozen and the trimmed band holds over the supply (1.14 to 1.26 V),
 temperature (-20 to 85 C) and input common mode (0.77 to 0.83 V): the trim bench simulates the
