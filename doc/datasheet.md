@@ -276,8 +276,9 @@ slower than 1 us have not been simulated.
 The trim code sets the bandwidth of each band against the spread of rppd and cap_cmim (the
 untrimmed mid-code bandwidth moves with the passives' corners; it is reported, not bound). It is
 chosen per part and per band, once, at the production condition, and then applied for life. The
-procedure is `model/trim.py`; `benches/trim_bench.py` runs it on the whole circuit (gm_core
-extracted, other blocks schematic) at each corner.
+procedure is `model/trim.py`; `benches/trim_bench.py` runs it on the whole circuit at each
+corner (as the sign-off simulates it: gm_core, bias_core and cmfb extracted, the output
+followers and the banks schematic).
 
 ### What the tester applies and measures
 
@@ -659,7 +660,8 @@ no figures are given for it.
   MHz bands) and five on the 1000 MHz band (design notes, part five). Each band keeps the ideal's
   attenuation at 1.5 f3 within 0.7 dB at every corner.
 - The trim range narrowed with the termination's trim slope: the 1000 MHz band's code 0
-  reads 0.171 dB above -3 dB at slow_cold, below the 0.3 dB row: unmet, on `signoff/pending`.
+  reads 0.171 dB above -3 dB at slow_cold (the specification table's run), below the 0.3 dB
+  row: unmet, on `signoff/pending`.
 - IM3 in the 600..850 MHz bands meets -45 dBc at every corner and at ff, 1.14 V, 85 C, with
   0.08..0.6 dB of margin at the fast end.
 - Tail current moves -7% / +9% with the input common mode and the supply.
